@@ -1,0 +1,28 @@
+export PDK ?= sky130A
+CELLS := papwell_detector papwell_bigfet papwell_rdiode
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM_HOME := build/home
+
+.PHONY: all netlists signoff test pytest clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and one undo file per run
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(abspath build/xschem)' $<
+	@test -s $@
+
+signoff: netlists
+	signoff run signoff/papwell.toml
+
+pytest:
+	python3 -m pytest -q tests
+
+test: pytest signoff
+
+clean:
+	rm -rf build
