@@ -152,13 +152,18 @@ def standby(folder):
     time, wave = load(os.path.join(folder, "standby.txt"), ["current", "gate", "timer", "drive", "vdd"])
     stop = time[-1]
     start = stop - 10e-6
+    supply = average(time, wave["vdd"], start, stop)
     drive = average(time, wave["drive"], start, stop)
+    gate = average(time, wave["gate"], start, stop)
+    source_drain = supply - drive
+    gate_drain = average(time, wave["timer"], start, stop) - drive
     return {
         "istandby_na": average(time, wave["current"], start, stop) * 1e9,
-        "gate_mv": average(time, wave["gate"], start, stop) * 1e3,
-        "mp_vsd_v": average(time, wave["vdd"], start, stop) - drive,
-        "mp_vgd_v": average(time, wave["timer"], start, stop) - drive,
-        "dp_drop_mv": (drive - average(time, wave["gate"], start, stop)) * 1e3,
+        "gate_mv": gate * 1e3,
+        "mp_vsd_v": source_drain,
+        "mp_vgd_v": gate_drain,
+        "mp_headroom_mv": (supply - max(source_drain, gate_drain)) * 1e3,
+        "dp_drop_mv": (drive - gate) * 1e3,
     }
 
 

@@ -1,7 +1,5 @@
 * hbm_neg: -2 kV human-body-model pulse into the rail
 .include spice/papwell_clamp.spice
-.param vdd=1.8
-
 * the 100 pF charged to -2 kV is its equivalent, an uncharged 100 pF behind a -2 kV step
 vhbm src 0 pwl(0 0 10n -2k)
 chbm src hbm 100p

@@ -1,7 +1,5 @@
 * powerup: 20 us supply ramp through 10 ohm
 .include spice/papwell_clamp.spice
-.param vdd=1.8
-
 vsupply src 0 pwl(0 0 20u {vdd})
 rsupply src vdd 10
 crail vdd 0 200p

@@ -1,7 +1,5 @@
 * ramp: supply switched on in 10 ns through 10 ohm
 .include spice/papwell_clamp.spice
-.param vdd=1.8
-
 vsupply src 0 pwl(0 0 10n {vdd})
 rsupply src vdd 10
 vsense vdd vclamp 0

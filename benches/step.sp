@@ -1,7 +1,5 @@
 * step: 300 mV rail step with a 1 ns edge on a settled supply
 .include spice/papwell_clamp.spice
-.param vdd=1.8
-
 * powered up in 20 us and left to settle, so the step at 60 us starts from standby
 vsupply src 0 pwl(0 0 20u {vdd} 60u {vdd} 60.001u {vdd+0.3})
 rsupply src vdd 1

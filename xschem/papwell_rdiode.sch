@@ -8,8 +8,8 @@ C {devices/iopin.sym} -240 -60 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -240 20 0 0 {name=p3 lab=VSS}
 T {D_R, eight n+ stripes 2 x 60 um in the substrate;
 about 1000 um of perimeter carries 1.3 A near 1 V.
-perim is left at 0 and rs_int set, see the kit notes in the
-failure log; dropping the sidewall current only raises the peak} -40 -160 0 0 0.2 0.2 {}
+perim is left at 0 and rs_int set, see the failure log;
+dropping the sidewall current only raises the peak} -40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 0 2 0 {name=D1
 model=diode_pw2nd_05v5
 area=120
