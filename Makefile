@@ -3,7 +3,7 @@ CELLS := papwell_detector papwell_bigfet papwell_rdiode
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/home
 
-.PHONY: all netlists signoff test pytest clean
+.PHONY: all netlists signoff test pytest parasitics clean
 
 all: netlists
 
@@ -20,9 +20,13 @@ signoff: netlists
 	signoff run signoff/papwell.toml
 
 pytest:
-	python3 -m pytest -q tests
+	python3 -m pytest -q -p no:cacheprovider tests
 
 test: pytest signoff
 
 clean:
 	rm -rf build
+
+# side bench outside CI: the kit's bipolars in place of D_P at ss_cold
+parasitics: netlists
+	bash benches/parasitics/run.sh build/parasitics

@@ -37,13 +37,16 @@ def crossing(time, value, level, index):
 
 
 def first_window(time, current, level):
-    """Start and end of the first interval in which current is at or above level."""
+    """Start and end of the first interval in which current is at or above level.
+
+    A record that never reaches the level gives an empty window at its end.
+    """
     above = current >= level
     if above[0]:
         raise MeasureError("current is above the level at the start of the record")
     rises = np.flatnonzero(~above[:-1] & above[1:])
     if rises.size == 0:
-        raise MeasureError(f"current never reaches {level:g} A")
+        return time[-1], time[-1]
     start = crossing(time, current, level, rises[0])
     falls = np.flatnonzero(above[:-1] & ~above[1:])
     falls = falls[falls >= rises[0]]

@@ -43,7 +43,6 @@ def test_first_window_trapezoid():
 
 
 @pytest.mark.parametrize("points, message", [
-    ([(0, 0), (1e-6, 9e-3), (2e-6, 0)], "never reaches"),
     ([(0, 0), (1e-6, 20e-3), (2e-6, 15e-3)], "still above"),
     ([(0, 12e-3), (1e-6, 0), (2e-6, 0)], "at the start"),
 ])
@@ -215,3 +214,11 @@ def test_step_record_ending_at_step(tmp_path):
     write_wave(tmp_path / "step.txt", time, np.full_like(time, 3e-6), np.full_like(time, 0.02), np.full_like(time, 1.8))
     with pytest.raises(MeasureError):
         figures.step(tmp_path)
+
+
+def test_first_window_never_reached():
+    time = np.linspace(0, 2e-6, 201)
+    current = np.interp(time, [0, 1e-6, 2e-6], [0, 9e-3, 0])
+    start, end = figures.first_window(time, current, 10e-3)
+    assert end - start == 0.0
+    assert start == pytest.approx(2e-6)

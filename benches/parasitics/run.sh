@@ -1,0 +1,108 @@
+#!/usr/bin/env bash
+set -eu
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+benches="$root/benches/parasitics"
+detector="$root/build/xschem/papwell_detector.spice"
+out=${1:-build/parasitics}
+variants="designed pnp npn_drive npn_vdd"
+
+mkdir -p "$out"
+rm -f "$out/results.md"
+out=$(cd "$out" && pwd)
+test -s "$detector" || { echo "parasitics: $detector missing, run make netlists first" >&2; exit 1; }
+
+# detector without D_P
+# D_P is cut out and its deep n-well diode is moved onto node DNW, so that every
+# construction can tie the deep n-well where its own layout puts it.
+awk '
+    skip && /^\+/ { bad = 1 }
+    { skip = 0 }
+    toupper($1) ~ /^X/ && / sky130_fd_pr__diode_pw2nd_05v5 / { dp++; skip = 1; next }
+    toupper($1) ~ /^X/ && / sky130_fd_pr__model__parasitic__diode_ps2dn / {
+        dn++
+        if (toupper($3) != "DRIVE") bad = 1
+        $3 = "DNW"
+    }
+    toupper($1) == ".ENDS" { print "xdp DRIVE GATE DNW VDD VSS papwell_dp" }
+    { print }
+    END { exit (dp == 1 && dn == 1 && !bad) ? 0 : 1 }
+' "$detector" > "$out/papwell_detector_cut.spice" || {
+    echo "parasitics: $detector has no single pw2nd D_P over a ps2dn deep n-well on DRIVE" >&2
+    exit 1
+}
+
+# ngspice set-up
+cat > "$out/.spiceinit" <<EOF
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( \$sourcepath '$root' )
+EOF
+
+# simulations, two at a time
+run() {
+    rm -f "$out/$1.txt"
+    (cd "$out" && SPICE_USERINIT_DIR="$out" ngspice -b "$benches/$1.sp" > "$1.log" 2>&1) || {
+        echo "parasitics: $1: ngspice failed, see $out/$1.log" >&2
+        return 1
+    }
+}
+failed=0
+set -- $variants
+while [ $# -gt 0 ]; do
+    run "$1" & first=$!
+    second=""
+    if [ $# -gt 1 ]; then run "$2" & second=$!; fi
+    wait "$first" || failed=1
+    if [ -n "$second" ]; then wait "$second" || failed=1; shift; fi
+    shift
+done
+[ "$failed" = 0 ] || exit 1
+
+# figures
+PYTHONPATH="$root/benches" python3 - "$out" $variants <<'EOF'
+import os
+import sys
+
+import numpy as np
+
+from figures import MeasureError, first_window, load, release_time
+
+STOP = 20e-6
+LEVEL = 10e-3
+CONSTRUCTION = {
+    "designed": "pw2nd diode, deep n-well on DRIVE (as drawn)",
+    "pnp": "p+ in n-well, pnp_05v5_W3p40L3p40 m=43, collector on VSS",
+    "npn_drive": "n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on DRIVE",
+    "npn_vdd": "n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on VDD",
+}
+
+folder, variants = sys.argv[1], sys.argv[2:]
+rows = []
+for name in variants:
+    try:
+        time, wave = load(os.path.join(folder, f"{name}.txt"), ["current", "gate", "drive", "vdd"])
+        if time[-1] < STOP * (1 - 1e-9):
+            raise MeasureError(f"record ends at {time[-1]:g} s, before {STOP:g} s")
+        peak = float(np.max(wave["current"]))
+        # a complete record that stays below the level is an on-time of zero, not a failed measure
+        if peak < LEVEL:
+            t_on = "0 (below 10 mA)"
+        else:
+            start, end = first_window(time, wave["current"], LEVEL)
+            t_on = f"{(end - start) * 1e9:.1f}"
+        release = release_time(time, wave["current"], 1e-3) * 1e6
+    except MeasureError as error:
+        print(f"parasitics: {name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    rows.append(f"| {name} | {CONSTRUCTION[name]} | {t_on} | {np.max(wave['gate']):.3f} | {peak * 1e3:.1f} | {release:.2f} |")
+
+lines = ["| Variant | D_P construction | t_on (ns) | Peak GATE (V) | Peak clamp current (mA) | Release below 1 mA (us) |",
+         "|---|---|---|---|---|---|", *rows]
+with open(os.path.join(folder, "results.md"), "w") as table:
+    table.write("\n".join(lines) + "\n")
+print("\n".join(lines))
+EOF

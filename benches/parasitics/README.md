@@ -1,0 +1,60 @@
+# Parasitic bipolar bench
+
+D_P in the detector couples DRIVE to GATE. It is drawn as n+ in an isolated p-well (diode_pw2nd_05v5, 500 um2), with the p-well on DRIVE, the n+ on GATE and a deep n-well under it that is tied to DRIVE. In silicon every junction diode of this kind is the emitter junction of a vertical bipolar transistor. This testbench swaps D_P in copies of the detector for the PDK's own bipolar models and repeats the 10 ns ramp of `benches/ramp.sp` on each copy, to show where the current of M_P ends up. The product netlist keeps the pw2nd diode, and the bench is not part of CI.
+
+## Constructions
+
+| Variant | Deck | D_P modelled as | Emitter | Base | Collector | Emitter area |
+|---|---|---|---|---|---|---|
+| designed | `designed.sp` | sky130_fd_pr__diode_pw2nd_05v5, as netlisted | | | | 500 um2 |
+| pnp | `pnp.sp` | sky130_fd_pr__pnp_05v5_W3p40L3p40, m=43 | DRIVE | GATE | VSS | 497 um2 |
+| npn_drive | `npn_drive.sp` | sky130_fd_pr__npn_05v5_W1p00L1p00, m=500 | GATE | DRIVE | DRIVE | 500 um2 |
+| npn_vdd | `npn_vdd.sp` | sky130_fd_pr__npn_05v5_W1p00L1p00, m=500 | GATE | DRIVE | VDD | 500 um2 |
+
+The pnp variant is the p+ in n-well construction. Its n-well is GATE and its collector is the substrate, so it has no deep n-well. The two npn variants are the n+ in isolated p-well construction, with the deep n-well as collector. In npn_drive the deep n-well is tied to DRIVE as in the design, which shorts base and collector. The npn_vdd variant ties the deep n-well to VDD instead, as an earlier version of the plan did.
+
+The designed variant uses the netlist from `build/xschem/papwell_detector.spice` unchanged. For the other variants `run.sh` cuts the pw2nd diode out of that netlist, moves the cathode of the deep n-well diode (ps2dn) onto a node DNW and places a subcircuit `papwell_dp` in the site of D_P, which each deck defines. The pnp deck shorts DNW to VSS. The npn decks tie DNW to the collector and connect the kit cell's substrate pin to the collector as well, because the netlist's ps2dn diode already models the deep n-well to substrate junction.
+
+The kit's bipolar subcircuits take a `mult` parameter, but it only scales their mismatch terms and does not multiply the device. The ngspice instance multiplier `m` does multiply it, so the decks use `m`. A run with 43 repeated pnp instances gave the same figures as `m=43` to every printed digit.
+
+## Corner and models
+
+Every deck runs at ss, -40 C, res low and cap low, with the supply ramped from 0 to 1.62 V in 10 ns through 10 ohm and a 20 us transient. The PDK files are included one by one instead of through `.lib ... ss`, which loads nominal resistors and the legacy discrete models. No device here uses the legacy models. The designed row agrees with the ramp figures that signoff reports at ss_cold.
+
+## Running
+
+After `make netlists`, run
+
+```
+bash benches/parasitics/run.sh build/parasitics
+```
+
+The folder argument is optional and defaults to `build/parasitics`. The script runs two ngspice processes at a time and leaves the logs, the waveforms and `results.md` in that folder. It exits non-zero when ngspice fails, when a waveform is missing or ends before 20 us, or when a figure cannot be measured.
+
+| Figure | Definition |
+|---|---|
+| t_on | length of the first window in which the clamp current is at or above 10 mA |
+| Peak GATE | highest GATE voltage over the record |
+| Peak clamp current | highest current drawn from the supply by the clamp |
+| Release | time from the start of the ramp until the clamp current stays below 1 mA |
+
+A complete record whose current never reaches 10 mA is reported as an on-time of 0.
+
+## Results
+
+From `make parasitics` (which calls `run.sh`) on 2026-12-23, on the schematic netlists with zero diode perimeter:
+
+| Variant | D_P construction | t_on (ns) | Peak GATE (V) | Peak clamp current (mA) | Release below 1 mA (us) |
+|---|---|---|---|---|---|
+| designed | pw2nd diode, deep n-well on DRIVE (as drawn) | 689.5 | 0.721 | 21.9 | 0.91 |
+| pnp | p+ in n-well, pnp_05v5_W3p40L3p40 m=43, collector on VSS | 0 (below 10 mA) | 0.669 | 7.9 | 0.58 |
+| npn_drive | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on DRIVE | 655.4 | 0.719 | 21.3 | 0.88 |
+| npn_vdd | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on VDD | 1270.3 | 0.716 | 20.1 | 2.46 |
+
+## Consequences for the design
+
+Drawn as p+ in an n-well, D_P would send most of the current of M_P to the substrate. GATE then peaks about 50 mV lower, and at this corner the BigFET never sinks 10 mA, which fails the 500 ns on-time limit of `ramp_on_time`. D_P must therefore stay n+ in an isolated p-well.
+
+With the deep n-well tied to DRIVE, the parasitic npn works as a diode-connected transistor and all of its emitter current reaches GATE. The on-time drops by about 5 % against the pw2nd model and stays above the limit, so the chosen construction holds.
+
+Tying the deep n-well to VDD turns the npn into an emitter follower from VDD. It supplies GATE with gain, which nearly doubles the on-time and lengthens the release. Note that this row depends on the kit cell chosen, because the cell's p-well to deep n-well capacitance, which lies between DRIVE and VDD here, scales with m. A run with sky130_fd_pr__npn_05v5_W1p00L2p00 and m=250 gave 1050 ns, against 663 ns for the same cell with the deep n-well on DRIVE. A DC operating point of the npn_vdd deck at 1.62 V also drew 0.79 uA of standby current against 0.11 uA for the designed deck, because the npn multiplies the bleed current of R_B into GATE. The DRIVE tie of the design avoids both effects.

@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry is a failure met while the clamp was designed or simulated, with its cause and the fix that was made.
+
+## BigFET instance has no model bin
+
+A single nfet_01v8 of 8000 um in 400 fingers stopped ngspice with "could not find a valid modelname". The kit's nfet_01v8 bins are chosen by the total width of the instance, and the widest bin ends at 1010 um. The BigFET is now eight instances of 1000 um (50 fingers of 20 um each), which also gives each its own mismatch draw.
+
+## Forward-biased kit diodes stall the transient
+
+The first 10 ns ramp at tt needed five minutes for 100 ns and then stopped with "timestep too small" at DRIVE. The series resistance of diode_pw2nd_05v5 (and of diode_pd2nw_05v5) is written as `rs_int = 981e-12`, which ngspice applies against the area in square micrometres under the kit's `scale=1u`. That leaves about 2e-12 ohm between the terminal and the junction, so the current through any source next to a conducting diode is quantised in steps of 15 to 30 uA and Newton iteration cannot settle once D_P conducts. A copy of the model with no series resistance ran normally.
+
+Every pw2nd and pd2nw instance now sets `rs_int` on the instance (981 and 600, in ohm square micrometres), which is the parameter that the kit's own ESD diode variants override. D_P then has about 2 ohm and each D_R stripe about 8 ohm. The extra resistance only raises the -2 kV peak. The deep n-well diode (model__parasitic__diode_ps2dn) has its series resistance as a literal, so it cannot be mended this way. It is reverse biased except under negative stress, where no stall was seen.
+
+## Sidewall capacitance step at 0.1 V forward
+
+With the series resistance mended, the 20 us power-up still stopped at 5.26 us ("timestep too small" at D_P's internal node) with D_P exactly 0.10 V forward, and the -2 kV pulse crawled for minutes with DRIVE held at -0.267 V. Both voltages are the knee fcs times php of a sidewall junction (0.5 x 0.2 V for pw2nd, 0.5 x 0.535 V for the deep n-well diode), where the level-3 diode's sidewall charge changes form. Setting perim to zero on D_P alone let the power-up finish in 3 s.
+
+Every diode of the design is now given its area and a zero perimeter. The sidewall is about 4 % of D_P's saturation current and a smaller share of its capacitance. On D_R it is about 18 % of the current, so dropping it raises the -2 kV peak, which keeps the figure conservative. The drawn perimeters stay in the schematic comments for the layout.
+
+## Measurement error on a clamp that never conducts
+
+With D_P reversed (the planted fault) the ramp bench found no 10 mA crossing, and the measurement script exited with an error. The sign-off counts an error as a crash, not as a caught fault. A complete 20 us record whose current never reaches 10 mA now gives an on-time of 0 ns, which fails ramp_on_time as it should. A record that starts or ends above the level still raises an error.
+
+## Step figures from a record that ends at the step
+
+A unit test found that a step record ending at 60 us gave zero gate lift and zero recovery time and passed both rows. The settling time now needs the record to run at least 2 us past the step, and every peak figure fails when the maximum lies on the last sample, which is the mark of a record cut short.
+
+## Detector without a standby bleed
+
+Without R_B, D_P carried only M_P's off-state current in standby. At ff, 1.98 V and 85 C it sat 10 mV forward, so M_P's source-drain and gate-drain voltages were 1.970 V of the 1.98 V rail and the diode insertion did nothing. R_B (about 12 Mohm of res_xhigh_po from VDD to DRIVE) now holds D_P 255 mV forward there and 391 mV at tt, for about 115 nA of standby current. The standby bench prints M_P's headroom, and the project row standby_driver_headroom holds it at 150 mV or more at every corner.
+
+## Deep n-well on VDD keeps the clamp on
+
+With D_P's deep n-well on VDD, as first planned, the parasitic npn of the isolated p-well has its collector on VDD and feeds GATE with gain. The bipolar side bench (`make parasitics`, with the kit's npn_05v5 in place of D_P) gave a release of 2.46 us at ss, -40 C against 0.91 us for the diode. A copy of the same decks moved to ff, 1.98 V, 85 C, res high and run once outside the bench left the clamp sinking more than 10 mA at the end of the 20 us record. The deep n-well is now tied to DRIVE, which shorts the npn's base and collector. In that copy the release is then 4.02 us against 4.10 us for the diode model.
