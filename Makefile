@@ -3,7 +3,7 @@ CELLS := papwell_detector papwell_bigfet papwell_rdiode
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/home
 
-.PHONY: all netlists signoff test pytest parasitics clean
+.PHONY: all netlists signoff test pytest hbm-corners parasitics plots clean
 
 all: netlists
 
@@ -22,7 +22,19 @@ signoff: netlists
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-test: pytest signoff
+# stand-in for hbm_pos_peak and hbm_neg_peak, which the full run refuses (see signoff/pending):
+# every corner must report both rows met
+CORNERS := tt ss_cold ss_hot ff_hot
+hbm-corners: netlists
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/papwell.toml hbm_pos hbm_neg --corner $$corner --out build/hbm_corners/$$corner \
+	    > build/hbm_corners.$$corner.log 2>&1 || { cat build/hbm_corners.$$corner.log; exit 1; }; \
+	  grep -E '^(hbm_pos|hbm_neg) |^row hbm_(pos|neg)_peak' build/hbm_corners.$$corner.log; \
+	  test $$(grep -cE '^row hbm_(pos|neg)_peak, met on the schematic' build/hbm_corners.$$corner.log) -eq 2 || \
+	    { echo "hbm-corners: a peak row is not met at $$corner"; exit 1; }; \
+	done
+
+test: pytest hbm-corners signoff
 
 clean:
 	rm -rf build
@@ -30,3 +42,10 @@ clean:
 # side bench outside CI: the kit's bipolars in place of D_P at ss_cold
 parasitics: netlists
 	bash benches/parasitics/run.sh build/parasitics
+
+# datasheet plots, from one run of each bench they show
+plots: netlists
+	signoff sim signoff/papwell.toml ramp --corner ss_cold --out build/plots/ramp_ss_cold
+	signoff sim signoff/papwell.toml ramp --corner ff_hot --out build/plots/ramp_ff_hot
+	signoff sim signoff/papwell.toml hbm_pos --corner tt --out build/plots/hbm_pos_tt
+	python3 doc/plots.py

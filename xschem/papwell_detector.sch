@@ -52,8 +52,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 370 0 0 {name=l13 lab=TIMER}
 C {devices/lab_pin.sym} 120 430 0 0 {name=l14 lab=VSS}
-T {D_C, reverse biased, about 1.3 pF;
-over ten times M_P's gate capacitance} 140 440 0 0 0.2 0.2 {}
+T {D_C, reverse biased, 1.3 pF near 0 V and 0.85 pF at 1.8 V;
+ten times M_P's gate at the start of a ramp, where coupling counts} 140 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1
 L=0.25
 W=60
