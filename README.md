@@ -44,13 +44,13 @@ Every figure below is from the schematic netlists with the kit's models and is u
 | row | limit | worst | at | source |
 |---|---|---|---|---|
 | clamp_typical, +2 kV peak at tt | at most 4.5 V | 2.11 V | tt | schematic, make signoff |
-| hbm_pos_peak, +2 kV peak | at most 4.5 V | 2.29 V | ss_cold | schematic, make hbm-corners |
+| hbm_pos_peak, +2 kV peak | at most 4.5 V | 2.28 V | ss_cold | schematic, make hbm-corners |
 | hbm_neg_peak, -2 kV peak | at most 3 V | 1.70 V | ss_cold | schematic, make hbm-corners |
 | ramp_on_time, 10 mA window on a 10 ns ramp | at least 500 ns | 689 ns | ss_cold | schematic, make signoff |
 | ramp_release, below 1 mA after the ramp | at most 5 us | 4.10 us | ff_hot | schematic, make signoff |
 | powerup_current, 20 us power-up | at most 100 uA | 0.68 uA | ss_hot | schematic, make signoff |
-| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 86 mV | ff_hot | schematic, make signoff |
-| step_recovery, within 1 uA of standby | at most 2 us | 0.22 us | ss_hot | schematic, make signoff |
+| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88 mV | ff_hot | schematic, make signoff |
+| step_recovery, within 1 uA of standby | at most 2 us | 0.014 us | ss_hot | schematic, make signoff |
 | standby_typical | at most 300 nA | 120 nA | tt | schematic, make signoff |
 | standby_mismatch, 30 fixed-seed samples | at most 300 nA | 120.3 nA | tt, sample 14 | schematic, make signoff |
 | standby_fast_hot | at most 40 uA | 154 nA | ff_hot | schematic, make signoff |

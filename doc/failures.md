@@ -33,3 +33,7 @@ Without R_B, D_P carried only M_P's off-state current in standby. At ff, 1.98 V 
 ## Deep n-well on VDD keeps the clamp on
 
 With D_P's deep n-well on VDD, as first planned, the parasitic npn of the isolated p-well has its collector on VDD and feeds GATE with gain. The bipolar side bench (`make parasitics`, with the kit's npn_05v5 in place of D_P) gave a release of 2.46 us at ss, -40 C against 0.91 us for the diode. A copy of the same decks moved to ff, 1.98 V, 85 C, res high and run once outside the bench left the clamp sinking more than 10 mA at the end of the 20 us record. The deep n-well is now tied to DRIVE, which shorts the npn's base and collector. In that copy the release is then 4.02 us against 4.10 us for the diode model.
+
+## Trapezoidal ringing after the rail step
+
+The clamp current after the 1 ns step alternated from one time step to the next between about 0.4 and 1.1 uA at ff_hot, so the recovery time depended on where the ringing crossed the 1 uA band (0.04 to 0.22 us over the corners). That is the trapezoidal rule ringing on the stiff rail and junction capacitances, not a circuit response. Every bench now runs with `method=gear` (the `[spice]` options of the sign-off configuration), which gives a smooth decay and a recovery of 0.012 to 0.014 us. The other figures moved by less than 1 %.
