@@ -36,4 +36,4 @@ With D_P's deep n-well on VDD, as first planned, the parasitic npn of the isolat
 
 ## Trapezoidal ringing after the rail step
 
-The clamp current after the 1 ns step alternated from one time step to the next between about 0.4 and 1.1 uA at ff_hot, so the recovery time depended on where the ringing crossed the 1 uA band (0.04 to 0.22 us over the corners). That is the trapezoidal rule ringing on the stiff rail and junction capacitances, not a circuit response. Every bench now runs with `method=gear` (the `[spice]` options of the sign-off configuration), which gives a smooth decay and a recovery of 0.012 to 0.014 us. The other figures moved by less than 1 %.
+The clamp current after the 1 ns step alternated from one time step to the next between about 0.4 and 1.1 uA at ff_hot, so the recovery time depended on where the ringing crossed the 1 uA band (0.04 to 0.22 us over the corners). That is the trapezoidal rule ringing on the stiff rail and junction capacitances, not a circuit response. Every bench now runs with `method=gear` (the `[spice]` options of the sign-off configuration), which gives a smooth decay and a recovery of 0.012 to 0.014 us. The other figures moved by 2 % or less (the gate lift most, from 86.4 to 87.7 mV at ff_hot).
