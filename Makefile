@@ -9,7 +9,7 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem needs its own folder under HOME, and one undo file per run
+# xschem needs its own folder under HOME, and keeps undo in memory so parallel runs never collide
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc \
