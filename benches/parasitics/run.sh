@@ -88,12 +88,8 @@ for name in variants:
         if time[-1] < STOP * (1 - 1e-9):
             raise MeasureError(f"record ends at {time[-1]:g} s, before {STOP:g} s")
         peak = float(np.max(wave["current"]))
-        # a complete record that stays below the level is an on-time of zero, not a failed measure
-        if peak < LEVEL:
-            t_on = "0 (below 10 mA)"
-        else:
-            start, end = first_window(time, wave["current"], LEVEL)
-            t_on = f"{(end - start) * 1e9:.1f}"
+        start, end = first_window(time, wave["current"], LEVEL)
+        t_on = f"{(end - start) * 1e9:.1f}"
         release = release_time(time, wave["current"], 1e-3) * 1e6
     except MeasureError as error:
         print(f"parasitics: {name}: {error}", file=sys.stderr)

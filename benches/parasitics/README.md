@@ -38,7 +38,7 @@ The folder argument is optional and defaults to `build/parasitics`. The script r
 | Peak clamp current | highest current drawn from the supply by the clamp |
 | Release | time from the start of the ramp until the clamp current stays below 1 mA |
 
-A complete record whose current never reaches 10 mA is reported as an on-time of 0.
+A complete record whose current never reaches 10 mA is reported as an on-time of 0, as in the ramp bench.
 
 ## Results
 
@@ -47,7 +47,7 @@ From `make parasitics` (which calls `run.sh`) on 2026-12-23, on the schematic ne
 | Variant | D_P construction | t_on (ns) | Peak GATE (V) | Peak clamp current (mA) | Release below 1 mA (us) |
 |---|---|---|---|---|---|
 | designed | pw2nd diode, deep n-well on DRIVE (as drawn) | 689.5 | 0.721 | 21.9 | 0.91 |
-| pnp | p+ in n-well, pnp_05v5_W3p40L3p40 m=43, collector on VSS | 0 (below 10 mA) | 0.669 | 7.9 | 0.58 |
+| pnp | p+ in n-well, pnp_05v5_W3p40L3p40 m=43, collector on VSS | 0.0 | 0.669 | 7.9 | 0.58 |
 | npn_drive | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on DRIVE | 655.4 | 0.719 | 21.3 | 0.88 |
 | npn_vdd | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on VDD | 1270.3 | 0.716 | 20.1 | 2.46 |
 
