@@ -57,4 +57,4 @@ Drawn as p+ in an n-well, D_P would send most of the current of M_P to the subst
 
 With the deep n-well tied to DRIVE, the parasitic npn works as a diode-connected transistor and all of its emitter current reaches GATE. The on-time drops by about 5 % against the pw2nd model and stays above the limit, so the chosen construction holds.
 
-Tying the deep n-well to VDD turns the npn into an emitter follower from VDD. It supplies GATE with gain, which nearly doubles the on-time and lengthens the release. Note that this row depends on the kit cell chosen, because the cell's p-well to deep n-well capacitance, which lies between DRIVE and VDD here, scales with m. A run with sky130_fd_pr__npn_05v5_W1p00L2p00 and m=250 gave 1050 ns, against 663 ns for the same cell with the deep n-well on DRIVE. A DC operating point of the npn_vdd deck at 1.62 V also drew 0.79 uA of standby current against 0.11 uA for the designed deck, because the npn multiplies the bleed current of R_B into GATE. The DRIVE tie of the design avoids both effects.
+Tying the deep n-well to VDD turns the npn into an emitter follower from VDD. It supplies GATE with gain, which nearly doubles the on-time and lengthens the release. Note that this row depends on the kit cell chosen, because the cell's p-well to deep n-well capacitance, which lies between DRIVE and VDD here, scales with m. A run outside this bench with sky130_fd_pr__npn_05v5_W1p00L2p00 and m=250, made before the diode perimeters were set to zero, gave 1050 ns, against 663 ns for the same cell with the deep n-well on DRIVE. A DC operating point of the npn_vdd deck at 1.62 V, from the same earlier netlist, also drew 0.79 uA of standby current against 0.11 uA for the designed deck, because the npn multiplies the bleed current of R_B into GATE. The DRIVE tie of the design avoids both effects.
