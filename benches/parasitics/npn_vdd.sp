@@ -1,19 +1,5 @@
 papwell parasitics: D_P as the parasitic npn, deep n-well on VDD
-* ss, -40 C, res and cap low
-* the kit's legacy discrete models (corners/ss.spice) are left out because no device here uses them
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
-.temp -40
-.param vdd=1.62
+.include benches/parasitics/ss_cold.spice
 
 .include build/xschem/papwell_bigfet.spice
 .include build/xschem/papwell_rdiode.spice

@@ -19,7 +19,7 @@ The kit's bipolar subcircuits take a `mult` parameter, but it only scales their 
 
 ## Corner and models
 
-Every deck runs at ss, -40 C, res low and cap low, with the supply ramped from 0 to 1.62 V in 10 ns through 10 ohm and a 20 us transient. The PDK files are included one by one instead of through `.lib ... ss`, which loads nominal resistors and the legacy discrete models. No device here uses the legacy models. The designed row agrees with the ramp figures that signoff reports at ss_cold.
+Every deck runs at ss, -40 C, res low and cap low, with the supply ramped from 0 to 1.62 V in 10 ns through 10 ohm and a 20 us transient. The PDK files are included one by one from `ss_cold.spice`, which every deck shares, instead of through `.lib ... ss`, which loads nominal resistors and the legacy discrete models. No device here uses the legacy models. The designed row agrees with the ramp figures that signoff reports at ss_cold.
 
 ## Running
 
