@@ -3,7 +3,7 @@ CELLS := papwell_detector papwell_bigfet papwell_rdiode
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/home
 
-.PHONY: all netlists signoff test pytest hbm-corners parasitics plots clean
+.PHONY: all netlists signoff test pytest parasitics plots clean
 
 all: netlists
 
@@ -22,19 +22,7 @@ signoff: netlists
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-# stand-in for hbm_pos_peak and hbm_neg_peak, which the full run refuses (see signoff/pending):
-# every corner must report both rows met
-CORNERS := tt ss_cold ss_hot ff_hot
-hbm-corners: netlists
-	@for corner in $(CORNERS); do \
-	  signoff sim signoff/papwell.toml hbm_pos hbm_neg --corner $$corner --out build/hbm_corners/$$corner \
-	    > build/hbm_corners.$$corner.log 2>&1 || { cat build/hbm_corners.$$corner.log; exit 1; }; \
-	  grep -E '^(hbm_pos|hbm_neg) |^row hbm_(pos|neg)_peak' build/hbm_corners.$$corner.log; \
-	  test $$(grep -cE '^row hbm_(pos|neg)_peak, met on the schematic' build/hbm_corners.$$corner.log) -eq 2 || \
-	    { echo "hbm-corners: a peak row is not met at $$corner"; exit 1; }; \
-	done
-
-test: pytest hbm-corners signoff
+test: pytest signoff
 
 clean:
 	rm -rf build

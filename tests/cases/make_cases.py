@@ -18,7 +18,8 @@ def write(name, time, *values):
     columns = []
     for value in values:
         columns += [time, value]
-    np.savetxt(HERE / name, np.column_stack(columns), fmt="% .9e", delimiter=" ")
+    np.savetxt(HERE / name, np.column_stack(columns), fmt="% .9e", delimiter=" ",
+               header="made by tests/cases/make_cases.py", comments="# ")
 
 
 # hbm_pos: vdd peaks at 3.1 V, then 4.2 V

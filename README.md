@@ -39,13 +39,13 @@ The clamp has two ports, VDD and VSS. Every cell shares the substrate with VSS.
 
 ## Results
 
-Every figure below is from the schematic netlists with the kit's models and is untrimmed. Nothing is drawn yet, so no figure comes from an extracted layout or from the behavioural model. The figures of every row but the two HBM peaks are from `make signoff` (the sign-off run of `signoff/papwell.toml`) on 2026-12-23. The HBM peaks are from `make hbm-corners` on the same day, because the sign-off run refuses those rows (see Open items). Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot.
+Every figure below is from the schematic netlists with the kit's models and is untrimmed. Nothing is drawn yet, so no figure comes from an extracted layout or from the behavioural model. The figures of every row but the two HBM peaks are from `make signoff` (the sign-off run of `signoff/papwell.toml`) on 2026-12-23. The HBM peaks are from `signoff sim` runs of hbm_pos and hbm_neg at each corner on the same day, made before the locked HBM rows carried their reason for an unpowered deck. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
 | clamp_typical, +2 kV peak at tt | at most 4.5 V | 2.11 V | tt | schematic, make signoff |
-| hbm_pos_peak, +2 kV peak | at most 4.5 V | 2.28 V | ss_cold | schematic, make hbm-corners |
-| hbm_neg_peak, -2 kV peak | at most 3 V | 1.70 V | ss_cold | schematic, make hbm-corners |
+| hbm_pos_peak, +2 kV peak | at most 4.5 V | 2.28 V | ss_cold | schematic, signoff sim |
+| hbm_neg_peak, -2 kV peak | at most 3 V | 1.70 V | ss_cold | schematic, signoff sim |
 | ramp_on_time, 10 mA window on a 10 ns ramp | at least 500 ns | 689 ns | ss_cold | schematic, make signoff |
 | ramp_release, below 1 mA after the ramp | at most 5 us | 4.10 us | ff_hot | schematic, make signoff |
 | powerup_current, 20 us power-up | at most 100 uA | 0.68 uA | ss_hot | schematic, make signoff |
@@ -70,7 +70,7 @@ The plots are made by `make plots` (`doc/plots.py`) from one `signoff sim` run o
 
 ## Open items
 
-`signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. The behavioural model and its agreement row, the layouts of papwell_detector and papwell_bigfet with their DRC, LVS and extracted runs, the layout fault and the remaining corner crossings are not built yet. The two HBM peak rows are met at every corner but are refused by `signoff run` because their decks never use the corner's supply. A human-body-model pulse hits an unpowered rail, and the locked rows carry no reason saying so, so those rows stay open with a reason that starts with 'tool:' and `make hbm-corners` stands in for them.
+`signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. The behavioural model and its agreement row, the layouts of papwell_detector and papwell_bigfet with their DRC, LVS and extracted runs, the layout fault and the remaining corner crossings are not built yet.
 
 ## Use
 
@@ -80,15 +80,14 @@ On a fresh machine, `bash .ci/run` installs what the tests use and runs them. Af
 
 ```
 make signoff     # netlists from the schematics, then signoff run on signoff/papwell.toml
-make test        # unit tests, the HBM stand-in at every corner, then make signoff
+make test        # unit tests, then make signoff
 ```
 
 | target | what it does |
 |---|---|
 | `make netlists` | netlists the three xschem cells into `build/xschem` |
 | `make signoff` | the sign-off run, every bench at every locked corner, the mismatch run and the planted faults |
-| `make test` | pytest, `make hbm-corners`, then `make signoff` |
-| `make hbm-corners` | hbm_pos and hbm_neg at every corner through `signoff sim`, failing unless both rows are met |
+| `make test` | pytest, then `make signoff` |
 | `make parasitics` | the side bench in which the kit's bipolars stand in for D_P at ss, -40 C (`benches/parasitics/README.md`) |
 | `make plots` | the datasheet plots in `doc/img` |
 
