@@ -82,21 +82,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 120 0 0 {name=l19 lab=DRIVE}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l20 lab=GATE}
-T {D_P, p-well on DRIVE in its own deep n-well;
+T {D_P, p-well on DRIVE in its own deep n-well, also on DRIVE,
+so the parasitic npn has base and collector shorted;
 500 um2 drops under 0.8 V at 20 uA cold.
 perim is left at 0 and rs_int set on every diode,
 see the failure log; the sidewall is 4 % of this junction} 340 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 320 300 0 0 {name=D3
-model=model__parasitic__diode_ps2dn
-area=900
-perim=0
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l21 lab=DRIVE}
-C {devices/lab_pin.sym} 320 330 0 0 {name=l22 lab=VSS}
-T {deep n-well under D_P, tied to DRIVE
-so the parasitic npn has base and collector shorted.
-perim 0, as on every diode here} 340 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 450 0 0 {name=R5
 L=7
 model=res_xhigh_po_0p35
