@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Papwell was reviewed before design work began, by working concrete cases through it at the worst corner. R1 to R8 are the findings of that review. R9 and R10 came from a second reading of the plan and the specification, and both were shown by simulation before the circuit was changed. Figures are from the schematic netlists, in the run named beside each.
+The plan of Papwell was reviewed before design work began, by working concrete cases through it at the worst corner. R1 to R8 are the findings of that review. R9 and R10 came from a second reading of the plan and the specification, and both were shown by simulation before the circuit was changed. R11 to R15 came from a review of the first circuit, by simulation of copies of its schematics at tt. Figures are from the schematic netlists, in the run named beside each.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,28 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - With D_P's deep n-well on VDD the parasitic npn feeds GATE from VDD with gain, so the release is longer in silicon than the diode model shows, and the release row has a maximum.
      - The deep n-well is tied to DRIVE, which shorts the npn's base and collector. Its junction to the substrate is in the netlist on DRIVE (model__parasitic__diode_ps2dn, 900 um2).
      - ``make parasitics``: with the deep n-well on VDD the release at ss, -40 C grows from 0.91 to 2.46 us. A copy of that bench at ff_hot left the clamp above 10 mA at 20 us with the VDD tie and gave 4.02 us with the DRIVE tie.
+   * - R11
+     - serious
+     - The drawn detector as Magic hands it to ngspice, with the drawn diode perimeters and no series-resistance setting. A schematic copy carrying exactly that gave D_P 6 mV forward and GATE at 0 V at tt while about 150 nA of bleed flowed, and the powerup, standby and step benches stopped near 5 us at D_P's sidewall knee.
+     - The drawn detector is simulated from a netlist of the project's own (``layout/diode_settings.py``), which is Magic's netlist with each kit diode given the schematic's settings for its model (zero perimeter and ``rs_int``). signoff's lvs does not compare a diode's perimeter.
+     - standby_driver_headroom and every other row on the extracted detector in CI; ``tests/test_diode_settings.py`` (a known netlist in and out, an unparsed diode line fails).
+   * - R12
+     - serious
+     - D_N, the deep n-well's junction to the substrate (model__parasitic__diode_ps2dn), has no layout device outside the photodiode marker, so lvs of the drawn detector fails with one device in the schematic and none in the layout.
+     - D_N has left the detector schematic. The capacitance extraction carries the deep n-well's wiring capacitance on DRIVE, not its junction.
+     - lvs of papwell_detector in CI. A side run on the schematic with and without D_N (``signoff sim`` of ramp and hbm_neg, 2026-12-23): at ss_cold the on-time is 689.46 and 689.44 ns, the release 0.905 us in both, and the -2 kV peak 1.702 and 1.733 V. At ff_hot the -2 kV peak is 1.475 and 1.500 V and the release 4.100 and 4.099 us. Only the -2 kV peak moves, by 2 %, because D_N no longer conducts from VSS to DRIVE.
+   * - R13
+     - moderate
+     - A power-up faster than the 20 us ramp turns the clamp on (33 mA for a 2 us ramp and 2.5 uA for a 5 us ramp at tt), and a user with a fast supply has no figure to design against.
+     - The datasheet is to state the shortest power-up ramp that stays within 100 uA at each locked corner.
+     - Not built yet. Pending (``review_powerup_ramp``), with the datasheet.
+   * - R14
+     - moderate
+     - Standby current is almost all bleed through R_B, and ngspice drops res_xhigh_po's temperature coefficient, so the simulated leakage against temperature is flat where silicon's is not.
+     - The behavioural model carries the coefficient, and the datasheet says which curve is the model's.
+     - Not built yet. Pending (``model_bench``).
+   * - R15
+     - minor
+     - The HBM stand-in target repeated what the sign-off judges. The HBM rows were pending only because their locked rows gave no reason for a deck without a supply.
+     - The locked HBM rows now give that reason. The stand-in target and its two pending rows are gone.
+     - hbm_pos_peak and hbm_neg_peak in ``signoff run`` at every locked corner.
