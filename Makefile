@@ -2,12 +2,18 @@ export PDK ?= sky130A
 CELLS := papwell_detector papwell_bigfet papwell_rdiode
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/home
+DRAWN := papwell_detector papwell_bigfet
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CONFIGS := papwell_bigfet papwell_detector papwell
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists signoff test pytest parasitics plots clean
+.PHONY: all netlists layout signoff test pytest parasitics crossings plots clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+layout: $(DRAWN:%=build/gds/%.gds) build/sim/papwell_detector.spice
 
 # xschem needs its own folder under HOME, and keeps undo in memory so parallel runs never collide
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -16,8 +22,26 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(abspath build/xschem)' $<
 	@test -s $@
 
-signoff: netlists
-	signoff run signoff/papwell.toml
+# each layout script writes its GDS into the folder it runs in
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@
+
+# the drawn detector is simulated from Magic's netlist with the schematic's diode settings,
+# because Magic's own diode lines stall ngspice. The extraction runs with sim empty, since
+# signoff refuses a configuration whose own netlist does not exist yet.
+build/extracted/papwell_detector.spice: build/gds/papwell_detector.gds build/xschem/papwell_detector.spice signoff/papwell_detector.toml
+	signoff extract -D sim= signoff/papwell_detector.toml papwell_detector
+
+build/sim/papwell_detector.spice: build/extracted/papwell_detector.spice build/xschem/papwell_detector.spice layout/diode_settings.py
+	@mkdir -p build/sim
+	python3 layout/diode_settings.py build/xschem/papwell_detector.spice $< > $@.tmp
+	mv $@.tmp $@
+
+# every configuration runs, and the target fails if any of them fails
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
@@ -31,9 +55,14 @@ clean:
 parasitics: netlists
 	bash benches/parasitics/run.sh build/parasitics
 
+# crossings of process, supply, temperature and passives that the locked corners leave out, outside CI
+crossings: netlists layout
+	bash benches/crossings/run.sh build/crossings
+
 # datasheet plots, from one run of each bench they show
-plots: netlists
+plots: netlists layout
 	signoff sim signoff/papwell.toml ramp --corner ss_cold --out build/plots/ramp_ss_cold
 	signoff sim signoff/papwell.toml ramp --corner ff_hot --out build/plots/ramp_ff_hot
 	signoff sim signoff/papwell.toml hbm_pos --corner tt --out build/plots/hbm_pos_tt
 	python3 doc/plots.py
+	$(PYTHON_EXE) doc/layout_plots.py $(DRAWN)

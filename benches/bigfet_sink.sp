@@ -1,0 +1,22 @@
+* bigfet_sink: BigFET drain voltage while it sinks 1 A with its gate at the supply
+* a 1.5 kV ramp behind the HBM bench's 1.5 kohm gives 1 A with a 10 ns edge
+vstress src 0 pwl(0 0 10n 1.5k 200n 1.5k)
+rstress src drain 1.5k
+crail drain 0 200p
+vsense drain fet 0
+
+* 200 ohm is about the detector's output resistance with M_P fully on at ss, -40 C
+vgate bias 0 {vdd}
+rgate bias gate 200
+
+xdut fet gate 0 papwell_bigfet
+
+.option num_threads=1
+.control
+save v(drain) v(gate) i(vsense)
+tran 0.1n 200n
+meas tran vdrain_v max v(drain) from=10n to=200n
+meas tran isink_a avg i(vsense) from=100n to=200n
+wrdata bigfet_sink.txt v(drain) v(gate) i(vsense)
+.endc
+.end

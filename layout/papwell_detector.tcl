@@ -1,0 +1,197 @@
+drc off
+load papwell_detector -silent
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# tap strip with one band of contacts, li over it and metal 1 unless told otherwise
+proc strip {tap contact x1 y1 x2 y2 {metal 1}} {
+    rect $tap $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li $x1 $y1 $x2 $y2
+    if {$metal} {
+        rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+        rect m1 $x1 $y1 $x2 $y2
+    }
+}
+
+proc ring {tap contact x1 y1 x2 y2 width {metal 1}} {
+    strip $tap $contact $x1 $y1 $x2 [expr {$y1 + $width}] $metal
+    strip $tap $contact $x1 [expr {$y2 - $width}] $x2 $y2 $metal
+    strip $tap $contact $x1 $y1 [expr {$x1 + $width}] $y2 $metal
+    strip $tap $contact [expr {$x2 - $width}] $y1 $x2 $y2 $metal
+}
+
+proc mcon_at {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+}
+
+proc via1_at {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+}
+
+# li to metal 2
+proc stack_at {x y} {
+    mcon_at $x $y
+    via1_at $x $y
+}
+
+# the generators draw about the cell's origin, so each device is placed by its centre
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set b [box values]
+    set halfwidth [expr {([lindex $b 2] - [lindex $b 0]) / 2}]
+    set halfheight [expr {([lindex $b 3] - [lindex $b 1]) / 2}]
+    move to [expr {[magic::u2i $x] - $halfwidth}]i [expr {[magic::u2i $y] - $halfheight}]i
+    select clear
+}
+
+proc label_port {name layer x1 y1 x2 y2 index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+# outline and ground ring
+set width 70.8
+set height 77.11
+set tap 0.41
+
+# D_P in its isolated p-well, whose deep n-well and n-well ring are on DRIVE
+set dp_x 15.55
+set dp_y 13.05
+set well_x1 0.71
+set well_y1 0.71
+set well_x2 30.39
+set well_y2 25.39
+set band 1.43
+
+# D_C is held by the right edge of its guard ring, 4.5 um of n-well spacing above the deep n-well
+set dc_w 32
+set dc_l 45
+set dc_x [expr {43.11 - $dc_w / 2.0 - 1.2}]
+set dc_y 52.7
+
+# M_P in its n-well on VDD
+set mp_x 37.055
+set mp_y 15.0
+
+# resistors, all on the substrate
+set rb_x0 45.13
+set rb_y 49.96
+set rt_x0 42.5
+set rt_leg 14.6
+
+# both ends of a four-leg snake sit at its foot, so the straps hold whatever the leg length
+set rt_head 6.56
+set rt_y [expr {$rt_head + $rt_leg / 2 + 0.3}]
+set pitch 3.32
+set rg_x 32.5
+set rg_y 6.59
+
+ring psd psc 0 0 $width $height $tap
+
+# devices
+place dp sky130_fd_pr__diode_pw2nd_05v5 $dp_x $dp_y w 25 l 20
+place dc sky130_fd_pr__diode_pd2nw_05v5 $dc_x $dc_y w $dc_w l $dc_l
+place mp sky130_fd_pr__pfet_01v8 $mp_x $mp_y w 10 l 0.25 nf 6
+place rg sky130_fd_pr__res_xhigh_po_0p35 $rg_x $rg_y l 7 guard 0
+
+# every segment is folded in four legs, and the three bends add 1.59 um to Magic's length
+for {set i 0} {$i < 8} {incr i} {
+    place rb$i sky130_fd_pr__res_xhigh_po_0p35 [expr {$rb_x0 + $i * $pitch}] $rb_y l 49.6 nx 4 snake 1 guard 0
+}
+for {set i 0} {$i < 4} {incr i} {
+    place rt$i sky130_fd_pr__res_xhigh_po_0p35 [expr {$rt_x0 + $i * $pitch}] $rt_y l $rt_leg nx 4 snake 1 guard 0
+}
+
+# isolated p-well
+rect dnwell [expr {$well_x1 + 0.4}] [expr {$well_y1 + 0.4}] [expr {$well_x2 - 0.4}] [expr {$well_y2 - 0.4}]
+rect nwell $well_x1 $well_y1 $well_x2 [expr {$well_y1 + $band}]
+rect nwell $well_x1 [expr {$well_y2 - $band}] $well_x2 $well_y2
+rect nwell $well_x1 $well_y1 [expr {$well_x1 + $band}] $well_y2
+rect nwell [expr {$well_x2 - $band}] $well_y1 $well_x2 $well_y2
+ring nsd nsc [expr {$well_x1 + 0.51}] [expr {$well_y1 + 0.51}] [expr {$well_x2 - 0.51}] [expr {$well_y2 - 0.51}] $tap 0
+set drive_tap [expr {$well_x2 - 0.51 - $tap / 2}]
+rect li [expr {$dp_x + 12.84}] 16.5 [expr {$well_x2 - 0.51}] 19.5
+
+# series straps at the segment heads
+for {set i 0} {$i < 7} {incr i} {
+    set x [expr {$rb_x0 + $i * $pitch}]
+    rect li [expr {$x + 1.07}] [expr {$rb_y - 25.9}] [expr {$x + 2.25}] [expr {$rb_y - 24.5}]
+}
+for {set i 0} {$i < 3} {incr i} {
+    set x [expr {$rt_x0 + $i * $pitch}]
+    rect li [expr {$x + 1.07}] [expr {$rt_head - 0.8}] [expr {$x + 2.25}] [expr {$rt_head + 0.6}]
+}
+
+# GATE from the cathode plate of D_P to R_G and out on the west side
+rect m2 0 10.6 [expr {$rg_x + 0.4}] 11.6
+foreach x {5 9 13 17 21 25} {
+    via1_at $x 11.1
+}
+via1_at $rg_x 11.1
+rect li [expr {$rg_x - 0.175}] 0.2 [expr {$rg_x + 0.175}] 1.5
+
+# VDD from the sources of M_P, R_T and R_B, out on the east side
+rect m2 [expr {$mp_x - 1.8}] 11.75 $width 12.25
+foreach offset {-1.62 -0.54 0.54 1.62} {
+    via1_at [expr {$mp_x + $offset}] 12.0
+}
+set rt_vdd [expr {$rt_x0 + 3 * $pitch + 1.245}]
+stack_at $rt_vdd $rt_head
+rect m2 [expr {$rt_vdd - 0.25}] [expr {$rt_head - 0.2}] [expr {$rt_vdd + 0.25}] 12.25
+set rb_vdd [expr {$rb_x0 + 7 * $pitch + 1.245}]
+stack_at $rb_vdd [expr {$rb_y - 25.0}]
+rect m2 [expr {$rb_vdd - 0.25}] 11.75 [expr {$rb_vdd + 0.25}] [expr {$rb_y - 24.8}]
+
+# body of M_P to its outer sources
+rect li [expr {$mp_x - 1.705}] [expr {$mp_y + 4.9}] [expr {$mp_x - 1.535}] [expr {$mp_y + 5.8}]
+rect li [expr {$mp_x + 1.535}] [expr {$mp_y - 5.8}] [expr {$mp_x + 1.705}] [expr {$mp_y - 4.9}]
+
+# DRIVE from the drains of M_P to the wells of D_P and the end of R_B
+rect m2 [expr {$drive_tap - 0.25}] 17.75 [expr {$rb_x0 - 1.0}] 18.25
+foreach offset {-1.08 0 1.08} {
+    via1_at [expr {$mp_x + $offset}] 18.0
+}
+stack_at $drive_tap 18.0
+set rb_drive [expr {$rb_x0 - 1.245}]
+stack_at $rb_drive [expr {$rb_y - 25.0}]
+rect m2 [expr {$rb_drive - 0.25}] 17.75 [expr {$rb_drive + 0.25}] [expr {$rb_y - 24.8}]
+
+# TIMER from the gates of M_P to the end of R_T and the n-well ring of D_C
+set timer_x 40.7
+set ring_y [expr {$dc_y - $dc_l / 2.0 - 0.425}]
+rect m1 [expr {$mp_x - 0.955}] [expr {$mp_y + 5.205}] [expr {$timer_x + 0.2}] [expr {$mp_y + 5.435}]
+rect m1 [expr {$mp_x - 1.495}] [expr {$mp_y - 5.435}] [expr {$timer_x + 0.2}] [expr {$mp_y - 5.205}]
+set rt_timer [expr {$rt_x0 - 1.245}]
+mcon_at $rt_timer $rt_head
+rect m1 [expr {$timer_x - 0.2}] [expr {$rt_head - 0.2}] $rt_timer [expr {$rt_head + 0.2}]
+
+# the metal stops 0.115 um above the ring contact to stay 0.28 um clear of the anode plate
+rect m1 [expr {$timer_x - 0.2}] [expr {$rt_head - 0.2}] [expr {$timer_x + 0.2}] [expr {$ring_y + 0.115}]
+rect li [expr {$timer_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$timer_x + 0.2}] [expr {$ring_y + 0.085}]
+rect mcon [expr {$timer_x - 0.085}] [expr {$ring_y - 0.085}] [expr {$timer_x + 0.085}] [expr {$ring_y + 0.085}]
+
+# anode plate and guard ring of D_C to the ground ring
+set plate_x1 [expr {$dc_x - $dc_w / 2.0 + 0.03}]
+set plate_y2 [expr {$dc_y + $dc_l / 2.0}]
+rect m1 [expr {$plate_x1 + 8}] [expr {$plate_y2 - 0.1}] [expr {$plate_x1 + 32}] $height
+rect m1 0 [expr {$dc_y - 12}] [expr {$plate_x1 + 0.2}] [expr {$dc_y + 12}]
+rect li [expr {$plate_x1 + 3}] [expr {$plate_y2 + 1.03}] 38 [expr {$height - 0.2}]
+
+# ports
+label_port VDD m2 [expr {$width - 0.5}] 11.75 $width 12.25 1
+label_port GATE m2 0 10.6 0.5 11.6 2
+label_port VSS m1 30 0 40 $tap 3
+
+select top cell
+gds write papwell_detector.gds
+quit -noprompt

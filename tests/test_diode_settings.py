@@ -1,0 +1,43 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "layout" / "diode_settings.py"
+
+
+def run(schematic, extracted):
+    return subprocess.run([sys.executable, str(SCRIPT), str(CASES / schematic), str(CASES / extracted)],
+                          capture_output=True, text=True)
+
+
+def test_known_netlist():
+    result = run("diode_settings_schematic.spice", "diode_settings_extracted.spice")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == (CASES / "diode_settings_expected.spice").read_text()
+    assert result.stderr == ""
+
+
+@pytest.mark.parametrize("schematic, extracted, message", [
+    ("diode_settings_schematic.spice", "diode_settings_unparsed.spice", "two nodes and a kit diode model"),
+    ("diode_settings_schematic.spice", "diode_settings_no_area.spice", "no area"),
+    ("diode_settings_schematic.spice", "diode_settings_other_model.spice",
+     "sky130_fd_pr__diode_pw2nd_05v5_lvt is not in the schematic"),
+    ("diode_settings_disagree.spice", "diode_settings_extracted.spice", "disagree"),
+    ("diode_settings_no_rs_int.spice", "diode_settings_extracted.spice", "gives no rs_int"),
+])
+def test_refused(schematic, extracted, message):
+    result = run(schematic, extracted)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_argument():
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "diode_settings_schematic.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
