@@ -33,7 +33,7 @@ def ramp(corner):
     bottom.set_ylabel("clamp current (mA)")
     bottom.set_xlabel("time (us)")
     bottom.set_xlim(0, 6)
-    top.set_title(f"10 ns supply ramp through 10 ohm, {corner}, schematic")
+    top.set_title(f"10 ns ramp through 10 ohm, {corner}, drawn core extracted")
     figure.tight_layout()
     figure.savefig(IMAGES / f"ramp_{corner}.png", dpi=90)
 
@@ -47,7 +47,7 @@ def hbm(corner):
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage (V)")
     axis.legend(fontsize=8)
-    axis.set_title(f"+2 kV human-body-model pulse, {corner}, schematic")
+    axis.set_title(f"+2 kV HBM pulse, {corner}, drawn core extracted")
     figure.tight_layout()
     figure.savefig(IMAGES / f"hbm_pos_{corner}.png", dpi=90)
 
