@@ -90,34 +90,25 @@ def test_missing_crossing_fails(runs, tmp_path, capsys):
     assert not output.exists()
 
 
-@pytest.mark.parametrize("case, words", [
-    ("bad_header.csv", "header"),
-    ("empty.csv", "header"),
-    ("not_a_number.csv", "not finite"),
-    ("text_value.csv", "not a number"),
-    ("cut_line.csv", "fields"),
-    ("row_missing.csv", "no value for row headroom"),
-    ("unknown_row.csv", "no [[spec]] row 'gain'"),
-    ("other_crossing.csv", "not from slow_cold"),
-    ("wrong_unit.csv", "unit"),
+@pytest.mark.parametrize("target, case, words", [
+    ("values.csv", "bad_header.csv", "header"),
+    ("values.csv", "empty.csv", "header"),
+    ("values.csv", "not_a_number.csv", "not finite"),
+    ("values.csv", "text_value.csv", "not a number"),
+    ("values.csv", "cut_line.csv", "fields"),
+    ("values.csv", "row_missing.csv", "no value for row headroom"),
+    ("values.csv", "unknown_row.csv", "no [[spec]] row 'gain'"),
+    ("values.csv", "other_crossing.csv", "not from slow_cold"),
+    ("values.csv", "wrong_unit.csv", "unit"),
+    ("table.md", "unknown_label.md", "matches 0 [[spec]] rows"),
+    ("table.md", "not_measured.md", "row leak_typical was not measured"),
 ])
-def test_garbled_values_fail(runs, tmp_path, capsys, case, words):
-    shutil.copy(CASES / "garbled" / case, runs / "slow_cold" / "spec" / "values.csv")
+def test_garbled_input_fails(runs, tmp_path, capsys, target, case, words):
+    shutil.copy(CASES / "garbled" / case, runs / "slow_cold" / "spec" / target)
     output = tmp_path / "crossings.md"
     code, error = make_table(runs, output, capsys)
     assert code == 1 and words in error
     assert not output.exists()
-
-
-@pytest.mark.parametrize("case, words", [
-    ("unknown_label.md", "matches 0 [[spec]] rows"),
-    ("not_measured.md", "row leak_typical was not measured"),
-])
-def test_garbled_status_fails(runs, tmp_path, capsys, case, words):
-    shutil.copy(CASES / "garbled" / case, runs / "slow_cold" / "spec" / "table.md")
-    output = tmp_path / "crossings.md"
-    code, error = make_table(runs, output, capsys)
-    assert code == 1 and words in error
 
 
 def test_missing_config_fails(runs, tmp_path, capsys):
