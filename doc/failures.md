@@ -37,3 +37,33 @@ With D_P's deep n-well on VDD, as first planned, the parasitic npn of the isolat
 ## Trapezoidal ringing after the rail step
 
 The clamp current after the 1 ns step alternated from one time step to the next between about 0.4 and 1.1 uA at ff_hot, so the recovery time depended on where the ringing crossed the 1 uA band (0.04 to 0.22 us over the corners). That is the trapezoidal rule ringing on the stiff rail and junction capacitances, not a circuit response. Every bench now runs with `method=gear` (the `[spice]` options of the sign-off configuration), which gives a smooth decay and a recovery of 0.012 to 0.014 us. The other figures moved by 2 % or less (the gate lift most, from 86.4 to 87.7 mV at ff_hot).
+
+## Magic's diode lines stall the drawn detector
+
+Magic writes each drawn kit diode with its drawn perimeter and without `rs_int`, which brings back both stalls above (the series resistance near 1e-12 ohm and the sidewall knee at 0.1 V forward). The drawn detector is therefore simulated from `build/sim/papwell_detector.spice`, which `layout/diode_settings.py` makes from Magic's netlist. The script gives each kit diode the zero perimeter and the `rs_int` that the schematic gives its model (pd2nw 600 and pw2nd 981) and changes nothing else, so areas, nodes and parasitic capacitors stay as Magic extracted them. It stops on a diode line it cannot read, on a diode model that the schematic lacks, and on schematic instances of one model that disagree. This is a simulator workaround. signoff's lvs does not compare a diode's perimeter, so the netlist still matches the schematic.
+
+`signoff extract` refused the detector's configuration while that netlist did not exist yet. The configuration names it through `[vars] sim`, and the build extracts with `-D sim=` before the script writes it.
+
+## D_C's n-well lengthens the timer
+
+With the detector drawn, the release at ff_hot grew from 4.10 to 5.11 us, past the 5 us limit. Magic extracts about 0.26 pF from TIMER to the substrate, almost all of it the area capacitance of D_C's n-well (1919 um2 at 120 aF/um2), which the schematic never had. That is about 20 % more timer capacitance at the same R_T. D_C is now 1440 um2 (32 x 45 um) in both views, which gives 669 ns of on-time at ss_cold and a release of 4.15 us at ff_hot on the extracted detector. A run on the schematic alone now has about 20 % less timer capacitance than the drawn detector.
+
+## Spacing on the drawn blocks
+
+In the detector, the metal 1 of the TIMER contact on D_C's n-well ring came within 0.245 um of D_C's wide anode plate (met1.3b). It now stops 0.28 um clear. In the BigFET, the GATE stub on metal 2 was 0.25 um from the VSS trunk, which is wider than 3 um and needs 0.28 um (m2.3ab in KLayout, met2.3b in Magic). It is now 0.35 um away.
+
+## Gate contacts of the BigFET fingers
+
+At L 0.15 um the kit's nfet_01v8 generator contacts only every other finger at each end, even with both `topc` and `botc` set, so half the fingers were fed from one end. The layout script draws the missing row of poly contacts, so every finger is contacted at both ends.
+
+## One cell definition for identical generator calls
+
+Generator calls with the same parameters share one cell definition, so erasing the drain contacts of one instance erased them in all eight. The layout fault flattens that one instance in place before it removes the contacts of its middle drain stripe.
+
+## Body resistance of the extracted BigFET
+
+With the BigFET extracted, the -2 kV peak at ss_cold fell from 1.73 to 1.06 V. The layout did not cause it. The kit's nfet_01v8 adds a fixed body resistance (rbdb and rbsb, 50 ohm) to every device whatever its width, and Magic extracts 400 fingers where the schematic has eight instances, so the body resistance in the netlist is fifty times lower and the drain junction conducts more. At ss, -40 C with the drain at -1 V, one W 1000 nf 50 device carried 6.45 mA and fifty W 20 devices carried 134 mA. Neither figure stands for the real substrate resistance. The README gives both, and the schematic's 1.73 V is the one to design against.
+
+## Circuit faults that no longer reached the simulation
+
+Once papwell.toml simulated the extracted detector, the two circuit faults (D_P reversed and R_T at a tenth of its length) still patched only the schematic, which the run no longer simulates. Each patch now makes the same slip in the layout script as well, so both views agree and lvs still matches, and the fault's build remakes the detector's netlist from the patched layout.
