@@ -26,17 +26,17 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - serious
      - The shortest on-time pairs slow transistors with low timer resistance. A corner of slow transistors with high resistance shows 0.74 of the true worst on-time, so CI would pass a design 23 % short.
      - The locked corners pair slow transistors with res low and fast ones with res high.
-     - ss_cold, ss_hot and ff_hot in CI. The remaining crossings (ss with res high, ff at 1.62 V, ff at -40 C) come with the corner work and are listed as pending (``crossings``).
+     - ss_cold, ss_hot and ff_hot in CI, and ``make crossings`` outside CI at the ten crossings that they leave out (ss with res high at both temperatures and supplies, ff with res low, ff at 1.62 V, ff at -40 C and 1.98 V, tt at -40 C and 85 C), with the drawn core extracted. Every row is met at every crossing. The shortest on-time there is 952 ns (ss, -40 C, res high), so ss_cold with res low (669 ns) stays the binding corner. Its table is ``doc/crossings.md`` (2026-12-23).
    * - R4
      - serious
      - A gate strap left open at one end cannot fail LVS, because every finger is strapped at both ends.
      - The layout fault removes the drain contacts of one finger, which floats that drain.
-     - Pending with the BigFET layout (``fault_bigfet_drain_contacts``).
+     - Fault ``bigfet_drain_contacts`` in papwell_bigfet's configuration, with ``fails = "lvs"``. It is caught in ``signoff run`` (two devices in the layout against one in the schematic at the floated drain).
    * - R5
      - moderate
      - The +2 kV budget credited M_P alone and ignored the Cgd coupling that lifts GATE first. With D_P reversed only that coupling is left, and its peak lies too close to the 4.5 V limit for hbm_pos to catch the fault reliably.
      - The reversed-D_P fault is judged on ramp_on_time, where coupling alone never holds 10 mA for 500 ns.
-     - Fault ``dp_reversed`` with ``fails = "spec:ramp_on_time"``. The model's agreement row is pending with the model.
+     - Fault ``dp_reversed`` with ``fails = "spec:ramp_on_time"``, planted in the detector's layout and schematic alike. The model's agreement row is pending with the model.
    * - R6
      - moderate
      - An R_G of 250 kohm gives R_G C_G of 2.8 us, which with the longer timer of R1 pushes the release at ff_hot past 5 us.
@@ -46,7 +46,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - moderate
      - res_high_po is 325 ohm per square, so the planned R_G area was three times too small.
      - R_G and R_T are res_xhigh_po (2 kohm per square).
-     - The area row of papwell_detector's own configuration comes with its layout (``layout_detector``).
+     - Row detector_area in papwell_detector's configuration, at most 6000 um2. The drawn detector is 5496 um2 (``signoff run``, 2026-12-23).
    * - R8
      - moderate
      - The on-time margin was placed at ff_hot, the easiest corner, with extra margin for the resistor temperature coefficient that ngspice drops. That coefficient makes the cold on-time and the hot release pessimistic, not optimistic.
@@ -66,7 +66,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - serious
      - The drawn detector as Magic hands it to ngspice, with the drawn diode perimeters and no series-resistance setting. A schematic copy carrying exactly that gave D_P 6 mV forward and GATE at 0 V at tt while about 150 nA of bleed flowed, and the powerup, standby and step benches stopped near 5 us at D_P's sidewall knee.
      - The drawn detector is simulated from a netlist of the project's own (``layout/diode_settings.py``), which is Magic's netlist with each kit diode given the schematic's settings for its model (zero perimeter and ``rs_int``). signoff's lvs does not compare a diode's perimeter.
-     - standby_driver_headroom and every other row on the extracted detector in CI; ``tests/test_diode_settings.py`` (a known netlist in and out, an unparsed diode line fails).
+     - standby_driver_headroom and every other row on the extracted detector in CI (headroom 263 mV at ff_hot, ``signoff run``, 2026-12-23); ``tests/test_diode_settings.py`` (a known netlist in and out, an unparsed diode line fails).
    * - R12
      - serious
      - D_N, the deep n-well's junction to the substrate (model__parasitic__diode_ps2dn), has no layout device outside the photodiode marker, so lvs of the drawn detector fails with one device in the schematic and none in the layout.

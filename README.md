@@ -10,55 +10,92 @@ VDD ──┬───────────┬──────────�
       │           │              │                  │           │
 TIMER ├───────────┤ gate         │        BigFET ───┤ gate      D_R
       D_C         │ drain = DRIVE├──┐               │ source    │ anode
-      │           D_P (anode)       │ deep n-well   │           │
-      │           │ cathode = GATE  D_N             │           │
-      │           ├── R_G ──┐       │               │           │
-VSS ──┴───────────┴─────────┴───────┴───────────────┴───────────┴──
+      │           D_P (anode, p-well and deep n-well on DRIVE)  │
+      │           │ cathode = GATE                  │           │
+      │           ├── R_G ──┐                       │           │
+VSS ──┴───────────┴─────────┴───────────────────────┴───────────┴──
 ```
 
 The clamp has two ports, VDD and VSS. Every cell shares the substrate with VSS.
 
-| cell | view | ports | contents |
+| cell | views | ports | contents |
 |---|---|---|---|
-| papwell_detector | xschem schematic | VDD GATE VSS | R_T, D_C, M_P, D_P with its deep n-well junction D_N, R_G, R_B |
-| papwell_bigfet | xschem schematic | VDD GATE VSS | eight nfet_01v8 of 1000 um at L 0.15 um |
+| papwell_detector | xschem schematic, Magic layout | VDD GATE VSS | R_T, D_C, M_P, D_P, R_G, R_B |
+| papwell_bigfet | xschem schematic, Magic layout | VDD GATE VSS | eight nfet_01v8 of 1000 um at L 0.15 um |
 | papwell_rdiode | xschem schematic | VDD VSS | eight diode_pw2nd_05v5 stripes |
-| papwell_clamp | hand-written SPICE | VDD VSS | the three cells and the estimated wire loads |
+| papwell_clamp | hand-written SPICE | VDD VSS | the three cells, the GATE route and the reverse diode's rail straps |
 
 | device | kit device | size |
 |---|---|---|
-| R_T | res_xhigh_po_0p35 | four segments of 60 um, about 1.8 Mohm |
-| D_C | diode_pd2nw_05v5, reverse biased | 1800 um2 |
+| R_T | res_xhigh_po_0p35 | four segments of 60 um, each folded in four legs |
+| D_C | diode_pd2nw_05v5, reverse biased | 1440 um2 (32 x 45 um) |
 | M_P | pfet_01v8 | W 60 um in six fingers, L 0.25 um |
-| D_P | diode_pw2nd_05v5 in an isolated p-well, deep n-well on DRIVE | 500 um2 |
-| D_N | model__parasitic__diode_ps2dn (deep n-well to substrate) | 900 um2 |
+| D_P | diode_pw2nd_05v5 in an isolated p-well, deep n-well on DRIVE | 500 um2 (25 x 20 um) |
 | R_G | res_xhigh_po_0p35 | 7 um, about 50 kohm |
-| R_B | res_xhigh_po_0p35 | eight segments of 200 um, about 12 Mohm |
+| R_B | res_xhigh_po_0p35 | eight segments of 200 um, each folded in four legs, about 12 Mohm |
 | BigFET | nfet_01v8 | 8 x 1000 um, 20 um fingers, L 0.15 um |
 | D_R | diode_pw2nd_05v5 | eight stripes of 2 x 60 um |
 
+The deep n-well's junction to the substrate is not in the netlist, because the kit has no layout device for it. The extraction carries its wiring capacitance on DRIVE. Dropping it from the schematic raised the -2 kV peak at ss_cold from 1.70 to 1.73 V and moved the ramp figures by under 0.1 % (design review, R12).
+
+## Layout
+
+The detector and the BigFET are drawn by the Magic scripts `layout/papwell_detector.tcl` and `layout/papwell_bigfet.tcl` with the kit's device generators, placed and strapped by hand. `make layout` builds their GDS into `build/gds`. Each has a configuration of its own (`signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml`), in which it is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS.
+
+| block | size | area | limit |
+|---|---|---|---|
+| papwell_detector | 71.0 x 77.4 um | 5496 um2 | 6000 um2 |
+| papwell_bigfet | 51.5 x 182.6 um | 9413 um2 | 15000 um2 |
+
+The BigFET stacks its eight instances in one column. Metal 1 and metal 2 straps take each instance's sources to the VSS trunk on the left and its drains to the VDD trunk on the right, and every finger's gate is contacted at both ends. A p+ guard ring on VSS surrounds the array. The straps come to 0.037 ohm per net from the trunk to the farthest finger (hand figure, since the extraction carries capacitance only), which holds only if the level above joins each trunk along its length. In the detector, D_C takes the north-west corner and R_B the east side. D_P sits in its deep n-well ring in the south-west corner, with M_P, R_G and R_T between it and R_B, so TIMER and GATE stay short. GATE leaves on metal 2 at the west edge and VDD at the east edge.
+
+![papwell_detector](doc/img/papwell_detector.png) ![papwell_bigfet](doc/img/papwell_bigfet.png)
+
+Magic's netlist of a drawn kit diode does not simulate in ngspice (tool notes on drawn kit diodes). The detector is therefore simulated from `build/sim/papwell_detector.spice`, which `layout/diode_settings.py` makes in the build from Magic's netlist by giving each kit diode the schematic's zero perimeter and series resistance (`doc/failures.md`).
+
 ## Results
 
-Every figure below is from the schematic netlists with the kit's models and is untrimmed. Nothing is drawn yet, so no figure comes from an extracted layout or from the behavioural model. The figures of every row but the two HBM peaks are from `make signoff` (the sign-off run of `signoff/papwell.toml`) on 2026-12-23. The HBM peaks are from `signoff sim` runs of hbm_pos and hbm_neg at each corner on the same day, made before the locked HBM rows carried their reason for an unpowered deck. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot.
+Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with the detector and the BigFET extracted from their layouts (capacitance only) and the reverse diode from its schematic, which signoff reports as "met on the schematic" because one cell is still a schematic. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the table below is from `make signoff` on 2026-12-23 (the sign-off run of `signoff/papwell.toml`, SIGNOFF OPEN with only model_agreement open).
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| clamp_typical, +2 kV peak at tt | at most 4.5 V | 2.11 V | tt | schematic, make signoff |
-| hbm_pos_peak, +2 kV peak | at most 4.5 V | 2.28 V | ss_cold | schematic, signoff sim |
-| hbm_neg_peak, -2 kV peak | at most 3 V | 1.70 V | ss_cold | schematic, signoff sim |
-| ramp_on_time, 10 mA window on a 10 ns ramp | at least 500 ns | 689 ns | ss_cold | schematic, make signoff |
-| ramp_release, below 1 mA after the ramp | at most 5 us | 4.10 us | ff_hot | schematic, make signoff |
-| powerup_current, 20 us power-up | at most 100 uA | 0.68 uA | ss_hot | schematic, make signoff |
-| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88 mV | ff_hot | schematic, make signoff |
-| step_recovery, within 1 uA of standby | at most 2 us | 0.014 us | ss_hot | schematic, make signoff |
-| standby_typical | at most 300 nA | 120 nA | tt | schematic, make signoff |
-| standby_mismatch, 30 fixed-seed samples | at most 300 nA | 120.3 nA | tt, sample 14 | schematic, make signoff |
-| standby_fast_hot | at most 40 uA | 154 nA | ff_hot | schematic, make signoff |
-| standby_driver_headroom (project row), M_P's voltages below the rail | at least 150 mV | 263 mV | ff_hot | schematic, make signoff |
+| clamp_typical, +2 kV peak at tt | at most 4.5 V | 2.11 V | tt | extracted core, make signoff |
+| hbm_pos_peak, +2 kV peak | at most 4.5 V | 2.28 V | ss_cold | extracted core, make signoff |
+| hbm_neg_peak, -2 kV peak | at most 3 V | 1.06 V | ss_cold | extracted core, make signoff |
+| ramp_on_time, 10 mA window on a 10 ns ramp | at least 500 ns | 669 ns | ss_cold | extracted core, make signoff |
+| ramp_release, below 1 mA after the ramp | at most 5 us | 4.15 us | ff_hot | extracted core, make signoff |
+| powerup_current, 20 us power-up | at most 100 uA | 0.87 uA | ff_hot | extracted core, make signoff |
+| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88 mV | ff_hot | extracted core, make signoff |
+| step_recovery, within 1 uA of standby | at most 2 us | 0.012 us | ff_hot | extracted core, make signoff |
+| standby_typical | at most 300 nA | 120.5 nA | tt | extracted core, make signoff |
+| standby_mismatch, 30 fixed-seed samples | at most 300 nA | 120.9 nA | tt, sample 24 | extracted core, make signoff |
+| standby_fast_hot | at most 40 uA | 155.5 nA | ff_hot | extracted core, make signoff |
+| standby_driver_headroom (project row), M_P's voltages below the rail | at least 150 mV | 263 mV | ff_hot | extracted core, make signoff |
 | model_agreement | at most 10 % | not built | | |
-| hbm_pos_stretch, +2 kV peak at tt (stretch) | at most 4.0 V | 2.11 V | tt | schematic, make signoff |
+| hbm_pos_stretch, +2 kV peak at tt (stretch) | at most 4.0 V | 2.11 V | tt | extracted core, make signoff |
+
+The drawn blocks' own rows are from `make signoff` on the same day (the runs of `signoff/papwell_detector.toml` and `signoff/papwell_bigfet.toml`, both SIGNOFF PASS), on their extracted layouts at tt, ss_cold and ff_hot.
+
+| row | limit | worst | at |
+|---|---|---|---|
+| detector_gate_drive, GATE 500 ns into the 10 ns ramp, BigFET as the load | at least 0.70 V | 0.712 V | ss_cold (its only corner) |
+| detector_gate_sink, BigFET current at the same instant | at least 10 mA | 18.6 mA | ss_cold |
+| bigfet_sink_drain, drain voltage at 1 A with the gate at the supply | at most 1.0 V | 0.112 V | ff_hot |
 
 Standby current is almost all bleed through R_B (about 115 nA at tt). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
+
+The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to the substrate that the schematic does not have, so the drawn timer is slower (D_C was shrunk from 1800 to 1440 um2 for it, `doc/failures.md`). The -2 kV peak falls because the kit's transistor model gives each of the 400 extracted fingers the body resistance that the schematic gives each of its eight instances. The schematic's 1.73 V is the figure to design against there. The table below compares the two at the outer corners, from the same `make signoff` run and from `signoff sim --schematic --samples 0` of every bench on the same day.
+
+| figure | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
+|---|---|---|---|---|
+| +2 kV peak | 2.28 V | 2.28 V | 1.92 V | 1.91 V |
+| -2 kV peak | 1.73 V | 1.06 V | 1.50 V | 0.91 V |
+| on-time | 544 ns | 669 ns | 2944 ns | 3692 ns |
+| release | 0.73 us | 0.89 us | 3.31 us | 4.15 us |
+| power-up peak | 0.63 uA | 0.81 uA | 0.65 uA | 0.87 uA |
+| gate lift | 84.4 mV | 84.7 mV | 88.2 mV | 88.0 mV |
+| step recovery | 0.012 us | 0.012 us | 0.013 us | 0.012 us |
+| driver headroom | 550 mV | 550 mV | 263 mV | 263 mV |
 
 ![10 ns ramp at ss_cold](doc/img/ramp_ss_cold.png)
 
@@ -66,34 +103,38 @@ Standby current is almost all bleed through R_B (about 115 nA at tt). The 10 ns 
 
 ![+2 kV pulse at tt](doc/img/hbm_pos_tt.png)
 
-The plots are made by `make plots` (`doc/plots.py`) from one `signoff sim` run of each bench shown, and are from the schematic.
+The plots are made by `make plots` (`doc/plots.py` and `doc/layout_plots.py`) from one `signoff sim` run of each bench shown, with the drawn core extracted, and from the built GDS.
+
+The corners are closed by `make crossings`, which runs the ramp, standby, step and HBM benches once at each of the ten crossings of process, supply, temperature and passives that the locked corners leave out, with the drawn core extracted. Every row is met at each of them (`doc/crossings.md`, generated by that run on 2026-12-23). The smallest margins there are the release at ss, 85 C, 1.98 V, res high (3.90 us against 5 us) and the driver headroom at ss and ff, 85 C, 1.62 V, res high (252 mV against 150 mV). The shortest on-time among them is 952 ns, so ss_cold stays the binding corner.
 
 ## Open items
 
-`signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. The behavioural model and its agreement row, the layouts of papwell_detector and papwell_bigfet with their DRC, LVS and extracted runs, the layout fault and the remaining corner crossings are not built yet.
+`signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. The behavioural model with its agreement row and the R_T fault's model role, the power-up ramp sweep of design review R13, and a layout of the reverse diode are not built yet.
 
 ## Use
 
-The project needs `signoff`, the sign-off command, on PATH. It also needs ngspice, xschem and the SKY130 PDK under `$PDK_ROOT` (with `PDK=sky130A`), and Python 3 with NumPy. pytest runs the tests, and matplotlib is needed only for `make plots`. Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command, on PATH. It also needs ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT` (with `PDK=sky130A`), and Python 3 with NumPy. pytest runs the tests. matplotlib and a Python with the klayout module (`$PYTHON_EXE`) are needed only for `make plots`. Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, `bash .ci/run` installs what the tests use and runs them. After that, two commands do the work:
+On a fresh machine, `bash .ci/run` installs what the tests use and runs `make test`. After that, two commands do the work:
 
 ```
-make signoff     # netlists from the schematics, then signoff run on signoff/papwell.toml
+make signoff     # netlists and layouts from source, then signoff run on every configuration
 make test        # unit tests, then make signoff
 ```
 
 | target | what it does |
 |---|---|
 | `make netlists` | netlists the three xschem cells into `build/xschem` |
-| `make signoff` | the sign-off run, every bench at every locked corner, the mismatch run and the planted faults |
+| `make layout` | the GDS of both drawn blocks in `build/gds`, and the detector's simulation netlist in `build/sim` |
+| `make signoff` | `signoff run` on papwell_bigfet, papwell_detector and papwell: DRC, LVS and block rows of the drawn blocks, every bench at every locked corner, the mismatch run and the planted faults |
 | `make test` | pytest, then `make signoff` |
-| `make parasitics` | the side bench in which the kit's bipolars stand in for D_P at ss, -40 C (`benches/parasitics/README.md`) |
-| `make plots` | the datasheet plots in `doc/img` |
+| `make crossings` | the ramp, standby, step and HBM benches at the ten crossings that the locked corners leave out, written to `doc/crossings.md` (outside CI) |
+| `make parasitics` | the side bench in which the kit's bipolars stand in for D_P at ss, -40 C (`benches/parasitics/README.md`, outside CI) |
+| `make plots` | the plots and layout pictures in `doc/img` |
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. It includes `spice/papwell_clamp.spice` and reads the clamp current through a 0 V source at the clamp's VDD port, so rail capacitors are never counted. `benches/figures.py` computes the figures from the waveforms each deck writes. A measurement that cannot be made (a missing or cut record, a current still above its level at the end, a record that has not settled) exits with an error and prints no figure.
+Each bench of the clamp is a plain ngspice deck in `benches/`. It includes `spice/papwell_clamp.spice` and reads the clamp current through a 0 V source at the clamp's VDD port, so rail capacitors are never counted. `benches/figures.py` computes the figures from the waveforms each deck writes. A measurement that cannot be made (a missing or cut record, a current still above its level at the end, a record that has not settled) exits with an error and prints no figure.
 
 | bench | stimulus | figures |
 |---|---|---|
@@ -103,5 +144,7 @@ Each bench is a plain ngspice deck in `benches/`. It includes `spice/papwell_cla
 | powerup | 0 to the supply in 20 us through 10 ohm, 200 pF rail, 60 us | ipeak_ua |
 | step | supply through 1 ohm with 200 pF, settled, then +300 mV in 1 ns at 60 us, 20 us after | gate_lift_mv, t_recover_us |
 | standby | 20 us ramp to the supply, 200 us, average of the last 10 us | istandby_na, mp_headroom_mv |
+| detector_gate | the ramp bench's stimulus on the detector alone, with the BigFET's schematic on GATE | vgate_v, isink_a at 500 ns |
+| bigfet_sink | 0 to 1.5 kV in 10 ns through 1.5 kohm into the BigFET with a 200 pF rail, gate at the supply through 200 ohm | vdrain_v |
 
-Two planted faults in `tests/faults/` (D_P reversed, and R_T drawn at a tenth of its length) must each fail ramp_on_time. The design review is in `doc/design_review.rst`, and the failures met during design, including two workarounds for the kit's diode models in ngspice, are in `doc/failures.md`.
+Three planted faults in `tests/faults/` must each be caught. D_P reversed and R_T at a tenth of its length, each drawn so in the detector's layout and schematic alike, must fail ramp_on_time. One BigFET drain stripe without its contacts must fail lvs. The design review is in `doc/design_review.rst`, and the failures met during design, including the workarounds for the kit's diode models in ngspice, are in `doc/failures.md`.

@@ -19,8 +19,8 @@ The netlist column of values.csv reads schematic when any cell on a row's bench 
 | date | 2026-12-23 |
 | command | `bash benches/crossings/run.sh build/crossings` |
 | netlist column | schematic |
-| cells from the schematic | papwell_detector, papwell_bigfet, papwell_rdiode |
-| cells from a layout or own netlist | none |
+| cells from the schematic | papwell_rdiode |
+| cells from a layout or own netlist | papwell_detector, papwell_bigfet |
 
 ## Crossings
 
@@ -43,129 +43,129 @@ The margin is the distance inside the limit, negative outside it, and in percent
 
 | crossing | row | figure | limit | margin | margin (%) | status |
 |---|---|---|---|---|---|---|
-| ss_cold_res_high_1v62 | clamp_typical | 2.27 V | at most 4.5 V | +2.23 V | +49.6 | met on the schematic |
-| ss_cold_res_high_1v62 | hbm_pos_peak | 2.27 V | at most 4.5 V | +2.23 V | +49.6 | met on the schematic |
-| ss_cold_res_high_1v62 | hbm_neg_peak | 1.738 V | at most 3 V | +1.262 V | +42.1 | met on the schematic |
-| ss_cold_res_high_1v62 | ramp_on_time | 979.8 ns | at least 500 ns | +479.8 ns | +96.0 | met on the schematic |
-| ss_cold_res_high_1v62 | ramp_release | 1.27 us | at most 5 us | +3.73 us | +74.6 | met on the schematic |
-| ss_cold_res_high_1v62 | step_gate_lift | 84.43 mV | at most 300 mV | +215.6 mV | +71.9 | met on the schematic |
-| ss_cold_res_high_1v62 | step_recovery | 0.01187 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
-| ss_cold_res_high_1v62 | standby_typical | 79.48 nA | at most 300 nA | +220.5 nA | +73.5 | met on the schematic |
-| ss_cold_res_high_1v62 | standby_fast_hot | 79.48 nA | at most 40000 nA | +39921 nA | +99.8 | met on the schematic |
-| ss_cold_res_high_1v62 | hbm_pos_stretch | 2.27 V | at most 4 V | +1.73 V | +43.2 | met on the schematic (stretch) |
+| ss_cold_res_high_1v62 | clamp_typical | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met on the schematic |
+| ss_cold_res_high_1v62 | hbm_pos_peak | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met on the schematic |
+| ss_cold_res_high_1v62 | hbm_neg_peak | 1.062 V | at most 3 V | +1.938 V | +64.6 | met on the schematic |
+| ss_cold_res_high_1v62 | ramp_on_time | 952 ns | at least 500 ns | +452 ns | +90.4 | met on the schematic |
+| ss_cold_res_high_1v62 | ramp_release | 1.246 us | at most 5 us | +3.754 us | +75.1 | met on the schematic |
+| ss_cold_res_high_1v62 | step_gate_lift | 84.75 mV | at most 300 mV | +215.3 mV | +71.8 | met on the schematic |
+| ss_cold_res_high_1v62 | step_recovery | 0.01109 us | at most 2 us | +1.989 us | +99.4 | met on the schematic |
+| ss_cold_res_high_1v62 | standby_typical | 80.13 nA | at most 300 nA | +219.9 nA | +73.3 | met on the schematic |
+| ss_cold_res_high_1v62 | standby_fast_hot | 80.13 nA | at most 40000 nA | +39920 nA | +99.8 | met on the schematic |
+| ss_cold_res_high_1v62 | hbm_pos_stretch | 2.284 V | at most 4 V | +1.716 V | +42.9 | met on the schematic (stretch) |
 | ss_cold_res_high_1v62 | standby_driver_headroom | 542.5 mV | at least 150 mV | +392.5 mV | +261.7 | met on the schematic |
-| ss_cold_res_high_1v98 | clamp_typical | 2.27 V | at most 4.5 V | +2.23 V | +49.6 | met on the schematic |
-| ss_cold_res_high_1v98 | hbm_pos_peak | 2.27 V | at most 4.5 V | +2.23 V | +49.6 | met on the schematic |
-| ss_cold_res_high_1v98 | hbm_neg_peak | 1.738 V | at most 3 V | +1.262 V | +42.1 | met on the schematic |
-| ss_cold_res_high_1v98 | ramp_on_time | 1742 ns | at least 500 ns | +1242 ns | +248.4 | met on the schematic |
-| ss_cold_res_high_1v98 | ramp_release | 2.012 us | at most 5 us | +2.988 us | +59.8 | met on the schematic |
-| ss_cold_res_high_1v98 | step_gate_lift | 84.37 mV | at most 300 mV | +215.6 mV | +71.9 | met on the schematic |
-| ss_cold_res_high_1v98 | step_recovery | 0.01172 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
-| ss_cold_res_high_1v98 | standby_typical | 105.4 nA | at most 300 nA | +194.6 nA | +64.9 | met on the schematic |
-| ss_cold_res_high_1v98 | standby_fast_hot | 105.4 nA | at most 40000 nA | +39895 nA | +99.7 | met on the schematic |
-| ss_cold_res_high_1v98 | hbm_pos_stretch | 2.27 V | at most 4 V | +1.73 V | +43.2 | met on the schematic (stretch) |
+| ss_cold_res_high_1v98 | clamp_typical | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met on the schematic |
+| ss_cold_res_high_1v98 | hbm_pos_peak | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met on the schematic |
+| ss_cold_res_high_1v98 | hbm_neg_peak | 1.062 V | at most 3 V | +1.938 V | +64.6 | met on the schematic |
+| ss_cold_res_high_1v98 | ramp_on_time | 1717 ns | at least 500 ns | +1217 ns | +243.5 | met on the schematic |
+| ss_cold_res_high_1v98 | ramp_release | 1.994 us | at most 5 us | +3.006 us | +60.1 | met on the schematic |
+| ss_cold_res_high_1v98 | step_gate_lift | 84.73 mV | at most 300 mV | +215.3 mV | +71.8 | met on the schematic |
+| ss_cold_res_high_1v98 | step_recovery | 0.01108 us | at most 2 us | +1.989 us | +99.4 | met on the schematic |
+| ss_cold_res_high_1v98 | standby_typical | 106.2 nA | at most 300 nA | +193.8 nA | +64.6 | met on the schematic |
+| ss_cold_res_high_1v98 | standby_fast_hot | 106.2 nA | at most 40000 nA | +39894 nA | +99.7 | met on the schematic |
+| ss_cold_res_high_1v98 | hbm_pos_stretch | 2.284 V | at most 4 V | +1.716 V | +42.9 | met on the schematic (stretch) |
 | ss_cold_res_high_1v98 | standby_driver_headroom | 551.4 mV | at least 150 mV | +401.4 mV | +267.6 | met on the schematic |
-| ss_hot_res_high_1v62 | clamp_typical | 2.141 V | at most 4.5 V | +2.359 V | +52.4 | met on the schematic |
-| ss_hot_res_high_1v62 | hbm_pos_peak | 2.141 V | at most 4.5 V | +2.359 V | +52.4 | met on the schematic |
-| ss_hot_res_high_1v62 | hbm_neg_peak | 1.737 V | at most 3 V | +1.263 V | +42.1 | met on the schematic |
-| ss_hot_res_high_1v62 | ramp_on_time | 2458 ns | at least 500 ns | +1958 ns | +391.6 | met on the schematic |
-| ss_hot_res_high_1v62 | ramp_release | 2.923 us | at most 5 us | +2.077 us | +41.5 | met on the schematic |
-| ss_hot_res_high_1v62 | step_gate_lift | 84.93 mV | at most 300 mV | +215.1 mV | +71.7 | met on the schematic |
-| ss_hot_res_high_1v62 | step_recovery | 0.01306 us | at most 2 us | +1.987 us | +99.3 | met on the schematic |
-| ss_hot_res_high_1v62 | standby_typical | 131.1 nA | at most 300 nA | +168.9 nA | +56.3 | met on the schematic |
-| ss_hot_res_high_1v62 | standby_fast_hot | 131.1 nA | at most 40000 nA | +39869 nA | +99.7 | met on the schematic |
-| ss_hot_res_high_1v62 | hbm_pos_stretch | 2.141 V | at most 4 V | +1.859 V | +46.5 | met on the schematic (stretch) |
+| ss_hot_res_high_1v62 | clamp_typical | 2.153 V | at most 4.5 V | +2.347 V | +52.1 | met on the schematic |
+| ss_hot_res_high_1v62 | hbm_pos_peak | 2.153 V | at most 4.5 V | +2.347 V | +52.1 | met on the schematic |
+| ss_hot_res_high_1v62 | hbm_neg_peak | 0.9227 V | at most 3 V | +2.077 V | +69.2 | met on the schematic |
+| ss_hot_res_high_1v62 | ramp_on_time | 2377 ns | at least 500 ns | +1877 ns | +375.4 | met on the schematic |
+| ss_hot_res_high_1v62 | ramp_release | 2.847 us | at most 5 us | +2.153 us | +43.1 | met on the schematic |
+| ss_hot_res_high_1v62 | step_gate_lift | 84.98 mV | at most 300 mV | +215 mV | +71.7 | met on the schematic |
+| ss_hot_res_high_1v62 | step_recovery | 0.01182 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
+| ss_hot_res_high_1v62 | standby_typical | 131.4 nA | at most 300 nA | +168.6 nA | +56.2 | met on the schematic |
+| ss_hot_res_high_1v62 | standby_fast_hot | 131.4 nA | at most 40000 nA | +39869 nA | +99.7 | met on the schematic |
+| ss_hot_res_high_1v62 | hbm_pos_stretch | 2.153 V | at most 4 V | +1.847 V | +46.2 | met on the schematic (stretch) |
 | ss_hot_res_high_1v62 | standby_driver_headroom | 252.2 mV | at least 150 mV | +102.2 mV | +68.2 | met on the schematic |
-| ss_hot_res_high_1v98 | clamp_typical | 2.141 V | at most 4.5 V | +2.359 V | +52.4 | met on the schematic |
-| ss_hot_res_high_1v98 | hbm_pos_peak | 2.141 V | at most 4.5 V | +2.359 V | +52.4 | met on the schematic |
-| ss_hot_res_high_1v98 | hbm_neg_peak | 1.737 V | at most 3 V | +1.263 V | +42.1 | met on the schematic |
-| ss_hot_res_high_1v98 | ramp_on_time | 3522 ns | at least 500 ns | +3022 ns | +604.3 | met on the schematic |
-| ss_hot_res_high_1v98 | ramp_release | 3.962 us | at most 5 us | +1.038 us | +20.8 | met on the schematic |
-| ss_hot_res_high_1v98 | step_gate_lift | 84.83 mV | at most 300 mV | +215.2 mV | +71.7 | met on the schematic |
-| ss_hot_res_high_1v98 | step_recovery | 0.01323 us | at most 2 us | +1.987 us | +99.3 | met on the schematic |
-| ss_hot_res_high_1v98 | standby_typical | 169 nA | at most 300 nA | +131 nA | +43.7 | met on the schematic |
-| ss_hot_res_high_1v98 | standby_fast_hot | 169 nA | at most 40000 nA | +39831 nA | +99.6 | met on the schematic |
-| ss_hot_res_high_1v98 | hbm_pos_stretch | 2.141 V | at most 4 V | +1.859 V | +46.5 | met on the schematic (stretch) |
+| ss_hot_res_high_1v98 | clamp_typical | 2.153 V | at most 4.5 V | +2.347 V | +52.1 | met on the schematic |
+| ss_hot_res_high_1v98 | hbm_pos_peak | 2.153 V | at most 4.5 V | +2.347 V | +52.1 | met on the schematic |
+| ss_hot_res_high_1v98 | hbm_neg_peak | 0.9227 V | at most 3 V | +2.077 V | +69.2 | met on the schematic |
+| ss_hot_res_high_1v98 | ramp_on_time | 3444 ns | at least 500 ns | +2944 ns | +588.8 | met on the schematic |
+| ss_hot_res_high_1v98 | ramp_release | 3.895 us | at most 5 us | +1.105 us | +22.1 | met on the schematic |
+| ss_hot_res_high_1v98 | step_gate_lift | 84.91 mV | at most 300 mV | +215.1 mV | +71.7 | met on the schematic |
+| ss_hot_res_high_1v98 | step_recovery | 0.0121 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
+| ss_hot_res_high_1v98 | standby_typical | 169.3 nA | at most 300 nA | +130.7 nA | +43.6 | met on the schematic |
+| ss_hot_res_high_1v98 | standby_fast_hot | 169.3 nA | at most 40000 nA | +39831 nA | +99.6 | met on the schematic |
+| ss_hot_res_high_1v98 | hbm_pos_stretch | 2.153 V | at most 4 V | +1.847 V | +46.2 | met on the schematic (stretch) |
 | ss_hot_res_high_1v98 | standby_driver_headroom | 262.8 mV | at least 150 mV | +112.8 mV | +75.2 | met on the schematic |
-| ff_hot_res_low_1v98 | clamp_typical | 1.909 V | at most 4.5 V | +2.591 V | +57.6 | met on the schematic |
-| ff_hot_res_low_1v98 | hbm_pos_peak | 1.909 V | at most 4.5 V | +2.591 V | +57.6 | met on the schematic |
-| ff_hot_res_low_1v98 | hbm_neg_peak | 1.496 V | at most 3 V | +1.504 V | +50.1 | met on the schematic |
-| ff_hot_res_low_1v98 | ramp_on_time | 2588 ns | at least 500 ns | +2088 ns | +417.6 | met on the schematic |
-| ff_hot_res_low_1v98 | ramp_release | 2.907 us | at most 5 us | +2.093 us | +41.9 | met on the schematic |
-| ff_hot_res_low_1v98 | step_gate_lift | 88.11 mV | at most 300 mV | +211.9 mV | +70.6 | met on the schematic |
-| ff_hot_res_low_1v98 | step_recovery | 0.03538 us | at most 2 us | +1.965 us | +98.2 | met on the schematic |
-| ff_hot_res_low_1v98 | standby_typical | 197.6 nA | at most 300 nA | +102.4 nA | +34.1 | met on the schematic |
-| ff_hot_res_low_1v98 | standby_fast_hot | 197.6 nA | at most 40000 nA | +39802 nA | +99.5 | met on the schematic |
-| ff_hot_res_low_1v98 | hbm_pos_stretch | 1.909 V | at most 4 V | +2.091 V | +52.3 | met on the schematic (stretch) |
+| ff_hot_res_low_1v98 | clamp_typical | 1.915 V | at most 4.5 V | +2.585 V | +57.5 | met on the schematic |
+| ff_hot_res_low_1v98 | hbm_pos_peak | 1.915 V | at most 4.5 V | +2.585 V | +57.5 | met on the schematic |
+| ff_hot_res_low_1v98 | hbm_neg_peak | 0.9095 V | at most 3 V | +2.09 V | +69.7 | met on the schematic |
+| ff_hot_res_low_1v98 | ramp_on_time | 2608 ns | at least 500 ns | +2108 ns | +421.5 | met on the schematic |
+| ff_hot_res_low_1v98 | ramp_release | 2.944 us | at most 5 us | +2.056 us | +41.1 | met on the schematic |
+| ff_hot_res_low_1v98 | step_gate_lift | 87.9 mV | at most 300 mV | +212.1 mV | +70.7 | met on the schematic |
+| ff_hot_res_low_1v98 | step_recovery | 0.04057 us | at most 2 us | +1.959 us | +98.0 | met on the schematic |
+| ff_hot_res_low_1v98 | standby_typical | 199 nA | at most 300 nA | +101 nA | +33.7 | met on the schematic |
+| ff_hot_res_low_1v98 | standby_fast_hot | 199 nA | at most 40000 nA | +39801 nA | +99.5 | met on the schematic |
+| ff_hot_res_low_1v98 | hbm_pos_stretch | 1.915 V | at most 4 V | +2.085 V | +52.1 | met on the schematic (stretch) |
 | ff_hot_res_low_1v98 | standby_driver_headroom | 274.6 mV | at least 150 mV | +124.6 mV | +83.0 | met on the schematic |
-| ff_hot_res_high_1v62 | clamp_typical | 1.908 V | at most 4.5 V | +2.592 V | +57.6 | met on the schematic |
-| ff_hot_res_high_1v62 | hbm_pos_peak | 1.908 V | at most 4.5 V | +2.592 V | +57.6 | met on the schematic |
-| ff_hot_res_high_1v62 | hbm_neg_peak | 1.5 V | at most 3 V | +1.5 V | +50.0 | met on the schematic |
-| ff_hot_res_high_1v62 | ramp_on_time | 2617 ns | at least 500 ns | +2117 ns | +423.4 | met on the schematic |
-| ff_hot_res_high_1v62 | ramp_release | 3.079 us | at most 5 us | +1.921 us | +38.4 | met on the schematic |
-| ff_hot_res_high_1v62 | step_gate_lift | 88.22 mV | at most 300 mV | +211.8 mV | +70.6 | met on the schematic |
-| ff_hot_res_high_1v62 | step_recovery | 0.01309 us | at most 2 us | +1.987 us | +99.3 | met on the schematic |
-| ff_hot_res_high_1v62 | standby_typical | 120.9 nA | at most 300 nA | +179.1 nA | +59.7 | met on the schematic |
-| ff_hot_res_high_1v62 | standby_fast_hot | 120.9 nA | at most 40000 nA | +39879 nA | +99.7 | met on the schematic |
-| ff_hot_res_high_1v62 | hbm_pos_stretch | 1.908 V | at most 4 V | +2.092 V | +52.3 | met on the schematic (stretch) |
+| ff_hot_res_high_1v62 | clamp_typical | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met on the schematic |
+| ff_hot_res_high_1v62 | hbm_pos_peak | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met on the schematic |
+| ff_hot_res_high_1v62 | hbm_neg_peak | 0.9097 V | at most 3 V | +2.09 V | +69.7 | met on the schematic |
+| ff_hot_res_high_1v62 | ramp_on_time | 2609 ns | at least 500 ns | +2109 ns | +421.9 | met on the schematic |
+| ff_hot_res_high_1v62 | ramp_release | 3.089 us | at most 5 us | +1.911 us | +38.2 | met on the schematic |
+| ff_hot_res_high_1v62 | step_gate_lift | 88 mV | at most 300 mV | +212 mV | +70.7 | met on the schematic |
+| ff_hot_res_high_1v62 | step_recovery | 0.01199 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
+| ff_hot_res_high_1v62 | standby_typical | 122 nA | at most 300 nA | +177.9 nA | +59.3 | met on the schematic |
+| ff_hot_res_high_1v62 | standby_fast_hot | 122 nA | at most 40000 nA | +39878 nA | +99.7 | met on the schematic |
+| ff_hot_res_high_1v62 | hbm_pos_stretch | 1.914 V | at most 4 V | +2.086 V | +52.1 | met on the schematic (stretch) |
 | ff_hot_res_high_1v62 | standby_driver_headroom | 252.3 mV | at least 150 mV | +102.3 mV | +68.2 | met on the schematic |
-| ff_cold_res_high_1v62 | clamp_typical | 2.052 V | at most 4.5 V | +2.448 V | +54.4 | met on the schematic |
-| ff_cold_res_high_1v62 | hbm_pos_peak | 2.052 V | at most 4.5 V | +2.448 V | +54.4 | met on the schematic |
-| ff_cold_res_high_1v62 | hbm_neg_peak | 1.54 V | at most 3 V | +1.46 V | +48.7 | met on the schematic |
-| ff_cold_res_high_1v62 | ramp_on_time | 1043 ns | at least 500 ns | +543 ns | +108.6 | met on the schematic |
-| ff_cold_res_high_1v62 | ramp_release | 1.331 us | at most 5 us | +3.669 us | +73.4 | met on the schematic |
-| ff_cold_res_high_1v62 | step_gate_lift | 87.57 mV | at most 300 mV | +212.4 mV | +70.8 | met on the schematic |
-| ff_cold_res_high_1v62 | step_recovery | 0.01189 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
-| ff_cold_res_high_1v62 | standby_typical | 79.48 nA | at most 300 nA | +220.5 nA | +73.5 | met on the schematic |
-| ff_cold_res_high_1v62 | standby_fast_hot | 79.48 nA | at most 40000 nA | +39921 nA | +99.8 | met on the schematic |
-| ff_cold_res_high_1v62 | hbm_pos_stretch | 2.052 V | at most 4 V | +1.948 V | +48.7 | met on the schematic (stretch) |
+| ff_cold_res_high_1v62 | clamp_typical | 2.056 V | at most 4.5 V | +2.444 V | +54.3 | met on the schematic |
+| ff_cold_res_high_1v62 | hbm_pos_peak | 2.056 V | at most 4.5 V | +2.444 V | +54.3 | met on the schematic |
+| ff_cold_res_high_1v62 | hbm_neg_peak | 1.051 V | at most 3 V | +1.949 V | +65.0 | met on the schematic |
+| ff_cold_res_high_1v62 | ramp_on_time | 1048 ns | at least 500 ns | +547.9 ns | +109.6 | met on the schematic |
+| ff_cold_res_high_1v62 | ramp_release | 1.347 us | at most 5 us | +3.653 us | +73.1 | met on the schematic |
+| ff_cold_res_high_1v62 | step_gate_lift | 87.5 mV | at most 300 mV | +212.5 mV | +70.8 | met on the schematic |
+| ff_cold_res_high_1v62 | step_recovery | 0.01101 us | at most 2 us | +1.989 us | +99.4 | met on the schematic |
+| ff_cold_res_high_1v62 | standby_typical | 80.12 nA | at most 300 nA | +219.9 nA | +73.3 | met on the schematic |
+| ff_cold_res_high_1v62 | standby_fast_hot | 80.12 nA | at most 40000 nA | +39920 nA | +99.8 | met on the schematic |
+| ff_cold_res_high_1v62 | hbm_pos_stretch | 2.056 V | at most 4 V | +1.944 V | +48.6 | met on the schematic (stretch) |
 | ff_cold_res_high_1v62 | standby_driver_headroom | 542.5 mV | at least 150 mV | +392.5 mV | +261.7 | met on the schematic |
-| ff_cold_res_high_1v98 | clamp_typical | 2.052 V | at most 4.5 V | +2.448 V | +54.4 | met on the schematic |
-| ff_cold_res_high_1v98 | hbm_pos_peak | 2.052 V | at most 4.5 V | +2.448 V | +54.4 | met on the schematic |
-| ff_cold_res_high_1v98 | hbm_neg_peak | 1.54 V | at most 3 V | +1.46 V | +48.7 | met on the schematic |
-| ff_cold_res_high_1v98 | ramp_on_time | 1763 ns | at least 500 ns | +1263 ns | +252.7 | met on the schematic |
-| ff_cold_res_high_1v98 | ramp_release | 2.033 us | at most 5 us | +2.967 us | +59.3 | met on the schematic |
-| ff_cold_res_high_1v98 | step_gate_lift | 87.54 mV | at most 300 mV | +212.5 mV | +70.8 | met on the schematic |
-| ff_cold_res_high_1v98 | step_recovery | 0.01182 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
-| ff_cold_res_high_1v98 | standby_typical | 105.4 nA | at most 300 nA | +194.6 nA | +64.9 | met on the schematic |
-| ff_cold_res_high_1v98 | standby_fast_hot | 105.4 nA | at most 40000 nA | +39895 nA | +99.7 | met on the schematic |
-| ff_cold_res_high_1v98 | hbm_pos_stretch | 2.052 V | at most 4 V | +1.948 V | +48.7 | met on the schematic (stretch) |
+| ff_cold_res_high_1v98 | clamp_typical | 2.056 V | at most 4.5 V | +2.444 V | +54.3 | met on the schematic |
+| ff_cold_res_high_1v98 | hbm_pos_peak | 2.056 V | at most 4.5 V | +2.444 V | +54.3 | met on the schematic |
+| ff_cold_res_high_1v98 | hbm_neg_peak | 1.051 V | at most 3 V | +1.949 V | +65.0 | met on the schematic |
+| ff_cold_res_high_1v98 | ramp_on_time | 1795 ns | at least 500 ns | +1295 ns | +258.9 | met on the schematic |
+| ff_cold_res_high_1v98 | ramp_release | 2.079 us | at most 5 us | +2.921 us | +58.4 | met on the schematic |
+| ff_cold_res_high_1v98 | step_gate_lift | 87.49 mV | at most 300 mV | +212.5 mV | +70.8 | met on the schematic |
+| ff_cold_res_high_1v98 | step_recovery | 0.01099 us | at most 2 us | +1.989 us | +99.5 | met on the schematic |
+| ff_cold_res_high_1v98 | standby_typical | 106.2 nA | at most 300 nA | +193.8 nA | +64.6 | met on the schematic |
+| ff_cold_res_high_1v98 | standby_fast_hot | 106.2 nA | at most 40000 nA | +39894 nA | +99.7 | met on the schematic |
+| ff_cold_res_high_1v98 | hbm_pos_stretch | 2.056 V | at most 4 V | +1.944 V | +48.6 | met on the schematic (stretch) |
 | ff_cold_res_high_1v98 | standby_driver_headroom | 551.4 mV | at least 150 mV | +401.4 mV | +267.6 | met on the schematic |
-| tt_cold_1v80 | clamp_typical | 2.176 V | at most 4.5 V | +2.324 V | +51.6 | met on the schematic |
-| tt_cold_1v80 | hbm_pos_peak | 2.176 V | at most 4.5 V | +2.324 V | +51.6 | met on the schematic |
-| tt_cold_1v80 | hbm_neg_peak | 1.651 V | at most 3 V | +1.349 V | +45.0 | met on the schematic |
-| tt_cold_1v80 | ramp_on_time | 1188 ns | at least 500 ns | +688.5 ns | +137.7 | met on the schematic |
-| tt_cold_1v80 | ramp_release | 1.429 us | at most 5 us | +3.571 us | +71.4 | met on the schematic |
-| tt_cold_1v80 | step_gate_lift | 85.98 mV | at most 300 mV | +214 mV | +71.3 | met on the schematic |
-| tt_cold_1v80 | step_recovery | 0.01213 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
-| tt_cold_1v80 | standby_typical | 106 nA | at most 300 nA | +194 nA | +64.7 | met on the schematic |
-| tt_cold_1v80 | standby_fast_hot | 106 nA | at most 40000 nA | +39894 nA | +99.7 | met on the schematic |
-| tt_cold_1v80 | hbm_pos_stretch | 2.176 V | at most 4 V | +1.824 V | +45.6 | met on the schematic (stretch) |
+| tt_cold_1v80 | clamp_typical | 2.185 V | at most 4.5 V | +2.315 V | +51.4 | met on the schematic |
+| tt_cold_1v80 | hbm_pos_peak | 2.185 V | at most 4.5 V | +2.315 V | +51.4 | met on the schematic |
+| tt_cold_1v80 | hbm_neg_peak | 1.056 V | at most 3 V | +1.944 V | +64.8 | met on the schematic |
+| tt_cold_1v80 | ramp_on_time | 1181 ns | at least 500 ns | +681.1 ns | +136.2 | met on the schematic |
+| tt_cold_1v80 | ramp_release | 1.428 us | at most 5 us | +3.572 us | +71.4 | met on the schematic |
+| tt_cold_1v80 | step_gate_lift | 86.1 mV | at most 300 mV | +213.9 mV | +71.3 | met on the schematic |
+| tt_cold_1v80 | step_recovery | 0.01129 us | at most 2 us | +1.989 us | +99.4 | met on the schematic |
+| tt_cold_1v80 | standby_typical | 106.7 nA | at most 300 nA | +193.3 nA | +64.4 | met on the schematic |
+| tt_cold_1v80 | standby_fast_hot | 106.7 nA | at most 40000 nA | +39893 nA | +99.7 | met on the schematic |
+| tt_cold_1v80 | hbm_pos_stretch | 2.185 V | at most 4 V | +1.815 V | +45.4 | met on the schematic (stretch) |
 | tt_cold_1v80 | standby_driver_headroom | 550.7 mV | at least 150 mV | +400.7 mV | +267.1 | met on the schematic |
-| tt_hot_1v80 | clamp_typical | 2.025 V | at most 4.5 V | +2.475 V | +55.0 | met on the schematic |
-| tt_hot_1v80 | hbm_pos_peak | 2.025 V | at most 4.5 V | +2.475 V | +55.0 | met on the schematic |
-| tt_hot_1v80 | hbm_neg_peak | 1.603 V | at most 3 V | +1.397 V | +46.6 | met on the schematic |
-| tt_hot_1v80 | ramp_on_time | 2620 ns | at least 500 ns | +2120 ns | +424.0 | met on the schematic |
-| tt_hot_1v80 | ramp_release | 3.008 us | at most 5 us | +1.992 us | +39.8 | met on the schematic |
-| tt_hot_1v80 | step_gate_lift | 86.56 mV | at most 300 mV | +213.4 mV | +71.1 | met on the schematic |
-| tt_hot_1v80 | step_recovery | 0.01361 us | at most 2 us | +1.986 us | +99.3 | met on the schematic |
-| tt_hot_1v80 | standby_typical | 163.1 nA | at most 300 nA | +136.9 nA | +45.6 | met on the schematic |
-| tt_hot_1v80 | standby_fast_hot | 163.1 nA | at most 40000 nA | +39837 nA | +99.6 | met on the schematic |
-| tt_hot_1v80 | hbm_pos_stretch | 2.025 V | at most 4 V | +1.975 V | +49.4 | met on the schematic (stretch) |
+| tt_hot_1v80 | clamp_typical | 2.034 V | at most 4.5 V | +2.466 V | +54.8 | met on the schematic |
+| tt_hot_1v80 | hbm_pos_peak | 2.034 V | at most 4.5 V | +2.466 V | +54.8 | met on the schematic |
+| tt_hot_1v80 | hbm_neg_peak | 0.9167 V | at most 3 V | +2.083 V | +69.4 | met on the schematic |
+| tt_hot_1v80 | ramp_on_time | 2583 ns | at least 500 ns | +2083 ns | +416.5 | met on the schematic |
+| tt_hot_1v80 | ramp_release | 2.982 us | at most 5 us | +2.018 us | +40.4 | met on the schematic |
+| tt_hot_1v80 | step_gate_lift | 86.46 mV | at most 300 mV | +213.5 mV | +71.2 | met on the schematic |
+| tt_hot_1v80 | step_recovery | 0.01235 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
+| tt_hot_1v80 | standby_typical | 163.9 nA | at most 300 nA | +136.1 nA | +45.4 | met on the schematic |
+| tt_hot_1v80 | standby_fast_hot | 163.9 nA | at most 40000 nA | +39836 nA | +99.6 | met on the schematic |
+| tt_hot_1v80 | hbm_pos_stretch | 2.034 V | at most 4 V | +1.966 V | +49.2 | met on the schematic (stretch) |
 | tt_hot_1v80 | standby_driver_headroom | 263.2 mV | at least 150 mV | +113.2 mV | +75.5 | met on the schematic |
 
 ## Smallest margin of each row
 
 | row | limit | figure | crossing | margin | margin (%) |
 |---|---|---|---|---|---|
-| clamp_typical | at most 4.5 V | 2.27 V | ss_cold_res_high_1v62 | +2.23 V | +49.6 |
-| hbm_pos_peak | at most 4.5 V | 2.27 V | ss_cold_res_high_1v62 | +2.23 V | +49.6 |
-| hbm_neg_peak | at most 3 V | 1.738 V | ss_cold_res_high_1v62 | +1.262 V | +42.1 |
-| ramp_on_time | at least 500 ns | 979.8 ns | ss_cold_res_high_1v62 | +479.8 ns | +96.0 |
-| ramp_release | at most 5 us | 3.962 us | ss_hot_res_high_1v98 | +1.038 us | +20.8 |
-| step_gate_lift | at most 300 mV | 88.22 mV | ff_hot_res_high_1v62 | +211.8 mV | +70.6 |
-| step_recovery | at most 2 us | 0.03538 us | ff_hot_res_low_1v98 | +1.965 us | +98.2 |
-| standby_typical | at most 300 nA | 197.6 nA | ff_hot_res_low_1v98 | +102.4 nA | +34.1 |
-| standby_fast_hot | at most 40000 nA | 197.6 nA | ff_hot_res_low_1v98 | +39802 nA | +99.5 |
-| hbm_pos_stretch | at most 4 V | 2.27 V | ss_cold_res_high_1v62 | +1.73 V | +43.2 |
+| clamp_typical | at most 4.5 V | 2.284 V | ss_cold_res_high_1v62 | +2.216 V | +49.2 |
+| hbm_pos_peak | at most 4.5 V | 2.284 V | ss_cold_res_high_1v62 | +2.216 V | +49.2 |
+| hbm_neg_peak | at most 3 V | 1.062 V | ss_cold_res_high_1v62 | +1.938 V | +64.6 |
+| ramp_on_time | at least 500 ns | 952 ns | ss_cold_res_high_1v62 | +452 ns | +90.4 |
+| ramp_release | at most 5 us | 3.895 us | ss_hot_res_high_1v98 | +1.105 us | +22.1 |
+| step_gate_lift | at most 300 mV | 88 mV | ff_hot_res_high_1v62 | +212 mV | +70.7 |
+| step_recovery | at most 2 us | 0.04057 us | ff_hot_res_low_1v98 | +1.959 us | +98.0 |
+| standby_typical | at most 300 nA | 199 nA | ff_hot_res_low_1v98 | +101 nA | +33.7 |
+| standby_fast_hot | at most 40000 nA | 199 nA | ff_hot_res_low_1v98 | +39801 nA | +99.5 |
+| hbm_pos_stretch | at most 4 V | 2.284 V | ss_cold_res_high_1v62 | +1.716 V | +42.9 |
 | standby_driver_headroom | at least 150 mV | 252.2 mV | ss_hot_res_high_1v62 | +102.2 mV | +68.2 |
