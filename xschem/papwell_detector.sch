@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 120 370 0 0 {name=l13 lab=TIMER}
 C {devices/lab_pin.sym} 120 430 0 0 {name=l14 lab=VSS}
 T {D_C, reverse biased, 1.0 pF near 0 V and 0.7 pF at 1.8 V;
 its n-well adds about 0.2 pF to the substrate once drawn, which the schematic lacks.
-ten times M_P's gate at the start of a ramp, where coupling counts} 140 440 0 0 0.2 0.2 {}
+with that, about nine times M_P's gate at the start of a ramp, where coupling counts} 140 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1
 L=0.25
 W=60

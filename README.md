@@ -36,7 +36,7 @@ The clamp has two ports, VDD and VSS. Every cell shares the substrate with VSS.
 | BigFET | nfet_01v8 | 8 x 1000 um, 20 um fingers, L 0.15 um |
 | D_R | diode_pw2nd_05v5 | eight stripes of 2 x 60 um |
 
-The deep n-well's junction to the substrate is not in the netlist, because the kit has no layout device for it. The extraction carries its wiring capacitance on DRIVE. Dropping it from the schematic raised the -2 kV peak at ss_cold from 1.70 to 1.73 V and moved the ramp figures by under 0.1 % (design review, R12).
+The deep n-well's junction to the substrate is not in the netlist, because the kit has no layout device for it. The extraction carries its wiring capacitance on DRIVE. Dropping it from the schematic raised the -2 kV peak at ss_cold from 1.70 to 1.73 V and moved the ramp figures by under 0.1 % (schematic, `signoff sim` of ramp and hbm_neg with and without it on 2026-12-23, design review R12).
 
 ## Layout
 
