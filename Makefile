@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := papwell_bigfet papwell_detector papwell
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout signoff test pytest parasitics crossings plots clean
+.PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp plots clean
 
 all: netlists layout
 
@@ -58,6 +58,10 @@ parasitics: netlists
 # crossings of process, supply, temperature and passives that the locked corners leave out, outside CI
 crossings: netlists layout
 	bash benches/crossings/run.sh build/crossings
+
+# the kit's own 1.8 V rail clamp on Papwell's benches, outside CI
+kitclamp: netlists layout
+	bash benches/kitclamp/run.sh build/kitclamp
 
 # datasheet plots, from one run of each bench they show
 plots: netlists layout
