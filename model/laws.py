@@ -1,0 +1,72 @@
+import numpy as np
+from scipy.special import wrightomega
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+
+# res_xhigh_po body resistor, from the kit's combined device models (models_resistors,
+# subcircuit sky130_fd_pr__res_xhigh_po, model resbody): tc1 = -1.47e-3 - 5e-7 x sheet
+# resistance, tc2 = 2.7e-6, tnom 25 C. ngspice drops both, because the body is a behavioural resistor.
+XHIGH_TC2 = 2.7e-6
+XHIGH_TNOM = 25.0
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE
+
+
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def mos_current(vgs, vds, p, celsius):
+    """Drain current of a MOSFET with a smooth subthreshold tail (EKV interpolation).
+
+    p holds vth, n, beta, theta, alpha, lam, sigma. vgs and vds are magnitudes, so a pMOS
+    takes vsg and vsd. sigma is the drain-induced lowering of the threshold.
+    """
+    ut = thermal_voltage(celsius)
+    slope = 2 * p["n"] * ut
+    overdrive = slope * softplus((vgs - p["vth"] + p["sigma"] * vds) / slope)
+    saturation = p["alpha"] * overdrive + 2 * ut
+    return (p["beta"] * overdrive**2 / (1 + p["theta"] * overdrive)
+            * np.tanh(vds / saturation) * (1 + p["lam"] * vds))
+
+
+def diode_current(v, p, celsius):
+    """Current of a junction diode with series resistance, I = Is (exp((V - I Rs) / (n Ut)) - 1).
+
+    Solved in closed form with the Wright omega function, W(exp(z)).
+    """
+    nut = p["n"] * thermal_voltage(celsius)
+    rs = p["rs"]
+    isat = p["isat"]
+    z = np.log(isat * rs / nut) + (v + isat * rs) / nut
+    return nut / rs * np.real(wrightomega(z)) - isat
+
+
+def diode_voltage(i, p, celsius):
+    """Forward voltage of the same diode at current i (the inverse of diode_current)."""
+    nut = p["n"] * thermal_voltage(celsius)
+    return nut * np.log1p(i / p["isat"]) + i * p["rs"]
+
+
+def junction_capacitance(v, p):
+    """Reverse-biased junction, C = C0 / (1 + V / phi)^m, plus a fixed part (wiring, n-well)."""
+    return p["cfixed"] + p["cj0"] / (1 + np.maximum(v, -0.5 * p["phi"]) / p["phi"]) ** p["m"]
+
+
+def gate_capacitance(vg, p):
+    """Gate capacitance stepping from its off value by delta as the channel forms around von."""
+    return p["coff"] + p["delta"] / (1 + np.exp(-(vg - p["von"]) / p["width"]))
+
+
+def xhigh_tc1(sheet_ohm):
+    return -1.47e-3 - 5e-7 * sheet_ohm
+
+
+def xhigh_factor(celsius, sheet_ohm):
+    """Body resistance of res_xhigh_po at celsius relative to its value at 25 C."""
+    dt = celsius - XHIGH_TNOM
+    return 1 + xhigh_tc1(sheet_ohm) * dt + XHIGH_TC2 * dt**2

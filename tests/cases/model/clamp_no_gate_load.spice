@@ -1,0 +1,7 @@
+* papwell_clamp without its gate route
+.subckt papwell_clamp VDD VSS
+xdetector VDD GATE VSS papwell_detector
+xbigfet VDD GATE VSS papwell_bigfet
+xrdiode VDD VSS papwell_rdiode
+crail VDD VSS 100f
+.ends

@@ -1,0 +1,164 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import laws  # noqa: E402
+
+# a plain long-channel device, each test changes one term
+MOS = {"vth": 0.5, "n": 1.3, "beta": 2e-3, "theta": 0.0, "alpha": 0.2, "lam": 0.0, "sigma": 0.0}
+
+
+def mos(**changes):
+    return {**MOS, **changes}
+
+
+# thermal voltage
+
+@pytest.mark.parametrize("celsius, expected", [
+    (27.0, 25.8649e-3),   # 8.617333e-5 V/K x 300.15 K
+    (25.0, 25.6926e-3),
+    (85.0, 30.8630e-3),
+    (-40.0, 20.0913e-3),
+])
+def test_thermal_voltage(celsius, expected):
+    assert laws.thermal_voltage(celsius) == pytest.approx(expected, rel=1e-5, abs=0)
+
+
+# mos_current
+
+def test_mos_strong_inversion():
+    # beta x overdrive^2 at 1 V and 0.8 V, saturated since tanh(1.8 / 0.2517) is 1 - 1.2e-6
+    assert laws.mos_current(1.5, 1.8, MOS, 27.0) == pytest.approx(2.0e-3, rel=1e-5, abs=0)
+    assert laws.mos_current(1.3, 1.8, MOS, 27.0) == pytest.approx(1.28e-3, rel=1e-5, abs=0)
+
+
+def test_mos_deep_subthreshold():
+    device = mos(vth=0.9)
+    low = laws.mos_current(0.10, 1.8, device, 27.0)
+    high = laws.mos_current(0.16, 1.8, device, 27.0)
+
+    # beta (2 n Ut)^2 exp((vgs - vth) / (n Ut)) = 2e-3 x 0.067249^2 x exp(-0.8 / 0.033624)
+    assert low == pytest.approx(4.2030e-16, rel=1e-3, abs=0)
+
+    # exp(0.06 / (1.3 x 25.8649 mV)) = exp(1.78440)
+    assert high / low == pytest.approx(5.9561, rel=1e-4, abs=0)
+
+
+def test_mos_subthreshold_slope_scales_with_n():
+    device = mos(vth=0.9, n=1.0)
+    steep = laws.mos_current(0.16, 1.8, device, 27.0) / laws.mos_current(0.10, 1.8, device, 27.0)
+    # exp(0.06 / 25.8649 mV) = exp(2.31973)
+    assert steep == pytest.approx(10.173, rel=1e-3, abs=0)
+
+
+def test_mos_mobility_reduction():
+    # 2 mA / (1 + 0.5 x 1 V)
+    assert laws.mos_current(1.5, 1.8, mos(theta=0.5), 27.0) == pytest.approx(1.3333e-3, rel=1e-4, abs=0)
+
+
+def test_mos_channel_length_modulation():
+    # 2 mA x (1 + 0.1 x 1.8)
+    assert laws.mos_current(1.5, 1.8, mos(lam=0.1), 27.0) == pytest.approx(2.36e-3, rel=1e-4, abs=0)
+
+
+def test_mos_drain_induced_lowering():
+    # the threshold falls by 0.05 x 1.8 V, so the overdrive is 1.09 V and the current 2 mA x 1.09^2
+    assert laws.mos_current(1.5, 1.8, mos(sigma=0.05), 27.0) == pytest.approx(2.3762e-3, rel=1e-4, abs=0)
+
+
+def test_mos_linear_region():
+    device = mos(alpha=0.5)
+    # beta x overdrive^2 x tanh(vds / (alpha x overdrive + 2 Ut)) = 2e-3 x tanh(0.01 / 0.551730)
+    assert laws.mos_current(1.5, 0.01, device, 27.0) == pytest.approx(36.2457e-6, rel=1e-4, abs=0)
+    assert laws.mos_current(1.5, 0.0, device, 27.0) == 0.0
+
+
+def test_mos_vectorised():
+    vgs = np.array([1.3, 1.5])
+    assert laws.mos_current(vgs, 1.8, MOS, 27.0) == pytest.approx([1.28e-3, 2.0e-3], rel=1e-5, abs=0)
+
+
+# diode_current and diode_voltage
+
+SMALL_RS = {"isat": 1e-14, "n": 1.0, "rs": 1e-6}
+LARGE_RS = {"isat": 1e-14, "n": 1.0, "rs": 1e3}
+
+
+def test_diode_current_negligible_resistance():
+    # 1e-14 x (exp(0.6 / 25.8649 mV) - 1) = 1e-14 x exp(23.19744)
+    assert laws.diode_current(0.6, SMALL_RS, 27.0) == pytest.approx(118.719e-6, rel=1e-4, abs=0)
+    assert laws.diode_current(0.0, SMALL_RS, 27.0) == pytest.approx(0.0, abs=1e-20)
+    assert laws.diode_current(-1.0, SMALL_RS, 27.0) == pytest.approx(-1e-14, rel=1e-6, abs=0)
+
+
+def test_diode_current_dominant_resistance():
+    # I = (5 V - Vd) / 1 kohm with Vd = Ut ln(1 + I / Is), iterated to Vd = 0.69289 V
+    assert laws.diode_current(5.0, LARGE_RS, 27.0) == pytest.approx(4.30711e-3, rel=1e-5, abs=0)
+
+
+def test_diode_current_emission_coefficient():
+    # n = 2 halves the exponent, exp(11.59872)
+    diode = {**SMALL_RS, "n": 2.0}
+    assert laws.diode_current(0.6, diode, 27.0) == pytest.approx(1.0896e-9, rel=1e-3, abs=0)
+
+
+def test_diode_voltage():
+    # Ut ln(1 + 1 mA / 1e-14 A) = 25.8649 mV x 25.32844
+    assert laws.diode_voltage(1e-3, SMALL_RS, 27.0) == pytest.approx(0.655118, rel=1e-5, abs=0)
+    assert laws.diode_voltage(1e-3, LARGE_RS, 27.0) == pytest.approx(1.655118, rel=1e-5, abs=0)
+    assert laws.diode_voltage(0.0, LARGE_RS, 27.0) == 0.0
+
+
+@pytest.mark.parametrize("diode", [SMALL_RS, LARGE_RS, {"isat": 2e-10, "n": 1.29, "rs": 2.0}])
+def test_diode_round_trip(diode):
+    voltage = np.linspace(-0.2, 3.0, 65)
+    current = laws.diode_current(voltage, diode, 85.0)
+    assert laws.diode_voltage(current, diode, 85.0) == pytest.approx(voltage, abs=1e-6)
+
+    current = np.logspace(-12, -1, 23)
+    voltage = laws.diode_voltage(current, diode, 85.0)
+    assert laws.diode_current(voltage, diode, 85.0) == pytest.approx(current, rel=1e-6, abs=0)
+
+
+# capacitances
+
+def test_junction_capacitance():
+    junction = {"cfixed": 0.2e-12, "cj0": 1.0e-12, "phi": 0.8, "m": 0.5}
+    assert laws.junction_capacitance(0.0, junction) == pytest.approx(1.2e-12, rel=1e-9, abs=0)
+    # at three times phi the junction part is cj0 / 4^m
+    assert laws.junction_capacitance(2.4, junction) == pytest.approx(0.7e-12, rel=1e-9, abs=0)
+    assert laws.junction_capacitance(2.4, {**junction, "m": 1 / 3}) == pytest.approx(0.82996e-12, rel=1e-5, abs=0)
+    # forward bias is held at -phi / 2, so cj0 x 2^0.5
+    assert laws.junction_capacitance(-0.4, junction) == pytest.approx(1.61421e-12, rel=1e-5, abs=0)
+    assert laws.junction_capacitance(-2.0, junction) == pytest.approx(1.61421e-12, rel=1e-5, abs=0)
+
+
+def test_gate_capacitance():
+    gate = {"coff": 5e-12, "delta": 4e-12, "von": 0.6, "width": 0.1}
+    assert laws.gate_capacitance(0.6, gate) == pytest.approx(7e-12, rel=1e-9, abs=0)
+    # von +- width x ln 3 puts a quarter of delta on one side
+    assert laws.gate_capacitance(0.6 + 0.1 * math.log(3), gate) == pytest.approx(8e-12, rel=1e-9, abs=0)
+    assert laws.gate_capacitance(0.6 - 0.1 * math.log(3), gate) == pytest.approx(6e-12, rel=1e-9, abs=0)
+    assert laws.gate_capacitance(3.0, gate) == pytest.approx(9e-12, rel=1e-9, abs=0)
+    assert laws.gate_capacitance(-2.0, gate) == pytest.approx(5e-12, rel=1e-9, abs=0)
+
+
+# res_xhigh_po temperature factor
+
+@pytest.mark.parametrize("celsius, sheet, expected", [
+    (25.0, 2000.0, 1.0),
+    # tc1 = -1.47e-3 - 5e-7 x 2000 = -2.47e-3, so 1 - 2.47e-3 x 60 + 2.7e-6 x 3600
+    (85.0, 2000.0, 0.86152),
+    # 1 + 2.47e-3 x 65 + 2.7e-6 x 4225
+    (-40.0, 2000.0, 1.1719575),
+    # tc1 = -2.62e-3
+    (85.0, 2300.0, 0.85252),
+    # tc1 = -2.32e-3
+    (-40.0, 1700.0, 1.1622075),
+])
+def test_xhigh_factor(celsius, sheet, expected):
+    assert laws.xhigh_factor(celsius, sheet) == pytest.approx(expected, rel=1e-9, abs=0)
