@@ -67,3 +67,19 @@ With the BigFET extracted, the -2 kV peak at ss_cold fell from 1.73 to 1.06 V. T
 ## Circuit faults that no longer reached the simulation
 
 Once papwell.toml simulated the extracted detector, the two circuit faults (D_P reversed and R_T at a tenth of its length) still patched only the schematic, which the run no longer simulates. Each patch now makes the same slip in the layout script as well, so both views agree and lvs still matches, and the fault's build remakes the detector's netlist from the patched layout.
+
+## Model gate lift 10 % short
+
+The first fit put the detector's capacitance on GATE to ground, measured with DRIVE held as an AC ground, and the model's gate lift under the 300 mV step came out 78 mV against 86.5 mV from the transistors at tt. A side run of the BigFET alone with R_G and the detector's capacitance as lumped parts gave 77.3 mV, and with the extracted detector 85.8 mV. DRIVE rose by 82 mV with GATE, so D_P's junction capacitance couples nothing and DRIVE's own capacitance to VDD adds to C_GD. The detector's AC run now excites DRIVE and GATE together, and the fit lumps DRIVE's capacitances onto GATE. The model then gave 86.5 mV and moved the +2 kV peak from 2.18 to 2.09 V (transistors 2.11 V).
+
+## Model current glitch between integration pieces
+
+The model's 20 us power-up peaked at 3.3 uA against 0.85 uA from the transistors, always at exactly 1 us. The fine-step piece of the integration ended one step short of its end time, so the coarse piece started from a state one step stale. The fine piece now ends on its end time, and the model gives 0.80 uA.
+
+## Model bench lost every figure under the R_T fault
+
+With R_T at a tenth, the clamp turns off after about 300 ns and the +2 kV rail is still rising when the 1 us record ends, so the model's peak and the transistors' peak both lie on the last sample. The bench exited with an error, which voided its on-time too, and signoff counted the fault as a crash, not a catch. A figure that cannot be measured is now left unprinted and named on stderr, so its own row fails as not measured, and only a failed simulation or fit stops the bench. Under the fault the model's on-time is 104 to 421 ns and fails model_on_time at every corner.
+
+## BigFET leakage floor at ss_cold
+
+The model's fit of the BigFET law stopped at ss_cold with a log-current residual of 0.58. Below about 1 nA the block's drain current no longer falls with the gate voltage and grows linearly with the drain voltage (4e-11 A at 0.1 V to 1.3e-9 A at 3.3 V). It looks like ngspice's minimum conductance across the 400 extracted fingers' junctions, which was not checked further. The fit now carries a conductance from drain to source beside the law, as it does for the bleed beside M_P, and the residual at ss_cold is 0.10.
