@@ -2,9 +2,10 @@ export PDK ?= sky130A
 CELLS := papwell_detector papwell_bigfet papwell_rdiode
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/home
-DRAWN := papwell_detector papwell_bigfet
+DRAWN := papwell_detector papwell_bigfet papwell_rdiode
+SIMULATED := papwell_detector papwell_rdiode
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CONFIGS := papwell_bigfet papwell_detector papwell
+CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell
 PYTHON_EXE ?= python3
 
 .PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp plots clean
@@ -13,7 +14,7 @@ all: netlists layout
 
 netlists: $(NETLISTS)
 
-layout: $(DRAWN:%=build/gds/%.gds) build/sim/papwell_detector.spice
+layout: $(DRAWN:%=build/gds/%.gds) $(SIMULATED:%=build/sim/%.spice)
 
 # xschem needs its own folder under HOME, and keeps undo in memory so parallel runs never collide
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -28,15 +29,15 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@
 
-# the drawn detector is simulated from Magic's netlist with the schematic's diode settings,
-# because Magic's own diode lines stall ngspice. The extraction runs with sim empty, since
-# signoff refuses a configuration whose own netlist does not exist yet.
-build/extracted/papwell_detector.spice: build/gds/papwell_detector.gds build/xschem/papwell_detector.spice signoff/papwell_detector.toml
-	signoff extract -D sim= signoff/papwell_detector.toml papwell_detector
+# the drawn detector and reverse diode are simulated from Magic's netlist with the schematic's
+# diode settings, because Magic's own diode lines stall ngspice. The extraction runs with sim
+# empty, since signoff refuses a configuration whose own netlist does not exist yet.
+$(SIMULATED:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract -D sim= signoff/$*.toml $*
 
-build/sim/papwell_detector.spice: build/extracted/papwell_detector.spice build/xschem/papwell_detector.spice layout/diode_settings.py
+$(SIMULATED:%=build/sim/%.spice): build/sim/%.spice: build/extracted/%.spice build/xschem/%.spice layout/diode_settings.py
 	@mkdir -p build/sim
-	python3 layout/diode_settings.py build/xschem/papwell_detector.spice $< > $@.tmp
+	python3 layout/diode_settings.py build/xschem/$*.spice $< > $@.tmp
 	mv $@.tmp $@
 
 # every configuration runs, and the target fails if any of them fails

@@ -52,11 +52,11 @@ def wire_loads(path=CLAMP_NETLIST):
             nodes = {match.group(2).upper(), match.group(3).upper()}
             key = frozenset(nodes)
             found[key] = found.get(key, 0.0) + float(match.group(4)) * scale[match.group(5).lower()]
+    # every drawn block carries its own rail capacitance, so only the GATE route must be there
     gate = found.get(frozenset({"GATE", "VSS"}))
-    supply = found.get(frozenset({"VDD", "VSS"}))
-    if gate is None or supply is None:
-        raise BenchError(f"{path}: no GATE or VDD wire load found")
-    return gate, supply
+    if gate is None:
+        raise BenchError(f"{path}: no GATE wire load found")
+    return gate, found.get(frozenset({"VDD", "VSS"}), 0.0)
 
 
 def fitted_clamp(env, resistor_tc=True):

@@ -7,7 +7,4 @@ xrdiode VDD VSS papwell_rdiode
 * wire loads
 * gate route, about 200 um of metal 2 from the detector to the array's gate pin
 cgate GATE VSS 40f
-* rail straps over the reverse diode, about 2000 um2 half covered at 0.1 fF/um2;
-* the drawn blocks carry their own
-crail VDD VSS 100f
 .ends

@@ -294,17 +294,20 @@ def test_environment_garbled_number(signoff_env, name, value):
 # wire loads around the cells
 
 def test_wire_loads_of_the_clamp():
-    assert wire_loads() == pytest.approx((40e-15, 100e-15), rel=1e-12, abs=0)
+    assert wire_loads() == pytest.approx((40e-15, 0.0), rel=1e-12, abs=0)
 
 
 def test_wire_loads_units_and_case():
     assert wire_loads(str(CASES / "clamp_loads.spice")) == pytest.approx((55e-15, 120e-15), rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("name", ["clamp_no_gate_load.spice", "clamp_no_rail_load.spice"])
-def test_wire_loads_missing(name):
-    with pytest.raises(BenchError, match="no GATE or VDD wire load"):
-        wire_loads(str(CASES / name))
+def test_wire_loads_missing_gate():
+    with pytest.raises(BenchError, match="no GATE wire load"):
+        wire_loads(str(CASES / "clamp_no_gate_load.spice"))
+
+
+def test_wire_loads_without_rail_straps():
+    assert wire_loads(str(CASES / "clamp_no_rail_load.spice")) == pytest.approx((40e-15, 0.0), rel=1e-12, abs=0)
 
 
 def test_wire_loads_split_route():
