@@ -83,3 +83,11 @@ With R_T at a tenth, the clamp turns off after about 300 ns and the +2 kV rail i
 ## BigFET leakage floor at ss_cold
 
 The model's fit of the BigFET law stopped at ss_cold with a log-current residual of 0.58. Below about 1 nA the block's drain current no longer falls with the gate voltage and grows linearly with the drain voltage (4e-11 A at 0.1 V to 1.3e-9 A at 3.3 V). It looks like ngspice's minimum conductance across the 400 extracted fingers' junctions, which was not checked further. The fit now carries a conductance from drain to source beside the law, as it does for the bleed beside M_P, and the residual at ss_cold is 0.10.
+
+## Forward drop of the reverse diode alone
+
+A row holding the drawn reverse diode alone to 1.0 V at 1.3 A, the figure that the architecture allocates to the -2 kV path, gave 2.20 to 2.28 V on both the schematic and the extraction. The series resistance that `rs_int` gives each stripe (981 ohm um2 over 120 um2, 8.2 ohm) comes to 1.02 ohm for the eight, which alone drops 1.33 V. The 1 V allocation holds only with the BigFET's drain junction sharing the current. The block's own row now holds the diode alone to the specification's 3 V limit for the -2 kV pulse, with 2.28 V at ss_cold.
+
+## Generator placement of the diode array
+
+With `nx` above 1, the kit's pw2nd generator reports a bounding box that covers one stripe only, so a first placement put the eight-stripe array 8.55 um left and 30.43 um up from where the script expected it. The script now places the array by the drawn extent of the selected cell.
