@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp plots clean
+.PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp powerup-ramp points curves plots clean
 
 all: netlists layout
 
@@ -64,10 +64,27 @@ crossings: netlists layout
 kitclamp: netlists layout
 	bash benches/kitclamp/run.sh build/kitclamp
 
+# shortest power-up ramp within the specification's current at each locked corner, outside CI
+powerup-ramp: netlists layout
+	bash benches/sweeps/powerup_ramp.sh build/sweeps/powerup
+
+# transistor points of the datasheet curves at tt, outside CI
+points: netlists layout
+	bash benches/sweeps/points.sh build/sweeps/points
+
+# the model's datasheet curves over temperature at tt, with the transistor points of the same run
+curves: netlists layout
+	signoff sim benches/curves/curves.toml model_curves --corner tt_minus40,tt_0,tt,tt_55,tt_85 \
+	  --samples 0 -j 2 --out build/curves/model
+	bash benches/sweeps/points.sh build/curves/points
+	python3 -m model.curves plot --runs build/curves/model --points build/curves/points/transistor_points.csv \
+	  --images doc/img --table doc/curves.md --command "make curves"
+
 # datasheet plots, from one run of each bench they show
 plots: netlists layout
 	signoff sim signoff/papwell.toml ramp --corner ss_cold --out build/plots/ramp_ss_cold
 	signoff sim signoff/papwell.toml ramp --corner ff_hot --out build/plots/ramp_ff_hot
 	signoff sim signoff/papwell.toml hbm_pos --corner tt --out build/plots/hbm_pos_tt
+	signoff sim signoff/papwell.toml model --corner tt --out build/plots/model_tt
 	python3 doc/plots.py
 	$(PYTHON_EXE) doc/layout_plots.py $(DRAWN)

@@ -170,7 +170,38 @@ def standby(folder):
     }
 
 
-BENCHES = {"hbm_pos": hbm_pos, "hbm_neg": hbm_neg, "ramp": ramp, "powerup": powerup, "step": step, "standby": standby}
+# the rail voltage of a TLP point is the mean over 70 to 90 % of the pulse, past the clamp's turn-on
+TLP_START = 10e-9
+TLP_WIDTH = 100e-9
+
+
+def tlp(folder):
+    time, wave = load(os.path.join(folder, "tlp.txt"), ["vdd", "gate", "current"])
+    start = TLP_START + 0.7 * TLP_WIDTH
+    stop = TLP_START + 0.9 * TLP_WIDTH
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError("no sample inside the TLP window")
+    return {
+        "vclamp_v": average(time, wave["vdd"], start, stop),
+        "iclamp_a": average(time, wave["current"], start, stop),
+        "vspan_mv": float(np.ptp(wave["vdd"][inside])) * 1e3,
+        "vpeak_v": peak(wave["vdd"]),
+    }
+
+
+def step_amplitude(folder):
+    time, wave = load(os.path.join(folder, "step_amplitude.txt"), ["current", "gate", "vdd"])
+    before = value_at(time, wave["gate"], STEP_AT)
+    after = time >= STEP_AT
+    return {
+        "gate_lift_mv": (peak(wave["gate"][after]) - before) * 1e3,
+        "ipeak_ua": peak(wave["current"][after]) * 1e6,
+    }
+
+
+BENCHES = {"hbm_pos": hbm_pos, "hbm_neg": hbm_neg, "ramp": ramp, "powerup": powerup, "step": step, "standby": standby,
+           "tlp": tlp, "step_amplitude": step_amplitude}
 
 
 def main(argv):

@@ -222,3 +222,65 @@ def test_first_window_never_reached():
     start, end = figures.first_window(time, current, 10e-3)
     assert end - start == 0.0
     assert start == pytest.approx(2e-6)
+
+
+# sweep benches
+
+SWEEP_EXPECTED = {
+    "tlp": {"vclamp_v": 1.85, "iclamp_a": 2.0, "vspan_mv": 20, "vpeak_v": 2.7},
+    "step_amplitude": {"gate_lift_mv": 660, "ipeak_ua": 66000},
+}
+
+
+@pytest.mark.parametrize("bench", sorted(SWEEP_EXPECTED))
+def test_main_sweep_cases(monkeypatch, capsys, bench):
+    code, out = run_main(monkeypatch, capsys, CASES, bench)
+    assert code == 0
+    printed = {}
+    for line in out.splitlines():
+        match = re.fullmatch(r"([a-z_]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)", line)
+        assert match, line
+        assert match[1].endswith((*UNITS, "_a")), line
+        printed[match[1]] = float(match[2])
+    assert printed.keys() == SWEEP_EXPECTED[bench].keys()
+    for name, value in SWEEP_EXPECTED[bench].items():
+        assert printed[name] == pytest.approx(value, rel=1e-5), name
+
+
+@pytest.mark.parametrize("bench", sorted(SWEEP_EXPECTED))
+def test_main_sweep_missing_file(monkeypatch, capsys, tmp_path, bench):
+    assert run_main(monkeypatch, capsys, tmp_path, bench) == (1, "")
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("bench", sorted(SWEEP_EXPECTED))
+@pytest.mark.parametrize("kind", sorted(BROKEN))
+def test_main_sweep_broken_file(monkeypatch, capsys, tmp_path, bench, kind):
+    (tmp_path / f"{bench}.txt").write_text(BROKEN[kind])
+    assert run_main(monkeypatch, capsys, tmp_path, bench) == (1, "")
+
+
+# the window is read past the turn-on spike, and a falling rail reads as the mean of its ends
+def test_tlp_window(tmp_path):
+    time = np.linspace(0, 200e-9, 2001)
+    vdd = pwl(time, [(0, 0), (10e-9, 0), (11e-9, 4.0), (15e-9, 2.2), (80e-9, 2.1), (100e-9, 1.9), (112e-9, 1.9),
+                     (114e-9, 0), (200e-9, 0)])
+    current = pwl(time, [(0, 0), (10e-9, 0), (12e-9, 0.5), (112e-9, 0.5), (114e-9, 0), (200e-9, 0)])
+    write_wave(tmp_path / "tlp.txt", time, vdd, 0.6 * vdd, current)
+    assert figures.tlp(tmp_path) == {"vclamp_v": pytest.approx(2.0), "iclamp_a": pytest.approx(0.5),
+                                     "vspan_mv": pytest.approx(200), "vpeak_v": pytest.approx(4.0)}
+
+
+def test_tlp_record_cut_in_window(tmp_path):
+    time = np.linspace(0, 95e-9, 951)
+    write_wave(tmp_path / "tlp.txt", time, np.full_like(time, 1.9), np.full_like(time, 1.2), np.full_like(time, 1.0))
+    with pytest.raises(MeasureError, match="outside"):
+        figures.tlp(tmp_path)
+
+
+def test_step_amplitude_record_ending_at_step(tmp_path):
+    time = np.linspace(0, figures.STEP_AT, 61)
+    write_wave(tmp_path / "step_amplitude.txt", time, np.full_like(time, 3e-6), np.full_like(time, 0.02),
+               np.full_like(time, 1.8))
+    with pytest.raises(MeasureError):
+        figures.step_amplitude(tmp_path)

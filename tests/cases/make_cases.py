@@ -70,3 +70,20 @@ timer = pwl(time, [(0, 0), (20e-6, 1.75), (40e-6, 1.75)])
 drive = pwl(time, [(0, 1.7), (25e-6, 1.7), (28e-6, 0.03), (40e-6, 0.03)])
 vdd = pwl(time, [(0, 1.8), (40e-6, 1.8)])
 write("standby.txt", time, current, gate, timer, drive, vdd)
+
+# tlp: turn-on spike to 2.7 V, then 1.85 V mean and 2 A mean over 80 to 100 ns
+time = grid(np.linspace(0, 200e-9, 201), [11e-9])
+vdd = pwl(time, [(0, 0), (10e-9, 0), (11e-9, 2.7), (20e-9, 1.9), (80e-9, 1.84), (100e-9, 1.86), (112e-9, 1.86),
+                 (114e-9, 0.3), (200e-9, 0)])
+gate = pwl(time, [(0, 0), (12e-9, 1.3), (112e-9, 1.3), (200e-9, 0.7)])
+current = pwl(time, [(0, 0), (10e-9, 0), (12e-9, 2.4), (20e-9, 2.0), (80e-9, 1.9), (100e-9, 2.1), (112e-9, 2.1),
+                     (114e-9, 0), (200e-9, 0)])
+write("tlp.txt", time, vdd, gate, current)
+
+# step_amplitude: power-up peaks above the step's, gate lifted from 20 mV to 680 mV after 60 us
+current_points = [(0, 0), (1e-6, 120e-3), (3e-6, 0.2e-6), (60e-6, 0.2e-6), (60.1e-6, 66e-3), (62e-6, 1e-6),
+                  (80e-6, 0.2e-6)]
+gate_points = [(0, 0), (1e-6, 0.9), (3e-6, 0.02), (60e-6, 0.02), (60.12e-6, 0.68), (63e-6, 0.03), (80e-6, 0.02)]
+time = grid(np.linspace(0, 80e-6, 161), [point[0] for point in current_points + gate_points])
+vdd = pwl(time, [(0, 0), (1e-6, 1.8), (60e-6, 1.8), (60.001e-6, 2.8), (80e-6, 2.8)])
+write("step_amplitude.txt", time, pwl(time, current_points), pwl(time, gate_points), vdd)

@@ -1,0 +1,102 @@
+"""Runs of one bench under signoff sim over the values of one setting, read back run by run."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+CONFIG = "benches/sweeps/sweeps.toml"
+CORE = ("papwell_detector", "papwell_bigfet", "papwell_rdiode")
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class SweepError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise SweepError(f"not a number: {text!r}")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
+
+
+def same(a, b):
+    return abs(a - b) <= 1e-9 * max(abs(a), abs(b), 1e-30)
+
+
+def source(folder):
+    """'extracted core' when the detector, the BigFET and the reverse diode all came from their layouts, else 'schematic'."""
+    path = os.path.join(folder, "cells.spice")
+    try:
+        with open(path) as stream:
+            titles = [line for line in stream if line.startswith("* papwell_")]
+    except OSError as error:
+        raise SweepError(f"{path}: {error}") from error
+    extracted = {cell for cell in CORE for title in titles if title.startswith(f"* {cell}, extracted")}
+    return "extracted core" if extracted == set(CORE) else "schematic"
+
+
+def missed(out):
+    try:
+        with open(os.path.join(out, "spec", "table.md")) as stream:
+            return any(re.search(r"\| missed( on the schematic)? \|$", line.rstrip()) for line in stream)
+    except OSError:
+        return False
+
+
+def figures_of(text, where):
+    figures = {}
+    for item in text.split(", "):
+        name, sign, value = item.partition("=")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise SweepError(f"{where}: {text}") from None
+        if not sign or not re.fullmatch(r"[a-z_0-9]+", name) or not math.isfinite(figures[name]):
+            raise SweepError(f"{where}: {text}")
+    return figures
+
+
+def simulate(bench, corner, setting, values, out, jobs=1):
+    """Figures and netlist source of each run, keyed by the setting's value as a float.
+
+    signoff sim empties out first, so its output goes to out.log beside the folder.
+    """
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(jobs),
+               "--at", f"{setting}={','.join(values)}", "--out", out]
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(f"{out}.log", "w") as log:
+        log.write(" ".join(command) + "\n" + result.stdout)
+    # a locked row missed at a swept setting still leaves every figure of the sweep
+    if result.returncode == 1 and missed(out):
+        print(f"{bench} at {corner}: a locked row is missed at a swept setting, see {out}.log", file=sys.stderr)
+    elif result.returncode != 0:
+        raise SweepError(f"{bench} at {corner}, {setting}={','.join(values)}: signoff sim exit {result.returncode}, "
+                         f"see {out}.log")
+
+    pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)} {re.escape(setting)}=(\S+): (.*)")
+    printed = {}
+    for line in result.stdout.splitlines():
+        match = pattern.fullmatch(line.strip())
+        if match:
+            printed[number(match[1])] = figures_of(match[2], f"{bench} at {corner}, {setting}={match[1]}")
+
+    folders = {}
+    runs = os.path.join(out, "spec", bench)
+    prefix = f"{corner}_{setting}_"
+    for name in os.listdir(runs) if os.path.isdir(runs) else []:
+        if name.startswith(prefix):
+            folders[number(name[len(prefix):])] = os.path.join(runs, name)
+
+    found = {}
+    for text in values:
+        value = number(text)
+        figures = [figures for key, figures in printed.items() if same(key, value)]
+        folder = [folder for key, folder in folders.items() if same(key, value)]
+        if len(figures) != 1 or len(folder) != 1:
+            raise SweepError(f"{bench} at {corner}, {setting}={text}: no figures or no run folder, see {out}.log")
+        found[value] = (figures[0], source(folder[0]))
+    return found
