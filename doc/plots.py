@@ -33,7 +33,7 @@ def ramp(corner):
     bottom.set_ylabel("clamp current (mA)")
     bottom.set_xlabel("time (us)")
     bottom.set_xlim(0, 6)
-    top.set_title(f"10 ns ramp through 10 ohm, {corner}, drawn core extracted")
+    top.set_title(f"10 ns ramp through 10 ohm, {corner}, whole clamp extracted")
     figure.tight_layout()
     figure.savefig(IMAGES / f"ramp_{corner}.png", dpi=90)
 
@@ -47,9 +47,27 @@ def hbm(corner):
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage (V)")
     axis.legend(fontsize=8)
-    axis.set_title(f"+2 kV HBM pulse, {corner}, drawn core extracted")
+    axis.set_title(f"+2 kV HBM pulse, {corner}, whole clamp extracted")
     figure.tight_layout()
     figure.savefig(IMAGES / f"hbm_pos_{corner}.png", dpi=90)
+
+
+def model_hbm(corner):
+    folder = RUNS / f"model_{corner}" / "spec" / "model" / corner
+    time, wave = load(folder / "hbm_pos" / "hbm_pos.txt", ["vdd", "gate", "current"])
+    model_time, model = load(folder / "model_hbm_pos.txt", ["vdd", "gate", "current"])
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(time * 1e9, wave["vdd"], color="C0", label="VDD, transistors")
+    axis.plot(model_time * 1e9, model["vdd"], color="C0", linestyle="--", label="VDD, model")
+    axis.plot(time * 1e9, wave["gate"], color="C1", label="GATE, transistors")
+    axis.plot(model_time * 1e9, model["gate"], color="C1", linestyle="--", label="GATE, model")
+    axis.set_xlim(0, 50)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("voltage (V)")
+    axis.legend(fontsize=8)
+    axis.set_title(f"+2 kV HBM pulse, {corner}, model against the extracted clamp")
+    figure.tight_layout()
+    figure.savefig(IMAGES / f"model_hbm_pos_{corner}.png", dpi=90)
 
 
 if __name__ == "__main__":
@@ -57,3 +75,4 @@ if __name__ == "__main__":
     ramp("ss_cold")
     ramp("ff_hot")
     hbm("tt")
+    model_hbm("tt")

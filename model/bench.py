@@ -3,6 +3,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from benches import figures
 from model import blocks, fit, stimuli
 
@@ -86,6 +88,14 @@ def transistor_hbm(env):
     return folder
 
 
+def save_wave(path, wave):
+    """The model's waveform in wrdata's layout, a time column before each vector."""
+    columns = []
+    for name in ("vdd", "gate", "current"):
+        columns += [wave["time"], wave[name]]
+    np.savetxt(path, np.column_stack(columns))
+
+
 def measured(name, figure, unmeasured):
     """A figure whose crossing or peak is not in the record is left unprinted, so its row fails
     as not measured; a failed simulation or fit still stops the bench."""
@@ -106,7 +116,9 @@ def main():
         # the transistors' resistors have no temperature coefficient in ngspice, so the
         # agreement is judged on the model without it
         alike = clamp.at(resistor_tc=False)
-        model_peak = measured("model_vpeak_v", lambda: stimuli.hbm_pos(alike)[0]["vpeak_v"], unmeasured)
+        wave = stimuli.hbm_pos_wave(alike)
+        save_wave(os.path.join(env["folder"], "model_hbm_pos.txt"), wave)
+        model_peak = measured("model_vpeak_v", lambda: figures.peak(wave["vdd"]), unmeasured)
         ramp = stimuli.ramp_wave(clamp, vdd)
         own = {
             "t_on_ns": measured("t_on_ns", lambda: stimuli.on_time_ns(ramp), unmeasured),
