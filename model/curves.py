@@ -117,8 +117,8 @@ def plot(runs_folder, points_path, image_folder, table_path, command):
     finish(figure, axis, "clamp_voltage.png", "discharge current (A)", "VDD to VSS, 70 to 90 % of 100 ns (V)")
 
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    axis.semilogy(temps, [item["tc"]["istandby_na"] for item in runs], "-", label="model, resistor tc")
-    axis.semilogy(temps, [item["no_tc"]["istandby_na"] for item in runs], "--", label="model, no resistor tc")
+    axis.plot(temps, [item["tc"]["istandby_na"] for item in runs], "-", label="model, resistor tc")
+    axis.plot(temps, [item["no_tc"]["istandby_na"] for item in runs], "--", label="model, no resistor tc")
     transistor(axis, "standby_current")
     finish(figure, axis, "standby_temperature.png", "temperature (C)", "standby current at 1.8 V (nA)")
 
