@@ -51,12 +51,29 @@ def run():
 
 # gathering and plotting
 
+def _finite_tree(item):
+    if isinstance(item, dict):
+        return all(_finite_tree(value) for value in item.values())
+    if isinstance(item, list):
+        return all(_finite_tree(value) for value in item)
+    if isinstance(item, float):
+        return np.isfinite(item)
+    return True
+
+
 def load_runs(folder):
     found = []
     for root, _, files in os.walk(folder):
         if "curves.json" in files:
-            with open(os.path.join(root, "curves.json")) as stream:
-                found.append(json.load(stream))
+            path = os.path.join(root, "curves.json")
+            try:
+                with open(path) as stream:
+                    item = json.load(stream, parse_constant=lambda name: float("nan"))
+            except ValueError as error:
+                raise BenchError(f"{path}: unreadable ({error})") from error
+            if not _finite_tree(item):
+                raise BenchError(f"{path}: non-finite figure")
+            found.append(item)
     if not found:
         raise BenchError(f"{folder}: no curves.json")
     found.sort(key=lambda item: item["celsius"])

@@ -34,6 +34,9 @@ def source(folder):
             titles = [line for line in stream if line.startswith("* papwell_")]
     except OSError as error:
         raise SweepError(f"{path}: {error}") from error
+    named = {cell for cell in CORE for title in titles if title.startswith(f"* {cell}")}
+    if named != set(CORE):
+        raise SweepError(f"{path}: no title for {', '.join(sorted(set(CORE) - named))}")
     extracted = {cell for cell in CORE for title in titles if title.startswith(f"* {cell}, extracted")}
     return "extracted core" if extracted == set(CORE) else "schematic"
 
@@ -50,6 +53,8 @@ def figures_of(text, where):
     figures = {}
     for item in text.split(", "):
         name, sign, value = item.partition("=")
+        if name in figures:
+            raise SweepError(f"{where}: {name} printed twice: {text}")
         try:
             figures[name] = float(value)
         except ValueError:

@@ -1,0 +1,2 @@
+.subckt papwell_detector VDD GATE VSS
+.ends papwell_detector
