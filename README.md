@@ -22,8 +22,8 @@ The clamp has two ports, VDD and VSS. Every cell shares the substrate with VSS.
 |---|---|---|---|
 | papwell_detector | xschem schematic, Magic layout | VDD GATE VSS | R_T, D_C, M_P, D_P, R_G, R_B |
 | papwell_bigfet | xschem schematic, Magic layout | VDD GATE VSS | eight nfet_01v8 of 1000 um at L 0.15 um |
-| papwell_rdiode | xschem schematic | VDD VSS | eight diode_pw2nd_05v5 stripes |
-| papwell_clamp | hand-written SPICE | VDD VSS | the three cells, the GATE route and the reverse diode's rail straps |
+| papwell_rdiode | xschem schematic, Magic layout | VDD VSS | eight diode_pw2nd_05v5 stripes |
+| papwell_clamp | hand-written SPICE | VDD VSS | the three cells and the GATE route |
 
 | device | kit device | size |
 |---|---|---|
@@ -40,18 +40,21 @@ The deep n-well's junction to the substrate is not in the netlist, because the k
 
 ## Layout
 
-The detector and the BigFET are drawn by the Magic scripts `layout/papwell_detector.tcl` and `layout/papwell_bigfet.tcl` with the kit's device generators, placed and strapped by hand. `make layout` builds their GDS into `build/gds`. Each has a configuration of its own (`signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml`), in which it is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS.
+All three cells are drawn by the Magic scripts `layout/papwell_detector.tcl`, `layout/papwell_bigfet.tcl` and `layout/papwell_rdiode.tcl` with the kit's device generators, placed and strapped by hand. `make layout` builds their GDS into `build/gds`. Each has a configuration of its own (`signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml`, `signoff/papwell_rdiode.toml`), in which it is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS.
 
 | block | size | area | limit |
 |---|---|---|---|
 | papwell_detector | 71.0 x 77.4 um | 5496 um2 | 6000 um2 |
 | papwell_bigfet | 51.5 x 182.6 um | 9413 um2 | 15000 um2 |
+| papwell_rdiode | 29.3 x 62.4 um | 1827 um2 | 2000 um2 |
 
 The BigFET stacks its eight instances in one column. Metal 1 and metal 2 straps take each instance's sources to the VSS trunk on the left and its drains to the VDD trunk on the right, and every finger's gate is contacted at both ends. A p+ guard ring on VSS surrounds the array. The straps come to 0.037 ohm per net from the trunk to the farthest finger (hand figure, since the extraction carries capacitance only), which holds only if the level above joins each trunk along its length. In the detector, D_C takes the north-west corner and R_B the east side. D_P sits in its deep n-well ring in the south-west corner, with M_P, R_G and R_T between it and R_B, so TIMER and GATE stay short. GATE leaves on metal 2 at the west edge and VDD at the east edge.
 
-![papwell_detector](doc/img/papwell_detector.png) ![papwell_bigfet](doc/img/papwell_bigfet.png)
+The reverse diode is one generator array of eight 2 x 60 um stripes that share their p+ rings, inside a p+ ring on VSS. Twelve metal 2 bands take VSS and VDD in turn to a trunk on each side, 0.07 ohm on VSS and 0.055 ohm on VDD by hand.
 
-Magic's netlist of a drawn kit diode does not simulate in ngspice (tool notes on drawn kit diodes). The detector is therefore simulated from `build/sim/papwell_detector.spice`, which `layout/diode_settings.py` makes in the build from Magic's netlist by giving each kit diode the schematic's zero perimeter and series resistance (`doc/failures.md`).
+![papwell_detector](doc/img/papwell_detector.png) ![papwell_bigfet](doc/img/papwell_bigfet.png) ![papwell_rdiode](doc/img/papwell_rdiode.png)
+
+Magic's netlist of a drawn kit diode does not simulate in ngspice (tool notes on drawn kit diodes). The detector and the reverse diode are therefore simulated from `build/sim/papwell_detector.spice` and `build/sim/papwell_rdiode.spice`, which `layout/diode_settings.py` makes in the build from Magic's netlists by giving each kit diode the schematic's zero perimeter and series resistance (`doc/failures.md`).
 
 ## Results
 
@@ -113,7 +116,7 @@ The corners are closed by `make crossings`, which runs the ramp, standby, step a
 
 ## Use
 
-The project needs `signoff`, the sign-off command, on PATH. It also needs ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT` (with `PDK=sky130A`), and Python 3 with NumPy. pytest runs the tests. matplotlib and a Python with the klayout module (`$PYTHON_EXE`) are needed only for `make plots`. Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command, on PATH. It also needs ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT` (with `PDK=sky130A`), and Python 3 with NumPy and SciPy. pytest runs the tests. matplotlib and a Python with the klayout module (`$PYTHON_EXE`) are needed only for `make plots` and `make curves`. Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, `bash .ci/run` installs what the tests use and runs `make test`. After that, two commands do the work:
 
@@ -125,12 +128,16 @@ make test        # unit tests, then make signoff
 | target | what it does |
 |---|---|
 | `make netlists` | netlists the three xschem cells into `build/xschem` |
-| `make layout` | the GDS of both drawn blocks in `build/gds`, and the detector's simulation netlist in `build/sim` |
-| `make signoff` | `signoff run` on papwell_bigfet, papwell_detector and papwell: DRC, LVS and block rows of the drawn blocks, every bench at every locked corner, the mismatch run and the planted faults |
+| `make layout` | the GDS of the three drawn blocks in `build/gds`, and the simulation netlists of the detector and the reverse diode in `build/sim` |
+| `make signoff` | `signoff run` on papwell_bigfet, papwell_detector, papwell_rdiode and papwell: DRC, LVS and block rows of the drawn blocks, every bench and the model at every locked corner, the mismatch run and the planted faults |
 | `make test` | pytest, then `make signoff` |
 | `make crossings` | the ramp, standby, step and HBM benches at the ten crossings that the locked corners leave out, written to `doc/crossings.md` (outside CI) |
 | `make parasitics` | the side bench in which the kit's bipolars stand in for D_P at ss, -40 C (`benches/parasitics/README.md`, outside CI) |
-| `make plots` | the plots and layout pictures in `doc/img` |
+| `make plots` | the waveform plots and layout pictures in `doc/img` |
+| `make curves` | the model's datasheet curves over temperature at tt with the transistor points of the same run, written to `doc/img` and `doc/curves.md` (outside CI) |
+| `make powerup-ramp` | the shortest power-up ramp within 100 uA at each locked corner, written to `doc/powerup_ramp.md` (outside CI) |
+| `make points` | the transistor points of the datasheet curves alone (outside CI) |
+| `make kitclamp` | the kit's own 1.8 V rail clamp on Papwell's benches, written to `doc/kit_clamp.md` (outside CI) |
 
 ## Benches
 
@@ -146,5 +153,7 @@ Each bench of the clamp is a plain ngspice deck in `benches/`. It includes `spic
 | standby | 20 us ramp to the supply, 200 us, average of the last 10 us | istandby_na, mp_headroom_mv |
 | detector_gate | the ramp bench's stimulus on the detector alone, with the BigFET's schematic on GATE | vgate_v, isink_a at 500 ns |
 | bigfet_sink | 0 to 1.5 kV in 10 ns through 1.5 kohm into the BigFET with a 200 pF rail, gate at the supply through 200 ohm | vdrain_v |
+| rdiode_forward | 1.3 A driven into VSS of the reverse diode alone, VDD held at 0 V | vforward_v |
+| model | command bench (`python3 -m model.bench`): block simulations of the three cells, the fit, the model's +2 kV pulse, and the hbm_pos deck on the same netlist | hbm_pos_error_pct, t_on_ns, t_release_us, gate_lift_mv, istandby_na, vclamp_1a_v |
 
-Three planted faults in `tests/faults/` must each be caught. D_P reversed and R_T at a tenth of its length, each drawn so in the detector's layout and schematic alike, must fail ramp_on_time. One BigFET drain stripe without its contacts must fail lvs. The design review is in `doc/design_review.rst`, and the failures met during design, including the workarounds for the kit's diode models in ngspice, are in `doc/failures.md`.
+The planted faults in `tests/faults/` must each be caught. D_P reversed and R_T at a tenth of its length, each drawn so in the detector's layout and schematic alike, must fail ramp_on_time, and R_T at a tenth must also fail the model's on-time row (model_on_time). One BigFET drain stripe without its contacts must fail lvs. The design review is in `doc/design_review.rst`, and the failures met during design, including the workarounds for the kit's diode models in ngspice, are in `doc/failures.md`.

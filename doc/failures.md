@@ -91,3 +91,15 @@ A row holding the drawn reverse diode alone to 1.0 V at 1.3 A, the figure that t
 ## Generator placement of the diode array
 
 With `nx` above 1, the kit's pw2nd generator reports a bounding box that covers one stripe only, so a first placement put the eight-stripe array 8.55 um left and 30.43 um up from where the script expected it. The script now places the array by the drawn extent of the selected cell.
+
+## Sweeps under signoff sim
+
+One `signoff sim` call for the TLP and step benches with `--at pulse_current=1` was refused, because `--at` applies to every bench named and the step deck never uses that parameter. Each swept bench now has its own call. The power-up sweep needs its stop time to follow the ramp time, and ngspice's control language cannot read a `.param` expression, so `benches/sweeps/powerup_ramp.sp` puts `.tran 10n {ramp_time + 40u}` in the netlist and only `run` in the control block.
+
+## Sweep and curve scripts that took bad input
+
+Tests of the sweep and curve scripts found four inputs that gave a figure or a table where they should have stopped: a run line naming one figure twice kept the last value, a run folder whose netlist named none of the three cells was labelled "schematic", a cut or empty `curves.json` ended `make curves` in a traceback, and a NaN figure in `curves.json` was written into `doc/curves.md` as "nan". Each now stops with the script's own error.
+
+## The kit clamp's figures
+
+The kit's rail clamp has no TIMER or DRIVE net, so `benches/figures.py ramp` could not read its record, and a bench script that fails one figure prints none. The comparison reads the kit clamp's figures one by one with the same levels and functions (`benches/kitclamp/kit_figures.py`), and a test checks that it gives the same values as `figures.py` on the project's test waveforms. A kit bench with no row still exits 0 when it prints no figure, so the comparison's table script refuses any bench without a figure or a written reason.
