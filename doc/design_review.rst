@@ -36,7 +36,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - moderate
      - The +2 kV budget credited M_P alone and ignored the Cgd coupling that lifts GATE first. With D_P reversed only that coupling is left, and its peak lies too close to the 4.5 V limit for hbm_pos to catch the fault reliably.
      - The reversed-D_P fault is judged on ramp_on_time, where coupling alone never holds 10 mA for 500 ns.
-     - Fault ``dp_reversed`` with ``fails = "spec:ramp_on_time"``, planted in the detector's layout and schematic alike. The model's agreement row is pending with the model.
+     - Fault ``dp_reversed`` with ``fails = "spec:ramp_on_time"``, planted in the detector's layout and schematic alike. The behavioural model carries the Cgd coupling and the gate dynamics, and its +2 kV peak agrees with the transistors within 1 % at every locked corner (row model_agreement, see the README for the run).
    * - R6
      - moderate
      - An R_G of 250 kohm gives R_G C_G of 2.8 us, which with the longer timer of R1 pushes the release at ff_hot past 5 us.
@@ -51,7 +51,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - moderate
      - The on-time margin was placed at ff_hot, the easiest corner, with extra margin for the resistor temperature coefficient that ngspice drops. That coefficient makes the cold on-time and the hot release pessimistic, not optimistic.
      - The margin sits at ss_cold, and the coefficient is carried by the model only.
-     - ramp at ss_cold in CI. The model's on-time against temperature is pending (``model_bench``).
+     - ramp at ss_cold in CI. The model's on-time against temperature (``make curves``, 2026-12-24, tt): with the coefficient 1.47 us at -40 C against 1.23 us without it, and a release at 85 C of 2.57 us against 3.04 us. The transistor figures are the pessimistic ones at both ends.
    * - R9
      - serious
      - Standby at ff, 1.98 V, 85 C. M_P's off-state current alone leaves D_P about 10 mV forward, so M_P sees 1.970 V of the 1.98 V rail and the diode insertion does nothing. No row measured it.
@@ -75,13 +75,13 @@ The plan of Papwell was reviewed before design work began, by working concrete c
    * - R13
      - moderate
      - A power-up faster than the 20 us ramp turns the clamp on (33 mA for a 2 us ramp and 2.5 uA for a 5 us ramp at tt), and a user with a fast supply has no figure to design against.
-     - The datasheet is to state the shortest power-up ramp that stays within 100 uA at each locked corner.
-     - Not built yet. Pending (``review_powerup_ramp``), with the datasheet.
+     - The datasheet states the shortest power-up ramp that stays within 100 uA at each locked corner.
+     - ``make powerup-ramp`` (2026-12-24, whole clamp extracted): 3.55 us at tt, 1.45 us at ss_cold, 3.45 us at ss_hot and 6.63 us at ff_hot, each within 3 % (``doc/powerup_ramp.md``, and the datasheet's Power-up section).
    * - R14
      - moderate
      - Standby current is almost all bleed through R_B, and ngspice drops res_xhigh_po's temperature coefficient, so the simulated leakage against temperature is flat where silicon's is not.
      - The behavioural model carries the coefficient, and the datasheet says which curve is the model's.
-     - Not built yet. Pending (``model_bench``).
+     - ``make curves`` (2026-12-24, tt, 1.8 V): the model with the coefficient gives 91 nA at -40 C and 177 nA at 85 C, without it 106 and 157 nA, and the transistors 107 and 164 nA (``doc/curves.md``).
    * - R15
      - minor
      - The HBM stand-in target repeated what the sign-off judges. The HBM rows were pending only because their locked rows gave no reason for a deck without a supply.

@@ -58,36 +58,61 @@ Magic's netlist of a drawn kit diode does not simulate in ngspice (tool notes on
 
 ## Results
 
-Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with the detector and the BigFET extracted from their layouts (capacitance only) and the reverse diode from its schematic, which signoff reports as "met on the schematic" because one cell is still a schematic. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the table below is from `make signoff` on 2026-12-23 (the sign-off run of `signoff/papwell.toml`, SIGNOFF OPEN with only model_agreement open).
+Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only). Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone on 2026-12-24, on commit f83326a (`make test`: pytest, then `signoff run` on every configuration). The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| clamp_typical, +2 kV peak at tt | at most 4.5 V | 2.11 V | tt | extracted core, make signoff |
-| hbm_pos_peak, +2 kV peak | at most 4.5 V | 2.28 V | ss_cold | extracted core, make signoff |
-| hbm_neg_peak, -2 kV peak | at most 3 V | 1.06 V | ss_cold | extracted core, make signoff |
-| ramp_on_time, 10 mA window on a 10 ns ramp | at least 500 ns | 669 ns | ss_cold | extracted core, make signoff |
-| ramp_release, below 1 mA after the ramp | at most 5 us | 4.15 us | ff_hot | extracted core, make signoff |
-| powerup_current, 20 us power-up | at most 100 uA | 0.87 uA | ff_hot | extracted core, make signoff |
-| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88 mV | ff_hot | extracted core, make signoff |
-| step_recovery, within 1 uA of standby | at most 2 us | 0.012 us | ff_hot | extracted core, make signoff |
-| standby_typical | at most 300 nA | 120.5 nA | tt | extracted core, make signoff |
-| standby_mismatch, 30 fixed-seed samples | at most 300 nA | 120.9 nA | tt, sample 24 | extracted core, make signoff |
-| standby_fast_hot | at most 40 uA | 155.5 nA | ff_hot | extracted core, make signoff |
-| standby_driver_headroom (project row), M_P's voltages below the rail | at least 150 mV | 263 mV | ff_hot | extracted core, make signoff |
-| model_agreement | at most 10 % | not built | | |
-| hbm_pos_stretch, +2 kV peak at tt (stretch) | at most 4.0 V | 2.11 V | tt | extracted core, make signoff |
+| clamp_typical, +2 kV peak at tt | at most 4.5 V | 2.11 V | tt | extracted layout, CI run |
+| hbm_pos_peak, +2 kV peak | at most 4.5 V | 2.28 V | ss_cold | extracted layout, CI run |
+| hbm_neg_peak, -2 kV peak | at most 3 V | 1.06 V | ss_cold | extracted layout, CI run |
+| ramp_on_time, 10 mA window on a 10 ns ramp | at least 500 ns | 669 ns | ss_cold | extracted layout, CI run |
+| ramp_release, below 1 mA after the ramp | at most 5 us | 4.15 us | ff_hot | extracted layout, CI run |
+| powerup_current, 20 us power-up | at most 100 uA | 0.89 uA | ff_hot | extracted layout, CI run |
+| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88 mV | ff_hot | extracted layout, CI run |
+| step_recovery, within 1 uA of standby | at most 2 us | 0.012 us | ff_hot | extracted layout, CI run |
+| standby_typical | at most 300 nA | 120.5 nA | tt | extracted layout, CI run |
+| standby_mismatch, 30 fixed-seed samples | at most 300 nA | 120.9 nA | tt, sample 24 | extracted layout, CI run |
+| standby_fast_hot | at most 40 uA | 155.5 nA | ff_hot | extracted layout, CI run |
+| model_agreement, model against transistors under +2 kV | at most 10 % | 0.73 % | ff_hot | model and extracted layout, CI run |
+| hbm_pos_stretch, +2 kV peak at tt (stretch) | at most 4.0 V | 2.11 V | tt | extracted layout, CI run |
+| standby_driver_headroom (project row), M_P's voltages below the rail | at least 150 mV | 263 mV | ff_hot | extracted layout, CI run |
+| model_on_time (project row), the model's 10 mA window with R_T's temperature coefficient | at least 500 ns | 828 ns | ss_cold | model, CI run |
 
-The drawn blocks' own rows are from `make signoff` on the same day (the runs of `signoff/papwell_detector.toml` and `signoff/papwell_bigfet.toml`, both SIGNOFF PASS), on their extracted layouts at tt, ss_cold and ff_hot.
+The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml` and `signoff/papwell_rdiode.toml`), on their extracted layouts at tt, ss_cold and ff_hot.
 
 | row | limit | worst | at |
 |---|---|---|---|
+| detector_area | at most 6000 um2 | 5496 um2 | |
 | detector_gate_drive, GATE 500 ns into the 10 ns ramp, BigFET as the load | at least 0.70 V | 0.712 V | ss_cold (its only corner) |
 | detector_gate_sink, BigFET current at the same instant | at least 10 mA | 18.6 mA | ss_cold |
+| bigfet_area | at most 15000 um2 | 9413 um2 | |
 | bigfet_sink_drain, drain voltage at 1 A with the gate at the supply | at most 1.0 V | 0.112 V | ff_hot |
+| rdiode_area | at most 2000 um2 | 1827 um2 | |
+| rdiode_forward_drop, the reverse diode alone at 1.3 A | at most 3.0 V | 2.28 V | ss_cold |
+
+Every configuration gave SIGNOFF PASS in that run, and every planted fault was caught: D_P reversed left at most 120 ns of on-time, R_T at a tenth gave 87 ns of on-time at ss_cold and a model on-time of 104 to 421 ns, and the BigFET finger without drain contacts failed lvs. `signoff run --release` was then run on each configuration in the same clone on 2026-12-24.
+
+| configuration | signoff run | signoff run --release |
+|---|---|---|
+| papwell_bigfet | SIGNOFF PASS | SIGNOFF PASS |
+| papwell_detector | SIGNOFF PASS | SIGNOFF PASS |
+| papwell_rdiode | SIGNOFF PASS | SIGNOFF PASS |
+| papwell | SIGNOFF PASS | SIGNOFF PASS |
+
+## Behavioural model
+
+`model/` holds the behavioural model: the device laws of the BigFET, M_P, D_P, D_R, R_T, R_G, the bleed, C_T(V), C_G(V) and C_GD, fitted at each corner to block simulations of the three extracted cells, and integrated as a network of VDD, TIMER and GATE. The command bench `model` fits it, runs its +2 kV pulse beside the transistor deck, and prints the error and the model's own figures. The model carries res_xhigh_po's temperature coefficient, which ngspice drops, and gives the datasheet's curves of clamp voltage against current, standby current, on-time and release against temperature, and gate lift against step amplitude (`make curves`).
+
+| corner | transistors, +2 kV peak | model | error |
+|---|---|---|---|
+| tt | 2.108 V | 2.093 V | 0.69 % |
+| ss_cold | 2.285 V | 2.272 V | 0.54 % |
+| ss_hot | 2.154 V | 2.146 V | 0.38 % |
+| ff_hot | 1.914 V | 1.900 V | 0.73 % |
 
 Standby current is almost all bleed through R_B (about 115 nA at tt). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
 
-The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to the substrate that the schematic does not have, so the drawn timer is slower (D_C was shrunk from 1800 to 1440 um2 for it, `doc/failures.md`). The -2 kV peak falls because the kit's transistor model gives each of the 400 extracted fingers the body resistance that the schematic gives each of its eight instances. The schematic's 1.73 V is the figure to design against there. The table below compares the two at the outer corners, from the same `make signoff` run and from `signoff sim --schematic --samples 0` of every bench on the same day.
+The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to the substrate that the schematic does not have, so the drawn timer is slower (D_C was shrunk from 1800 to 1440 um2 for it, `doc/failures.md`). The -2 kV peak falls because the kit's transistor model gives each of the 400 extracted fingers the body resistance that the schematic gives each of its eight instances. The schematic's 1.73 V is the figure to design against there. The table below compares the two at the outer corners, from the `make signoff` run of 2026-12-23 and from `signoff sim --schematic --samples 0` of every bench on that day, with the detector and the BigFET extracted and the reverse diode still a schematic. Drawing the reverse diode later moved the +2 kV peak at tt by 0.1 mV and left the -2 kV peak at ss_cold at 1.062 V.
 
 | figure | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
 |---|---|---|---|---|
@@ -106,13 +131,13 @@ The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to t
 
 ![+2 kV pulse at tt](doc/img/hbm_pos_tt.png)
 
-The plots are made by `make plots` (`doc/plots.py` and `doc/layout_plots.py`) from one `signoff sim` run of each bench shown, with the drawn core extracted, and from the built GDS.
+The plots are made by `make plots` (`doc/plots.py` and `doc/layout_plots.py`) from one `signoff sim` run of each bench shown, on 2026-12-24 with the whole clamp extracted, and from the built GDS.
 
-The corners are closed by `make crossings`, which runs the ramp, standby, step and HBM benches once at each of the ten crossings of process, supply, temperature and passives that the locked corners leave out, with the drawn core extracted. Every row is met at each of them (`doc/crossings.md`, generated by that run on 2026-12-23). The smallest margins there are the release at ss, 85 C, 1.98 V, res high (3.90 us against 5 us) and the driver headroom at ss and ff, 85 C, 1.62 V, res high (252 mV against 150 mV). The shortest on-time among them is 952 ns, so ss_cold stays the binding corner.
+The corners are closed by `make crossings`, which runs the ramp, standby, step and HBM benches once at each of the ten crossings of process, supply, temperature and passives that the locked corners leave out, with the detector and the BigFET extracted and the reverse diode still a schematic. Every row is met at each of them (`doc/crossings.md`, generated by that run on 2026-12-23). The smallest margins there are the release at ss, 85 C, 1.98 V, res high (3.90 us against 5 us) and the driver headroom at ss and ff, 85 C, 1.62 V, res high (252 mV against 150 mV). The shortest on-time among them is 952 ns, so ss_cold stays the binding corner.
 
 ## Open items
 
-`signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. The behavioural model with its agreement row and the R_T fault's model role, the power-up ramp sweep of design review R13, and a layout of the reverse diode are not built yet.
+`signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. It is empty: every row of the specification and every project row is met at every locked corner on the extracted layout.
 
 ## Use
 

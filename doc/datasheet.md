@@ -1,0 +1,167 @@
+# Papwell datasheet
+
+Papwell is a 1.8 V power-rail ESD clamp for the always-on domain of a SKY130 microcontroller. A wide nfet_01v8 (the BigFET) sits between VDD and VSS. A diode-inserted RC detector turns it on for about a microsecond when VDD rises within nanoseconds, as it does under human-body-model stress, and holds it off through a normal power-up. A kit diode from VSS to VDD carries negative stress. The detector follows the diode-inserted ESD detection circuit of C.-T. Yeh and M.-D. Ker, "Power-Rail ESD Clamp Circuit With Ultralow Standby Leakage Current and High Area Efficiency in Nanometer CMOS Technology" (IEEE Transactions on Electron Devices, 2012), Section III.
+
+Every figure in this datasheet is untrimmed. Each comes from ngspice with the PDK's models, either on transistors (the extracted layout of all three cells, or their schematics where stated) or from the behavioural model, and names the run that made it.
+
+## Pins
+
+| pin | type | function |
+|---|---|---|
+| VDD | supply | clamped rail: BigFET drain, detector supply, reverse diode cathode |
+| VSS | ground | ground and substrate: BigFET source and body, reverse diode anode |
+
+The clamp has no other pin. GATE, TIMER and DRIVE are internal nets.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply voltage | 1.62 | 1.8 | 1.98 | V |
+| junction temperature | -40 | 27 | 85 | C |
+| power-up ramp time, 0 V to VDD, for at most 100 uA of clamp current | 6.7 | | | us |
+| human-body-model stress, VDD to VSS, either polarity | | | 2 | kV |
+
+The specification's power-up row ramps the supply in 20 us. Faster ramps start to turn the clamp on, and the shortest ramp that keeps the clamp within 100 uA is given for each corner under Power-up below.
+
+## Operation
+
+In standby, TIMER sits at VDD through R_T, so the trigger driver M_P has no gate drive. The bleed R_B from VDD to DRIVE keeps the series diode D_P a few hundred millivolts forward, so M_P never sees the full rail, and R_G holds GATE within a few millivolts of VSS. The standby current is almost all the bleed.
+
+When VDD rises faster than the timer (R_T with D_C, about 2 us at tt) can follow, TIMER lags VDD by more than M_P's threshold. M_P then charges GATE through D_P and the BigFET sinks the stress current. Under a +2 kV pulse the gate first follows VDD through the BigFET's gate-drain capacitance, and the rail peaks during that turn-on, 2 to 3 ns into the pulse. The BigFET stays on until TIMER has recovered to within M_P's threshold of VDD and R_G has discharged GATE. Under negative stress the reverse diode D_R and the BigFET's drain junction conduct.
+
+## Electrical characteristics
+
+Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts (capacitance only). The specification's and the project's rows come from the sign-off run of `.ci/run` on 2026-12-24, on commit f83326a, where every configuration gave SIGNOFF PASS.
+
+| figure | condition | limit | value | at | source |
+|---|---|---|---|---|---|
+| peak VDD to VSS, +2 kV HBM | typical | at most 4.5 V (stretch 4.0 V) | 2.11 V | tt | extracted layout |
+| peak VDD to VSS, +2 kV HBM | every corner | at most 4.5 V | 2.28 V | ss_cold | extracted layout |
+| peak VSS to VDD, -2 kV HBM | every corner | at most 3 V | 1.06 V | ss_cold | extracted layout |
+| on-time at 10 mA or more | VDD ramped from 0 in 10 ns through 10 ohm | at least 500 ns | 669 ns | ss_cold | extracted layout |
+| release below 1 mA, from the ramp's start | the same ramp | at most 5 us | 4.15 us | ff_hot | extracted layout |
+| peak clamp current in power-up | 20 us ramp through 10 ohm, 200 pF rail | at most 100 uA | 0.89 uA | ff_hot | extracted layout |
+| BigFET gate lift | 300 mV rail step in 1 ns | at most 300 mV | 88.0 mV | ff_hot | extracted layout |
+| recovery to within 1 uA of standby | the same step | at most 2 us | 0.012 us | ff_hot | extracted layout |
+| standby current | 1.8 V, 27 C | at most 300 nA | 120.5 nA | tt | extracted layout |
+| standby current, 30 fixed-seed mismatch samples | 1.8 V, 27 C | at most 300 nA | 120.9 nA | tt, sample 24 | extracted layout |
+| standby current | ff, 1.98 V, 85 C | at most 40 uA | 155.5 nA | ff_hot | extracted layout |
+| standby current | ss, 1.62 V, -40 C and 85 C | none | 107.4 nA and 165.8 nA | ss_cold, ss_hot | extracted layout |
+| model against transistors, +2 kV peak | every corner | at most 10 % | 0.73 % | ff_hot | model and extracted layout |
+| M_P's headroom below the rail in standby | every corner | at least 150 mV | 263 mV | ff_hot | extracted layout |
+| model on-time, with R_T's temperature coefficient | every corner | at least 500 ns | 828 ns | ss_cold | model |
+| GATE 500 ns into the 10 ns ramp, BigFET as load | detector alone | at least 0.70 V | 0.712 V | ss_cold | extracted detector |
+| BigFET current at that instant | detector alone | at least 10 mA | 18.6 mA | ss_cold | extracted detector |
+| BigFET drain at 1 A, gate at the supply | BigFET alone | at most 1.0 V | 0.112 V | ff_hot | extracted BigFET |
+| reverse diode drop at 1.3 A | reverse diode alone | at most 3.0 V | 2.28 V | ss_cold | extracted reverse diode |
+| clamp voltage at 1 A, TLP | 100 ns pulse, 70 to 90 % window | none | 1.61 V (1.79 V at ss_cold) | tt | model |
+| shortest power-up ramp within 100 uA | 0 V to VDD through 10 ohm | none | 6.63 us | ff_hot | extracted layout, `make powerup-ramp` |
+
+The 30 mismatch samples spread from 120.1 to 120.9 nA. The rows on the detector, the BigFET and the reverse diode alone come from their own configurations, run at tt, ss_cold and ff_hot in the same CI run. The BigFET's and the reverse diode's rows leave out metal resistance (see below).
+
+## Typical curves
+
+The curves below are made by `make curves` on a single day: the model is fitted at each temperature to the block simulations of the extracted cells at process tt and 1.8 V, and the points are transistor runs of the whole extracted clamp in the same run (`doc/curves.md` holds the numbers). The model carries res_xhigh_po's temperature coefficient, which ngspice drops, so its solid curves are the ones to expect in silicon. Its dashed curves leave the coefficient out, as the transistors do, and show the agreement.
+
+![clamp voltage against discharge current](img/clamp_voltage.png)
+
+The clamp voltage is read as a TLP system reads it: the mean VDD-to-VSS voltage from 70 to 90 % of a 100 ns rectangular current pulse into the unpowered rail with its 200 pF. At 1 A the clamp holds 1.61 V, and the differential resistance above 0.5 A is about 0.26 ohm. The turn-on overshoot of a real pulse (2.11 V under +2 kV at tt) comes on top, in the first few nanoseconds.
+
+![standby current against temperature](img/standby_temperature.png)
+
+Standby current at 1.8 V rises from about 91 nA at -40 C to 177 nA at 85 C in the model with the resistor coefficient. Most of it is the bleed through R_B, whose resistance falls by 14 % from 25 to 85 C. The transistor points lack that coefficient and rise only through the devices (107 to 164 nA).
+
+![on-time and release against temperature](img/timing_temperature.png)
+
+On the 10 ns ramp at tt, the on-time grows with temperature because the driver threshold falls, and the coefficient of R_T works against it. In the model with the coefficient the on-time runs from 1.47 us at -40 C to 2.23 us at 85 C, and the release from 1.75 to 2.57 us. The transistors, with R_T fixed, give 1.18 to 2.58 us of on-time and 1.43 to 2.98 us of release, so ngspice's on-time is the shorter one when cold and its release the longer one when hot. Both lie on the pessimistic side of their limits.
+
+![gate lift against step amplitude](img/gate_lift.png)
+
+A fast rail step lifts GATE through the BigFET's gate-drain capacitance by 29 % of the step up to 0.75 V of step. At 1 V in 1 ns, M_P starts to conduct and the clamp sinks about 66 mA for a moment (transistor run), which is the intended response to a step of that size.
+
+## Power-up
+
+A supply that ramps faster than the timer can follow turns the clamp on, as a fast ESD edge does. The table gives the shortest linear ramp from 0 V to VDD, through 10 ohm with 200 pF on the rail, for which the peak clamp current stays within the specification's 100 uA. It was found by `make powerup-ramp` on 2026-12-24 on the whole clamp extracted, on a grid of ramp times and then by five bisection steps (`doc/powerup_ramp.md`).
+
+| corner | shortest passing ramp | longest failing ramp | peak at the shortest passing ramp |
+|---|---|---|---|
+| tt (1.8 V, 27 C) | 3.55 us | 3.45 us | 35.8 uA |
+| ss_cold (1.62 V, -40 C, res low) | 1.45 us | 1.41 us | 59.6 uA |
+| ss_hot (1.62 V, 85 C, res low) | 3.45 us | 3.35 us | 44.5 uA |
+| ff_hot (1.98 V, 85 C, res high) | 6.63 us | 6.48 us | 46.2 uA |
+
+A supply must therefore ramp in 6.7 us or more to stay within 100 uA at every locked corner. The current rises steeply below that: at tt a 3.2 us ramp draws 4.4 mA and a 2 us ramp 32 mA. At the specification's 20 us the peak is 0.83 to 0.89 uA. Slower supplies, and those that cannot source the clamp's on-current for a few microseconds, are unaffected except for that transient current.
+
+## Behavioural model
+
+The behavioural model in `model/` writes the clamp as its device laws and integrates them. Its parameters are fitted at each corner to simulations of the three cells, each on its own with its inner nets held by sources, made through the corner's PDK models and the sign-off netlists of the extracted cells. No device parameter is typed in. The only numbers taken from elsewhere are res_xhigh_po's temperature coefficient, which ngspice drops, with the sheet resistance of each resistor corner that it depends on (both from the PDK's model files), and the GATE route's capacitance, read from papwell_clamp's netlist.
+
+| element | law | fitted to |
+|---|---|---|
+| BigFET | drain current with a smooth subthreshold tail (EKV interpolation), mobility and saturation terms, drain-induced threshold lowering, and a drain-to-source leakage conductance | DC sweep of papwell_bigfet, gate 0 to 3.3 V, drain 0.1 to 3.3 V |
+| M_P and the bleed R_B | the same law for the pMOS, with the bleed as a conductance beside it | DC sweep of papwell_detector with VDD at 3.3 V and TIMER and DRIVE held |
+| R_T, R_G | linear, times the res_xhigh_po temperature factor | the same sweep (R_T), and GATE swept with DRIVE at 0 V (R_G) |
+| D_P, D_R | junction with series resistance | forward sweeps of the detector and of papwell_rdiode |
+| C_T(V) | junction capacitance of D_C plus a fixed part (its n-well and wiring) | AC at TIMER, biased 0 to 2.2 V |
+| C_G(V), C_GD | BigFET gate capacitance stepping at threshold, and the gate-drain capacitance with DRIVE's coupling to VDD | AC on papwell_bigfet and on the detector with DRIVE and GATE driven together |
+| rail | capacitance of the three cells from VDD to VSS | AC on each cell |
+
+DRIVE is solved at each instant rather than integrated. It rides on GATE through D_P, so its capacitance is lumped onto GATE. Lumping it that way brought the model's gate lift from 78 to 86.5 mV, the transistors' figure (`doc/failures.md`). The same network, with the bench's own source and rail, gives the +2 kV pulse, the 10 ns ramp, the 300 mV step, the standby operating point and the TLP pulse.
+
+The command bench `model` in `signoff/papwell.toml` runs the block simulations, fits, runs the model's +2 kV pulse and the transistor deck of the hbm_pos row on the same netlist, and prints the model's error. The agreement is judged on the model without the resistor coefficient, as the transistors have none. Its own figures carry the coefficient.
+
+| corner | transistors, +2 kV peak | model, +2 kV peak | error | model on-time | model release | model gate lift | model standby | model clamp voltage at 1 A |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.108 V | 2.093 V | 0.69 % | 1880 ns | 2.19 us | 86.5 mV | 118.0 nA | 1.61 V |
+| ss_cold | 2.285 V | 2.272 V | 0.54 % | 828 ns | 1.08 us | 85.2 mV | 92.8 nA | 1.79 V |
+| ss_hot | 2.154 V | 2.146 V | 0.38 % | 1456 ns | 1.75 us | 84.5 mV | 178.9 nA | 1.58 V |
+| ff_hot | 1.914 V | 1.900 V | 0.73 % | 3168 ns | 3.54 us | 87.7 mV | 172.6 nA | 1.44 V |
+
+The figures are from the same CI run. The model's on-time, release and standby carry the resistor coefficient, so they differ from the transistors' at the hot and cold corners by design. Without it the model's on-time was within 4 % of the transistors' at every corner while the model was built (for example 695 against 669 ns at ss_cold). The bench takes about 45 s a corner, most of it the transistor +2 kV run.
+
+![+2 kV pulse at tt, model against the extracted clamp](img/model_hbm_pos_tt.png)
+
+The project row model_on_time holds the model's on-time, with the resistor coefficient, to the specification's 500 ns at every corner. The planted fault that draws R_T at a tenth of its length must fail it, and does, with 104 to 421 ns over the four corners (the CI run of 2026-12-24).
+
+## Beside the kit's rail clamp
+
+The PDK's own 1.8 V rail clamp, `sky130_fd_io__top_lvclamp`, is an RC-triggered clamp with an inverter driving 204 nfet_01v8 of 7 um, and no reverse diode. `make kitclamp` ran it on Papwell's six benches at the four locked corners on 2026-12-24, from the PDK's SPICE netlist, beside Papwell in the same run (`doc/kit_clamp.md`, with Papwell's reverse diode still a schematic in that run). Its netlist gives no junction areas, so its junction leakage and capacitance are missing from its figures.
+
+| figure | Papwell, tt | kit clamp, tt | Papwell, worst corner | kit clamp, worst corner | limit |
+|---|---|---|---|---|---|
+| +2 kV peak | 2.11 V | 2.81 V | 2.29 V (ss_cold) | 3.10 V (ss_hot) | 4.5 V |
+| -2 kV peak | 0.98 V | 1.16 V | 1.06 V (ss_cold) | 1.34 V (ss_hot) | 3 V |
+| on-time of the 10 ns ramp | 1827 ns | 1183 ns | 669 ns (ss_cold) | 770 ns (ss_cold) | 500 ns min |
+| release | 2.15 us | 1.29 us | 4.15 us (ff_hot) | 2.36 us (ff_hot) | 5 us |
+| gate lift, 300 mV step | 86 mV | 7.6 mV | 88 mV (ff_hot) | 10.6 mV (ss_hot) | 300 mV |
+| recovery after the step | 0.011 us | 0.20 us | 0.012 us (ff_hot) | 2.13 us (ff_hot) | 2 us |
+| standby current | 120.5 nA | 1.06 nA | 165.8 nA (ss_hot) | 279 nA (ff_hot) | 300 nA at tt, 40 uA at ff_hot |
+
+Papwell holds the rail 0.4 to 1.0 V lower under +2 kV, depending on the corner, and meets every row at every corner. The kit clamp misses the step recovery at ff_hot. Its inverter holds the BigFET gate much harder after a step, while Papwell's gate is held only by R_G, so Papwell's gate lift is ten times larger, though well within its limit. At typical the kit clamp draws a hundredth of Papwell's standby current, because almost all of Papwell's is the bleed that keeps D_P forward. At ff_hot the kit clamp's off-state leakage overtakes it.
+
+## Layout
+
+The three cells are drawn by short Magic scripts with the PDK's device generators and placed next to each other by the user, with GATE routed from the detector to the BigFET (about 200 um of metal 2 is assumed, 40 fF). Each is clean in DRC (the PDK's KLayout deck and Magic's full rules) and matches its schematic in LVS in its own sign-off configuration.
+
+| block | size | area | area limit |
+|---|---|---|---|
+| papwell_detector | 71.0 x 77.4 um | 5496 um2 | 6000 um2 |
+| papwell_bigfet | 51.5 x 182.6 um | 9413 um2 | 15000 um2 |
+| papwell_rdiode | 29.3 x 62.4 um | 1827 um2 | 2000 um2 |
+
+The area limits are the architecture's budgets, held by a row in each block's configuration. The three blocks come to 16736 um2. The BigFET's VDD and VSS trunks, and the reverse diode's, must be joined along their length by the level above, which the strap resistances under Not in the simulation assume.
+
+![papwell_detector](img/papwell_detector.png) ![papwell_bigfet](img/papwell_bigfet.png) ![papwell_rdiode](img/papwell_rdiode.png)
+
+## Not in the simulation
+
+The following are outside what ngspice shows here, with what is known of each.
+
+| effect | what the simulation does | what is known |
+|---|---|---|
+| parasitic bipolars under D_P | the kit's diode model has none | `make parasitics` (2026-12-23, schematic netlists, ss_cold) put the kit's npn in place of D_P with the deep n-well on DRIVE, as drawn: on-time 655 ns against 690 ns for the diode, about 5 % shorter. Applied to the extracted figure of 669 ns this leaves about 636 ns against the 500 ns limit. Drawn as p+ in an n-well, D_P would have sent M_P's current to the substrate and the clamp would never reach 10 mA. |
+| BigFET snapback | BSIM4 has none | The rail stays below 2.4 V under +2 kV at every corner, and nothing relies on the lateral npn of the BigFET. Its trigger voltage is not given by the kit's models. |
+| metal resistance | the extraction carries capacitance only | By hand, the BigFET's straps come to 0.037 ohm per net and the reverse diode's to 0.07 ohm on VSS and 0.055 ohm on VDD, with each trunk fed along its length. At 1.3 A that adds about 0.1 V to the +2 kV peak and 0.16 V to the -2 kV peak. The wiring from the pads to the clamp is the user's. |
+| res_xhigh_po temperature coefficient | ngspice drops it, because the PDK writes the body as a behavioural resistor | The PDK's model gives tc1 = -1.47e-3 - 5e-7 x sheet resistance per K and tc2 = 2.7e-6 per K2 about 25 C (about -2.5e-3 per K at 2 kohm per square). The behavioural model carries it. Without it the cold on-time and the hot release in every transistor figure are pessimistic, and the hot standby current is optimistic by about 12 % at 85 C. |
+| body resistance of the extracted BigFET | the PDK's nfet_01v8 gives each device a fixed body resistance | With 400 extracted fingers the -2 kV peak at ss_cold falls from 1.73 V (schematic) to 1.06 V. Neither figure stands for the real substrate, and the schematic's is the one to design against. |
