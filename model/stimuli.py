@@ -1,5 +1,3 @@
-import numpy as np
-
 from benches import figures
 from model.clamp import Stimulus, pwl, simulate
 
