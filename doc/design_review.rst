@@ -26,7 +26,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - serious
      - The shortest on-time pairs slow transistors with low timer resistance. A corner of slow transistors with high resistance shows 0.74 of the true worst on-time, so CI would pass a design 23 % short.
      - The locked corners pair slow transistors with res low and fast ones with res high.
-     - ss_cold, ss_hot and ff_hot in CI, and ``make crossings`` outside CI at the ten crossings that they leave out (ss with res high at both temperatures and supplies, ff with res low, ff at 1.62 V, ff at -40 C and 1.98 V, tt at -40 C and 85 C), with the drawn core extracted. Every row is met at every crossing. The shortest on-time there is 952 ns (ss, -40 C, res high), so ss_cold with res low (669 ns) stays the binding corner. Its table is ``doc/crossings.md`` (2026-12-23).
+     - ss_cold, ss_hot and ff_hot in CI, and ``make crossings`` outside CI at the ten crossings that they leave out (ss with res high at both temperatures and supplies, ff with res low, ff at 1.62 V, ff at -40 C and 1.98 V, tt at -40 C and 85 C), with the whole clamp extracted. Every row is met at every crossing. The shortest on-time there is 952 ns (ss, -40 C, res high), so ss_cold with res low (669 ns) stays the binding corner. Its table is ``doc/crossings.md`` (2026-12-24).
    * - R4
      - serious
      - A gate strap left open at one end cannot fail LVS, because every finger is strapped at both ends.

@@ -253,3 +253,16 @@ def test_kit_decks_differ_only_in_the_device(tmp_path):
             for old, new in swaps:
                 line = line.replace(old, new)
             assert line == other, bench
+
+
+def test_describe_extracted_whole_clamp():
+    extracted = [("papwell_bigfet", "Magic"), ("papwell_detector", "the project"), ("papwell_rdiode", "the project")]
+    text = table.describe_extracted(extracted)
+    assert text.startswith("every cell of Papwell is simulated from its layout")
+    assert "schematic" not in text
+
+
+def test_describe_extracted_part():
+    text = table.describe_extracted([("papwell_bigfet", "Magic")])
+    assert text == ("Papwell's papwell_bigfet (extracted by Magic) is simulated from its layout "
+                    "and its other cells from their schematics")

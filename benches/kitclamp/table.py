@@ -26,6 +26,7 @@ FIGURES = [
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 REASON_LINE = re.compile(rf"^{NOT_MEASURED}: (\w+): (.+)$")
+PAPWELL_CELLS = ("papwell_bigfet", "papwell_detector", "papwell_rdiode")
 EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by (.+)$")
 
 
@@ -231,7 +232,10 @@ def describe_extracted(extracted):
     if not extracted:
         return "every cell of Papwell is simulated from its schematic"
     parts = [f"{name} (extracted by {source})" for name, source in extracted]
-    return f"Papwell's {listed(parts)} are simulated from their layouts and its other cells from their schematics"
+    if {name for name, _ in extracted} >= set(PAPWELL_CELLS):
+        return f"every cell of Papwell is simulated from its layout: {listed(parts)}"
+    verb = "is simulated from its layout" if len(parts) == 1 else "are simulated from their layouts"
+    return f"Papwell's {listed(parts)} {verb} and its other cells from their schematics"
 
 
 def render(corners, definitions, results, extracted, rows, command, date):

@@ -16,11 +16,11 @@ The netlist column of values.csv reads schematic when any cell on a row's bench 
 
 | item | value |
 |---|---|
-| date | 2026-12-23 |
+| date | 2026-12-24 |
 | command | `bash benches/crossings/run.sh build/crossings` |
-| netlist column | schematic |
-| cells from the schematic | papwell_rdiode |
-| cells from a layout or own netlist | papwell_detector, papwell_bigfet |
+| netlist column | configured |
+| cells from the schematic | none |
+| cells from a layout or own netlist | papwell_detector, papwell_bigfet, papwell_rdiode |
 
 ## Crossings
 
@@ -43,116 +43,116 @@ The margin is the distance inside the limit, negative outside it, and in percent
 
 | crossing | row | figure | limit | margin | margin (%) | status |
 |---|---|---|---|---|---|---|
-| ss_cold_res_high_1v62 | clamp_typical | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met on the schematic |
-| ss_cold_res_high_1v62 | hbm_pos_peak | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met on the schematic |
-| ss_cold_res_high_1v62 | hbm_neg_peak | 1.062 V | at most 3 V | +1.938 V | +64.6 | met on the schematic |
-| ss_cold_res_high_1v62 | ramp_on_time | 952 ns | at least 500 ns | +452 ns | +90.4 | met on the schematic |
-| ss_cold_res_high_1v62 | ramp_release | 1.246 us | at most 5 us | +3.754 us | +75.1 | met on the schematic |
-| ss_cold_res_high_1v62 | step_gate_lift | 84.75 mV | at most 300 mV | +215.3 mV | +71.8 | met on the schematic |
-| ss_cold_res_high_1v62 | step_recovery | 0.01109 us | at most 2 us | +1.989 us | +99.4 | met on the schematic |
-| ss_cold_res_high_1v62 | standby_typical | 80.13 nA | at most 300 nA | +219.9 nA | +73.3 | met on the schematic |
-| ss_cold_res_high_1v62 | standby_fast_hot | 80.13 nA | at most 40000 nA | +39920 nA | +99.8 | met on the schematic |
-| ss_cold_res_high_1v62 | hbm_pos_stretch | 2.284 V | at most 4 V | +1.716 V | +42.9 | met on the schematic (stretch) |
-| ss_cold_res_high_1v62 | standby_driver_headroom | 542.5 mV | at least 150 mV | +392.5 mV | +261.7 | met on the schematic |
-| ss_cold_res_high_1v98 | clamp_typical | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met on the schematic |
-| ss_cold_res_high_1v98 | hbm_pos_peak | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met on the schematic |
-| ss_cold_res_high_1v98 | hbm_neg_peak | 1.062 V | at most 3 V | +1.938 V | +64.6 | met on the schematic |
-| ss_cold_res_high_1v98 | ramp_on_time | 1717 ns | at least 500 ns | +1217 ns | +243.5 | met on the schematic |
-| ss_cold_res_high_1v98 | ramp_release | 1.994 us | at most 5 us | +3.006 us | +60.1 | met on the schematic |
-| ss_cold_res_high_1v98 | step_gate_lift | 84.73 mV | at most 300 mV | +215.3 mV | +71.8 | met on the schematic |
-| ss_cold_res_high_1v98 | step_recovery | 0.01108 us | at most 2 us | +1.989 us | +99.4 | met on the schematic |
-| ss_cold_res_high_1v98 | standby_typical | 106.2 nA | at most 300 nA | +193.8 nA | +64.6 | met on the schematic |
-| ss_cold_res_high_1v98 | standby_fast_hot | 106.2 nA | at most 40000 nA | +39894 nA | +99.7 | met on the schematic |
-| ss_cold_res_high_1v98 | hbm_pos_stretch | 2.284 V | at most 4 V | +1.716 V | +42.9 | met on the schematic (stretch) |
-| ss_cold_res_high_1v98 | standby_driver_headroom | 551.4 mV | at least 150 mV | +401.4 mV | +267.6 | met on the schematic |
-| ss_hot_res_high_1v62 | clamp_typical | 2.153 V | at most 4.5 V | +2.347 V | +52.1 | met on the schematic |
-| ss_hot_res_high_1v62 | hbm_pos_peak | 2.153 V | at most 4.5 V | +2.347 V | +52.1 | met on the schematic |
-| ss_hot_res_high_1v62 | hbm_neg_peak | 0.9227 V | at most 3 V | +2.077 V | +69.2 | met on the schematic |
-| ss_hot_res_high_1v62 | ramp_on_time | 2377 ns | at least 500 ns | +1877 ns | +375.4 | met on the schematic |
-| ss_hot_res_high_1v62 | ramp_release | 2.847 us | at most 5 us | +2.153 us | +43.1 | met on the schematic |
-| ss_hot_res_high_1v62 | step_gate_lift | 84.98 mV | at most 300 mV | +215 mV | +71.7 | met on the schematic |
-| ss_hot_res_high_1v62 | step_recovery | 0.01182 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
-| ss_hot_res_high_1v62 | standby_typical | 131.4 nA | at most 300 nA | +168.6 nA | +56.2 | met on the schematic |
-| ss_hot_res_high_1v62 | standby_fast_hot | 131.4 nA | at most 40000 nA | +39869 nA | +99.7 | met on the schematic |
-| ss_hot_res_high_1v62 | hbm_pos_stretch | 2.153 V | at most 4 V | +1.847 V | +46.2 | met on the schematic (stretch) |
-| ss_hot_res_high_1v62 | standby_driver_headroom | 252.2 mV | at least 150 mV | +102.2 mV | +68.2 | met on the schematic |
-| ss_hot_res_high_1v98 | clamp_typical | 2.153 V | at most 4.5 V | +2.347 V | +52.1 | met on the schematic |
-| ss_hot_res_high_1v98 | hbm_pos_peak | 2.153 V | at most 4.5 V | +2.347 V | +52.1 | met on the schematic |
-| ss_hot_res_high_1v98 | hbm_neg_peak | 0.9227 V | at most 3 V | +2.077 V | +69.2 | met on the schematic |
-| ss_hot_res_high_1v98 | ramp_on_time | 3444 ns | at least 500 ns | +2944 ns | +588.8 | met on the schematic |
-| ss_hot_res_high_1v98 | ramp_release | 3.895 us | at most 5 us | +1.105 us | +22.1 | met on the schematic |
-| ss_hot_res_high_1v98 | step_gate_lift | 84.91 mV | at most 300 mV | +215.1 mV | +71.7 | met on the schematic |
-| ss_hot_res_high_1v98 | step_recovery | 0.0121 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
-| ss_hot_res_high_1v98 | standby_typical | 169.3 nA | at most 300 nA | +130.7 nA | +43.6 | met on the schematic |
-| ss_hot_res_high_1v98 | standby_fast_hot | 169.3 nA | at most 40000 nA | +39831 nA | +99.6 | met on the schematic |
-| ss_hot_res_high_1v98 | hbm_pos_stretch | 2.153 V | at most 4 V | +1.847 V | +46.2 | met on the schematic (stretch) |
-| ss_hot_res_high_1v98 | standby_driver_headroom | 262.8 mV | at least 150 mV | +112.8 mV | +75.2 | met on the schematic |
-| ff_hot_res_low_1v98 | clamp_typical | 1.915 V | at most 4.5 V | +2.585 V | +57.5 | met on the schematic |
-| ff_hot_res_low_1v98 | hbm_pos_peak | 1.915 V | at most 4.5 V | +2.585 V | +57.5 | met on the schematic |
-| ff_hot_res_low_1v98 | hbm_neg_peak | 0.9095 V | at most 3 V | +2.09 V | +69.7 | met on the schematic |
-| ff_hot_res_low_1v98 | ramp_on_time | 2608 ns | at least 500 ns | +2108 ns | +421.5 | met on the schematic |
-| ff_hot_res_low_1v98 | ramp_release | 2.944 us | at most 5 us | +2.056 us | +41.1 | met on the schematic |
-| ff_hot_res_low_1v98 | step_gate_lift | 87.9 mV | at most 300 mV | +212.1 mV | +70.7 | met on the schematic |
-| ff_hot_res_low_1v98 | step_recovery | 0.04057 us | at most 2 us | +1.959 us | +98.0 | met on the schematic |
-| ff_hot_res_low_1v98 | standby_typical | 199 nA | at most 300 nA | +101 nA | +33.7 | met on the schematic |
-| ff_hot_res_low_1v98 | standby_fast_hot | 199 nA | at most 40000 nA | +39801 nA | +99.5 | met on the schematic |
-| ff_hot_res_low_1v98 | hbm_pos_stretch | 1.915 V | at most 4 V | +2.085 V | +52.1 | met on the schematic (stretch) |
-| ff_hot_res_low_1v98 | standby_driver_headroom | 274.6 mV | at least 150 mV | +124.6 mV | +83.0 | met on the schematic |
-| ff_hot_res_high_1v62 | clamp_typical | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met on the schematic |
-| ff_hot_res_high_1v62 | hbm_pos_peak | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met on the schematic |
-| ff_hot_res_high_1v62 | hbm_neg_peak | 0.9097 V | at most 3 V | +2.09 V | +69.7 | met on the schematic |
-| ff_hot_res_high_1v62 | ramp_on_time | 2609 ns | at least 500 ns | +2109 ns | +421.9 | met on the schematic |
-| ff_hot_res_high_1v62 | ramp_release | 3.089 us | at most 5 us | +1.911 us | +38.2 | met on the schematic |
-| ff_hot_res_high_1v62 | step_gate_lift | 88 mV | at most 300 mV | +212 mV | +70.7 | met on the schematic |
-| ff_hot_res_high_1v62 | step_recovery | 0.01199 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
-| ff_hot_res_high_1v62 | standby_typical | 122 nA | at most 300 nA | +177.9 nA | +59.3 | met on the schematic |
-| ff_hot_res_high_1v62 | standby_fast_hot | 122 nA | at most 40000 nA | +39878 nA | +99.7 | met on the schematic |
-| ff_hot_res_high_1v62 | hbm_pos_stretch | 1.914 V | at most 4 V | +2.086 V | +52.1 | met on the schematic (stretch) |
-| ff_hot_res_high_1v62 | standby_driver_headroom | 252.3 mV | at least 150 mV | +102.3 mV | +68.2 | met on the schematic |
-| ff_cold_res_high_1v62 | clamp_typical | 2.056 V | at most 4.5 V | +2.444 V | +54.3 | met on the schematic |
-| ff_cold_res_high_1v62 | hbm_pos_peak | 2.056 V | at most 4.5 V | +2.444 V | +54.3 | met on the schematic |
-| ff_cold_res_high_1v62 | hbm_neg_peak | 1.051 V | at most 3 V | +1.949 V | +65.0 | met on the schematic |
-| ff_cold_res_high_1v62 | ramp_on_time | 1048 ns | at least 500 ns | +547.9 ns | +109.6 | met on the schematic |
-| ff_cold_res_high_1v62 | ramp_release | 1.347 us | at most 5 us | +3.653 us | +73.1 | met on the schematic |
-| ff_cold_res_high_1v62 | step_gate_lift | 87.5 mV | at most 300 mV | +212.5 mV | +70.8 | met on the schematic |
-| ff_cold_res_high_1v62 | step_recovery | 0.01101 us | at most 2 us | +1.989 us | +99.4 | met on the schematic |
-| ff_cold_res_high_1v62 | standby_typical | 80.12 nA | at most 300 nA | +219.9 nA | +73.3 | met on the schematic |
-| ff_cold_res_high_1v62 | standby_fast_hot | 80.12 nA | at most 40000 nA | +39920 nA | +99.8 | met on the schematic |
-| ff_cold_res_high_1v62 | hbm_pos_stretch | 2.056 V | at most 4 V | +1.944 V | +48.6 | met on the schematic (stretch) |
-| ff_cold_res_high_1v62 | standby_driver_headroom | 542.5 mV | at least 150 mV | +392.5 mV | +261.7 | met on the schematic |
-| ff_cold_res_high_1v98 | clamp_typical | 2.056 V | at most 4.5 V | +2.444 V | +54.3 | met on the schematic |
-| ff_cold_res_high_1v98 | hbm_pos_peak | 2.056 V | at most 4.5 V | +2.444 V | +54.3 | met on the schematic |
-| ff_cold_res_high_1v98 | hbm_neg_peak | 1.051 V | at most 3 V | +1.949 V | +65.0 | met on the schematic |
-| ff_cold_res_high_1v98 | ramp_on_time | 1795 ns | at least 500 ns | +1295 ns | +258.9 | met on the schematic |
-| ff_cold_res_high_1v98 | ramp_release | 2.079 us | at most 5 us | +2.921 us | +58.4 | met on the schematic |
-| ff_cold_res_high_1v98 | step_gate_lift | 87.49 mV | at most 300 mV | +212.5 mV | +70.8 | met on the schematic |
-| ff_cold_res_high_1v98 | step_recovery | 0.01099 us | at most 2 us | +1.989 us | +99.5 | met on the schematic |
-| ff_cold_res_high_1v98 | standby_typical | 106.2 nA | at most 300 nA | +193.8 nA | +64.6 | met on the schematic |
-| ff_cold_res_high_1v98 | standby_fast_hot | 106.2 nA | at most 40000 nA | +39894 nA | +99.7 | met on the schematic |
-| ff_cold_res_high_1v98 | hbm_pos_stretch | 2.056 V | at most 4 V | +1.944 V | +48.6 | met on the schematic (stretch) |
-| ff_cold_res_high_1v98 | standby_driver_headroom | 551.4 mV | at least 150 mV | +401.4 mV | +267.6 | met on the schematic |
-| tt_cold_1v80 | clamp_typical | 2.185 V | at most 4.5 V | +2.315 V | +51.4 | met on the schematic |
-| tt_cold_1v80 | hbm_pos_peak | 2.185 V | at most 4.5 V | +2.315 V | +51.4 | met on the schematic |
-| tt_cold_1v80 | hbm_neg_peak | 1.056 V | at most 3 V | +1.944 V | +64.8 | met on the schematic |
-| tt_cold_1v80 | ramp_on_time | 1181 ns | at least 500 ns | +681.1 ns | +136.2 | met on the schematic |
-| tt_cold_1v80 | ramp_release | 1.428 us | at most 5 us | +3.572 us | +71.4 | met on the schematic |
-| tt_cold_1v80 | step_gate_lift | 86.1 mV | at most 300 mV | +213.9 mV | +71.3 | met on the schematic |
-| tt_cold_1v80 | step_recovery | 0.01129 us | at most 2 us | +1.989 us | +99.4 | met on the schematic |
-| tt_cold_1v80 | standby_typical | 106.7 nA | at most 300 nA | +193.3 nA | +64.4 | met on the schematic |
-| tt_cold_1v80 | standby_fast_hot | 106.7 nA | at most 40000 nA | +39893 nA | +99.7 | met on the schematic |
-| tt_cold_1v80 | hbm_pos_stretch | 2.185 V | at most 4 V | +1.815 V | +45.4 | met on the schematic (stretch) |
-| tt_cold_1v80 | standby_driver_headroom | 550.7 mV | at least 150 mV | +400.7 mV | +267.1 | met on the schematic |
-| tt_hot_1v80 | clamp_typical | 2.034 V | at most 4.5 V | +2.466 V | +54.8 | met on the schematic |
-| tt_hot_1v80 | hbm_pos_peak | 2.034 V | at most 4.5 V | +2.466 V | +54.8 | met on the schematic |
-| tt_hot_1v80 | hbm_neg_peak | 0.9167 V | at most 3 V | +2.083 V | +69.4 | met on the schematic |
-| tt_hot_1v80 | ramp_on_time | 2583 ns | at least 500 ns | +2083 ns | +416.5 | met on the schematic |
-| tt_hot_1v80 | ramp_release | 2.982 us | at most 5 us | +2.018 us | +40.4 | met on the schematic |
-| tt_hot_1v80 | step_gate_lift | 86.46 mV | at most 300 mV | +213.5 mV | +71.2 | met on the schematic |
-| tt_hot_1v80 | step_recovery | 0.01235 us | at most 2 us | +1.988 us | +99.4 | met on the schematic |
-| tt_hot_1v80 | standby_typical | 163.9 nA | at most 300 nA | +136.1 nA | +45.4 | met on the schematic |
-| tt_hot_1v80 | standby_fast_hot | 163.9 nA | at most 40000 nA | +39836 nA | +99.6 | met on the schematic |
-| tt_hot_1v80 | hbm_pos_stretch | 2.034 V | at most 4 V | +1.966 V | +49.2 | met on the schematic (stretch) |
-| tt_hot_1v80 | standby_driver_headroom | 263.2 mV | at least 150 mV | +113.2 mV | +75.5 | met on the schematic |
+| ss_cold_res_high_1v62 | clamp_typical | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met |
+| ss_cold_res_high_1v62 | hbm_pos_peak | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met |
+| ss_cold_res_high_1v62 | hbm_neg_peak | 1.062 V | at most 3 V | +1.938 V | +64.6 | met |
+| ss_cold_res_high_1v62 | ramp_on_time | 952 ns | at least 500 ns | +452 ns | +90.4 | met |
+| ss_cold_res_high_1v62 | ramp_release | 1.246 us | at most 5 us | +3.754 us | +75.1 | met |
+| ss_cold_res_high_1v62 | step_gate_lift | 84.75 mV | at most 300 mV | +215.3 mV | +71.8 | met |
+| ss_cold_res_high_1v62 | step_recovery | 0.01113 us | at most 2 us | +1.989 us | +99.4 | met |
+| ss_cold_res_high_1v62 | standby_typical | 80.13 nA | at most 300 nA | +219.9 nA | +73.3 | met |
+| ss_cold_res_high_1v62 | standby_fast_hot | 80.13 nA | at most 40000 nA | +39920 nA | +99.8 | met |
+| ss_cold_res_high_1v62 | hbm_pos_stretch | 2.284 V | at most 4 V | +1.716 V | +42.9 | met (stretch) |
+| ss_cold_res_high_1v62 | standby_driver_headroom | 542.5 mV | at least 150 mV | +392.5 mV | +261.7 | met |
+| ss_cold_res_high_1v98 | clamp_typical | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met |
+| ss_cold_res_high_1v98 | hbm_pos_peak | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met |
+| ss_cold_res_high_1v98 | hbm_neg_peak | 1.062 V | at most 3 V | +1.938 V | +64.6 | met |
+| ss_cold_res_high_1v98 | ramp_on_time | 1717 ns | at least 500 ns | +1217 ns | +243.5 | met |
+| ss_cold_res_high_1v98 | ramp_release | 1.995 us | at most 5 us | +3.005 us | +60.1 | met |
+| ss_cold_res_high_1v98 | step_gate_lift | 84.73 mV | at most 300 mV | +215.3 mV | +71.8 | met |
+| ss_cold_res_high_1v98 | step_recovery | 0.01112 us | at most 2 us | +1.989 us | +99.4 | met |
+| ss_cold_res_high_1v98 | standby_typical | 106.2 nA | at most 300 nA | +193.8 nA | +64.6 | met |
+| ss_cold_res_high_1v98 | standby_fast_hot | 106.2 nA | at most 40000 nA | +39894 nA | +99.7 | met |
+| ss_cold_res_high_1v98 | hbm_pos_stretch | 2.284 V | at most 4 V | +1.716 V | +42.9 | met (stretch) |
+| ss_cold_res_high_1v98 | standby_driver_headroom | 551.4 mV | at least 150 mV | +401.4 mV | +267.6 | met |
+| ss_hot_res_high_1v62 | clamp_typical | 2.153 V | at most 4.5 V | +2.347 V | +52.2 | met |
+| ss_hot_res_high_1v62 | hbm_pos_peak | 2.153 V | at most 4.5 V | +2.347 V | +52.2 | met |
+| ss_hot_res_high_1v62 | hbm_neg_peak | 0.9227 V | at most 3 V | +2.077 V | +69.2 | met |
+| ss_hot_res_high_1v62 | ramp_on_time | 2377 ns | at least 500 ns | +1877 ns | +375.4 | met |
+| ss_hot_res_high_1v62 | ramp_release | 2.847 us | at most 5 us | +2.153 us | +43.1 | met |
+| ss_hot_res_high_1v62 | step_gate_lift | 84.98 mV | at most 300 mV | +215 mV | +71.7 | met |
+| ss_hot_res_high_1v62 | step_recovery | 0.01184 us | at most 2 us | +1.988 us | +99.4 | met |
+| ss_hot_res_high_1v62 | standby_typical | 131.4 nA | at most 300 nA | +168.6 nA | +56.2 | met |
+| ss_hot_res_high_1v62 | standby_fast_hot | 131.4 nA | at most 40000 nA | +39869 nA | +99.7 | met |
+| ss_hot_res_high_1v62 | hbm_pos_stretch | 2.153 V | at most 4 V | +1.847 V | +46.2 | met (stretch) |
+| ss_hot_res_high_1v62 | standby_driver_headroom | 252.2 mV | at least 150 mV | +102.2 mV | +68.2 | met |
+| ss_hot_res_high_1v98 | clamp_typical | 2.153 V | at most 4.5 V | +2.347 V | +52.2 | met |
+| ss_hot_res_high_1v98 | hbm_pos_peak | 2.153 V | at most 4.5 V | +2.347 V | +52.2 | met |
+| ss_hot_res_high_1v98 | hbm_neg_peak | 0.9227 V | at most 3 V | +2.077 V | +69.2 | met |
+| ss_hot_res_high_1v98 | ramp_on_time | 3444 ns | at least 500 ns | +2944 ns | +588.8 | met |
+| ss_hot_res_high_1v98 | ramp_release | 3.895 us | at most 5 us | +1.105 us | +22.1 | met |
+| ss_hot_res_high_1v98 | step_gate_lift | 84.91 mV | at most 300 mV | +215.1 mV | +71.7 | met |
+| ss_hot_res_high_1v98 | step_recovery | 0.01212 us | at most 2 us | +1.988 us | +99.4 | met |
+| ss_hot_res_high_1v98 | standby_typical | 169.3 nA | at most 300 nA | +130.7 nA | +43.6 | met |
+| ss_hot_res_high_1v98 | standby_fast_hot | 169.3 nA | at most 40000 nA | +39831 nA | +99.6 | met |
+| ss_hot_res_high_1v98 | hbm_pos_stretch | 2.153 V | at most 4 V | +1.847 V | +46.2 | met (stretch) |
+| ss_hot_res_high_1v98 | standby_driver_headroom | 262.8 mV | at least 150 mV | +112.8 mV | +75.2 | met |
+| ff_hot_res_low_1v98 | clamp_typical | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met |
+| ff_hot_res_low_1v98 | hbm_pos_peak | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met |
+| ff_hot_res_low_1v98 | hbm_neg_peak | 0.9095 V | at most 3 V | +2.09 V | +69.7 | met |
+| ff_hot_res_low_1v98 | ramp_on_time | 2608 ns | at least 500 ns | +2108 ns | +421.5 | met |
+| ff_hot_res_low_1v98 | ramp_release | 2.944 us | at most 5 us | +2.056 us | +41.1 | met |
+| ff_hot_res_low_1v98 | step_gate_lift | 87.9 mV | at most 300 mV | +212.1 mV | +70.7 | met |
+| ff_hot_res_low_1v98 | step_recovery | 0.04056 us | at most 2 us | +1.959 us | +98.0 | met |
+| ff_hot_res_low_1v98 | standby_typical | 199 nA | at most 300 nA | +101 nA | +33.7 | met |
+| ff_hot_res_low_1v98 | standby_fast_hot | 199 nA | at most 40000 nA | +39801 nA | +99.5 | met |
+| ff_hot_res_low_1v98 | hbm_pos_stretch | 1.914 V | at most 4 V | +2.086 V | +52.1 | met (stretch) |
+| ff_hot_res_low_1v98 | standby_driver_headroom | 274.6 mV | at least 150 mV | +124.6 mV | +83.0 | met |
+| ff_hot_res_high_1v62 | clamp_typical | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met |
+| ff_hot_res_high_1v62 | hbm_pos_peak | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met |
+| ff_hot_res_high_1v62 | hbm_neg_peak | 0.9097 V | at most 3 V | +2.09 V | +69.7 | met |
+| ff_hot_res_high_1v62 | ramp_on_time | 2609 ns | at least 500 ns | +2109 ns | +421.9 | met |
+| ff_hot_res_high_1v62 | ramp_release | 3.089 us | at most 5 us | +1.911 us | +38.2 | met |
+| ff_hot_res_high_1v62 | step_gate_lift | 88 mV | at most 300 mV | +212 mV | +70.7 | met |
+| ff_hot_res_high_1v62 | step_recovery | 0.01201 us | at most 2 us | +1.988 us | +99.4 | met |
+| ff_hot_res_high_1v62 | standby_typical | 122 nA | at most 300 nA | +177.9 nA | +59.3 | met |
+| ff_hot_res_high_1v62 | standby_fast_hot | 122 nA | at most 40000 nA | +39878 nA | +99.7 | met |
+| ff_hot_res_high_1v62 | hbm_pos_stretch | 1.914 V | at most 4 V | +2.086 V | +52.2 | met (stretch) |
+| ff_hot_res_high_1v62 | standby_driver_headroom | 252.3 mV | at least 150 mV | +102.3 mV | +68.2 | met |
+| ff_cold_res_high_1v62 | clamp_typical | 2.057 V | at most 4.5 V | +2.443 V | +54.3 | met |
+| ff_cold_res_high_1v62 | hbm_pos_peak | 2.057 V | at most 4.5 V | +2.443 V | +54.3 | met |
+| ff_cold_res_high_1v62 | hbm_neg_peak | 1.051 V | at most 3 V | +1.949 V | +65.0 | met |
+| ff_cold_res_high_1v62 | ramp_on_time | 1048 ns | at least 500 ns | +547.9 ns | +109.6 | met |
+| ff_cold_res_high_1v62 | ramp_release | 1.347 us | at most 5 us | +3.653 us | +73.1 | met |
+| ff_cold_res_high_1v62 | step_gate_lift | 87.5 mV | at most 300 mV | +212.5 mV | +70.8 | met |
+| ff_cold_res_high_1v62 | step_recovery | 0.01105 us | at most 2 us | +1.989 us | +99.4 | met |
+| ff_cold_res_high_1v62 | standby_typical | 80.12 nA | at most 300 nA | +219.9 nA | +73.3 | met |
+| ff_cold_res_high_1v62 | standby_fast_hot | 80.12 nA | at most 40000 nA | +39920 nA | +99.8 | met |
+| ff_cold_res_high_1v62 | hbm_pos_stretch | 2.057 V | at most 4 V | +1.943 V | +48.6 | met (stretch) |
+| ff_cold_res_high_1v62 | standby_driver_headroom | 542.5 mV | at least 150 mV | +392.5 mV | +261.7 | met |
+| ff_cold_res_high_1v98 | clamp_typical | 2.057 V | at most 4.5 V | +2.443 V | +54.3 | met |
+| ff_cold_res_high_1v98 | hbm_pos_peak | 2.057 V | at most 4.5 V | +2.443 V | +54.3 | met |
+| ff_cold_res_high_1v98 | hbm_neg_peak | 1.051 V | at most 3 V | +1.949 V | +65.0 | met |
+| ff_cold_res_high_1v98 | ramp_on_time | 1795 ns | at least 500 ns | +1295 ns | +258.9 | met |
+| ff_cold_res_high_1v98 | ramp_release | 2.079 us | at most 5 us | +2.921 us | +58.4 | met |
+| ff_cold_res_high_1v98 | step_gate_lift | 87.49 mV | at most 300 mV | +212.5 mV | +70.8 | met |
+| ff_cold_res_high_1v98 | step_recovery | 0.01104 us | at most 2 us | +1.989 us | +99.4 | met |
+| ff_cold_res_high_1v98 | standby_typical | 106.2 nA | at most 300 nA | +193.8 nA | +64.6 | met |
+| ff_cold_res_high_1v98 | standby_fast_hot | 106.2 nA | at most 40000 nA | +39894 nA | +99.7 | met |
+| ff_cold_res_high_1v98 | hbm_pos_stretch | 2.057 V | at most 4 V | +1.943 V | +48.6 | met (stretch) |
+| ff_cold_res_high_1v98 | standby_driver_headroom | 551.4 mV | at least 150 mV | +401.4 mV | +267.6 | met |
+| tt_cold_1v80 | clamp_typical | 2.185 V | at most 4.5 V | +2.315 V | +51.4 | met |
+| tt_cold_1v80 | hbm_pos_peak | 2.185 V | at most 4.5 V | +2.315 V | +51.4 | met |
+| tt_cold_1v80 | hbm_neg_peak | 1.056 V | at most 3 V | +1.944 V | +64.8 | met |
+| tt_cold_1v80 | ramp_on_time | 1181 ns | at least 500 ns | +681.1 ns | +136.2 | met |
+| tt_cold_1v80 | ramp_release | 1.428 us | at most 5 us | +3.572 us | +71.4 | met |
+| tt_cold_1v80 | step_gate_lift | 86.1 mV | at most 300 mV | +213.9 mV | +71.3 | met |
+| tt_cold_1v80 | step_recovery | 0.01133 us | at most 2 us | +1.989 us | +99.4 | met |
+| tt_cold_1v80 | standby_typical | 106.7 nA | at most 300 nA | +193.3 nA | +64.4 | met |
+| tt_cold_1v80 | standby_fast_hot | 106.7 nA | at most 40000 nA | +39893 nA | +99.7 | met |
+| tt_cold_1v80 | hbm_pos_stretch | 2.185 V | at most 4 V | +1.815 V | +45.4 | met (stretch) |
+| tt_cold_1v80 | standby_driver_headroom | 550.7 mV | at least 150 mV | +400.7 mV | +267.1 | met |
+| tt_hot_1v80 | clamp_typical | 2.033 V | at most 4.5 V | +2.467 V | +54.8 | met |
+| tt_hot_1v80 | hbm_pos_peak | 2.033 V | at most 4.5 V | +2.467 V | +54.8 | met |
+| tt_hot_1v80 | hbm_neg_peak | 0.9167 V | at most 3 V | +2.083 V | +69.4 | met |
+| tt_hot_1v80 | ramp_on_time | 2583 ns | at least 500 ns | +2083 ns | +416.5 | met |
+| tt_hot_1v80 | ramp_release | 2.982 us | at most 5 us | +2.018 us | +40.4 | met |
+| tt_hot_1v80 | step_gate_lift | 86.46 mV | at most 300 mV | +213.5 mV | +71.2 | met |
+| tt_hot_1v80 | step_recovery | 0.01235 us | at most 2 us | +1.988 us | +99.4 | met |
+| tt_hot_1v80 | standby_typical | 163.9 nA | at most 300 nA | +136.1 nA | +45.4 | met |
+| tt_hot_1v80 | standby_fast_hot | 163.9 nA | at most 40000 nA | +39836 nA | +99.6 | met |
+| tt_hot_1v80 | hbm_pos_stretch | 2.033 V | at most 4 V | +1.967 V | +49.2 | met (stretch) |
+| tt_hot_1v80 | standby_driver_headroom | 263.2 mV | at least 150 mV | +113.2 mV | +75.5 | met |
 
 ## Smallest margin of each row
 
@@ -164,7 +164,7 @@ The margin is the distance inside the limit, negative outside it, and in percent
 | ramp_on_time | at least 500 ns | 952 ns | ss_cold_res_high_1v62 | +452 ns | +90.4 |
 | ramp_release | at most 5 us | 3.895 us | ss_hot_res_high_1v98 | +1.105 us | +22.1 |
 | step_gate_lift | at most 300 mV | 88 mV | ff_hot_res_high_1v62 | +212 mV | +70.7 |
-| step_recovery | at most 2 us | 0.04057 us | ff_hot_res_low_1v98 | +1.959 us | +98.0 |
+| step_recovery | at most 2 us | 0.04056 us | ff_hot_res_low_1v98 | +1.959 us | +98.0 |
 | standby_typical | at most 300 nA | 199 nA | ff_hot_res_low_1v98 | +101 nA | +33.7 |
 | standby_fast_hot | at most 40000 nA | 199 nA | ff_hot_res_low_1v98 | +39801 nA | +99.5 |
 | hbm_pos_stretch | at most 4 V | 2.284 V | ss_cold_res_high_1v62 | +1.716 V | +42.9 |

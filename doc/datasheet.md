@@ -32,7 +32,7 @@ When VDD rises faster than the timer (R_T with D_C, about 2 us at tt) can follow
 
 ## Electrical characteristics
 
-Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts (capacitance only). The specification's and the project's rows come from the sign-off run of `.ci/run` on 2026-12-24, on commit f83326a, where every configuration gave SIGNOFF PASS.
+Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts (capacitance only). The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone on 2026-12-24, where every configuration gave SIGNOFF PASS.
 
 | figure | condition | limit | value | at | source |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The project row model_on_time holds the model's on-time, with the resistor coeff
 
 ## Beside the kit's rail clamp
 
-The PDK's own 1.8 V rail clamp, `sky130_fd_io__top_lvclamp`, is an RC-triggered clamp with an inverter driving 204 nfet_01v8 of 7 um, and no reverse diode. `make kitclamp` ran it on Papwell's six benches at the four locked corners on 2026-12-24, from the PDK's SPICE netlist, beside Papwell in the same run (`doc/kit_clamp.md`, with Papwell's reverse diode still a schematic in that run). Its netlist gives no junction areas, so its junction leakage and capacitance are missing from its figures.
+The PDK's own 1.8 V rail clamp, `sky130_fd_io__top_lvclamp`, is an RC-triggered clamp with an inverter driving 204 nfet_01v8 of 7 um, and no reverse diode. `make kitclamp` ran it on Papwell's six benches at the four locked corners on 2026-12-24, from the PDK's SPICE netlist, beside the whole of Papwell extracted in the same run (`doc/kit_clamp.md`). Its netlist gives no junction areas, so its junction leakage and capacitance are missing from its figures.
 
 | figure | Papwell, tt | kit clamp, tt | Papwell, worst corner | kit clamp, worst corner | limit |
 |---|---|---|---|---|---|
