@@ -102,6 +102,17 @@ def value_at(time, value, instant):
     return float(np.interp(instant, time, value))
 
 
+def on_time(time, current):
+    """Length of the first window in which the clamp sinks 10 mA or more."""
+    start, end = first_window(time, current, 10e-3)
+    return end - start
+
+
+def gate_lift(time, gate, at):
+    """Highest GATE after a step at instant at, less GATE at that instant."""
+    return peak(gate[time >= at]) - value_at(time, gate, at)
+
+
 def average(time, value, start, stop):
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"average window {start:g} to {stop:g} s lies outside the record")
@@ -125,9 +136,8 @@ def hbm_neg(folder):
 
 def ramp(folder):
     time, wave = load(os.path.join(folder, "ramp.txt"), ["current", "gate", "timer", "drive", "vdd"])
-    start, end = first_window(time, wave["current"], 10e-3)
     return {
-        "t_on_ns": (end - start) * 1e9,
+        "t_on_ns": on_time(time, wave["current"]) * 1e9,
         "t_release_us": release_time(time, wave["current"], 1e-3) * 1e6,
         "gate_peak_v": float(np.max(wave["gate"])),
     }
@@ -143,10 +153,8 @@ STEP_AT = 60e-6
 
 def step(folder):
     time, wave = load(os.path.join(folder, "step.txt"), ["current", "gate", "vdd"])
-    before = value_at(time, wave["gate"], STEP_AT)
-    after = time >= STEP_AT
     return {
-        "gate_lift_mv": (peak(wave["gate"][after]) - before) * 1e3,
+        "gate_lift_mv": gate_lift(time, wave["gate"], STEP_AT) * 1e3,
         "t_recover_us": settle_time(time, wave["current"], 1e-6, STEP_AT, 2e-6) * 1e6,
     }
 
@@ -192,11 +200,9 @@ def tlp(folder):
 
 def step_amplitude(folder):
     time, wave = load(os.path.join(folder, "step_amplitude.txt"), ["current", "gate", "vdd"])
-    before = value_at(time, wave["gate"], STEP_AT)
-    after = time >= STEP_AT
     return {
-        "gate_lift_mv": (peak(wave["gate"][after]) - before) * 1e3,
-        "ipeak_ua": peak(wave["current"][after]) * 1e6,
+        "gate_lift_mv": gate_lift(time, wave["gate"], STEP_AT) * 1e3,
+        "ipeak_ua": peak(wave["current"][time >= STEP_AT]) * 1e6,
     }
 
 

@@ -71,7 +71,7 @@ class Clamp:
         vdrive = self.drive(vdd, vtimer, vgate)
         driver = self.driver_current(vdd - vtimer, vdd - vdrive)
         bleed = (vdd - vdrive) / self.resistance(self.r_bleed)
-        return {
+        branch = {
             "drive": vdrive,
             "bigfet": float(self.bigfet_current(vgate, vdd)),
             "timer": (vdd - vtimer) / self.resistance(self.r_timer),
@@ -81,11 +81,12 @@ class Clamp:
             "gate": vgate / self.resistance(self.r_gate),
             "reverse_diode": float(self.reverse_diode_current(vdd)),
         }
+        branch["supply"] = (branch["bigfet"] + branch["timer"] + branch["driver"] + branch["bleed"]
+                            + branch["reverse_diode"])
+        return branch
 
     def supply_current(self, vdd, vtimer, vgate):
-        branch = self.currents(vdd, vtimer, vgate)
-        return (branch["bigfet"] + branch["timer"] + branch["driver"] + branch["bleed"]
-                + branch["reverse_diode"])
+        return self.currents(vdd, vtimer, vgate)["supply"]
 
     # capacitance matrix over VDD, TIMER and GATE
 
@@ -115,8 +116,7 @@ class Clamp:
         return {
             "gate": vgate,
             "drive": branch["drive"],
-            "current": (branch["bigfet"] + branch["driver"] + branch["bleed"]
-                        + branch["reverse_diode"]),
+            "current": branch["supply"],
             "bleed": branch["bleed"],
             "bigfet": branch["bigfet"],
         }
@@ -154,13 +154,11 @@ def simulate(clamp, stimulus, stop, start_state=None, edge_end=20e-9, edge_step=
         vdd, vtimer, vgate = y[0], y[1], y[2]
         vcharge = y[3] if hbm else 0.0
         branch = clamp.currents(vdd, vtimer, vgate)
-        supply = (branch["bigfet"] + branch["timer"] + branch["driver"] + branch["bleed"]
-                  + branch["reverse_diode"])
         source = source_current(t, vdd, vcharge)
         currents = np.array([
-            source - supply,
+            source - branch["supply"],
             branch["timer"],
-            branch["diode"] - vgate / clamp.resistance(clamp.r_gate),
+            branch["diode"] - branch["gate"],
         ])
         rates = np.linalg.solve(clamp.capacitance(vtimer, vgate, stimulus.c_rail), currents)
         if hbm:
@@ -194,7 +192,9 @@ def simulate(clamp, stimulus, stop, start_state=None, edge_end=20e-9, edge_step=
     vcharge = states[3] if hbm else np.zeros_like(vdd)
     source = np.array([source_current(t, v, c) for t, v, c in zip(time, vdd, vcharge)])
     # the rail's share from the exact rate at each sample, since a difference quotient rings at edges
-    rail = stimulus.c_rail * np.array([derivative(t, y)[0] for t, y in zip(time, states.T)])
+    rail = np.zeros_like(vdd)
+    if stimulus.c_rail:
+        rail = stimulus.c_rail * np.array([derivative(t, y)[0] for t, y in zip(time, states.T)])
     return {
         "time": time,
         "vdd": vdd,

@@ -110,42 +110,41 @@ def diode(v, current, celsius, low=1e-11):
     return unpack(result.x), rms
 
 
-def junction(v, c):
-    """Fits cfixed + cj0 / (1 + V / phi)^m."""
-    v, c = _finite("junction", v, c)
+def _capacitance(name, law, keys, v, c, start, limit):
+    """Least squares of a capacitance law over its bias points, relative to the largest value.
+    start(c) gives the first guess and the lower and upper bounds."""
+    v, c = _finite(name, v, c)
     if v.size < 5 or np.any(c <= 0):
-        raise FitError("junction: need five positive capacitances")
+        raise FitError(f"{name}: need five positive capacitances")
 
     def unpack(x):
-        return {"cfixed": x[0], "cj0": x[1], "phi": x[2], "m": x[3]}
+        return dict(zip(keys, x))
 
     def residual(x):
-        return (laws.junction_capacitance(v, unpack(x)) - c) / c.max()
+        return (law(v, unpack(x)) - c) / c.max()
 
-    x0 = [0.2 * c.min(), c.max() - 0.2 * c.min(), 0.7, 0.4]
-    result = least_squares(residual, x0, bounds=([0, 0, 0.1, 0.05], [c.max(), 3 * c.max(), 3.0, 1.5]),
-                           max_nfev=2000)
-    rms = _checked("junction", result, residual(result.x), 0.03)
+    x0, lower, upper = start(c)
+    result = least_squares(residual, x0, bounds=(lower, upper), max_nfev=2000)
+    rms = _checked(name, result, residual(result.x), limit)
     return unpack(result.x), rms
+
+
+def junction(v, c):
+    """Fits cfixed + cj0 / (1 + V / phi)^m."""
+    def start(c):
+        return ([0.2 * c.min(), c.max() - 0.2 * c.min(), 0.7, 0.4],
+                [0, 0, 0.1, 0.05], [c.max(), 3 * c.max(), 3.0, 1.5])
+
+    return _capacitance("junction", laws.junction_capacitance, ["cfixed", "cj0", "phi", "m"], v, c, start, 0.03)
 
 
 def gate(v, c):
     """Fits coff + delta / (1 + exp(-(V - von) / width))."""
-    v, c = _finite("gate", v, c)
-    if v.size < 5 or np.any(c <= 0):
-        raise FitError("gate: need five positive capacitances")
+    def start(c):
+        return ([c.min(), c.max() - c.min(), 0.6, 0.1],
+                [0, 0, -0.5, 0.01], [c.max(), 2 * c.max(), 2.0, 1.0])
 
-    def unpack(x):
-        return {"coff": x[0], "delta": x[1], "von": x[2], "width": x[3]}
-
-    def residual(x):
-        return (laws.gate_capacitance(v, unpack(x)) - c) / c.max()
-
-    x0 = [c.min(), c.max() - c.min(), 0.6, 0.1]
-    result = least_squares(residual, x0, bounds=([0, 0, -0.5, 0.01], [c.max(), 2 * c.max(), 2.0, 1.0]),
-                           max_nfev=2000)
-    rms = _checked("gate", result, residual(result.x), 0.03)
-    return unpack(result.x), rms
+    return _capacitance("gate", laws.gate_capacitance, ["coff", "delta", "von", "width"], v, c, start, 0.03)
 
 
 def clamp(data, celsius, sheet_ohm, wire_gate, wire_supply, resistor_tc=True):

@@ -24,8 +24,7 @@ def ramp_wave(clamp, vdd):
 
 
 def on_time_ns(wave):
-    start, end = figures.first_window(wave["time"], wave["current"], 10e-3)
-    return (end - start) * 1e9
+    return figures.on_time(wave["time"], wave["current"]) * 1e9
 
 
 def release_us(wave):
@@ -52,10 +51,7 @@ def step(clamp, vdd, amplitude=0.3):
     stimulus = Stimulus("voltage", pwl([(0, vdd), (STEP_AT, vdd), (STEP_AT + 1e-9, vdd + amplitude)]), 1.0, RAIL)
     wave = simulate(clamp, stimulus, STEP_AT + 2e-6, start_state=[vdd, vdd, rest["gate"]],
                     edge_end=STEP_AT + 100e-9, edge_step=0.05e-9)
-    time = wave["time"]
-    before = figures.value_at(time, wave["gate"], STEP_AT)
-    after = time >= STEP_AT
-    return {"gate_lift_mv": (figures.peak(wave["gate"][after]) - before) * 1e3}, wave
+    return {"gate_lift_mv": figures.gate_lift(wave["time"], wave["gate"], STEP_AT) * 1e3}, wave
 
 
 def standby(clamp, vdd):

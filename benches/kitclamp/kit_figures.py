@@ -23,17 +23,6 @@ COLUMNS = {
 }
 
 
-def ramp_on(time, wave):
-    start, end = figures.first_window(time, wave["current"], 10e-3)
-    return (end - start) * 1e9
-
-
-def step_lift(time, wave):
-    before = figures.value_at(time, wave["gate"], figures.STEP_AT)
-    after = time >= figures.STEP_AT
-    return (figures.peak(wave["gate"][after]) - before) * 1e3
-
-
 def standby_window(time):
     return time[-1] - 10e-6, time[-1]
 
@@ -42,13 +31,13 @@ MEASURES = {
     "hbm_pos": {"vpeak_v": lambda time, wave: figures.peak(wave["vdd"])},
     "hbm_neg": {"vpeak_v": lambda time, wave: figures.peak(-wave["vdd"])},
     "ramp": {
-        "t_on_ns": ramp_on,
+        "t_on_ns": lambda time, wave: figures.on_time(time, wave["current"]) * 1e9,
         "t_release_us": lambda time, wave: figures.release_time(time, wave["current"], 1e-3) * 1e6,
         "gate_peak_v": lambda time, wave: float(np.max(wave["gate"])),
     },
     "powerup": {"ipeak_ua": lambda time, wave: figures.peak(wave["current"]) * 1e6},
     "step": {
-        "gate_lift_mv": step_lift,
+        "gate_lift_mv": lambda time, wave: figures.gate_lift(time, wave["gate"], figures.STEP_AT) * 1e3,
         "t_recover_us": lambda time, wave: figures.settle_time(time, wave["current"], 1e-6, figures.STEP_AT, 2e-6) * 1e6,
     },
     "standby": {
