@@ -110,7 +110,7 @@ Every configuration gave SIGNOFF PASS in that run, and every planted fault was c
 | ss_hot | 2.154 V | 2.146 V | 0.38 % |
 | ff_hot | 1.914 V | 1.900 V | 0.73 % |
 
-Standby current is almost all bleed through R_B (about 115 nA at tt). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
+Standby current is almost all bleed through R_B (117 of the model's 118 nA at tt, from the model fitted to the CI run's block simulations). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
 
 The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to the substrate that the schematic does not have, so the drawn timer is slower (D_C was shrunk from 1800 to 1440 um2 for it, `doc/failures.md`). The -2 kV peak falls because the kit's transistor model gives each of the 400 extracted fingers the body resistance that the schematic gives each of its eight instances. The schematic's 1.73 V is the figure to design against there. The table below compares the two at the outer corners, from the `make signoff` run of 2026-12-23 and from `signoff sim --schematic --samples 0` of every bench on that day, with the detector and the BigFET extracted and the reverse diode still a schematic. Drawing the reverse diode later moved the +2 kV peak at tt by 0.1 mV and left the -2 kV peak at ss_cold at 1.062 V.
 

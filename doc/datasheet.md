@@ -26,9 +26,9 @@ The specification's power-up row ramps the supply in 20 us. Faster ramps start t
 
 ## Operation
 
-In standby, TIMER sits at VDD through R_T, so the trigger driver M_P has no gate drive. The bleed R_B from VDD to DRIVE keeps the series diode D_P a few hundred millivolts forward, so M_P never sees the full rail, and R_G holds GATE within a few millivolts of VSS. The standby current is almost all the bleed.
+In standby, TIMER sits at VDD through R_T, so the trigger driver M_P has no gate drive. The bleed R_B from VDD to DRIVE keeps the series diode D_P a few hundred millivolts forward, so M_P never sees the full rail, and R_G holds GATE within a few millivolts of VSS (6.1 mV at tt in the standby bench of the CI run, extracted layout). The standby current is almost all the bleed (117 of 118 nA at tt in the model of the same run).
 
-When VDD rises faster than the timer (R_T with D_C, about 2 us at tt) can follow, TIMER lags VDD by more than M_P's threshold. M_P then charges GATE through D_P and the BigFET sinks the stress current. Under a +2 kV pulse the gate first follows VDD through the BigFET's gate-drain capacitance, and the rail peaks during that turn-on, 2 to 3 ns into the pulse. The BigFET stays on until TIMER has recovered to within M_P's threshold of VDD and R_G has discharged GATE. Under negative stress the reverse diode D_R and the BigFET's drain junction conduct.
+When VDD rises faster than the timer (R_T with D_C, about 2 us at tt in the model's fit of the CI run) can follow, TIMER lags VDD by more than M_P's threshold. M_P then charges GATE through D_P and the BigFET sinks the stress current. Under a +2 kV pulse the gate first follows VDD through the BigFET's gate-drain capacitance, and the rail peaks during that turn-on, 2 to 3 ns into the pulse (extracted layout and model, `make plots` of 2026-12-24, plot under Behavioural model). The BigFET stays on until TIMER has recovered to within M_P's threshold of VDD and R_G has discharged GATE. Under negative stress the reverse diode D_R and the BigFET's drain junction conduct.
 
 ## Electrical characteristics
 
@@ -78,7 +78,7 @@ On the 10 ns ramp at tt, the on-time grows with temperature because the driver t
 
 ![gate lift against step amplitude](img/gate_lift.png)
 
-A fast rail step lifts GATE through the BigFET's gate-drain capacitance by 29 % of the step up to 0.75 V of step. At 1 V in 1 ns, M_P starts to conduct and the clamp sinks about 66 mA for a moment (transistor run), which is the intended response to a step of that size.
+A fast rail step lifts GATE through the BigFET's gate-drain capacitance by 29 % of the step up to 0.75 V of step. At 1 V in 1 ns, M_P starts to conduct and the clamp sinks about 66 mA for a moment (transistor point of the same `make curves` run, extracted layout), which is the intended response to a step of that size.
 
 ## Power-up
 
@@ -107,7 +107,7 @@ The behavioural model in `model/` writes the clamp as its device laws and integr
 | C_G(V), C_GD | BigFET gate capacitance stepping at threshold, and the gate-drain capacitance with DRIVE's coupling to VDD | AC on papwell_bigfet and on the detector with DRIVE and GATE driven together |
 | rail | capacitance of the three cells from VDD to VSS | AC on each cell |
 
-DRIVE is solved at each instant rather than integrated. It rides on GATE through D_P, so its capacitance is lumped onto GATE. Lumping it that way brought the model's gate lift from 78 to 86.5 mV, the transistors' figure (`doc/failures.md`). The same network, with the bench's own source and rail, gives the +2 kV pulse, the 10 ns ramp, the 300 mV step, the standby operating point and the TLP pulse.
+DRIVE is solved at each instant rather than integrated. It rides on GATE through D_P, so its capacitance is lumped onto GATE. Lumping it that way brought the model's gate lift at tt from 78 to 86.5 mV, the transistors' figure (side runs of the model and of the extracted clamp while the model was built on 2026-12-24, `doc/failures.md`). The same network, with the bench's own source and rail, gives the +2 kV pulse, the 10 ns ramp, the 300 mV step, the standby operating point and the TLP pulse.
 
 The command bench `model` in `signoff/papwell.toml` runs the block simulations, fits, runs the model's +2 kV pulse and the transistor deck of the hbm_pos row on the same netlist, and prints the model's error. The agreement is judged on the model without the resistor coefficient, as the transistors have none. Its own figures carry the coefficient.
 
@@ -164,4 +164,4 @@ The following are outside what ngspice shows here, with what is known of each.
 | BigFET snapback | BSIM4 has none | The rail stays below 2.4 V under +2 kV at every corner, and nothing relies on the lateral npn of the BigFET. Its trigger voltage is not given by the kit's models. |
 | metal resistance | the extraction carries capacitance only | By hand, the BigFET's straps come to 0.037 ohm per net and the reverse diode's to 0.07 ohm on VSS and 0.055 ohm on VDD, with each trunk fed along its length. At 1.3 A that adds about 0.1 V to the +2 kV peak and 0.16 V to the -2 kV peak. The wiring from the pads to the clamp is the user's. |
 | res_xhigh_po temperature coefficient | ngspice drops it, because the PDK writes the body as a behavioural resistor | The PDK's model gives tc1 = -1.47e-3 - 5e-7 x sheet resistance per K and tc2 = 2.7e-6 per K2 about 25 C (about -2.5e-3 per K at 2 kohm per square). The behavioural model carries it. Without it the cold on-time and the hot release in every transistor figure are pessimistic, and the hot standby current is optimistic by about 12 % at 85 C. |
-| body resistance of the extracted BigFET | the PDK's nfet_01v8 gives each device a fixed body resistance | With 400 extracted fingers the -2 kV peak at ss_cold falls from 1.73 V (schematic) to 1.06 V. Neither figure stands for the real substrate, and the schematic's is the one to design against. |
+| body resistance of the extracted BigFET | the PDK's nfet_01v8 gives each device a fixed body resistance | With 400 extracted fingers the -2 kV peak at ss_cold falls from 1.73 V (schematic, `signoff sim --schematic` of 2026-12-23) to 1.06 V (extracted layout, CI run). Neither figure stands for the real substrate, and the schematic's is the one to design against. |

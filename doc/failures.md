@@ -103,3 +103,15 @@ Tests of the sweep and curve scripts found four inputs that gave a figure or a t
 ## The kit clamp's figures
 
 The kit's rail clamp has no TIMER or DRIVE net, so `benches/figures.py ramp` could not read its record, and a bench script that fails one figure prints none. The comparison reads the kit clamp's figures one by one with the same levels and functions (`benches/kitclamp/kit_figures.py`), and a test checks that it gives the same values as `figures.py` on the project's test waveforms. A kit bench with no row still exits 0 when it prints no figure, so the comparison's table script refuses any bench without a figure or a written reason.
+
+## Model input that gave a value where it should have stopped
+
+Tests of the model found inputs that it accepted. Non-finite sweep points were dropped or passed on to SciPy, and an infinite current gave R_T of 0 ohm. A capacitance line without a value, or a log without any, was skipped. A garbled supply or temperature in the bench's environment raised Python's own error. Two GATE capacitors in the clamp's netlist kept only the last, and a points file with a short row ended in a traceback. The bleed check passed a detector without a bleed, with R_B fitted at about 54 Gohm. Each now stops with the model's own error. The bleed must carry at least half of the driver's current with M_P off.
+
+## Timer capacitance fit at ss_cold
+
+The fit of D_C's junction law stopped at ss_cold with a residual of 1.1 % of the largest capacitance, over the 1 % bound. M_P's gate capacitance, which grows as TIMER falls and M_P inverts, shares the TIMER node and bends the curve away from a pure junction. The bound is now 3 %, which still stops a fit to the wrong node. The model's +2 kV peak there agrees with the transistors within 0.6 %.
+
+## Rail strap capacitor gone from the clamp's netlist
+
+Drawing the reverse diode removed papwell_clamp's rail strap capacitor, and the model bench read both wire loads from that netlist and required both. The bench now requires only the GATE route's capacitor and takes the rail's as zero when it is absent, because every drawn block carries its own.
