@@ -110,7 +110,7 @@ Tests of the model found inputs that it accepted. Non-finite sweep points were d
 
 ## Timer capacitance fit at ss_cold
 
-The fit of D_C's junction law stopped at ss_cold with a residual of 1.1 % of the largest capacitance, over the 1 % bound. M_P's gate capacitance, which grows as TIMER falls and M_P inverts, shares the TIMER node and bends the curve away from a pure junction. The bound is now 3 %, which still stops a fit to the wrong node. The model's +2 kV peak there agrees with the transistors within 0.6 %.
+The fit of D_C's junction law stopped at ss_cold with a residual of 1.1 % of the largest capacitance, over the 1 % bound. M_P's gate capacitance, which grows as TIMER falls and M_P inverts, shares the TIMER node and bends the curve away from a pure junction. The bound is now 3 %. The model's +2 kV peak there agrees with the transistors within 0.6 %.
 
 ## Rail strap capacitor gone from the clamp's netlist
 
