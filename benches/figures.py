@@ -156,6 +156,7 @@ def step(folder):
     return {
         "gate_lift_mv": gate_lift(time, wave["gate"], STEP_AT) * 1e3,
         "t_recover_us": settle_time(time, wave["current"], 1e-6, STEP_AT, 2e-6) * 1e6,
+        "t_settle_us": settle_time(time, wave["current"], 0.1e-6, STEP_AT, 2e-6) * 1e6,
     }
 
 

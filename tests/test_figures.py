@@ -149,7 +149,7 @@ EXPECTED = {
     "hbm_neg": {"vpeak_v": 2.4},
     "ramp": {"t_on_ns": 600 + 1e3 * math.log(5) - 20, "t_release_us": 0.6 + math.log(50), "gate_peak_v": 1.62},
     "powerup": {"ipeak_ua": 65},
-    "step": {"gate_lift_mv": 160, "t_recover_us": 2.5 + 0.5 / 3},
+    "step": {"gate_lift_mv": 160, "t_recover_us": 2.5 + 0.5 / 3, "t_settle_us": 2.5 + 0.5 * 14 / 15},
     "standby": {"istandby_na": 150, "gate_mv": 10.85, "mp_vsd_v": 1.77, "mp_vgd_v": 1.72, "mp_headroom_mv": 30, "dp_drop_mv": 19.15},
 }
 

@@ -53,7 +53,7 @@ gate = pwl(time, [(0, 0), (15e-6, 0.05), (40e-6, 0.01)])
 vdd = pwl(time, [(0, 0), (20e-6, 1.8), (40e-6, 1.8)])
 write("powerup.txt", time, current, gate, vdd)
 
-# step: overshoot, then an undershoot whose exit from the 1 uA band is at 62.667 us
+# step: overshoot, then an undershoot that leaves the 1 uA band at 62.667 us and the 0.1 uA band at 62.967 us
 current_points = [(0, 0), (1e-6, 50e-6), (3e-6, 3e-6), (60e-6, 3e-6), (60.001e-6, 7e-6), (62e-6, 3e-6),
                   (62.5e-6, 1.5e-6), (63e-6, 3e-6), (70e-6, 3e-6)]
 gate_points = [(0, 0), (1e-6, 0.9), (3e-6, 0.02), (60e-6, 0.02), (60.001e-6, 0.18), (61e-6, 0.05),
