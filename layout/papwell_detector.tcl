@@ -118,9 +118,17 @@ rect nwell $well_x1 $well_y1 $well_x2 [expr {$well_y1 + $band}]
 rect nwell $well_x1 [expr {$well_y2 - $band}] $well_x2 $well_y2
 rect nwell $well_x1 $well_y1 [expr {$well_x1 + $band}] $well_y2
 rect nwell [expr {$well_x2 - $band}] $well_y1 $well_x2 $well_y2
-ring nsd nsc [expr {$well_x1 + 0.51}] [expr {$well_y1 + 0.51}] [expr {$well_x2 - 0.51}] [expr {$well_y2 - 0.51}] $tap 0
-set drive_tap [expr {$well_x2 - 0.51 - $tap / 2}]
+ring nsd nsc [expr {$well_x1 + 0.51}] [expr {$well_y1 + 0.51}] [expr {$well_x2 - 0.51}] [expr {$well_y2 - 0.51}] $tap
 rect li [expr {$dp_x + 12.84}] 16.5 [expr {$well_x2 - 0.51}] 19.5
+
+# metal 1 over the deep n-well's ring, between D_P's cathode plate and the well edge.
+# with VSS 2.7 V above VDD (the reverse diode's allocation) D_N carries up to 100 mA into DRIVE
+# (ff_hot). the ring's 302 n+ licons are 0.61 ohm at 0.33 mA a cut, its 284 mcons 0.03 ohm, and
+# each side is 1.5 to 2.9 um of metal 1, at most 33 mA/um even with half the current in the narrowest
+rect m1 [expr {$well_x1 + 0.51}] [expr {$well_y1 + 0.51}] 2.75 [expr {$well_y2 - 0.51}]
+rect m1 [expr {$well_x1 + 0.51}] 0.6 [expr {$well_x2 - 0.51}] 2.78
+rect m1 [expr {$well_x1 + 0.51}] 23.32 [expr {$well_x2 - 0.51}] 25.6
+rect m1 28.35 [expr {$well_y1 + 0.51}] 31.2 [expr {$well_y2 - 0.51}]
 
 # series straps at the segment heads
 for {set i 0} {$i < 7} {incr i} {
@@ -156,12 +164,16 @@ rect m2 [expr {$rb_vdd - 0.25}] 11.75 [expr {$rb_vdd + 0.25}] [expr {$rb_y - 24.
 rect li [expr {$mp_x - 1.705}] [expr {$mp_y + 4.9}] [expr {$mp_x - 1.535}] [expr {$mp_y + 5.8}]
 rect li [expr {$mp_x + 1.535}] [expr {$mp_y - 5.8}] [expr {$mp_x + 1.705}] [expr {$mp_y - 4.9}]
 
-# DRIVE from the drains of M_P to the wells of D_P and the end of R_B
-rect m2 [expr {$drive_tap - 0.25}] 17.75 [expr {$rb_x0 - 1.0}] 18.25
+# DRIVE from the drains of M_P to the wells of D_P and the end of R_B.
+# the plate takes D_N's 100 mA at 15 mA/um. via1 is 152 cuts on the ring (0.03 ohm, 0.7 mA a
+# cut) and 57 on the three drain stripes (0.08 ohm, 1.8 mA a cut), and the drain stripes' 87 p+
+# licons are 6.7 ohm at 1.2 mA a cut
+rect m2 28.3 13.0 [expr {$rb_x0 - 1.0}] 19.6
+rect via1 28.5 13.15 31.05 19.45
 foreach offset {-1.08 0 1.08} {
-    via1_at [expr {$mp_x + $offset}] 18.0
+    set x [expr {$mp_x + $offset}]
+    rect via1 [expr {$x - 0.13}] 13.2 [expr {$x + 0.13}] 19.4
 }
-stack_at $drive_tap 18.0
 set rb_drive [expr {$rb_x0 - 1.245}]
 stack_at $rb_drive [expr {$rb_y - 25.0}]
 rect m2 [expr {$rb_drive - 0.25}] 17.75 [expr {$rb_drive + 0.25}] [expr {$rb_y - 24.8}]
