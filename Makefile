@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp powerup-ramp points curves plots clean
+.PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp powerup-ramp points curves plots side-runs clean
 
 all: netlists layout
 
@@ -59,6 +59,11 @@ parasitics: netlists
 # crossings of process, supply, temperature and passives that the locked corners leave out, outside CI
 crossings: netlists layout
 	bash benches/crossings/run.sh build/crossings
+
+# the timer well at its lowest capacitance and the deep n-well path under -2 kV, outside CI
+side-runs: netlists layout
+	bash benches/sideruns/run.sh build/sideruns
+	cp build/sideruns/side_runs.md doc/side_runs.md
 
 # the kit's own 1.8 V rail clamp on Papwell's benches, outside CI
 kitclamp: netlists layout
