@@ -9,7 +9,11 @@ vsense drain fet 0
 vgate bias 0 {vdd}
 rgate bias gate 200
 
-xdut fet gate 0 papwell_bigfet
+* the counted strap and contact resistance of each net, 0.024 ohm from the port strap to the
+* farthest finger, as kit metal 4 (0.046 ohm/sq), because the extraction carries no resistance
+rdrain fet fet_drain sky130_fd_pr__res_generic_m4 w=1 l=0.52
+rsource fet_source 0 sky130_fd_pr__res_generic_m4 w=1 l=0.52
+xdut fet_drain gate fet_source papwell_bigfet
 
 .option num_threads=1
 .control
