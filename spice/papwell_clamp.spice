@@ -7,8 +7,8 @@ xrdiode rdiode_vdd rdiode_vss papwell_rdiode
 * stress path
 * the extraction carries capacitance only, so each cell's counted straps and cuts, from its
 * port straps to its farthest finger or stripe, stand here as kit metal 4 of 0.046 ohm/sq
-rbigfet_vdd VDD bigfet_vdd sky130_fd_pr__res_generic_m4 w=1 l=2.48
-rbigfet_vss VSS bigfet_vss sky130_fd_pr__res_generic_m4 w=1 l=2.70
+rbigfet_vdd VDD bigfet_vdd sky130_fd_pr__res_generic_m4 w=1 l=0.52
+rbigfet_vss VSS bigfet_vss sky130_fd_pr__res_generic_m4 w=1 l=0.52
 rrdiode_vdd VDD rdiode_vdd sky130_fd_pr__res_generic_m4 w=1 l=1.63
 rrdiode_vss VSS rdiode_vss sky130_fd_pr__res_generic_m4 w=1 l=10.2
 
