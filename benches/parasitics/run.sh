@@ -13,22 +13,22 @@ out=$(cd "$out" && pwd)
 test -s "$detector" || { echo "parasitics: $detector missing, run make netlists first" >&2; exit 1; }
 
 # detector without D_P
-# D_P is cut out and its deep n-well diode is moved onto node DNW, so that every
-# construction can tie the deep n-well where its own layout puts it.
+# D_P is cut out, and the deep n-well's junction to the substrate, which the schematic leaves out
+# because it has no layout device, goes in on node DNW at the drawn 690 um2, so that every
+# construction can tie the deep n-well where its own layout puts it
 awk '
     skip && /^\+/ { bad = 1 }
     { skip = 0 }
     toupper($1) ~ /^X/ && / sky130_fd_pr__diode_pw2nd_05v5 / { dp++; skip = 1; next }
-    toupper($1) ~ /^X/ && / sky130_fd_pr__model__parasitic__diode_ps2dn / {
-        dn++
-        if (toupper($3) != "DRIVE") bad = 1
-        $3 = "DNW"
+    toupper($1) ~ /^X/ && / sky130_fd_pr__model__parasitic__diode_ps2dn / { bad = 1 }
+    toupper($1) == ".ENDS" {
+        print "xdn VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=690 perim=0"
+        print "xdp DRIVE GATE DNW VDD VSS papwell_dp"
     }
-    toupper($1) == ".ENDS" { print "xdp DRIVE GATE DNW VDD VSS papwell_dp" }
     { print }
-    END { exit (dp == 1 && dn == 1 && !bad) ? 0 : 1 }
+    END { exit (dp == 1 && !bad) ? 0 : 1 }
 ' "$detector" > "$out/papwell_detector_cut.spice" || {
-    echo "parasitics: $detector has no single pw2nd D_P over a ps2dn deep n-well on DRIVE" >&2
+    echo "parasitics: $detector has no single pw2nd D_P, or already has a deep n-well junction" >&2
     exit 1
 }
 

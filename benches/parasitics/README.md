@@ -13,7 +13,7 @@ D_P in the detector couples DRIVE to GATE. It is drawn as n+ in an isolated p-we
 
 The pnp variant is the p+ in n-well construction. Its n-well is GATE and its collector is the substrate, so it has no deep n-well. The two npn variants are the n+ in isolated p-well construction, with the deep n-well as collector. In npn_drive the deep n-well is tied to DRIVE as in the design, which shorts base and collector. The npn_vdd variant ties the deep n-well to VDD instead, as an earlier version of the plan did.
 
-The designed variant uses the netlist from `build/xschem/papwell_detector.spice` unchanged. For the other variants `run.sh` cuts the pw2nd diode out of that netlist, moves the cathode of the deep n-well diode (ps2dn) onto a node DNW and places a subcircuit `papwell_dp` in the site of D_P, which each deck defines. The pnp deck shorts DNW to VSS. The npn decks tie DNW to the collector and connect the kit cell's substrate pin to the collector as well, because the netlist's ps2dn diode already models the deep n-well to substrate junction.
+The designed variant uses the netlist from `build/xschem/papwell_detector.spice` unchanged. For the other variants `run.sh` cuts the pw2nd diode out of that netlist and places a subcircuit `papwell_dp` in the site of D_P, which each deck defines. The schematic has no deep n-well junction, because the kit has no layout device for it, so `run.sh` adds one (ps2dn, at the drawn 690 um2) from VSS to a node DNW. The pnp deck shorts DNW to VSS. The npn decks tie DNW to the collector and connect the kit cell's substrate pin to the collector as well, because the added ps2dn diode already models the deep n-well to substrate junction.
 
 The kit's bipolar subcircuits take a `mult` parameter, but it only scales their mismatch terms and does not multiply the device. The ngspice instance multiplier `m` does multiply it, so the decks use `m`. A run with 43 repeated pnp instances gave the same figures as `m=43` to every printed digit.
 
@@ -42,14 +42,14 @@ A complete record whose current never reaches 10 mA is reported as an on-time of
 
 ## Results
 
-From `make parasitics` (which calls `run.sh`) on 2026-12-23, on the schematic netlists with zero diode perimeter:
+From `make parasitics` (which calls `run.sh`) on 2026-12-24, on the schematic netlists with zero diode perimeter. The designed variant has no deep n-well junction, since the schematic leaves it out, and the others carry the one that `run.sh` adds.
 
 | Variant | D_P construction | t_on (ns) | Peak GATE (V) | Peak clamp current (mA) | Release below 1 mA (us) |
 |---|---|---|---|---|---|
-| designed | pw2nd diode, deep n-well on DRIVE (as drawn) | 689.5 | 0.721 | 21.9 | 0.91 |
-| pnp | p+ in n-well, pnp_05v5_W3p40L3p40 m=43, collector on VSS | 0.0 | 0.669 | 7.9 | 0.58 |
-| npn_drive | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on DRIVE | 655.4 | 0.719 | 21.3 | 0.88 |
-| npn_vdd | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on VDD | 1270.3 | 0.716 | 20.1 | 2.46 |
+| designed | pw2nd diode, deep n-well on DRIVE (as drawn) | 543.4 | 0.722 | 21.7 | 0.73 |
+| pnp | p+ in n-well, pnp_05v5_W3p40L3p40 m=43, collector on VSS | 0.0 | 0.668 | 7.6 | 0.46 |
+| npn_drive | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on DRIVE | 516.0 | 0.720 | 21.1 | 0.70 |
+| npn_vdd | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on VDD | 1091.4 | 0.717 | 19.8 | 2.29 |
 
 ## Consequences for the design
 
