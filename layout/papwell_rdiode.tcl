@@ -7,101 +7,178 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# eight n+ stripes of 2 x 60 um that share their p+ rings, centred on the origin.
-# with nx above 1 the generator's fixed bounding box covers one stripe only, so the array is placed by its drawn extent
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 stripes w 2 l 60 nx 8 doverlap 1
-select cell stripes
-set b [box values]
-move to [expr {-([lindex $b 2] - [lindex $b 0]) / 2}]i [expr {-([lindex $b 3] - [lindex $b 1]) / 2}]i
+# D_R, the reverse diode: eight n+ stripes of 2.65 x 58 um in the substrate, p+ columns between them, and
+# metal 1 to 3 stacks along every column and stripe up to two metal 4 port straps.
+#
+# the trade, by hand at 1.3 a. in the bench each stripe is the kit junction with rs_int = 981 ohm um2 / area,
+# so the junction and rs_int fall with junction area, and the cuts to p+ (585 ohm a licon) with the licon
+# rows on the p+ columns; both take width out of the 2000 um2. the metal stacks sit over the devices and
+# cost no area. with about 0.07 ohm of straps on the two nets, the drop of the diode alone at ss_cold is:
+#   a. eight stripes 2.65 x 58, three licon rows on each inner column, one on the two outer: 1230 um2 of
+#      junction, 3906 licon to p+ (0.150 ohm), 170 ma an inner column, 928 um of stripe edge: 2.31 v
+#   b. six stripes 3.9 x 56, four rows inner, two outer: 1310 um2, about 3980 licon (0.149 ohm),
+#      217 ma a column, 672 um of edge: 2.23 v
+#   c. four stripes 6.0 x 58, five rows inner, three outer: 1390 um2, about 3630 licon (0.164 ohm),
+#      310 ma a column, 464 um of edge: 2.19 v
+# the old cell (eight 2 x 60 stripes, one licon row a column, 960 um2) reached 2.99 v by the review's count.
+# b and c gain 70 to 120 mv only because the model puts rs_int on area alone; in silicon the current crowds
+# to the stripe edges that face the p+, so a keeps the old edge length (1.4 ma per um at 1.3 a) and is drawn.
+#
+# resistance at 1.3 a, counted cut by cut and by squares: licon 585 ohm to p+ and 185 to n+, mcon 9.3,
+# via1 4.5, via2 3.41, via3 3.41; li 12.8, metal 1 and 2 0.125, metal 3 and 4 0.047 ohm/sq.
+# assumed spread: every cut of an array carries the same current (the bench has one substrate node); each
+# column or stripe stack carries its share, half of it across the middle of the cell to the half under the
+# other net's strap, drained evenly along its length; a rail meets each metal 4 strap along its outer edge.
+# from the port strap to the farthest stripe's contacts:
+#   VSS  strap 0.0208 + stacks 0.0148 = straps 0.0356; via3 0.0015 + via2 0.0007 + via1 0.0011
+#        + mcon 0.0024 + licon 0.1498 = cuts 0.1554; in all 0.191 ohm
+#   VDD  strap 0.0208 + stacks 0.0123 = straps 0.0332; via3 0.0015 + via2 0.0007 + via1 0.0005
+#        + mcon 0.0010 + li landing 0.0013 + licon 0.0194 = cuts 0.0245; in all 0.0577 ohm
+# 0.249 ohm, 0.32 v at 1.3 a on top of the junction and rs_int (1.98 v at ss_cold); benches/rdiode_forward.sp
+# carries both nets at these figures. the old comment's 0.07 / 0.055 ohm missed most of the licon to p+:
+# a review counted about 0.47 ohm on VSS and 0.075 on VDD for the old cell.
+
+set count 8
+set width 2.65
+set length 58.0
+# n+ to n+ pitch: stripe, 0.34 to the tap, a 0.85 inner column with three licon, 0.34
+set pitch 4.18
+set first -15.955
+set half [expr {$length / 2}]
+
+# a stripe's centre, and the centre of column i (0 and count are the outer columns)
+proc stripe_x {j} { return [expr {$::first + $::pitch * $j + $::width / 2}] }
+proc column_x {i} {
+    if {$i == 0} { return [expr {$::first - 0.425}] }
+    if {$i == $::count} { return [expr {-$::first + 0.425}] }
+    return [expr {$::first + $::pitch * $i - 0.765}]
+}
+
+# the stripes, each from the kit's generator with its guard ring left without contacts: the p+ columns
+# drawn below are the ring's contacts. cathode cuts, the generator's: 7 x 170 licon to n+ a stripe, 9520 in
+# all, 0.0194 ohm, 0.14 ma a cut; 7 x 161 mcon a stripe, 9016, 0.0010 ohm, 0.14 ma a cut. the two arrays
+# fill the same plate at their own pitches (0.34 and 0.36 um), so each licon lies at most 0.18 um (0.10 on
+# average) from an mcon; the li landing is counted as one square (12.8 ohm) a licon, 0.0013 ohm.
+# the metal 1 plate, 2.59 um wide, is joined to metal 2 along its length: see the stacks below
+for {set j 0} {$j < $count} {incr j} {
+    set x [expr {$first + $pitch * $j - 0.425}]
+    box values [format %.3fum $x] [format %.3fum [expr {-$half - 0.425}]] [format %.3fum $x] [format %.3fum [expr {-$half - 0.425}]]
+    magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 stripe$j w $width l $length elc 0 erc 0 etc 0 ebc 0
+}
 select clear
 
-# the generator's rings have contacts 0.17 um wide at x = -11.4 + 2.85 j and y = +-30.425,
-# and every stripe has its cathode plate on metal 1 at x = -9.975 + 2.85 k
-set count 8
-set pitch 2.85
-set column0 -11.4
-set stripe0 -9.975
-set plate 0.97
-set ring_x 11.485
-set ring_y 30.51
+# block outline: the p+ implant around the outer ring
+set left [expr {[column_x 0] - 0.085 - 0.125}]
+set right [expr {-$left}]
+set bottom [expr {-$half - 0.51 - 0.125}]
+set ceiling [expr {-$bottom}]
 
-# block outline
-set left -14.5
-set right 14.8
-set bottom -31.08
-set ceiling 31.08
-
-# outer p+ ring on VSS. its contacts keep 0.26 um from the generator's, so the cuts of the two cells never crowd
-foreach {x0 y0 x1 y1} [list \
-        [expr {-$ring_x - 0.55}] [expr {-$ring_y - 0.55}] [expr {-$ring_x + 0.07}] [expr {$ring_y + 0.55}] \
-        [expr {$ring_x - 0.07}] [expr {-$ring_y - 0.55}] [expr {$ring_x + 0.55}] [expr {$ring_y + 0.55}] \
-        [expr {-$ring_x - 0.55}] [expr {-$ring_y - 0.55}] [expr {$ring_x + 0.55}] [expr {-$ring_y + 0.07}] \
-        [expr {-$ring_x - 0.55}] [expr {$ring_y - 0.07}] [expr {$ring_x + 0.55}] [expr {$ring_y + 0.55}]] {
-    rect psd $x0 $y0 $x1 $y1
-    rect li $x0 $y0 $x1 $y1
-    rect m1 $x0 $y0 $x1 $y1
-}
-foreach {x0 y0 x1 y1} [list \
-        [expr {-$ring_x - 0.43}] [expr {-$ring_y - 0.43}] [expr {-$ring_x - 0.26}] [expr {$ring_y + 0.43}] \
-        [expr {$ring_x + 0.26}] [expr {-$ring_y - 0.43}] [expr {$ring_x + 0.43}] [expr {$ring_y + 0.43}] \
-        [expr {-$ring_x - 0.43}] [expr {-$ring_y - 0.43}] [expr {$ring_x + 0.43}] [expr {-$ring_y - 0.26}] \
-        [expr {-$ring_x - 0.43}] [expr {$ring_y + 0.26}] [expr {$ring_x + 0.43}] [expr {$ring_y + 0.43}]] {
-    rect psc $x0 $y0 $x1 $y1
-    rect mcon $x0 $y0 $x1 $y1
-}
-
-# metal 1 over every ring column between the stripes
-for {set column 0} {$column <= $count} {incr column} {
-    set x [expr {$column0 + $pitch * $column}]
-    rect mcon [expr {$x - 0.085}] -30.03 [expr {$x + 0.085}] 30.03
-    rect m1 [expr {$x - 0.16}] -30.6 [expr {$x + 0.16}] 30.6
-}
-
-# twelve m2 bands across the stripes, VSS and VDD in turn from the bottom, each 4.78 um tall.
-# VSS bands run left to the VSS trunk and take via1 on the ring columns, VDD bands run right
-# to the VDD trunk and take via1 on the cathode plates. a band is 0.60 ohm over the 23 um from
-# its trunk to the farthest stripe (0.125 ohm/sq), so six in parallel give 0.10 ohm, or 0.05 ohm
-# with the current spread evenly over the stripes. the cuts add about 0.02 ohm on VSS (about
-# 2000 licon and mcon on the rings, 750 via1) and 0.005 ohm on VDD, so the straps come to
-# 0.07 ohm on VSS and 0.055 ohm on VDD, 0.16 V in all at 1.3 A
-set bands 12
-set band_pitch [expr {($ceiling - $bottom) / $bands}]
-for {set band 0} {$band < $bands} {incr band} {
-    set y0 [expr {$bottom + $band * $band_pitch + ($band > 0 ? 0.2 : 0)}]
-    set y1 [expr {$bottom + ($band + 1) * $band_pitch - ($band < $bands - 1 ? 0.2 : 0)}]
-    set low [expr {max($y0 + 0.1, -30.5)}]
-    set high [expr {min($y1 - 0.1, 30.5)}]
-    if {$band % 2 == 0} {
-        rect m2 $left $y0 11.7 $y1
-        for {set column 0} {$column <= $count} {incr column} {
-            set x [expr {$column0 + $pitch * $column}]
-            rect via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-        }
+# p+ columns. each licon has an mcon straight above it: the cuts are drawn a row at a time, 0.36 um apart
+# (the mcon pitch), the licon three across at 0.34 and the mcon three across at 0.36 over the same centre,
+# at most 0.02 um apart, so li is only the landing between them.
+# inner column: 3 x 162 licon and mcon, 1.20 ohm and 0.019 ohm a column, 0.33 ma a cut.
+# outer column (the ring's side, 0.17 um of p+): 162 of each, 3.6 ohm and 0.057 ohm, 0.33 ma a cut, or
+# 0.5 ma if each stripe side drew the same current.
+# with the ring rows below, 3906 licon to p+ (585 / 3906 = 0.1498 ohm) and 3906 mcon (0.0024 ohm).
+# metal 1 over a column, 1.15 um (0.44 on the outer), runs the full length under the via1 array below
+set rows 162
+set row0 [expr {-($rows - 1) * 0.36 / 2 - 0.085}]
+for {set i 0} {$i <= $count} {incr i} {
+    set x [column_x $i]
+    if {$i == 0 || $i == $count} {
+        set tap 0.17
+        set cut 0.17
     } else {
-        rect m2 -11.0 $y0 $right $y1
-        for {set stripe 0} {$stripe < $count} {incr stripe} {
-            set x [expr {$stripe0 + $pitch * $stripe}]
-            rect via1 [expr {$x - $plate + 0.1}] [expr {max($low, -29.9)}] [expr {$x + $plate - 0.1}] [expr {min($high, 29.9)}]
-        }
+        set tap 0.85
+        set cut 0.89
+    }
+    rect psd [expr {$x - $tap / 2}] [expr {-$half - 0.51}] [expr {$x + $tap / 2}] [expr {$half + 0.51}]
+    rect li [expr {$x - $cut / 2 - 0.02}] [expr {-$half - 0.51}] [expr {$x + $cut / 2 + 0.02}] [expr {$half + 0.51}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$row0 + 0.36 * $r}]
+        rect psc [expr {$x - $tap / 2}] $y [expr {$x + $tap / 2}] [expr {$y + 0.17}]
+        rect mcon [expr {$x - $cut / 2}] $y [expr {$x + $cut / 2}] [expr {$y + 0.17}]
+    }
+    if {$i == 0} {
+        rect m1 [expr {$x - 0.205}] [expr {-$half - 0.54}] [expr {$x + 0.235}] [expr {$half + 0.54}]
+    } elseif {$i == $count} {
+        rect m1 [expr {$x - 0.235}] [expr {-$half - 0.54}] [expr {$x + 0.205}] [expr {$half + 0.54}]
+    } else {
+        rect m1 [expr {$x - 0.575}] [expr {-$half - 0.54}] [expr {$x + 0.575}] [expr {$half + 0.54}]
     }
 }
 
-# trunks of m1 and m2 in parallel, about 0.02 ohm per um. fed at mid-height alone, the 31 um
-# (0.6 ohm) out to the end bands would drop 0.2 V at 1.3 A, so the level above joins each trunk along its length
-rect m1 $left $bottom -11.24 $ceiling
-rect m2 $left $bottom -11.4 $ceiling
-rect via1 [expr {$left + 0.1}] [expr {$bottom + 0.1}] -11.6 [expr {$ceiling - 0.1}]
-rect m1 12.32 $bottom $right $ceiling
-rect m2 12.0 $bottom $right $ceiling
-rect via1 12.42 [expr {$bottom + 0.1}] [expr {$right - 0.1}] [expr {$ceiling - 0.1}]
+# the ring's top and bottom rows, one licon each 0.36 um across the whole width, an mcon straight above each:
+# 2 x 90 cuts, 6.5 ohm and 0.10 ohm a row. the metal 1 strip over a row, 0.23 um, feeds the 8 cuts between
+# two columns from both sides: 1.4 ma at most, 6 ma per um, under 1 mv
+set ring_left [expr {[column_x 0] - 0.085}]
+set across [expr {int((2 * -$ring_left + 0.19) / 0.36 + 1e-6)}]
+foreach y0 [list [expr {-$half - 0.51}] [expr {$half + 0.34}]] {
+    rect li $ring_left $y0 [expr {-$ring_left}] [expr {$y0 + 0.17}]
+    for {set n 1} {$n < $across - 1} {incr n} {
+        set x [expr {$ring_left + 0.36 * $n}]
+        rect psc $x $y0 [expr {$x + 0.17}] [expr {$y0 + 0.17}]
+        rect mcon $x $y0 [expr {$x + 0.17}] [expr {$y0 + 0.17}]
+    }
+    rect m1 [expr {$ring_left - 0.03}] [expr {$y0 - 0.03}] [expr {-$ring_left + 0.03}] [expr {$y0 + 0.2}]
+}
 
-# ports
-box values [format %.3fum 12.0] [format %.3fum $bottom] [format %.3fum $right] [format %.3fum $ceiling]
-label VDD c metal2
+# metal 2 and 3 stacks along every column (VSS) and every stripe (VDD), full height, joined by via1 and via2
+# along their whole length, so metal 1, 2 and 3 share each stack's current by their conductance.
+# VSS inner stack over the far half (29.4 um): metal 3 1.79 um, 16.4 sq, 0.772 ohm; metal 2 1.95 um,
+# 15.1 sq, 1.885 ohm; metal 1 1.15 um, 25.6 sq, 3.196 ohm; 0.467 ohm together. it takes 82 ma (half the
+# column's 165 ma) at the middle of the cell and drains evenly: 19 mv, 0.0148 ohm on the net's 1.3 a;
+# there metal 3 carries 28 ma per um, metal 2 and metal 1 10.5. the outer stacks (metal 3 0.765 um,
+# metal 2 0.845, metal 1 0.44) take 34 ma over 1.107 ohm: 19 mv, 28 and 10 ma per um.
+# VDD stack over the far half: metal 3 0.772 ohm, metal 2 1.885, the 2.59 um plate 11.4 sq, 1.419 ohm;
+# 0.395 ohm together, 81 ma (a stripe's 162 ma halved): 16 mv, 0.0123 ohm; 23 ma per um on metal 3,
+# 8.7 on metal 2 and metal 1.
+# via1: 4232 on VSS (3 across a column, 1 on the outer), 0.0011 ohm, 0.31 ma a cut; 8688 on VDD
+# (6 across a plate), 0.0005 ohm, 0.15 ma a cut.
+# via2: 4704 on each net (4 across a stack, 2 on the outer), 0.0007 ohm, 0.28 ma a cut.
+# via3: 2336 on each net, under its own strap only (4 x 73 a stack), 0.0015 ohm, 0.56 ma a cut
+set top [expr {$ceiling - 0.035}]
+for {set i 0} {$i <= $count} {incr i} {
+    set x [column_x $i]
+    if {$i == 0} {
+        set m2 [list [expr {$left}] [expr {[stripe_x 0] - 1.115}]]
+        set m3 [list [expr {$left}] [expr {[stripe_x 0] - 1.195}]]
+        set v1 [list [expr {$x - 0.175}] [expr {$x + 0.205}]]
+    } elseif {$i == $count} {
+        set m2 [list [expr {[stripe_x [expr {$count - 1}]] + 1.115}] $right]
+        set m3 [list [expr {[stripe_x [expr {$count - 1}]] + 1.195}] $right]
+        set v1 [list [expr {$x - 0.205}] [expr {$x + 0.175}]]
+    } else {
+        set m2 [list [expr {$x - 0.975}] [expr {$x + 0.975}]]
+        set m3 [list [expr {$x - 0.895}] [expr {$x + 0.895}]]
+        set v1 [list [expr {$x - 0.545}] [expr {$x + 0.545}]]
+    }
+    rect m2 [lindex $m2 0] -$top [lindex $m2 1] $top
+    rect m3 [lindex $m3 0] -$top [lindex $m3 1] $top
+    rect via1 [lindex $v1 0] [expr {-$half - 0.45}] [lindex $v1 1] [expr {$half + 0.45}]
+    rect via2 [expr {[lindex $m3 0] + 0.025}] [expr {-$top + 0.1}] [expr {[lindex $m3 1] - 0.025}] [expr {$top - 0.1}]
+    rect via3 [lindex $m3 0] [expr {-$top + 0.1}] [lindex $m3 1] -0.205
+}
+for {set j 0} {$j < $count} {incr j} {
+    set x [stripe_x $j]
+    rect m2 [expr {$x - 0.975}] -$top [expr {$x + 0.975}] $top
+    rect m3 [expr {$x - 0.895}] -$top [expr {$x + 0.895}] $top
+    rect via1 [expr {$x - 0.945}] [expr {-$half + 0.06}] [expr {$x + 0.945}] [expr {$half - 0.06}]
+    rect via2 [expr {$x - 0.87}] [expr {-$top + 0.1}] [expr {$x + 0.87}] [expr {$top - 0.1}]
+    rect via3 [expr {$x - 0.895}] 0.205 [expr {$x + 0.895}] [expr {$top - 0.1}]
+}
+
+# the ports: metal 4 straps across the whole width, VDD over the upper half and VSS over the lower, each
+# 33.18 x 29.4 um, so a rail landing on a strap feeds every stripe along its length. a strap is 0.89 sq
+# across its height, 0.042 ohm; fed along its outer edge and drained evenly by the via3 under it, 0.0208 ohm
+# to its inner edge, with 39 ma per um at the edge (fed from one end instead: 0.0265 ohm and 44 ma per um)
+rect m4 $left 0.2 $right $top
+rect m4 $left -$top $right -0.2
+box values [format %.3fum $left] 0.200um [format %.3fum $right] [format %.3fum $top]
+label VDD c metal4
 port make 1
-box values [format %.3fum $left] [format %.3fum $bottom] [format %.3fum -11.4] [format %.3fum $ceiling]
-label VSS c metal2
+box values [format %.3fum $left] [format %.3fum -$top] [format %.3fum $right] -0.200um
+label VSS c metal4
 port make 2
 
 select top cell
