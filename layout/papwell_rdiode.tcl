@@ -7,24 +7,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# D_R, the reverse diode: eight n+ stripes of 2.65 x 58 um in the substrate, p+ columns between them, and
-# metal 1 to 3 stacks along every column and stripe up to two metal 4 port straps.
-#
-# the trade, by hand at 1.3 a. in the bench each stripe is the kit junction with rs_int = 981 ohm um2 / area,
-# so the junction and rs_int fall with junction area, and the cuts to p+ (585 ohm a licon) with the licon
-# rows on the p+ columns; both take width out of the 2000 um2. the metal stacks sit over the devices and
-# cost no area. with about 0.07 ohm of straps on the two nets, the drop of the diode alone at ss_cold is:
-#   a. eight stripes 2.65 x 58, three licon rows on each inner column, one on the two outer: 1230 um2 of
-#      junction, 3906 licon to p+ (0.150 ohm), 170 ma an inner column, 928 um of stripe edge: 2.31 v
-#   b. six stripes 3.9 x 56, four rows inner, two outer: 1310 um2, about 3980 licon (0.149 ohm),
-#      217 ma a column, 672 um of edge: 2.23 v
-#   c. four stripes 6.0 x 58, five rows inner, three outer: 1390 um2, about 3630 licon (0.164 ohm),
-#      310 ma a column, 464 um of edge: 2.19 v
-# the old cell (eight 2 x 60 stripes, one licon row a column, 960 um2) reached 2.99 v by the review's count.
-# b and c gain 70 to 120 mv only because the model puts rs_int on area alone; in silicon the current crowds
-# to the stripe edges that face the p+, so a keeps the old edge length (1.4 ma per um at 1.3 a) and is drawn.
-#
-# resistance at 1.3 a, counted cut by cut and by squares: licon 585 ohm to p+ and 185 to n+, mcon 9.3,
+# resistance at 1.3 A, counted cut by cut and by squares: licon 585 ohm to p+ and 185 to n+, mcon 9.3,
 # via1 4.5, via2 3.41, via3 3.41; li 12.8, metal 1 and 2 0.125, metal 3 and 4 0.047 ohm/sq.
 # assumed spread: every cut of an array carries the same current (the bench has one substrate node); each
 # column or stripe stack carries its share, half of it across the middle of the cell to the half under the
@@ -34,9 +17,8 @@ proc rect {layer x0 y0 x1 y1} {
 #        + mcon 0.0024 + licon 0.1498 = cuts 0.1554; in all 0.191 ohm
 #   VDD  strap 0.0208 + stacks 0.0123 = straps 0.0332; via3 0.0015 + via2 0.0007 + via1 0.0005
 #        + mcon 0.0010 + li landing 0.0013 + licon 0.0194 = cuts 0.0245; in all 0.0577 ohm
-# 0.249 ohm, 0.32 v at 1.3 a on top of the junction and rs_int (1.98 v at ss_cold); benches/rdiode_forward.sp
-# carries both nets at these figures. the old comment's 0.07 / 0.055 ohm missed most of the licon to p+:
-# a review counted about 0.47 ohm on VSS and 0.075 on VDD for the old cell.
+# 0.249 ohm, 0.32 V at 1.3 A on top of the junction and rs_int (1.98 V at ss_cold); benches/rdiode_forward.sp
+# carries both nets at these figures.
 
 set count 8
 set width 2.65
@@ -56,7 +38,7 @@ proc column_x {i} {
 
 # the stripes, each from the kit's generator with its guard ring left without contacts: the p+ columns
 # drawn below are the ring's contacts. cathode cuts, the generator's: 7 x 170 licon to n+ a stripe, 9520 in
-# all, 0.0194 ohm, 0.14 ma a cut; 7 x 161 mcon a stripe, 9016, 0.0010 ohm, 0.14 ma a cut. the two arrays
+# all, 0.0194 ohm, 0.14 mA a cut; 7 x 161 mcon a stripe, 9016, 0.0010 ohm, 0.14 mA a cut. the two arrays
 # fill the same plate at their own pitches (0.34 and 0.36 um), so each licon lies at most 0.18 um (0.10 on
 # average) from an mcon; the li landing is counted as one square (12.8 ohm) a licon, 0.0013 ohm.
 # the metal 1 plate, 2.59 um wide, is joined to metal 2 along its length: see the stacks below
@@ -76,9 +58,9 @@ set ceiling [expr {-$bottom}]
 # p+ columns. each licon has an mcon straight above it: the cuts are drawn a row at a time, 0.36 um apart
 # (the mcon pitch), the licon three across at 0.34 and the mcon three across at 0.36 over the same centre,
 # at most 0.02 um apart, so li is only the landing between them.
-# inner column: 3 x 162 licon and mcon, 1.20 ohm and 0.019 ohm a column, 0.33 ma a cut.
-# outer column (the ring's side, 0.17 um of p+): 162 of each, 3.6 ohm and 0.057 ohm, 0.33 ma a cut, or
-# 0.5 ma if each stripe side drew the same current.
+# inner column: 3 x 162 licon and mcon, 1.20 ohm and 0.019 ohm a column, 0.33 mA a cut.
+# outer column (the ring's side, 0.17 um of p+): 162 of each, 3.6 ohm and 0.057 ohm, 0.33 mA a cut, or
+# 0.5 mA if each stripe side drew the same current.
 # with the ring rows below, 3906 licon to p+ (585 / 3906 = 0.1498 ohm) and 3906 mcon (0.0024 ohm).
 # metal 1 over a column, 1.15 um (0.44 on the outer), runs the full length under the via1 array below
 set rows 162
@@ -110,7 +92,7 @@ for {set i 0} {$i <= $count} {incr i} {
 
 # the ring's top and bottom rows, one licon each 0.36 um across the whole width, an mcon straight above each:
 # 2 x 90 cuts, 6.5 ohm and 0.10 ohm a row. the metal 1 strip over a row, 0.23 um, feeds the 8 cuts between
-# two columns from both sides: 1.4 ma at most, 6 ma per um, under 1 mv
+# two columns from both sides: 1.4 mA at most, 6 mA per um, under 1 mV
 set ring_left [expr {[column_x 0] - 0.085}]
 set across [expr {int((2 * -$ring_left + 0.19) / 0.36 + 1e-6)}]
 foreach y0 [list [expr {-$half - 0.51}] [expr {$half + 0.34}]] {
@@ -126,17 +108,17 @@ foreach y0 [list [expr {-$half - 0.51}] [expr {$half + 0.34}]] {
 # metal 2 and 3 stacks along every column (VSS) and every stripe (VDD), full height, joined by via1 and via2
 # along their whole length, so metal 1, 2 and 3 share each stack's current by their conductance.
 # VSS inner stack over the far half (29.4 um): metal 3 1.79 um, 16.4 sq, 0.772 ohm; metal 2 1.95 um,
-# 15.1 sq, 1.885 ohm; metal 1 1.15 um, 25.6 sq, 3.196 ohm; 0.467 ohm together. it takes 82 ma (half the
-# column's 165 ma) at the middle of the cell and drains evenly: 19 mv, 0.0148 ohm on the net's 1.3 a;
-# there metal 3 carries 28 ma per um, metal 2 and metal 1 10.5. the outer stacks (metal 3 0.765 um,
-# metal 2 0.845, metal 1 0.44) take 34 ma over 1.107 ohm: 19 mv, 28 and 10 ma per um.
+# 15.1 sq, 1.885 ohm; metal 1 1.15 um, 25.6 sq, 3.196 ohm; 0.467 ohm together. it takes 82 mA (half the
+# column's 165 mA) at the middle of the cell and drains evenly: 19 mV, 0.0148 ohm on the net's 1.3 A;
+# there metal 3 carries 28 mA per um, metal 2 and metal 1 10.5. the outer stacks (metal 3 0.765 um,
+# metal 2 0.845, metal 1 0.44) take 34 mA over 1.107 ohm: 19 mV, 28 and 10 mA per um.
 # VDD stack over the far half: metal 3 0.772 ohm, metal 2 1.885, the 2.59 um plate 11.4 sq, 1.419 ohm;
-# 0.395 ohm together, 81 ma (a stripe's 162 ma halved): 16 mv, 0.0123 ohm; 23 ma per um on metal 3,
+# 0.395 ohm together, 81 mA (a stripe's 162 mA halved): 16 mV, 0.0123 ohm; 23 mA per um on metal 3,
 # 8.7 on metal 2 and metal 1.
-# via1: 4232 on VSS (3 across a column, 1 on the outer), 0.0011 ohm, 0.31 ma a cut; 8688 on VDD
-# (6 across a plate), 0.0005 ohm, 0.15 ma a cut.
-# via2: 4704 on each net (4 across a stack, 2 on the outer), 0.0007 ohm, 0.28 ma a cut.
-# via3: 2336 on each net, under its own strap only (4 x 73 a stack), 0.0015 ohm, 0.56 ma a cut
+# via1: 4232 on VSS (3 across a column, 1 on the outer), 0.0011 ohm, 0.31 mA a cut; 8688 on VDD
+# (6 across a plate), 0.0005 ohm, 0.15 mA a cut.
+# via2: 4704 on each net (4 across a stack, 2 on the outer), 0.0007 ohm, 0.28 mA a cut.
+# via3: 2336 on each net, under its own strap only (4 x 73 A stack), 0.0015 ohm, 0.56 mA a cut
 set top [expr {$ceiling - 0.035}]
 for {set i 0} {$i <= $count} {incr i} {
     set x [column_x $i]
@@ -171,7 +153,7 @@ for {set j 0} {$j < $count} {incr j} {
 # the ports: metal 4 straps across the whole width, VDD over the upper half and VSS over the lower, each
 # 33.18 x 29.4 um, so a rail landing on a strap feeds every stripe along its length. a strap is 0.89 sq
 # across its height, 0.042 ohm; fed along its outer edge and drained evenly by the via3 under it, 0.0208 ohm
-# to its inner edge, with 39 ma per um at the edge (fed from one end instead: 0.0265 ohm and 44 ma per um)
+# to its inner edge, with 39 mA per um at the edge (fed from one end instead: 0.0265 ohm and 44 mA per um)
 rect m4 $left 0.2 $right $top
 rect m4 $left -$top $right -0.2
 box values [format %.3fum $left] 0.200um [format %.3fum $right] [format %.3fum $top]
