@@ -86,7 +86,7 @@ The model's fit of the BigFET law stopped at ss_cold with a log-current residual
 
 ## Forward drop of the reverse diode alone
 
-A row holding the drawn reverse diode alone to 1.0 V at 1.3 A, the figure that the architecture allocates to the -2 kV path, gave 2.20 to 2.28 V on both the schematic and the extraction. The series resistance that `rs_int` gives each stripe (981 ohm um2 over 120 um2, 8.2 ohm) comes to 1.02 ohm for the eight, which alone drops 1.33 V. The 1 V allocation holds only with the BigFET's drain junction sharing the current. The block's own row now holds the diode alone to the specification's 3 V limit for the -2 kV pulse, with 2.28 V at ss_cold.
+A row holding the drawn reverse diode alone to 1.0 V at 1.3 A, the figure that the architecture first allocated to the -2 kV path, gave 2.20 to 2.28 V on both the schematic and the extraction. The series resistance that `rs_int` gives each stripe (981 ohm um2 over 120 um2, 8.2 ohm) came to 1.02 ohm for the eight, which alone dropped 1.33 V. The 1 V allocation held only with the BigFET's drain junction sharing the current. The block's own row then held the diode alone to the specification's 3 V, and now holds it to 2.7 V with its counted straps and contacts in the bench (see the next entry).
 
 ## Generator placement of the diode array
 
@@ -115,3 +115,28 @@ The fit of D_C's junction law stopped at ss_cold with a residual of 1.1 % of the
 ## Rail strap capacitor gone from the clamp's netlist
 
 Drawing the reverse diode removed papwell_clamp's rail strap capacitor, and the model bench read both wire loads from that netlist and required both. The bench now requires only the GATE route's capacitor and takes the rail's as zero when it is absent, because every drawn block carries its own.
+
+## Strap figures that left out the contacts
+
+The hand figures of the stress path counted metal squares and took every trunk as fed along its length, which no drawn strap did. Counted cut by cut, the reverse diode's p+ columns (one row of 177 licons a column at 585 ohm each) came to about 0.47 ohm on VSS against the 0.07 ohm stated, and the diode alone then reached 2.99 V at ss_cold against the 3 V limit. The BigFET's trunks, fed from one end, came to about 0.42 ohm a net against 0.037 ohm. Both cells now bring VDD and VSS out as metal 4 straps over the whole cell and step down through via arrays on every stripe. The reverse diode has eight 2.65 x 58 um stripes with three licon rows on each inner p+ column (0.191 ohm on VSS, 0.058 ohm on VDD), and the BigFET has 55 stacked licon and mcon pairs on every source and drain stripe (0.024 ohm a net). Each figure is written beside its straps in the layout script, and the block benches and papwell_clamp carry it as kit metal 4 resistors.
+
+## Local interconnect between offset cuts
+
+The generators place licon and mcon arrays at their own pitches (0.34 and 0.36 um), so a cut pair can sit up to 0.18 um apart and li carries the current sideways between them. The BigFET's source and drain stripes are redrawn as stacked licon and mcon pairs. The reverse diode's p+ columns are drawn by hand the same way. Its n+ plates keep the generator's arrays, and the li landing is counted as one square a licon (0.0013 ohm in all).
+
+## Untapped BigFET array
+
+The BigFET's body reached VSS only through the outer ring, under an array 24.5 um wide. Each row is now two generator instances of 26 and 24 fingers with a p+ tap column between them, so no finger is more than 7.7 um from a tap.
+
+## One cut stack on DRIVE
+
+Under -2 kV the deep n-well's junction to the substrate (D_N) conducts from VSS into DRIVE, and the only path from the deep n-well's ring to DRIVE was one mcon and via1 stack with li around the ring. With D_N put back on the whole clamp the junction carries under 0.1 mA at -2 kV, but with VSS 2.7 V above VDD, the reverse diode's own allocation, it carries 74 mA at ss_cold and 100 mA at ff_hot (`make side-runs`). The ring now has metal 1 over it and a via1 array of 152 cuts into a DRIVE plate on metal 2, and M_P's drain stripes take 57 via1 cuts, so every cut stays under 2 mA and every strap under 35 mA/um at 100 mA.
+
+## D_N with its perimeter
+
+The side run with D_N put back stopped at 91 ns of the -2 kV pulse ("timestep too small" at the sense source beside the junction), the stall that the kit's diodes show at their sidewall knee. D_N goes back with its area alone, as every diode of the design does.
+
+## Bipolar side bench after D_N left the schematic
+
+`make parasitics` cut D_P out of the detector's schematic and moved the deep n-well junction onto its own node, and stopped at its netlist check once D_N had left the schematic. The bench now adds the junction itself, at the drawn 690 um2, to each cut netlist.
+
