@@ -7,10 +7,11 @@ import numpy as np
 
 from benches import figures
 from model import blocks, fit, stimuli
+from model.clamp import RangeError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLAMP_NETLIST = os.path.join(ROOT, "spice", "papwell_clamp.spice")
-HBM_DECK = os.path.join(ROOT, "benches", "hbm_pos.sp")
+HBM_DECKS = {name: os.path.join(ROOT, "benches", f"{name}.sp") for name in ("hbm_pos", "hbm_neg")}
 SHEET_OHM = {"typ": 2000.0, "low": 1700.0, "high": 2300.0}
 
 
@@ -61,30 +62,107 @@ def wire_loads(path=CLAMP_NETLIST):
     return gate, found.get(frozenset({"VDD", "VSS"}), 0.0)
 
 
-def fitted_clamp(env, resistor_tc=True):
-    data = blocks.simulate_all(os.path.join(env["folder"], "blocks"), env["header"], env["netlist"], env["vdd"])
+# each strap joins a rail to one pin of the BigFET or the reverse diode: (rail, cell, pin)
+STRAP_ROLES = {
+    "bigfet_drain": (0, "papwell_bigfet", 0),
+    "bigfet_source": (1, "papwell_bigfet", 2),
+    "rdiode_cathode": (0, "papwell_rdiode", 0),
+    "rdiode_anode": (1, "papwell_rdiode", 1),
+}
+STRAP_LINE = re.compile(r"^(r\S*)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_generic_\w+)\s+(.*)$", re.IGNORECASE)
+NUMBER = re.compile(r"^[0-9]*\.?[0-9]+(e[+-]?[0-9]+)?$", re.IGNORECASE)
+
+
+def clamp_lines(path):
+    """papwell_clamp's ports and element lines, continuations joined and comments dropped."""
+    lines = []
+    inside = False
+    ports = None
+    for raw in open(path):
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "papwell_clamp":
+            inside, ports = True, [word.upper() for word in words[2:]]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and line.startswith("+"):
+            if not lines:
+                raise BenchError(f"{path}: continuation without a line: {raw.strip()!r}")
+            lines[-1] += " " + line[1:].strip()
+        elif inside:
+            lines.append(line)
+    if ports is None or len(ports) != 2:
+        raise BenchError(f"{path}: no papwell_clamp subcircuit with two ports")
+    return ports, lines
+
+
+def straps(path=CLAMP_NETLIST):
+    """The kit metal resistors that papwell_clamp puts between its rails and the BigFET's and the
+    reverse diode's pins, each as its name, model and size."""
+    rails, lines = clamp_lines(path)
+    pins = {}
+    resistors = []
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "xX":
+            cell = words[-1].lower()
+            if cell in pins:
+                raise BenchError(f"{path}: {cell} placed twice")
+            pins[cell] = [word.upper() for word in words[1:-1]]
+        elif words[0][0] in "rR":
+            match = STRAP_LINE.match(line)
+            sizes = dict(word.split("=", 1) for word in match.group(5).split() if "=" in word) if match else {}
+            if (not match or set(sizes) != {"w", "l"} or len(match.group(5).split()) != 2
+                    or not all(NUMBER.match(value) and float(value) > 0 for value in sizes.values())):
+                raise BenchError(f"{path}: unparsed strap line: {line!r}")
+            resistors.append({"name": match.group(1), "nodes": {match.group(2).upper(), match.group(3).upper()},
+                              "model": match.group(4), "params": f"w={sizes['w']} l={sizes['l']}"})
+
+    found = []
+    for role, (rail, cell, pin) in STRAP_ROLES.items():
+        if cell not in pins or len(pins[cell]) <= pin:
+            raise BenchError(f"{path}: no {cell} with its pins")
+        node = pins[cell][pin]
+        if node == rails[rail]:
+            raise BenchError(f"{path}: {cell} pin {pin + 1} sits on {node} with no strap")
+        matches = [item for item in resistors if item["nodes"] == {rails[rail], node}]
+        if len(matches) != 1:
+            raise BenchError(f"{path}: {len(matches)} strap lines between {rails[rail]} and {cell} pin {node}")
+        found.append({"role": role, **{key: matches[0][key] for key in ("name", "model", "params")}})
+    spare = {item["name"] for item in resistors} - {item["name"] for item in found}
+    if spare:
+        raise BenchError(f"{path}: resistor {', '.join(sorted(spare))} is no strap of the BigFET or the reverse diode")
+    return found
+
+
+def fitted_clamp(env, resistor_tc=False):
+    data = blocks.simulate_all(os.path.join(env["folder"], "blocks"), env["header"], env["netlist"], env["vdd"],
+                               straps())
     wire_gate, wire_supply = wire_loads()
     clamp, residuals = fit.clamp(data, env["celsius"], env["sheet_ohm"], wire_gate, wire_supply, resistor_tc)
     return clamp, residuals
 
 
-def transistor_hbm(env):
-    """The locked +2 kV deck itself, on the same header and netlist."""
-    folder = os.path.join(env["folder"], "hbm_pos")
+def transistor_hbm(env, name):
+    """A locked HBM deck itself, on the same header and netlist."""
+    source = HBM_DECKS[name]
+    folder = os.path.join(env["folder"], name)
     os.makedirs(folder, exist_ok=True)
-    text = open(HBM_DECK).read()
+    text = open(source).read()
     if ".include spice/papwell_clamp.spice" not in text:
-        raise BenchError(f"{HBM_DECK}: papwell_clamp include not found")
+        raise BenchError(f"{source}: papwell_clamp include not found")
     lines = text.splitlines()
     body = "\n".join(lines[1:]).replace(".include spice/papwell_clamp.spice", f".include {CLAMP_NETLIST}")
     deck = "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}", body, ""])
-    with open(os.path.join(folder, "hbm_pos.sp"), "w") as stream:
+    with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
         stream.write(deck)
-    with open(os.path.join(folder, "hbm_pos.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "hbm_pos.sp"], cwd=folder, stdout=log,
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
     if status != 0:
-        raise BenchError(f"transistor +2 kV run failed, see {folder}/hbm_pos.log")
+        raise BenchError(f"transistor {name} run failed, see {folder}/{name}.log")
     return folder
 
 
@@ -106,19 +184,27 @@ def measured(name, figure, unmeasured):
         return None
 
 
+def agreement(model, transistors):
+    """Signed error of the model's peak over the transistors', in percent."""
+    return (model - transistors) / transistors * 100
+
+
 def main():
     unmeasured = []
+    peaks = {}
     try:
         env = environment()
+        # the transistors' resistors have no temperature coefficient in ngspice, and neither has
+        # the model here, so every printed figure is one that a simulation can check
         clamp, residuals = fitted_clamp(env)
         vdd = env["vdd"]
 
-        # the transistors' resistors have no temperature coefficient in ngspice, so the
-        # agreement is judged on the model without it
-        alike = clamp.at(resistor_tc=False)
-        wave = stimuli.hbm_pos_wave(alike)
-        save_wave(os.path.join(env["folder"], "model_hbm_pos.txt"), wave)
-        model_peak = measured("model_vpeak_v", lambda: figures.peak(wave["vdd"]), unmeasured)
+        for name, wave_of in (("hbm_pos", stimuli.hbm_pos_wave), ("hbm_neg", stimuli.hbm_neg_wave)):
+            wave = wave_of(clamp)
+            save_wave(os.path.join(env["folder"], f"model_{name}.txt"), wave)
+            sign = 1 if name == "hbm_pos" else -1
+            peaks[f"model_{name}"] = measured(f"model {name} peak", lambda: figures.peak(sign * wave["vdd"]),
+                                              unmeasured)
         ramp = stimuli.ramp_wave(clamp, vdd)
         own = {
             "t_on_ns": measured("t_on_ns", lambda: stimuli.on_time_ns(ramp), unmeasured),
@@ -127,16 +213,25 @@ def main():
             "istandby_na": stimuli.standby(clamp, vdd)[0]["istandby_na"],
             "vclamp_1a_v": measured("vclamp_1a_v", lambda: stimuli.tlp(clamp, 1.0)[0]["vclamp_v"], unmeasured),
         }
-        folder = transistor_hbm(env)
-        transistor_peak = measured("transistor_vpeak_v", lambda: figures.hbm_pos(folder)["vpeak_v"], unmeasured)
-    except (BenchError, blocks.BlockError, fit.FitError, RuntimeError, ValueError) as error:
+        for name in ("hbm_pos", "hbm_neg"):
+            folder = transistor_hbm(env, name)
+            peaks[f"transistor_{name}"] = measured(f"transistor {name} peak",
+                                                   lambda: figures.BENCHES[name](folder)["vpeak_v"], unmeasured)
+    except (BenchError, blocks.BlockError, fit.FitError, RangeError, RuntimeError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    if model_peak is not None and transistor_peak is not None:
-        error_pct = abs(model_peak - transistor_peak) / transistor_peak * 100
-        print(f"hbm_pos_error_pct = {error_pct:.4g}")
-    printed = {"model_vpeak_v": model_peak, "transistor_vpeak_v": transistor_peak, **own}
+    printed = {}
+    for name in ("hbm_pos", "hbm_neg"):
+        model, transistors = peaks[f"model_{name}"], peaks[f"transistor_{name}"]
+        if model is not None and transistors is not None:
+            signed = agreement(model, transistors)
+            printed[f"{name}_error_pct"] = abs(signed)
+            printed[f"{name}_signed_error_pct"] = signed
+    for name in ("hbm_pos", "hbm_neg"):
+        printed[f"model_{name}_vpeak_v"] = peaks[f"model_{name}"]
+        printed[f"transistor_{name}_vpeak_v"] = peaks[f"transistor_{name}"]
+    printed.update(own)
     for name, value in printed.items():
         if value is not None:
             print(f"{name} = {value:.5g}")

@@ -7,6 +7,23 @@ import numpy as np
 VMAX = 3.3
 AC_HZ = 1e7
 
+# the BigFET's drain runs 1.6 V below its source, past the -2 kV peak, and 5 V above it
+BIGFET_GATE_LOW = -1.2
+BIGFET_DRAIN_LOW = -1.6
+BIGFET_DRAIN_HIGH = 5.0
+BIGFET_GATE_GRID = [-1.2, -0.9, -0.6, -0.4, -0.2, 0, 0.4, 0.8, 1.4, 2.0, 3.3]
+BIGFET_DRAIN_GRID = [-1.6, -1.3, -1.0, -0.8, -0.6, -0.4, -0.2, 0, 1.0, 5.0]
+
+# under -2 kV the supply falls below TIMER and GATE, and D_P stands reversed
+TIMER_ABOVE = 1.5
+DRIVE_ABOVE = 0.1
+DIODE_LOW = -2.0
+GATE_LOW = -1.5
+TIMER_BIAS = [-0.4, -0.2, 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.6, 3.0, 3.3]
+
+# D_R is swept until it carries the 1.3 A of the -2 kV pulse at every corner
+RDIODE_LOW = -3.0
+
 
 class BlockError(Exception):
     pass
@@ -23,25 +40,39 @@ def deck(title, header, netlist, body):
     ])
 
 
+def words(values):
+    return " ".join(f"{value:g}" for value in values)
+
+
+# the gate and drain are excited together, the drain a quarter period late, so one AC run gives
+# the gate's own capacitance in the imaginary part and its capacitance to the drain in the real part
 BIGFET = f"""
 vd d 0 @vdd@
 vg g 0 0
 xbigfet d g 0 papwell_bigfet
 .option num_threads=1
 .control
-dc vg 0 {VMAX} 0.05 vd 0.1 {VMAX} 0.2
+dc vg {BIGFET_GATE_LOW} {VMAX} 0.05 vd 0.1 {BIGFET_DRAIN_HIGH} 0.35
 wrdata bigfet_dc.txt v(g) v(d) i(vd)
-alter vd ac = 0
+dc vg {BIGFET_GATE_LOW} {VMAX} 0.1 vd {BIGFET_DRAIN_LOW} 0 0.1
+wrdata bigfet_reverse.txt v(g) v(d) i(vd)
 alter vg ac = 1
-foreach bias 0 0.2 0.4 0.6 0.8 1.0 1.2 1.6 2.0 2.4 3.0
-  alter vg dc = $bias
-  ac lin 1 {AC_HZ:g} {AC_HZ:g}
-  let cgg = -imag(i(vg)) / (2 * pi * {AC_HZ:g})
-  echo capacitance gate $bias $&cgg
+alter vd ac = 1
+alter @vd[acphase] = 90
+foreach drain {words(BIGFET_DRAIN_GRID)}
+  alter vd dc = $drain
+  foreach bias {words(BIGFET_GATE_GRID)}
+    alter vg dc = $bias
+    ac lin 1 {AC_HZ:g} {AC_HZ:g}
+    let cgg = -imag(i(vg)) / (2 * pi * {AC_HZ:g})
+    let cgd = -real(i(vg)) / (2 * pi * {AC_HZ:g})
+    echo capacitance grid $drain $bias $&cgg $&cgd
+  end
 end
+alter vd dc = @vdd@
 alter vg dc = 0
 alter vg ac = 0
-alter vd ac = 1
+alter @vd[acphase] = 0
 ac lin 1 {AC_HZ:g} {AC_HZ:g}
 let cgd = imag(i(vg)) / (2 * pi * {AC_HZ:g})
 let cdd = -imag(i(vd)) / (2 * pi * {AC_HZ:g})
@@ -54,23 +85,25 @@ DETECTOR = f"""
 vsupply vdd 0 {VMAX}
 vtimer xdetector.timer 0 {VMAX}
 vdrive xdetector.drive 0 {VMAX}
-vgate gate 0 {VMAX}
+vgate gate 0 {VMAX + DRIVE_ABOVE:g}
 xdetector vdd gate 0 papwell_detector
 .option num_threads=1
 .control
-dc vtimer 0 {VMAX} 0.1 vdrive 0 {VMAX} 0.1
+dc vtimer 0 {VMAX + TIMER_ABOVE:g} 0.1 vdrive 0 {VMAX + DRIVE_ABOVE:g} 0.1
 wrdata detector_driver.txt v(xdetector.timer) v(xdetector.drive) i(vtimer) i(vdrive)
 alter vtimer dc = {VMAX}
 alter vgate dc = 0
-dc vdrive 0 1.3 0.01
+dc vdrive {DIODE_LOW} 1.3 0.01
 wrdata detector_diode.txt v(xdetector.drive) i(vgate)
-alter vdrive dc = 0
-dc vgate 0 {VMAX} 0.1
+* DRIVE below GATE keeps D_P reversed while GATE goes negative
+alter vdrive dc = {GATE_LOW - 0.1:g}
+dc vgate {GATE_LOW} {VMAX} 0.1
 wrdata detector_gate.txt v(gate) i(vgate)
 alter vsupply dc = @vdd@
 alter vdrive dc = 0.3
+alter vgate dc = 0
 alter vtimer ac = 1
-foreach bias 0 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8 2.0 2.2
+foreach bias {words(TIMER_BIAS)}
   alter vtimer dc = $bias
   ac lin 1 {AC_HZ:g} {AC_HZ:g}
   let ctimer = -imag(i(vtimer)) / (2 * pi * {AC_HZ:g})
@@ -99,7 +132,7 @@ vsupply vdd 0 @vdd@
 xrdiode vdd 0 papwell_rdiode
 .option num_threads=1
 .control
-dc vsupply -1.2 {VMAX} 0.01
+dc vsupply {RDIODE_LOW} {VMAX} 0.01
 wrdata rdiode_dc.txt v(vdd) i(vsupply)
 alter vsupply dc = @vdd@
 alter vsupply ac = 1
@@ -112,9 +145,22 @@ echo capacitance rdiode $&crail
 BLOCKS = {"bigfet": BIGFET, "detector": DETECTOR, "rdiode": RDIODE}
 
 
-def run(name, folder, header, netlist, vdd, ngspice="ngspice"):
-    # the control language cannot read .param, so the supply is written in as a number
-    body = BLOCKS[name].replace("@vdd@", f"{vdd:g}")
+def straps_body(straps):
+    """Each strap line of papwell_clamp on its own node at 1 V, so the kit's metal resistor is
+    read at the corner's process and temperature."""
+    lines = []
+    for number, strap in enumerate(straps):
+        lines.append(f"{strap['name']} strap{number} 0 {strap['model']} {strap['params']}")
+        lines.append(f"vstrap{number} strap{number} 0 1")
+    lines += [".option num_threads=1", ".control", "op"]
+    for number, strap in enumerate(straps):
+        lines.append(f"let ohm{number} = -1 / i(vstrap{number})")
+        lines.append(f"echo strap {strap['name']} $&ohm{number}")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def run(name, folder, header, netlist, body, ngspice="ngspice"):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as stream:
         stream.write(deck(f"model block {name}", header, netlist, body))
@@ -164,16 +210,62 @@ def capacitances(log_text):
     return found
 
 
-def collect(folder):
+def grid(rows):
+    """The BigFET's capacitance grid, rows of drain, gate, cgg and cgd, as two axes and two
+    tables indexed [gate][drain]. Every pair of the two axes must be there exactly once."""
+    rows = np.asarray(rows, float)
+    drains = np.unique(rows[:, 0])
+    gates = np.unique(rows[:, 1])
+    if drains.size < 2 or gates.size < 2 or rows.shape[0] != drains.size * gates.size:
+        raise BlockError(f"capacitance grid: {rows.shape[0]} points do not fill {gates.size} gate"
+                         f" by {drains.size} drain biases")
+    cgg = np.full((gates.size, drains.size), np.nan)
+    cgd = np.full((gates.size, drains.size), np.nan)
+    for drain, gate, total, to_drain in rows:
+        i, j = np.searchsorted(gates, gate), np.searchsorted(drains, drain)
+        if not np.isnan(cgg[i, j]):
+            raise BlockError(f"capacitance grid: gate {gate:g} V, drain {drain:g} V given twice")
+        cgg[i, j], cgd[i, j] = total, to_drain
+    if np.any(cgg <= 0):
+        raise BlockError("capacitance grid: a gate capacitance is not positive")
+    return {"gate": gates.tolist(), "drain": drains.tolist(), "cgg": cgg.tolist(), "cgd": cgd.tolist()}
+
+
+def strap_values(log_text, straps):
+    """Each strap's resistance from the 'strap NAME OHM' lines of the strap deck."""
+    found = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "strap":
+            continue
+        try:
+            name, value = words[1], float(words[2])
+        except (IndexError, ValueError) as error:
+            raise BlockError(f"unparsed strap line: {line!r}") from error
+        if len(words) != 3 or not np.isfinite(value) or value <= 0:
+            raise BlockError(f"strap line without a positive resistance: {line!r}")
+        if name.lower() in found:
+            raise BlockError(f"strap {name} given twice")
+        found[name.lower()] = value
+    values = {}
+    for strap in straps:
+        if strap["name"].lower() not in found:
+            raise BlockError(f"strap {strap['name']}: no resistance in the log")
+        values[strap["role"]] = found[strap["name"].lower()]
+    return values
+
+
+def collect(folder, straps):
     """Every block's data as arrays, read from the files the decks wrote."""
     logs = {}
-    for name in BLOCKS:
+    for name in [*BLOCKS, "straps"]:
         path = os.path.join(folder, f"{name}.log")
         if not os.path.exists(path):
             raise BlockError(f"{path}: missing")
         logs[name] = open(path).read()
 
     gate, drain, current = table(os.path.join(folder, "bigfet_dc.txt"), 3)
+    reverse_gate, reverse_drain, reverse_current = table(os.path.join(folder, "bigfet_reverse.txt"), 3)
     bigfet_caps = capacitances(logs["bigfet"])
     timer, drive, i_timer, i_drive = table(os.path.join(folder, "detector_driver.txt"), 4)
     diode_v, diode_i = table(os.path.join(folder, "detector_diode.txt"), 2)
@@ -187,7 +279,7 @@ def collect(folder):
             raise BlockError(f"capacitance {key}: missing or malformed")
         return np.array(caps[key])
 
-    gate_c = need(bigfet_caps, "gate", 2, rows=5)
+    bigfet_grid = grid(need(bigfet_caps, "grid", 4, rows=4))
     drain_c = need(bigfet_caps, "drain", 2)[0]
     timer_c = need(detector_caps, "timer", 2, rows=5)
     supply_c = need(detector_caps, "supply", 3)[0]
@@ -197,7 +289,8 @@ def collect(folder):
     # ngspice's source current flows into the source's + terminal
     return {
         "bigfet_dc": {"vgs": gate, "vds": drain, "id": -current},
-        "bigfet_gate_c": {"vg": gate_c[:, 0], "c": gate_c[:, 1]},
+        "bigfet_reverse": {"vgs": reverse_gate, "vds": reverse_drain, "id": -reverse_current},
+        "bigfet_grid": bigfet_grid,
         "bigfet_drain_c": {"cdd": drain_c[0], "cgd": drain_c[1]},
         "driver_dc": {"vsg": VMAX - timer, "vsd": VMAX - drive,
                       "i": i_drive, "i_timer": i_timer},
@@ -208,11 +301,14 @@ def collect(folder):
         "detector_gate_c": detector_gate_c[0],
         "rdiode_dc": {"v": rdiode_v, "i": -rdiode_i},
         "rdiode_c": rdiode_c[0],
+        "straps": strap_values(logs["straps"], straps),
     }
 
 
-def simulate_all(folder, header, netlist, vdd):
+def simulate_all(folder, header, netlist, vdd, straps):
     os.makedirs(folder, exist_ok=True)
-    for name in BLOCKS:
-        run(name, folder, header, netlist, vdd)
-    return collect(folder)
+    for name, template in BLOCKS.items():
+        # the control language cannot read .param, so the supply is written in as a number
+        run(name, folder, header, netlist, template.replace("@vdd@", f"{vdd:g}"))
+    run("straps", folder, header, netlist, straps_body(straps))
+    return collect(folder, straps)

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.integrate import solve_ivp
@@ -7,24 +7,34 @@ from scipy.optimize import brentq
 from model import laws
 
 
+class RangeError(Exception):
+    pass
+
+
 @dataclass
 class Clamp:
     celsius: float
     bigfet: dict
+    bigfet_junction: dict
     g_bigfet_leak: float
+    bigfet_capacitance: dict
     driver: dict
     diode: dict
     reverse_diode: dict
     timer_capacitance: dict
-    gate_capacitance: dict
     r_timer: float
     r_bleed: float
     r_gate: float
     c_timer_supply: float
-    c_gate_drain: float
+    c_gate_supply: float
+    c_gate_ground: float
     c_supply: float
+    r_bigfet_drain: float = 0.0
+    r_bigfet_source: float = 0.0
+    r_reverse_diode: float = 0.0
     sheet_ohm: float = 2000.0
     resistor_tc: bool = True
+    ranges: dict = field(default_factory=dict)
 
     # resistors, fitted with ngspice's temperature-free body, at their 25 C value
     def resistance(self, r25):
@@ -37,8 +47,25 @@ class Clamp:
 
     # static currents
 
+    def bigfet_block(self, vgate, vdrain):
+        """Current into the BigFET cell's drain pin, with its gate and drain over its source pin.
+        Below its source the drain junction conducts beside the reversed channel."""
+        return (laws.mos_current(vgate, vdrain, self.bigfet, self.celsius) + self.g_bigfet_leak * vdrain
+                - laws.diode_current(-vdrain, self.bigfet_junction, self.celsius))
+
     def bigfet_current(self, vgate, vdd):
-        return laws.mos_current(vgate, vdd, self.bigfet, self.celsius) + self.g_bigfet_leak * vdd
+        """Current through the BigFET and its straps, with the cell's own gate and drain voltages."""
+        source = self.r_bigfet_source
+        series = self.r_bigfet_drain + source
+        bare = float(self.bigfet_block(vgate, vdd))
+        if series == 0 or bare == 0:
+            return bare, vgate, vdd
+
+        def balance(current):
+            return current - float(self.bigfet_block(vgate - current * source, vdd - current * series))
+
+        current = brentq(balance, min(0.0, bare), max(0.0, bare), xtol=1e-15, rtol=1e-12, maxiter=200)
+        return current, vgate - current * source, vdd - current * series
 
     def driver_current(self, vsg, vsd):
         return laws.mos_current(vsg, vsd, self.driver, self.celsius)
@@ -47,8 +74,9 @@ class Clamp:
         return laws.diode_current(v, self.diode, self.celsius)
 
     def reverse_diode_current(self, vdd):
-        # D_R has its anode on VSS, so a positive VDD reverse biases it
-        return -laws.diode_current(-vdd, self.reverse_diode, self.celsius)
+        # D_R has its anode on VSS, so a positive VDD reverse biases it; its straps add to its own resistance
+        law = {**self.reverse_diode, "rs": self.reverse_diode["rs"] + self.r_reverse_diode}
+        return -laws.diode_current(-vdd, law, self.celsius)
 
     def drive(self, vdd, vtimer, vgate):
         """DRIVE, where M_P and the bleed R_B feed exactly what D_P passes to GATE.
@@ -67,19 +95,24 @@ class Clamp:
         return brentq(balance, low, high, xtol=1e-10, rtol=1e-12, maxiter=200)
 
     def currents(self, vdd, vtimer, vgate):
-        """Static branch currents at one state of the three nodes."""
+        """Static branch currents at one state of the three nodes, with the voltages that each law sees."""
         vdrive = self.drive(vdd, vtimer, vgate)
         driver = self.driver_current(vdd - vtimer, vdd - vdrive)
         bleed = (vdd - vdrive) / self.resistance(self.r_bleed)
+        bigfet, bigfet_gate, bigfet_drain = self.bigfet_current(vgate, vdd)
+        reverse_diode = float(self.reverse_diode_current(vdd))
         branch = {
             "drive": vdrive,
-            "bigfet": float(self.bigfet_current(vgate, vdd)),
+            "bigfet": bigfet,
+            "bigfet_gate": bigfet_gate,
+            "bigfet_drain": bigfet_drain,
             "timer": (vdd - vtimer) / self.resistance(self.r_timer),
             "driver": float(driver),
             "bleed": bleed,
             "diode": float(driver + bleed),
             "gate": vgate / self.resistance(self.r_gate),
-            "reverse_diode": float(self.reverse_diode_current(vdd)),
+            "reverse_diode": reverse_diode,
+            "reverse_diode_voltage": vdd - reverse_diode * self.r_reverse_diode,
         }
         branch["supply"] = (branch["bigfet"] + branch["timer"] + branch["driver"] + branch["bleed"]
                             + branch["reverse_diode"])
@@ -88,17 +121,44 @@ class Clamp:
     def supply_current(self, vdd, vtimer, vgate):
         return self.currents(vdd, vtimer, vgate)["supply"]
 
+    # the fitted range
+
+    def check(self, vdd, vtimer, vgate, branch):
+        """Refuses a state that any law sees outside the sweep it was fitted to."""
+        seen = {
+            "BigFET gate over its source pin": branch["bigfet_gate"],
+            "BigFET drain over its source pin": branch["bigfet_drain"],
+            "M_P source-gate voltage": vdd - vtimer,
+            "M_P source-drain voltage": vdd - branch["drive"],
+            "R_T voltage": vdd - vtimer,
+            "D_P voltage": branch["drive"] - vgate,
+            "GATE": vgate,
+            "TIMER": vtimer,
+            "D_R cathode over anode": branch["reverse_diode_voltage"],
+        }
+        for name, (low, high) in self.ranges.items():
+            value = seen[name]
+            if not low <= value <= high:
+                raise RangeError(f"{name} of {value:.4g} V lies outside the swept {low:.4g} to {high:.4g} V")
+
     # capacitance matrix over VDD, TIMER and GATE
 
-    def capacitance(self, vtimer, vgate, c_rail):
+    def bigfet_gate_capacitance(self, vgate, vdrain):
+        """The BigFET's gate capacitance and its gate-drain part, from the grid of gate and drain bias."""
+        table = self.bigfet_capacitance
+        cgg = laws.bilinear(vgate, vdrain, table["gate"], table["drain"], table["cgg"])
+        cgd = laws.bilinear(vgate, vdrain, table["gate"], table["drain"], table["cgd"])
+        return cgg, cgd
+
+    def capacitance(self, vtimer, branch, c_rail):
         ctp = self.c_timer_supply
-        cgd = self.c_gate_drain
+        cgg, cgd = self.bigfet_gate_capacitance(branch["bigfet_gate"], branch["bigfet_drain"])
+        coupling = cgd + self.c_gate_supply
         ctimer = laws.junction_capacitance(vtimer, self.timer_capacitance)
-        cgate = laws.gate_capacitance(vgate, self.gate_capacitance)
         return np.array([
-            [self.c_supply + c_rail + ctp + cgd, -ctp, -cgd],
+            [self.c_supply + c_rail + ctp + coupling, -ctp, -coupling],
             [-ctp, ctimer + ctp, 0.0],
-            [-cgd, 0.0, cgate + cgd],
+            [-coupling, 0.0, cgg + self.c_gate_ground + self.c_gate_supply],
         ])
 
     # standby
@@ -113,6 +173,7 @@ class Clamp:
 
         vgate = brentq(balance, 0.0, vdd, xtol=1e-12, maxiter=200)
         branch = self.currents(vdd, vdd, vgate)
+        self.check(vdd, vdd, vgate, branch)
         return {
             "gate": vgate,
             "drive": branch["drive"],
@@ -140,7 +201,9 @@ def pwl(points):
 
 
 def simulate(clamp, stimulus, stop, start_state=None, edge_end=20e-9, edge_step=0.02e-9, samples=4000):
-    """Integrates the network and returns time, the node voltages and the clamp's own current."""
+    """Integrates the network and returns time, the node voltages and the clamp's own current.
+
+    Every sample is checked against the fitted range, so a record that leaves it raises RangeError."""
     hbm = stimulus.kind == "hbm"
 
     def source_current(t, vdd, vcharge):
@@ -150,7 +213,7 @@ def simulate(clamp, stimulus, stop, start_state=None, edge_end=20e-9, edge_step=
             return (stimulus.wave(t) - vcharge - vdd) / stimulus.resistance
         return (stimulus.wave(t) - vdd) / stimulus.resistance
 
-    def derivative(t, y):
+    def evaluate(t, y):
         vdd, vtimer, vgate = y[0], y[1], y[2]
         vcharge = y[3] if hbm else 0.0
         branch = clamp.currents(vdd, vtimer, vgate)
@@ -160,10 +223,13 @@ def simulate(clamp, stimulus, stop, start_state=None, edge_end=20e-9, edge_step=
             branch["timer"],
             branch["diode"] - branch["gate"],
         ])
-        rates = np.linalg.solve(clamp.capacitance(vtimer, vgate, stimulus.c_rail), currents)
+        rates = np.linalg.solve(clamp.capacitance(vtimer, branch, stimulus.c_rail), currents)
         if hbm:
-            return np.append(rates, source / stimulus.c_hbm)
-        return rates
+            rates = np.append(rates, source / stimulus.c_hbm)
+        return rates, branch, source
+
+    def derivative(t, y):
+        return evaluate(t, y)[0]
 
     y0 = np.zeros(4 if hbm else 3) if start_state is None else np.array(start_state, dtype=float)
 
@@ -188,17 +254,16 @@ def simulate(clamp, stimulus, stop, start_state=None, edge_end=20e-9, edge_step=
     keep = np.concatenate(([True], np.diff(time) > 0))
     time, states = time[keep], states[:, keep]
 
-    vdd, vtimer, vgate = states[0], states[1], states[2]
-    vcharge = states[3] if hbm else np.zeros_like(vdd)
-    source = np.array([source_current(t, v, c) for t, v, c in zip(time, vdd, vcharge)])
     # the rail's share from the exact rate at each sample, since a difference quotient rings at edges
-    rail = np.zeros_like(vdd)
-    if stimulus.c_rail:
-        rail = stimulus.c_rail * np.array([derivative(t, y)[0] for t, y in zip(time, states.T)])
+    current = np.empty_like(time)
+    for k, (t, y) in enumerate(zip(time, states.T)):
+        rates, branch, source = evaluate(t, y)
+        clamp.check(y[0], y[1], y[2], branch)
+        current[k] = source - stimulus.c_rail * rates[0]
     return {
         "time": time,
-        "vdd": vdd,
-        "timer": vtimer,
-        "gate": vgate,
-        "current": source - rail,
+        "vdd": states[0],
+        "timer": states[1],
+        "gate": states[2],
+        "current": current,
     }

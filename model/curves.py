@@ -10,6 +10,7 @@ import numpy as np
 from benches import figures
 from model import blocks, fit, stimuli
 from model.bench import BenchError, environment, fitted_clamp
+from model.clamp import RangeError
 
 CURRENTS = [0.1, 0.2, 0.5, 1.0, 1.5, 2.0]
 STEPS = [0.1, 0.2, 0.3, 0.5, 0.75, 1.0]
@@ -17,9 +18,12 @@ TYPICAL = 27.0
 
 
 def figures_at_corner(clamp, vdd, celsius):
+    """The model's figures at one temperature, with res_xhigh_po's temperature coefficient (tc, an
+    estimate that no simulation checks) and without it (no_tc, as the transistors run)."""
+    estimate = clamp.at(resistor_tc=True)
     plain = clamp.at(resistor_tc=False)
     result = {"celsius": celsius, "vdd": vdd}
-    for name, variant in (("tc", clamp), ("no_tc", plain)):
+    for name, variant in (("tc", estimate), ("no_tc", plain)):
         rest, _ = stimuli.standby(variant, vdd)
         timing, _ = stimuli.ramp(variant, vdd)
         result[name] = {
@@ -28,8 +32,8 @@ def figures_at_corner(clamp, vdd, celsius):
             "t_release_us": timing["t_release_us"],
         }
     if celsius == TYPICAL:
-        result["clamp_voltage"] = [[current, stimuli.tlp(clamp, current)[0]["vclamp_v"]] for current in CURRENTS]
-        result["gate_lift"] = [[step, stimuli.step(clamp, vdd, step)[0]["gate_lift_mv"]] for step in STEPS]
+        result["clamp_voltage"] = [[current, stimuli.tlp(plain, current)[0]["vclamp_v"]] for current in CURRENTS]
+        result["gate_lift"] = [[step, stimuli.step(plain, vdd, step)[0]["gate_lift_mv"]] for step in STEPS]
     return result
 
 
@@ -39,13 +43,14 @@ def run():
         env = environment()
         clamp, _ = fitted_clamp(env)
         result = figures_at_corner(clamp, env["vdd"], env["celsius"])
-    except (BenchError, blocks.BlockError, fit.FitError, figures.MeasureError, RuntimeError, ValueError) as error:
+    except (BenchError, blocks.BlockError, fit.FitError, figures.MeasureError, RangeError, RuntimeError,
+            ValueError) as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(env["folder"], "curves.json"), "w") as stream:
         json.dump(result, stream, indent=1)
-    print(f"istandby_na = {result['tc']['istandby_na']:.5g}")
-    print(f"t_on_ns = {result['tc']['t_on_ns']:.5g}")
+    print(f"istandby_na = {result['no_tc']['istandby_na']:.5g}")
+    print(f"t_on_ns = {result['no_tc']['t_on_ns']:.5g}")
     return 0
 
 
@@ -134,18 +139,22 @@ def plot(runs_folder, points_path, image_folder, table_path, command):
     finish(figure, axis, "clamp_voltage.png", "discharge current (A)", "VDD to VSS, 70 to 90 % of 100 ns (V)")
 
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    axis.plot(temps, [item["tc"]["istandby_na"] for item in runs], "-", label="model, resistor tc")
+    axis.plot(temps, [item["tc"]["istandby_na"] for item in runs], "-", label="model estimate, resistor tc")
     axis.plot(temps, [item["no_tc"]["istandby_na"] for item in runs], "--", label="model, no resistor tc")
     transistor(axis, "standby_current")
+    axis.set_title("solid: model estimate with res_xhigh_po's temperature coefficient", fontsize=8)
     finish(figure, axis, "standby_temperature.png", "temperature (C)", "standby current at 1.8 V (nA)")
 
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    axis.plot(temps, [item["tc"]["t_on_ns"] / 1e3 for item in runs], "-", color="C0", label="on-time, model, resistor tc")
+    axis.plot(temps, [item["tc"]["t_on_ns"] / 1e3 for item in runs], "-", color="C0",
+              label="on-time, model estimate, resistor tc")
     axis.plot(temps, [item["no_tc"]["t_on_ns"] / 1e3 for item in runs], "--", color="C0", label="on-time, model, no tc")
-    axis.plot(temps, [item["tc"]["t_release_us"] for item in runs], "-", color="C1", label="release, model, resistor tc")
+    axis.plot(temps, [item["tc"]["t_release_us"] for item in runs], "-", color="C1",
+              label="release, model estimate, resistor tc")
     axis.plot(temps, [item["no_tc"]["t_release_us"] for item in runs], "--", color="C1", label="release, model, no tc")
     transistor(axis, "on_time", scale=1e-3, label="on-time, transistors")
     transistor(axis, "release", label="release, transistors")
+    axis.set_title("solid: model estimate with res_xhigh_po's temperature coefficient", fontsize=8)
     finish(figure, axis, "timing_temperature.png", "temperature (C)", "time on the 10 ns ramp (us)")
 
     figure, axis = plt.subplots(figsize=(5, 3.4))
@@ -157,15 +166,30 @@ def plot(runs_folder, points_path, image_folder, table_path, command):
     write_table(runs, points, table_path, command)
 
 
+def on_time_bias(runs, points):
+    """The model's on-time without the coefficient against the transistors', at each temperature
+    that has a transistor point: (celsius, model ns, transistors ns, bias in percent)."""
+    found = []
+    for x, y, _ in points.get("on_time", []):
+        item = next((item for item in runs if item["celsius"] == x), None)
+        if item is not None:
+            model = item["no_tc"]["t_on_ns"]
+            found.append((x, model, y, (model - y) / y * 100))
+    return found
+
+
 def write_table(runs, points, path, command):
     typical = next(item for item in runs if item["celsius"] == TYPICAL)
     date = datetime.date.today().isoformat()
     lines = [
         f"Generated by `{command}` on {date}. Model figures are fitted at each temperature to the blocks"
-        " of the extracted core at process tt and 1.8 V; transistor figures are from the same run.",
+        " of the extracted core at process tt and 1.8 V; transistor figures are from the same run."
+        " The columns marked as estimates carry res_xhigh_po's temperature coefficient, which ngspice"
+        " drops, so no simulation checks them. The other model figures leave it out, as the transistors do.",
         "",
-        "| temperature | standby, model (nA) | standby, model without resistor tc (nA) | on-time, model (ns) |"
-        " on-time, model without tc (ns) | release, model (us) | release, model without tc (us) |",
+        "| temperature | standby, model estimate with resistor tc (nA) | standby, model without tc (nA) |"
+        " on-time, model estimate with resistor tc (ns) | on-time, model without tc (ns) |"
+        " release, model estimate with resistor tc (us) | release, model without tc (us) |",
         "|---|---|---|---|---|---|---|",
     ]
     for item in runs:
@@ -173,9 +197,17 @@ def write_table(runs, points, path, command):
         lines.append(f"| {item['celsius']:g} C | {tc['istandby_na']:.1f} | {plain['istandby_na']:.1f} |"
                      f" {tc['t_on_ns']:.0f} | {plain['t_on_ns']:.0f} | {tc['t_release_us']:.2f} |"
                      f" {plain['t_release_us']:.2f} |")
-    lines += ["", "| discharge current (A) | clamp voltage, model (V) |", "|---|---|"]
+    bias = on_time_bias(runs, points)
+    if bias:
+        lines += ["", "The model's on-time without the coefficient is set against the transistors' below, at each"
+                  " temperature that has a transistor point.", "",
+                  "| temperature | on-time, model without tc (ns) | on-time, transistors (ns) | model bias |",
+                  "|---|---|---|---|"]
+        lines += [f"| {celsius:g} C | {model:.0f} | {transistors:.0f} | {percent:+.1f} % |"
+                  for celsius, model, transistors, percent in bias]
+    lines += ["", "| discharge current (A) | clamp voltage, model without tc (V) |", "|---|---|"]
     lines += [f"| {current:g} | {voltage:.3f} |" for current, voltage in typical["clamp_voltage"]]
-    lines += ["", "| rail step (V) | gate lift, model (mV) |", "|---|---|"]
+    lines += ["", "| rail step (V) | gate lift, model without tc (mV) |", "|---|---|"]
     lines += [f"| {step:g} | {lift:.1f} |" for step, lift in typical["gate_lift"]]
     lines += ["", "| curve | x | transistors | source |", "|---|---|---|---|"]
     for curve in sorted(points):

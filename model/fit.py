@@ -5,6 +5,8 @@ from model import laws
 from model.clamp import Clamp
 
 FLOOR = 1e-12
+# peak current of the 2 kV pulse into 1.5 kohm, which the sweeps of the stress path must reach
+STRESS_CURRENT = 1.3
 MOS_NAMES = ["vth", "n", "beta", "theta", "alpha", "lam", "sigma"]
 
 
@@ -41,16 +43,26 @@ def resistor(v, i):
     return 1.0 / conductance
 
 
-def _mos_unpack(x):
-    return dict(zip(MOS_NAMES, [x[0], x[1], np.exp(x[2]), x[3], x[4], x[5], x[6]]))
+def _mos_unpack(x, multiplication):
+    params = dict(zip(MOS_NAMES, [x[0], x[1], np.exp(x[2]), x[3], x[4], x[5], x[6]]))
+    params["body"] = 0.0
+    params["mult"], params["vmult"] = (x[7], x[8]) if multiplication else (0.0, 1.0)
+    return params
 
 
-def mos(vgs, vds, current, celsius, parallel=None, weight_above=None):
+def _signed_log(model, current):
+    # a model current of the wrong sign is floored at 1e-30 A, a miss of many decades
+    return np.log(np.maximum(np.sign(current) * model, 1e-30)) - np.log(np.abs(current))
+
+
+def mos(vgs, vds, current, celsius, parallel=None, weight_above=None, multiplication=False):
     """Fits mos_current, in log current so that the subthreshold tail counts as much as the
     strong inversion. With parallel, a conductance from drain to source is fitted alongside
-    (the bleed beside M_P, the junctions' leakage beside the BigFET)."""
+    (the bleed beside M_P, the junctions' leakage beside the BigFET). With multiplication, the
+    drain's avalanche term is fitted too. Points with the drain below the source are fitted with
+    the body coefficient held at zero."""
     vgs, vds, current = _finite("mos", vgs, vds, current)
-    use = (current > FLOOR) & (vds > 0.04)
+    use = (np.abs(current) > FLOOR) & (np.abs(vds) > 0.04)
     if use.sum() < 20:
         raise FitError("mos: fewer than 20 usable points")
     vgs, vds, current = vgs[use], vds[use], current[use]
@@ -58,30 +70,123 @@ def mos(vgs, vds, current, celsius, parallel=None, weight_above=None):
     if weight_above is not None:
         weight[vgs > weight_above] = 3.0
 
-    strong = current[vgs == vgs.max()].max()
+    strong = np.abs(current[vgs == vgs.max()]).max()
     beta0 = strong / max(vgs.max() - 0.5, 0.3) ** 2
     x0 = [0.5, 1.4, np.log(beta0), 0.3, 0.8, 0.02, 0.02]
     lower = [-0.2, 1.0, np.log(beta0) - 6, 0.0, 0.05, -0.2, -0.2]
     upper = [1.2, 3.0, np.log(beta0) + 6, 20.0, 5.0, 1.0, 0.3]
+    if multiplication:
+        x0 += [1.0, 10.0]
+        lower += [0.0, 0.1]
+        upper += [1e4, 100.0]
     if parallel:
         x0.append(1e-7)
         lower.append(0.0)
         upper.append(1e-3)
 
     def model(x):
-        law = laws.mos_current(vgs, vds, _mos_unpack(x), celsius)
+        law = laws.mos_current(vgs, vds, _mos_unpack(x, multiplication), celsius)
         if parallel:
-            law = law + x[7] * vds
+            law = law + x[-1] * vds
         return law
 
     def residual(x):
-        return weight * (np.log(np.maximum(model(x), 1e-30)) - np.log(current))
+        return weight * _signed_log(model(x), current)
 
     result = least_squares(residual, x0, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
     rms = _checked("mos", result, residual(result.x) / weight, 0.5)
-    params = _mos_unpack(result.x)
-    conductance = float(result.x[7]) if parallel else None
+    params = _mos_unpack(result.x, multiplication)
+    conductance = float(result.x[-1]) if parallel else None
     return params, conductance, rms
+
+
+def bigfet_reverse(vgs, vds, current, channel, conductance, celsius):
+    """Fits the BigFET with its drain below its source: the forward channel law with its body
+    coefficient, and the drain junction, I = law(vgs, vds) + G vds - Ij(-vds), in log current.
+    The channel's other parameters stay as the forward sweep set them."""
+    vgs, vds, current = _finite("bigfet reverse", vgs, vds, current)
+    use = (vds < -0.04) & (current < -FLOOR)
+    if use.sum() < 20:
+        raise FitError("bigfet reverse: fewer than 20 usable points")
+    if -current[use].min() < STRESS_CURRENT:
+        raise FitError(f"bigfet reverse: the sweep reaches {-current[use].min():.3g} A, short of "
+                       f"{STRESS_CURRENT:g} A")
+    vgs, vds, current = vgs[use], vds[use], current[use]
+
+    # the junction's first guess from the point where the channel is furthest off, near 0.5 V
+    ut = laws.thermal_voltage(celsius)
+    off = vgs - vds == (vgs - vds).min()
+    start = np.flatnonzero(off)[np.argmin(np.abs(vds[off] + 0.5))]
+    isat0 = float(-current[start] / np.exp(-vds[start] / (1.2 * ut)))
+
+    def unpack(x):
+        return {**channel, "body": x[0]}, {"isat": np.exp(x[1]), "n": x[2], "rs": np.exp(x[3])}
+
+    def model(x):
+        law, junction = unpack(x)
+        return (laws.mos_current(vgs, vds, law, celsius) + conductance * vds
+                - laws.diode_current(-vds, junction, celsius))
+
+    def residual(x):
+        return _signed_log(model(x), current)
+
+    x0 = [0.2, np.log(isat0), 1.2, np.log(0.05)]
+    lower = [-0.5, np.log(isat0) - 20, 0.8, np.log(1e-4)]
+    upper = [1.5, np.log(isat0) + 20, 3.0, np.log(100.0)]
+    result = least_squares(residual, x0, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
+    rms = _checked("bigfet reverse", result, residual(result.x), 0.5)
+    law, junction = unpack(result.x)
+    return law, junction, rms
+
+
+def bigfet(forward, reverse, celsius):
+    """The BigFET's channel, its leakage conductance and its drain junction, fitted to the forward
+    and the reverse sweep together in log current. The junction's saturation current is also the
+    forward sweep's leakage floor when hot. Separate fits of the two sweeps give the first guess."""
+    channel, conductance, _ = mos(forward["vgs"], forward["vds"], forward["id"], celsius, parallel=True,
+                                  weight_above=0.8, multiplication=True)
+    channel, junction, _ = bigfet_reverse(reverse["vgs"], reverse["vds"], reverse["id"], channel, conductance,
+                                          celsius)
+
+    sweeps = []
+    for name, data, keep in (("forward", forward, lambda vds, i: (vds > 0.04) & (i > FLOOR)),
+                             ("reverse", reverse, lambda vds, i: (vds < -0.04) & (i < -FLOOR))):
+        vgs, vds, current = _finite(f"bigfet {name}", data["vgs"], data["vds"], data["id"])
+        use = keep(vds, current)
+        weight = np.where(vgs[use] > 0.8, 3.0, 1.0) if name == "forward" else np.ones(use.sum())
+        sweeps.append((vgs[use], vds[use], current[use], weight))
+
+    names = ["vth", "n", "beta", "theta", "alpha", "lam", "sigma", "mult", "vmult", "body"]
+    x0 = [channel[name] for name in names] + [conductance, junction["isat"], junction["n"], junction["rs"]]
+    logs = {2, 10, 11, 13}
+    x0 = [np.log(max(value, 1e-30)) if k in logs else value for k, value in enumerate(x0)]
+    lower = [-0.2, 1.0, x0[2] - 6, 0.0, 0.05, -0.2, -0.2, 0.0, 0.1, -0.5,
+             np.log(1e-16), x0[11] - 20, 0.8, np.log(1e-4)]
+    upper = [1.2, 3.0, x0[2] + 6, 20.0, 5.0, 1.0, 0.3, 1e4, 100.0, 1.5,
+             np.log(1e-3), x0[11] + 20, 3.0, np.log(100.0)]
+    x0 = np.clip(x0, lower, upper)
+
+    def unpack(x):
+        values = [np.exp(value) if k in logs else value for k, value in enumerate(x)]
+        law = dict(zip(names, values[:10]))
+        return law, values[10], {"isat": values[11], "n": values[12], "rs": values[13]}
+
+    def residual(x):
+        law, leak, diode_p = unpack(x)
+        parts = []
+        for vgs, vds, current, weight in sweeps:
+            model = (laws.mos_current(vgs, vds, law, celsius) + leak * vds
+                     - laws.diode_current(-vds, diode_p, celsius))
+            parts.append(weight * _signed_log(model, current))
+        return np.concatenate(parts)
+
+    result = least_squares(residual, x0, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
+    law, leak, diode_p = unpack(result.x)
+    errors = residual(result.x)
+    split = sweeps[0][0].size
+    rms_forward = _checked("bigfet forward", result, errors[:split] / sweeps[0][3], 0.5)
+    rms_reverse = _checked("bigfet reverse", result, errors[split:], 0.5)
+    return law, leak, diode_p, rms_forward, rms_reverse
 
 
 def diode(v, current, celsius, low=1e-11):
@@ -90,7 +195,8 @@ def diode(v, current, celsius, low=1e-11):
     use = current > low
     if use.sum() < 8:
         raise FitError("diode: fewer than 8 forward points")
-    v, current = v[use], current[use]
+    order = np.argsort(v[use])
+    v, current = v[use][order], current[use][order]
     ut = laws.thermal_voltage(celsius)
     slope = np.polyfit(v[:5], np.log(current[:5]), 1)[0]
     n0 = float(np.clip(1 / (slope * ut), 1.0, 2.5))
@@ -132,28 +238,25 @@ def _capacitance(name, law, keys, v, c, start, limit):
 def junction(v, c):
     """Fits cfixed + cj0 / (1 + V / phi)^m."""
     def start(c):
-        return ([0.2 * c.min(), c.max() - 0.2 * c.min(), 0.7, 0.4],
+        return ([0.2 * c.min(), c.max() - 0.2 * c.min(), 1.5, 0.4],
                 [0, 0, 0.1, 0.05], [c.max(), 3 * c.max(), 3.0, 1.5])
 
     return _capacitance("junction", laws.junction_capacitance, ["cfixed", "cj0", "phi", "m"], v, c, start, 0.03)
 
 
-def gate(v, c):
-    """Fits coff + delta / (1 + exp(-(V - von) / width))."""
-    def start(c):
-        return ([c.min(), c.max() - c.min(), 0.6, 0.1],
-                [0, 0, -0.5, 0.01], [c.max(), 2 * c.max(), 2.0, 1.0])
-
-    return _capacitance("gate", laws.gate_capacitance, ["coff", "delta", "von", "width"], v, c, start, 0.03)
+def span(*arrays):
+    low = min(float(np.min(a)) for a in arrays)
+    high = max(float(np.max(a)) for a in arrays)
+    return low, high
 
 
 def clamp(data, celsius, sheet_ohm, wire_gate, wire_supply, resistor_tc=True):
-    """The whole clamp from the blocks' data, with the fit residuals."""
+    """The whole clamp from the blocks' data, with the fit residuals and the range of every sweep."""
     residuals = {}
 
-    bigfet_data = data["bigfet_dc"]
-    bigfet, g_leak, residuals["bigfet"] = mos(bigfet_data["vgs"], bigfet_data["vds"], bigfet_data["id"],
-                                              celsius, parallel=True, weight_above=0.8)
+    forward = data["bigfet_dc"]
+    reverse = data["bigfet_reverse"]
+    bigfet_p, g_leak, junction_p, residuals["bigfet"], residuals["bigfet_reverse"] = bigfet(forward, reverse, celsius)
 
     driver_data = data["driver_dc"]
     driver, g_bleed, residuals["driver"] = mos(driver_data["vsg"], driver_data["vsd"], driver_data["i"],
@@ -175,8 +278,11 @@ def clamp(data, celsius, sheet_ohm, wire_gate, wire_supply, resistor_tc=True):
     r_gate = resistor(gate_data["v"], gate_data["i"])
 
     rdiode = data["rdiode_dc"]
-    forward = rdiode["v"] < 0
-    reverse_p, residuals["reverse_diode"] = diode(-rdiode["v"][forward], -rdiode["i"][forward], celsius)
+    conducting = rdiode["v"] < 0
+    if not -rdiode["i"][conducting].min() >= STRESS_CURRENT:
+        raise FitError(f"reverse diode: the sweep reaches {-rdiode['i'][conducting].min():.3g} A, short of "
+                       f"{STRESS_CURRENT:g} A")
+    reverse_p, residuals["reverse_diode"] = diode(-rdiode["v"][conducting], -rdiode["i"][conducting], celsius)
 
     timer_c = data["timer_c"]
     supply_c = data["supply_c"]
@@ -185,31 +291,48 @@ def clamp(data, celsius, sheet_ohm, wire_gate, wire_supply, resistor_tc=True):
 
     # DRIVE follows GATE within D_P's drop, so its capacitances are lumped onto GATE
     drain_c = data["bigfet_drain_c"]
-    c_gd = drain_c["cgd"] + supply_c["gate"]
-    gate_c = data["bigfet_gate_c"]
-    gate_cap, residuals["gate_c"] = gate(gate_c["vg"], gate_c["c"] - drain_c["cgd"])
-    gate_cap["coff"] += data["detector_gate_c"] - supply_c["gate"] + wire_gate
-
+    grid = data["bigfet_grid"]
     c_supply = ((drain_c["cdd"] - drain_c["cgd"]) + data["rdiode_c"]
                 + (supply_c["self"] - c_tp - supply_c["gate"]) + wire_supply)
+
+    straps = data["straps"]
+    ranges = {
+        "BigFET gate over its source pin": (max(np.min(forward["vgs"]), np.min(reverse["vgs"]), grid["gate"][0]),
+                                            min(np.max(forward["vgs"]), np.max(reverse["vgs"]), grid["gate"][-1])),
+        "BigFET drain over its source pin": (max(np.min(reverse["vds"]), grid["drain"][0]),
+                                             min(np.max(forward["vds"]), grid["drain"][-1])),
+        "M_P source-gate voltage": span(driver_data["vsg"]),
+        "M_P source-drain voltage": span(driver_data["vsd"]),
+        "R_T voltage": span(driver_data["vsg"]),
+        "D_P voltage": span(diode_data["v"]),
+        "GATE": span(gate_data["v"]),
+        "TIMER": span(timer_c["v"]),
+        "D_R cathode over anode": span(rdiode["v"]),
+    }
 
     # block resistances carry no temperature coefficient in ngspice, so they are the 25 C values
     fitted = Clamp(
         celsius=celsius,
-        bigfet=bigfet,
+        bigfet=bigfet_p,
+        bigfet_junction=junction_p,
         g_bigfet_leak=g_leak,
+        bigfet_capacitance=grid,
         driver=driver,
         diode=diode_p,
         reverse_diode=reverse_p,
         timer_capacitance=timer_cap,
-        gate_capacitance=gate_cap,
         r_timer=r_timer,
         r_bleed=1.0 / g_bleed,
         r_gate=r_gate,
         c_timer_supply=c_tp,
-        c_gate_drain=c_gd,
+        c_gate_supply=supply_c["gate"],
+        c_gate_ground=data["detector_gate_c"] - supply_c["gate"] + wire_gate,
         c_supply=c_supply,
+        r_bigfet_drain=straps["bigfet_drain"],
+        r_bigfet_source=straps["bigfet_source"],
+        r_reverse_diode=straps["rdiode_cathode"] + straps["rdiode_anode"],
         sheet_ohm=sheet_ohm,
         resistor_tc=resistor_tc,
+        ranges={name: (float(low), float(high)) for name, (low, high) in ranges.items()},
     )
     return fitted, residuals

@@ -1,3 +1,5 @@
+import bisect
+
 import numpy as np
 from scipy.special import wrightomega
 
@@ -21,17 +23,29 @@ def softplus(x):
 
 
 def mos_current(vgs, vds, p, celsius):
-    """Drain current of a MOSFET with a smooth subthreshold tail (EKV interpolation).
+    """Drain current of a MOSFET with a smooth subthreshold tail (EKV interpolation), symmetric in
+    drain and source.
 
-    p holds vth, n, beta, theta, alpha, lam, sigma. vgs and vds are magnitudes, so a pMOS
-    takes vsg and vsd. sigma is the drain-induced lowering of the threshold.
+    p holds vth, n, beta, theta, alpha, lam, sigma, body, mult and vmult. vgs and vds are taken
+    over the source pin, which carries the body, so a pMOS takes vsg and vsd. With vds negative
+    the drain pin acts as the source, the current reverses, and the body, now forward biased by
+    -vds, lowers the threshold by body x (-vds). sigma is the drain-induced lowering of the
+    threshold, and mult and vmult the drain's avalanche multiplication.
     """
+    reverse = vds < 0
+    vds_eff = np.abs(vds)
+    vgs_eff = np.where(reverse, vgs - vds, vgs)
+    lowering = np.where(reverse, -p["body"] * vds, 0.0)
+
     ut = thermal_voltage(celsius)
     slope = 2 * p["n"] * ut
-    overdrive = slope * softplus((vgs - p["vth"] + p["sigma"] * vds) / slope)
+    overdrive = slope * softplus((vgs_eff - p["vth"] + lowering + p["sigma"] * vds_eff) / slope)
     saturation = p["alpha"] * overdrive + 2 * ut
-    return (p["beta"] * overdrive**2 / (1 + p["theta"] * overdrive)
-            * np.tanh(vds / saturation) * (1 + p["lam"] * vds))
+    excess = np.maximum(vds_eff - saturation, 1e-6)
+    current = (p["beta"] * overdrive**2 / (1 + p["theta"] * overdrive)
+               * np.tanh(vds_eff / saturation) * (1 + p["lam"] * vds_eff)
+               * (1 + p["mult"] * excess * np.exp(-p["vmult"] / excess)))
+    return np.where(reverse, -current, current)
 
 
 def diode_current(v, p, celsius):
@@ -57,9 +71,16 @@ def junction_capacitance(v, p):
     return p["cfixed"] + p["cj0"] / (1 + np.maximum(v, -0.5 * p["phi"]) / p["phi"]) ** p["m"]
 
 
-def gate_capacitance(vg, p):
-    """Gate capacitance stepping from its off value by delta as the channel forms around von."""
-    return p["coff"] + p["delta"] / (1 + np.exp(-(vg - p["von"]) / p["width"]))
+def bilinear(x, y, xs, ys, values):
+    """values[i][j] at (xs[i], ys[j]), interpolated linearly along each axis.
+
+    A point beyond the grid takes the value at its edge; the caller checks the range."""
+    i = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
+    j = min(max(bisect.bisect_right(ys, y) - 1, 0), len(ys) - 2)
+    u = min(max((x - xs[i]) / (xs[i + 1] - xs[i]), 0.0), 1.0)
+    v = min(max((y - ys[j]) / (ys[j + 1] - ys[j]), 0.0), 1.0)
+    return ((1 - u) * ((1 - v) * values[i][j] + v * values[i][j + 1])
+            + u * ((1 - v) * values[i + 1][j] + v * values[i + 1][j + 1]))
 
 
 def xhigh_tc1(sheet_ohm):

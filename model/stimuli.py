@@ -8,14 +8,29 @@ HBM_CAPACITANCE = 100e-12
 RAIL = 200e-12
 
 
-def hbm_pos_wave(clamp):
-    stimulus = Stimulus("hbm", pwl([(0, 0), (HBM_EDGE, HBM_VOLTAGE)]), HBM_RESISTANCE, RAIL, HBM_CAPACITANCE)
+def hbm_wave(clamp, polarity):
+    stimulus = Stimulus("hbm", pwl([(0, 0), (HBM_EDGE, polarity * HBM_VOLTAGE)]), HBM_RESISTANCE, RAIL,
+                        HBM_CAPACITANCE)
     return simulate(clamp, stimulus, 1e-6, edge_end=30e-9, edge_step=0.01e-9)
+
+
+def hbm_pos_wave(clamp):
+    return hbm_wave(clamp, 1)
+
+
+def hbm_neg_wave(clamp):
+    return hbm_wave(clamp, -1)
 
 
 def hbm_pos(clamp):
     wave = hbm_pos_wave(clamp)
     return {"vpeak_v": figures.peak(wave["vdd"])}, wave
+
+
+def hbm_neg(clamp):
+    # VSS above VDD, as the transistor deck reads it
+    wave = hbm_neg_wave(clamp)
+    return {"vpeak_v": figures.peak(-wave["vdd"])}, wave
 
 
 def ramp_wave(clamp, vdd):

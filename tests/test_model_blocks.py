@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import blocks, curves  # noqa: E402
-from model.bench import BenchError, environment, wire_loads  # noqa: E402
+from model.bench import BenchError, environment, straps, wire_loads  # noqa: E402
 from model.blocks import BlockError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
@@ -94,8 +94,11 @@ def block_data():
     return {
         "bigfet_dc": {"vgs": bigfet_vgs, "vds": np.full(6, 0.1),
                       "id": np.array([2.57e-9, 7.64e-9, 2.99e-8, 1.13e-7, 4.10e-7, 1.42e-6])},
-        "bigfet_gate_c": {"vg": np.array([0.0, 0.2, 0.4, 0.6, 0.8, 1.0]),
-                          "c": np.array([7.53762, 7.45494, 7.97397, 9.44785, 10.4991, 10.8898]) * 1e-12},
+        "bigfet_reverse": {"vgs": np.array([-1.2, -1.1, -1.0, -0.9]), "vds": np.full(4, -1.0),
+                           "id": np.array([-1.19, -1.21, -1.24, -1.26])},
+        "bigfet_grid": {"gate": [-1.2, 0.0, 3.3], "drain": [-1.6, 5.0],
+                        "cgg": [[10.4e-12, 11.6e-12], [11.7e-12, 7.4e-12], [12.2e-12, 11.3e-12]],
+                        "cgd": [[7.5e-12, 2.1e-12], [8.6e-12, 2.2e-12], [8.6e-12, 2.3e-12]]},
         "bigfet_drain_c": {"cdd": 5.4643e-12, "cgd": 2.20967e-12},
         "driver_dc": {"vsg": driver_vsg, "vsd": np.array([3.3, 3.3, 3.2, 3.2, 3.1]),
                       "i": np.array([2.23e-2, 2.17e-2, 2.09e-2, 2.01e-2, 1.93e-2]),
@@ -108,7 +111,17 @@ def block_data():
         "detector_gate_c": 7.81121e-13,
         "rdiode_dc": {"v": rdiode_v, "i": np.array([-0.369, -0.360, -0.351, 0.0, 4.0e-10])},
         "rdiode_c": 6.15823e-13,
+        "straps": {"bigfet_drain": 0.117005, "bigfet_source": 0.127385, "rdiode_cathode": 0.0769026,
+                   "rdiode_anode": 0.481231},
     }
+
+
+STRAPS = [
+    {"role": "bigfet_drain", "name": "rbigfet_vdd", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=2.48"},
+    {"role": "bigfet_source", "name": "rbigfet_vss", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=2.70"},
+    {"role": "rdiode_cathode", "name": "rrdiode_vdd", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=1.63"},
+    {"role": "rdiode_anode", "name": "rrdiode_vss", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=10.2"},
+]
 
 
 def write_table(path, *vectors):
@@ -124,27 +137,32 @@ def capacitance_line(name, *values):
 
 
 def write_folder(folder, data):
-    """The files of the three decks. ngspice gives a source's current into its + terminal, so the
+    """The files of the four decks. ngspice gives a source's current into its + terminal, so the
     drain and R_G currents and the current into VDD from the supply are written negated."""
-    bigfet, driver = data["bigfet_dc"], data["driver_dc"]
+    bigfet, reverse, driver = data["bigfet_dc"], data["bigfet_reverse"], data["driver_dc"]
     write_table(folder / "bigfet_dc.txt", bigfet["vgs"], bigfet["vds"], -bigfet["id"])
+    write_table(folder / "bigfet_reverse.txt", reverse["vgs"], reverse["vds"], -reverse["id"])
     write_table(folder / "detector_driver.txt", blocks.VMAX - driver["vsg"], blocks.VMAX - driver["vsd"],
                 driver["i_timer"], driver["i"])
     write_table(folder / "detector_diode.txt", data["diode_dc"]["v"], data["diode_dc"]["i"])
     write_table(folder / "detector_gate.txt", data["gate_dc"]["v"], -data["gate_dc"]["i"])
     write_table(folder / "rdiode_dc.txt", data["rdiode_dc"]["v"], -data["rdiode_dc"]["i"])
 
-    gate_c, drain_c = data["bigfet_gate_c"], data["bigfet_drain_c"]
-    bigfet_log = [capacitance_line("gate", v, c) for v, c in zip(gate_c["vg"], gate_c["c"])]
+    grid, drain_c = data["bigfet_grid"], data["bigfet_drain_c"]
+    # the deck loops over the drain outside and the gate inside
+    bigfet_log = [capacitance_line("grid", drain, gate, grid["cgg"][i][j], grid["cgd"][i][j])
+                  for j, drain in enumerate(grid["drain"]) for i, gate in enumerate(grid["gate"])]
     bigfet_log.append(capacitance_line("drain", drain_c["cdd"], drain_c["cgd"]))
     timer_c, supply_c = data["timer_c"], data["supply_c"]
     detector_log = [capacitance_line("timer", v, c) for v, c in zip(timer_c["v"], timer_c["c"])]
     detector_log.append(capacitance_line("supply", supply_c["self"], supply_c["timer"], supply_c["gate"]))
     detector_log.append(capacitance_line("detector_gate", data["detector_gate_c"]))
+    names = {strap["role"]: strap["name"] for strap in STRAPS}
     logs = {
         "bigfet": bigfet_log,
         "detector": detector_log,
         "rdiode": [capacitance_line("rdiode", data["rdiode_c"])],
+        "straps": [f"strap {names[role]} {value:.6G}" for role, value in data["straps"].items()],
     }
     for name, lines in logs.items():
         text = "\n".join(["", "Circuit: model block " + name, ""] + lines + ["", "ngspice-42 done"])
@@ -158,27 +176,28 @@ def folder(tmp_path):
 
 
 def test_collect(folder):
-    found = blocks.collect(str(folder))
+    found = blocks.collect(str(folder), STRAPS)
     expected = block_data()
     assert set(found) == set(expected)
     for key, value in expected.items():
         if isinstance(value, dict):
             assert set(found[key]) == set(value), key
             for name in value:
-                assert found[key][name] == pytest.approx(value[name], rel=1e-6, abs=0), (key, name)
+                expected_values = np.asarray(value[name])
+                assert np.asarray(found[key][name]) == pytest.approx(expected_values, rel=1e-6, abs=0), (key, name)
         else:
             assert found[key] == pytest.approx(value, rel=1e-6, abs=0), key
 
 
-FILES = ["bigfet.log", "detector.log", "rdiode.log", "bigfet_dc.txt", "detector_driver.txt",
-         "detector_diode.txt", "detector_gate.txt", "rdiode_dc.txt"]
+FILES = ["bigfet.log", "detector.log", "rdiode.log", "straps.log", "bigfet_dc.txt", "bigfet_reverse.txt",
+         "detector_driver.txt", "detector_diode.txt", "detector_gate.txt", "rdiode_dc.txt"]
 
 
 @pytest.mark.parametrize("name", FILES)
 def test_collect_file_missing(folder, name):
     (folder / name).unlink()
     with pytest.raises(BlockError, match="missing"):
-        blocks.collect(str(folder))
+        blocks.collect(str(folder), STRAPS)
 
 
 def edit_log(folder, name, change):
@@ -208,10 +227,11 @@ def replaced(prefix, line):
 
 @pytest.mark.parametrize("name, change", [
     ("bigfet", without("capacitance drain")),
-    ("bigfet", without("capacitance gate", keep=4)),
+    ("bigfet", without("capacitance grid", keep=5)),
     ("bigfet", replaced("capacitance drain", "capacitance drain 5.4643E-12")),
-    ("bigfet", replaced("capacitance gate 0.4", "capacitance gate 0.4")),
-    ("bigfet", replaced("capacitance gate 0.4", "capacitance gate 7.97397E-12")),
+    ("bigfet", replaced("capacitance grid 5 0 ", "capacitance grid 5 0 7.4E-12")),
+    ("bigfet", replaced("capacitance grid 5 0 ", "capacitance grid 5 -1.2 7.4E-12 2.2E-12")),
+    ("bigfet", replaced("capacitance grid 5 0 ", "capacitance grid 5 0 -7.4E-12 2.2E-12")),
     ("detector", without("capacitance timer", keep=4)),
     ("detector", without("capacitance supply")),
     ("detector", replaced("capacitance supply", "capacitance supply 9.41296E-14 5.00633E-14")),
@@ -219,22 +239,22 @@ def replaced(prefix, line):
     ("detector", replaced("capacitance timer 0.6", "capacitance timer 0.6 1.13888E-1Z")),
     ("rdiode", without("capacitance rdiode")),
     ("rdiode", replaced("capacitance rdiode", "capacitance rdiode 6.15823E-13 6.15823E-13")),
-], ids=["no drain", "four gate", "drain short", "gate bias only", "gate value only", "four timer",
+], ids=["no drain", "grid cut", "drain short", "grid short", "grid twice", "grid negative", "four timer",
         "no supply", "supply short", "no detector_gate", "timer garbled", "no rdiode", "rdiode long"])
 def test_collect_capacitance_refused(folder, name, change):
     edit_log(folder, name, change)
     with pytest.raises(BlockError):
-        blocks.collect(str(folder))
+        blocks.collect(str(folder), STRAPS)
 
 
-@pytest.mark.parametrize("name", ["bigfet_dc.txt", "detector_driver.txt", "rdiode_dc.txt"])
+@pytest.mark.parametrize("name", ["bigfet_dc.txt", "bigfet_reverse.txt", "detector_driver.txt", "rdiode_dc.txt"])
 def test_collect_table_garbled(folder, name):
     path = folder / name
     lines = path.read_text().splitlines()
     lines[2] = lines[2][:40]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(BlockError, match="unreadable"):
-        blocks.collect(str(folder))
+        blocks.collect(str(folder), STRAPS)
 
 
 # the bench's environment
@@ -336,3 +356,112 @@ def test_load_points():
 def test_load_points_refused(name):
     with pytest.raises(BenchError):
         curves.load_points(str(CASES / name))
+
+
+# straps between the rails and the stress cells
+
+def test_straps_of_the_clamp():
+    # the sizes change whenever a cell is redrawn, so only the lines' places are fixed here
+    found = straps()
+    assert [strap["role"] for strap in found] == ["bigfet_drain", "bigfet_source", "rdiode_cathode", "rdiode_anode"]
+    assert all(strap["model"] == "sky130_fd_pr__res_generic_m4" for strap in found)
+
+
+def test_straps_case_order_and_continuation():
+    assert straps(str(CASES / "clamp_straps.spice")) == [
+        {"role": "bigfet_drain", "name": "RBIG_D", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=2.48"},
+        {"role": "bigfet_source", "name": "rbig_s", "model": "sky130_fd_pr__res_generic_m4", "params": "w=2 l=5.4"},
+        {"role": "rdiode_cathode", "name": "rdr_k", "model": "sky130_fd_pr__res_generic_m3", "params": "w=1 l=1.63"},
+        {"role": "rdiode_anode", "name": "rdr_a", "model": "sky130_fd_pr__res_generic_m4", "params": "w=0.5 l=5.1e0"},
+    ]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("clamp_strap_missing.spice", "0 strap lines between VSS and papwell_rdiode pin ANODE_PIN"),
+    ("clamp_strap_garbled.spice", "unparsed strap line"),
+    ("clamp_strap_no_size.spice", "unparsed strap line"),
+    ("clamp_strap_ideal.spice", "unparsed strap line"),
+    ("clamp_strap_on_rail.spice", "papwell_bigfet pin 1 sits on VDD with no strap"),
+    ("clamp_strap_doubled.spice", "2 strap lines between VSS and papwell_bigfet pin BIGFET_VSS"),
+    ("clamp_strap_stray.spice", "resistor rgate is no strap"),
+    ("clamp_loads.spice", "sits on VDD with no strap"),
+])
+def test_straps_refused(name, message):
+    with pytest.raises(BenchError, match=message):
+        straps(str(CASES / name))
+
+
+def test_wire_loads_beside_straps():
+    assert wire_loads(str(CASES / "clamp_straps.spice")) == pytest.approx((40e-15, 0.0), rel=1e-12, abs=0)
+
+
+def test_straps_deck():
+    body = blocks.straps_body(STRAPS[:2])
+    lines = body.splitlines()
+    assert lines[:4] == [
+        "rbigfet_vdd strap0 0 sky130_fd_pr__res_generic_m4 w=1 l=2.48",
+        "vstrap0 strap0 0 1",
+        "rbigfet_vss strap1 0 sky130_fd_pr__res_generic_m4 w=1 l=2.70",
+        "vstrap1 strap1 0 1",
+    ]
+    # 1 V across each, and the source's current flows into its + terminal, so R = -1 / i
+    assert "let ohm1 = -1 / i(vstrap1)" in lines
+    assert "echo strap rbigfet_vss $&ohm1" in lines
+
+
+def test_strap_values():
+    log = "\n".join(["Circuit: model block straps", "strap rbigfet_vss 0.127385", "strap RBIGFET_VDD 0.117005",
+                     "strap rrdiode_vss 0.481231", "strap rrdiode_vdd 0.0769026", "ngspice done"])
+    assert blocks.strap_values(log, STRAPS) == {"bigfet_drain": 0.117005, "bigfet_source": 0.127385,
+                                                "rdiode_cathode": 0.0769026, "rdiode_anode": 0.481231}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("strap rbigfet_vdd 0.117005\nstrap rbigfet_vss 0.127385\nstrap rrdiode_vdd 0.0769026",
+     "rrdiode_vss: no resistance"),
+    ("strap rbigfet_vdd 0.117005\nstrap rbigfet_vss 0.127385\nstrap rrdiode_vdd 0.0769026\nstrap rrdiode_vss $&ohm3",
+     "unparsed strap line"),
+    ("strap rbigfet_vdd 0.117005\nstrap rbigfet_vss 0.127385\nstrap rrdiode_vdd 0.0769026\nstrap rrdiode_vss",
+     "unparsed strap line"),
+    ("strap rbigfet_vdd 0.117005\nstrap rbigfet_vss -0.127385\nstrap rrdiode_vdd 0.0769026\nstrap rrdiode_vss 0.48",
+     "positive"),
+    ("strap rbigfet_vdd 0.117005\nstrap rbigfet_vss 0.127385\nstrap rrdiode_vdd nan\nstrap rrdiode_vss 0.48",
+     "positive"),
+    ("strap rbigfet_vdd 0.117005\nstrap rbigfet_vdd 0.118\nstrap rbigfet_vss 0.127385\nstrap rrdiode_vdd 0.0769026\n"
+     "strap rrdiode_vss 0.48", "given twice"),
+])
+def test_strap_values_refused(log, message):
+    with pytest.raises(BlockError, match=message):
+        blocks.strap_values(log, STRAPS)
+
+
+# the BigFET's capacitance grid
+
+GRID_ROWS = [
+    # drain, gate, cgg, cgd
+    [-1.0, -0.5, 10.6e-12, 7.8e-12],
+    [-1.0, 0.5, 11.7e-12, 8.9e-12],
+    [2.0, -0.5, 7.7e-12, 2.1e-12],
+    [2.0, 0.5, 9.0e-12, 2.1e-12],
+    [0.0, -0.5, 7.7e-12, 2.2e-12],
+    [0.0, 0.5, 9.7e-12, 3.9e-12],
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_grid(order):
+    found = blocks.grid(GRID_ROWS[::order])
+    assert found["gate"] == [-0.5, 0.5] and found["drain"] == [-1.0, 0.0, 2.0]
+    assert found["cgg"] == [[10.6e-12, 7.7e-12, 7.7e-12], [11.7e-12, 9.7e-12, 9.0e-12]]
+    assert found["cgd"] == [[7.8e-12, 2.2e-12, 2.1e-12], [8.9e-12, 3.9e-12, 2.1e-12]]
+
+
+@pytest.mark.parametrize("rows, message", [
+    (GRID_ROWS[:-1], "do not fill"),
+    (GRID_ROWS[:-1] + [[0.0, -0.5, 7.7e-12, 2.2e-12]], "given twice"),
+    (GRID_ROWS[:-1] + [[0.0, 0.5, 0.0, 3.9e-12]], "not positive"),
+    (GRID_ROWS[:2], "do not fill"),
+])
+def test_grid_refused(rows, message):
+    with pytest.raises(BlockError, match=message):
+        blocks.grid(rows)

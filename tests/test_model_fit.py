@@ -13,15 +13,17 @@ CELSIUS = 85.0
 VMAX = 3.3
 
 # every parameter differs from its neighbours, so a swapped pair shows
-BIGFET = {"vth": 0.68, "n": 1.21, "beta": 52.0, "theta": 2.5, "alpha": 0.26, "lam": 0.18, "sigma": 0.031}
-DRIVER = {"vth": 0.82, "n": 1.87, "beta": 0.0124, "theta": 1.0, "alpha": 0.51, "lam": 0.026, "sigma": 0.0257}
+BIGFET = {"vth": 0.68, "n": 1.21, "beta": 52.0, "theta": 2.5, "alpha": 0.26, "lam": 0.18, "sigma": 0.031,
+          "body": 0.27, "mult": 0.8, "vmult": 8.0}
+JUNCTION = {"isat": 2.4e-12, "n": 1.28, "rs": 0.095}
+LEAK = 4e-10
+DRIVER = {"vth": 0.82, "n": 1.87, "beta": 0.0124, "theta": 1.0, "alpha": 0.51, "lam": 0.026, "sigma": 0.0257,
+          "body": 0.0, "mult": 0.0, "vmult": 1.0}
 DIODE = {"isat": 2.1e-10, "n": 1.29, "rs": 1.96}
 REVERSE_DIODE = {"isat": 4.0e-10, "n": 1.31, "rs": 1.02}
-JUNCTION = {"cfixed": 0.345e-12, "cj0": 0.985e-12, "phi": 1.18, "m": 0.69}
-GATE = {"coff": 5.2e-12, "delta": 3.9e-12, "von": 0.6, "width": 0.137}
+TIMER = {"cfixed": 0.345e-12, "cj0": 0.985e-12, "phi": 1.18, "m": 0.69}
 
-GATE_BIAS = np.array([0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.6, 2.0, 2.4, 3.0])
-TIMER_BIAS = np.arange(12) * 0.2
+TIMER_BIAS = -0.4 + np.arange(19) * 0.2
 
 
 def grid(first, second):
@@ -29,18 +31,30 @@ def grid(first, second):
     return a.ravel(), b.ravel()
 
 
-def bigfet_curves(device, leak=0.0):
-    vgs, vds = grid(np.arange(67) * 0.05, 0.1 + np.arange(17) * 0.2)
-    return vgs, vds, laws.mos_current(vgs, vds, device, CELSIUS) + leak * vds
+def bigfet_law(vgs, vds, device=BIGFET, leak=LEAK, junction=JUNCTION):
+    return (laws.mos_current(vgs, vds, device, CELSIUS) + leak * vds
+            - laws.diode_current(-vds, junction, CELSIUS))
+
+
+def bigfet_curves(device=BIGFET, leak=LEAK, junction=JUNCTION):
+    """The forward and the reverse sweep of the BigFET block, on the bench's grids."""
+    vgs, vds = grid(-1.2 + np.arange(91) * 0.05, 0.1 + np.arange(15) * 0.35)
+    reverse_vgs, reverse_vds = grid(-1.2 + np.arange(46) * 0.1, -1.6 + np.arange(17) * 0.1)
+    forward = {"vgs": vgs, "vds": vds, "id": bigfet_law(vgs, vds, device, leak, junction)}
+    reverse_id = bigfet_law(reverse_vgs, reverse_vds, device, leak, junction)
+    reverse = {"vgs": reverse_vgs, "vds": reverse_vds, "id": reverse_id}
+    return forward, reverse
 
 
 # single laws
 
 @pytest.mark.parametrize("leak", [None, 2e-9])
 def test_mos_recovers_parameters(leak):
-    vgs, vds, current = bigfet_curves(BIGFET, leak or 0.0)
-    params, conductance, rms = fit.mos(vgs, vds, current, CELSIUS, parallel=leak is not None)
-    assert params == pytest.approx(BIGFET, rel=1e-4, abs=0)
+    device = {**BIGFET, "body": 0.0}
+    vgs, vds = grid(np.arange(67) * 0.05, 0.1 + np.arange(25) * 0.2)
+    current = laws.mos_current(vgs, vds, device, CELSIUS) + (leak or 0.0) * vds
+    params, conductance, rms = fit.mos(vgs, vds, current, CELSIUS, parallel=leak is not None, multiplication=True)
+    assert params == pytest.approx(device, rel=1e-4, abs=1e-9)
     if leak is None:
         assert conductance is None
     else:
@@ -48,12 +62,56 @@ def test_mos_recovers_parameters(leak):
     assert rms < 1e-6
 
 
+def test_mos_without_multiplication_holds_it_at_zero():
+    device = {**BIGFET, "body": 0.0, "mult": 0.0, "vmult": 1.0}
+    vgs, vds = grid(np.arange(67) * 0.05, 0.1 + np.arange(17) * 0.2)
+    params, _, rms = fit.mos(vgs, vds, laws.mos_current(vgs, vds, device, CELSIUS), CELSIUS)
+    assert params == pytest.approx(device, rel=1e-4, abs=1e-9)
+    assert rms < 1e-6
+
+
+def test_bigfet_recovers_both_directions():
+    forward, reverse = bigfet_curves()
+    channel, leak, junction, rms_forward, rms_reverse = fit.bigfet(forward, reverse, CELSIUS)
+    assert channel == pytest.approx(BIGFET, rel=1e-3, abs=0)
+    assert leak == pytest.approx(LEAK, rel=1e-3, abs=0)
+    assert junction == pytest.approx(JUNCTION, rel=1e-3, abs=0)
+    assert rms_forward < 1e-4 and rms_reverse < 1e-4
+
+
+def test_bigfet_junction_apart_from_channel():
+    # the junction alone, with the channel's body coefficient at zero, must come back as such
+    forward, reverse = bigfet_curves(device={**BIGFET, "body": 0.0}, junction={"isat": 1e-13, "n": 1.05, "rs": 0.3})
+    channel, _, junction, _, _ = fit.bigfet(forward, reverse, CELSIUS)
+    assert channel["body"] == pytest.approx(0.0, abs=1e-3)
+    assert junction == pytest.approx({"isat": 1e-13, "n": 1.05, "rs": 0.3}, rel=1e-3, abs=0)
+
+
+def test_bigfet_reverse_short_of_the_stress_current():
+    forward, reverse = bigfet_curves()
+    keep = (reverse["vds"] > -0.75) & (reverse["vgs"] < -0.3)
+    short = {name: values[keep] for name, values in reverse.items()}
+    assert -short["id"].min() < 1.3
+    with pytest.raises(FitError, match="short of 1.3 A"):
+        fit.bigfet(forward, short, CELSIUS)
+
+
 def test_mos_recovers_driver_beside_bleed():
-    vsg, vsd = grid(np.arange(34) * 0.1, np.arange(34) * 0.1)
+    # the driver sweep takes DRIVE 0.1 V above the supply, where the channel and the bleed reverse
+    vsg, vsd = grid(-1.5 + np.arange(49) * 0.1, -0.1 + np.arange(35) * 0.1)
     current = laws.mos_current(vsg, vsd, DRIVER, CELSIUS) + vsd / 14.3e6
+    assert (current < 0).sum() > 40
     params, conductance, _ = fit.mos(vsg, vsd, current, CELSIUS, parallel=True)
     assert params == pytest.approx(DRIVER, rel=1e-4, abs=0)
     assert 1 / conductance == pytest.approx(14.3e6, rel=1e-4, abs=0)
+
+
+def test_mos_sign_counts():
+    # the same magnitudes with the reverse points' sign flipped cannot be fitted
+    vsg, vsd = grid(-1.5 + np.arange(49) * 0.1, -0.1 + np.arange(35) * 0.1)
+    current = np.abs(laws.mos_current(vsg, vsd, DRIVER, CELSIUS) + vsd / 14.3e6)
+    with pytest.raises(FitError, match="rms residual"):
+        fit.mos(vsg, vsd, current, CELSIUS, parallel=True)
 
 
 @pytest.mark.parametrize("diode", [DIODE, {"isat": 3e-13, "n": 1.07, "rs": 850.0}])
@@ -64,15 +122,16 @@ def test_diode_recovers_parameters(diode):
     assert rms < 1e-6
 
 
+def test_diode_in_either_order():
+    # the reverse diode's sweep runs from its highest forward voltage down
+    voltage = 3.0 - np.arange(301) * 0.01
+    params, _ = fit.diode(voltage, laws.diode_current(voltage, REVERSE_DIODE, CELSIUS), CELSIUS)
+    assert params == pytest.approx(REVERSE_DIODE, rel=1e-4, abs=0)
+
+
 def test_junction_recovers_parameters():
-    params, rms = fit.junction(TIMER_BIAS, laws.junction_capacitance(TIMER_BIAS, JUNCTION))
-    assert params == pytest.approx(JUNCTION, rel=1e-3, abs=0)
-    assert rms < 1e-5
-
-
-def test_gate_recovers_parameters():
-    params, rms = fit.gate(GATE_BIAS, laws.gate_capacitance(GATE_BIAS, GATE))
-    assert params == pytest.approx(GATE, rel=1e-3, abs=0)
+    params, rms = fit.junction(TIMER_BIAS, laws.junction_capacitance(TIMER_BIAS, TIMER))
+    assert params == pytest.approx(TIMER, rel=1e-3, abs=0)
     assert rms < 1e-5
 
 
@@ -81,14 +140,27 @@ def test_resistor():
     assert fit.resistor(voltage, voltage / 58.9e3) == pytest.approx(58.9e3, rel=1e-12, abs=0)
     # least squares through the origin, sum(V I) / sum(V^2) = (1 x 1 + 2 x 3) / 5 = 1.4 S
     assert fit.resistor([1.0, 2.0], [1.0, 3.0]) == pytest.approx(1 / 1.4, rel=1e-12, abs=0)
+    # the resistor reversed through the origin
+    voltage = -1.5 + np.arange(49) * 0.1
+    assert fit.resistor(voltage, voltage / 2.03e6) == pytest.approx(2.03e6, rel=1e-12, abs=0)
 
 
 # the whole clamp from block data
 
 BLOCK = {
-    "r_timer": 2.03e6, "r_bleed": 14.3e6, "r_gate": 58.9e3, "g_leak": 2e-9,
+    "r_timer": 2.03e6, "r_bleed": 14.3e6, "r_gate": 58.9e3,
     "cdd": 5.46e-12, "cgd": 2.21e-12, "supply_self": 0.2e-12, "supply_timer": 50e-15,
     "supply_gate": 30e-15, "detector_gate": 0.78e-12, "rdiode": 0.616e-12,
+}
+STRAPS = {"bigfet_drain": 0.117, "bigfet_source": 0.127, "rdiode_cathode": 0.077, "rdiode_anode": 0.481}
+# the BigFET's gate capacitance and its part to the drain, on a grid of gate and drain bias
+CAPACITANCE_GRID = {
+    "gate": [-1.2, 0.0, 1.0, 3.3],
+    "drain": [-1.6, -0.5, 0.0, 5.0],
+    "cgg": [[11.6e-12, 11.6e-12, 11.6e-12, 11.6e-12], [11.7e-12, 8.6e-12, 7.4e-12, 7.4e-12],
+            [11.8e-12, 11.4e-12, 12.2e-12, 10.8e-12], [12.2e-12, 12.7e-12, 12.8e-12, 11.3e-12]],
+    "cgd": [[7.5e-12, 2.2e-12, 2.1e-12, 2.1e-12], [8.6e-12, 3.7e-12, 2.2e-12, 2.1e-12],
+            [8.7e-12, 7.3e-12, 5.4e-12, 2.2e-12], [8.6e-12, 5.7e-12, 5.7e-12, 2.3e-12]],
 }
 WIRE_GATE = 40e-15
 WIRE_SUPPLY = 100e-15
@@ -97,24 +169,26 @@ SHEET = 2300.0
 
 def block_data():
     """What blocks.collect would return for the parameters above, with resistors at 25 C as in ngspice."""
-    vgs, vds, drain = bigfet_curves(BIGFET, BLOCK["g_leak"])
-    vsg, vsd = grid(VMAX - np.arange(34) * 0.1, VMAX - np.arange(34) * 0.1)
+    forward, reverse = bigfet_curves()
+    vsg, vsd = grid(VMAX - (np.arange(49) * 0.1), VMAX - np.arange(35) * 0.1)
     driver = laws.mos_current(vsg, vsd, DRIVER, CELSIUS) + vsd / BLOCK["r_bleed"]
-    diode_v = np.arange(131) * 0.01
-    gate_v = np.arange(34) * 0.1
-    rdiode_v = -1.2 + np.arange(451) * 0.01
+    diode_v = -2.0 + np.arange(331) * 0.01
+    gate_v = -1.5 + np.arange(49) * 0.1
+    rdiode_v = -3.0 + np.arange(630) * 0.01
     return {
-        "bigfet_dc": {"vgs": vgs, "vds": vds, "id": drain},
-        "bigfet_gate_c": {"vg": GATE_BIAS, "c": laws.gate_capacitance(GATE_BIAS, GATE) + BLOCK["cgd"]},
+        "bigfet_dc": forward,
+        "bigfet_reverse": reverse,
+        "bigfet_grid": CAPACITANCE_GRID,
         "bigfet_drain_c": {"cdd": BLOCK["cdd"], "cgd": BLOCK["cgd"]},
         "driver_dc": {"vsg": vsg, "vsd": vsd, "i": driver, "i_timer": vsg / BLOCK["r_timer"]},
         "diode_dc": {"v": diode_v, "i": laws.diode_current(diode_v, DIODE, CELSIUS)},
         "gate_dc": {"v": gate_v, "i": gate_v / BLOCK["r_gate"]},
-        "timer_c": {"v": TIMER_BIAS, "c": laws.junction_capacitance(TIMER_BIAS, JUNCTION) + BLOCK["supply_timer"]},
+        "timer_c": {"v": TIMER_BIAS, "c": laws.junction_capacitance(TIMER_BIAS, TIMER) + BLOCK["supply_timer"]},
         "supply_c": {"self": BLOCK["supply_self"], "timer": BLOCK["supply_timer"], "gate": BLOCK["supply_gate"]},
         "detector_gate_c": BLOCK["detector_gate"],
         "rdiode_dc": {"v": rdiode_v, "i": -laws.diode_current(-rdiode_v, REVERSE_DIODE, CELSIUS)},
         "rdiode_c": BLOCK["rdiode"],
+        "straps": STRAPS,
     }
 
 
@@ -122,21 +196,26 @@ def expected_clamp():
     return Clamp(
         celsius=CELSIUS,
         bigfet=BIGFET,
-        g_bigfet_leak=BLOCK["g_leak"],
+        bigfet_junction=JUNCTION,
+        g_bigfet_leak=LEAK,
+        bigfet_capacitance=CAPACITANCE_GRID,
         driver=DRIVER,
         diode=DIODE,
         reverse_diode=REVERSE_DIODE,
-        timer_capacitance=JUNCTION,
-        # BigFET's own 5.2 pF, the detector's 0.78 pF less its 0.03 pF to VDD, and the 0.04 pF route
-        gate_capacitance={**GATE, "coff": 5.99e-12},
+        timer_capacitance=TIMER,
         r_timer=BLOCK["r_timer"],
         r_bleed=BLOCK["r_bleed"],
         r_gate=BLOCK["r_gate"],
         c_timer_supply=50e-15,
-        # the BigFET's 2.21 pF and the detector's 0.03 pF from GATE and DRIVE to VDD
-        c_gate_drain=2.24e-12,
+        # the detector's 0.03 pF from GATE and DRIVE to VDD
+        c_gate_supply=30e-15,
+        # the detector's 0.78 pF less its 0.03 pF to VDD, and the 0.04 pF route
+        c_gate_ground=0.79e-12,
         # (5.46 - 2.21) + 0.616 + (0.2 - 0.05 - 0.03) + 0.1 pF
         c_supply=4.086e-12,
+        r_bigfet_drain=0.117,
+        r_bigfet_source=0.127,
+        r_reverse_diode=0.558,
         sheet_ohm=SHEET,
     )
 
@@ -151,33 +230,75 @@ def test_clamp_resistances(fitted):
     assert clamp.r_timer == pytest.approx(2.03e6, rel=1e-9, abs=0)
     assert clamp.r_gate == pytest.approx(58.9e3, rel=1e-9, abs=0)
     assert clamp.r_bleed == pytest.approx(14.3e6, rel=1e-4, abs=0)
-    assert clamp.g_bigfet_leak == pytest.approx(2e-9, rel=1e-4, abs=0)
+    assert clamp.g_bigfet_leak == pytest.approx(LEAK, rel=1e-3, abs=0)
     # fitted at 25 C, and 0.85252 of that at 85 C on the 2300 ohm sheet
     assert clamp.resistor_tc and clamp.sheet_ohm == SHEET and clamp.celsius == CELSIUS
     assert clamp.resistance(clamp.r_timer) == pytest.approx(2.03e6 * 0.85252, rel=1e-9, abs=0)
+
+
+def test_clamp_straps(fitted):
+    clamp, _ = fitted
+    assert clamp.r_bigfet_drain == pytest.approx(0.117, rel=1e-12, abs=0)
+    assert clamp.r_bigfet_source == pytest.approx(0.127, rel=1e-12, abs=0)
+    # both of D_R's straps are in its one branch
+    assert clamp.r_reverse_diode == pytest.approx(0.558, rel=1e-12, abs=0)
 
 
 def test_clamp_capacitances(fitted):
     clamp, _ = fitted
     expected = expected_clamp()
     assert clamp.c_timer_supply == pytest.approx(50e-15, rel=1e-9, abs=0)
-    assert clamp.c_gate_drain == pytest.approx(2.24e-12, rel=1e-9, abs=0)
+    assert clamp.c_gate_supply == pytest.approx(30e-15, rel=1e-9, abs=0)
+    assert clamp.c_gate_ground == pytest.approx(0.79e-12, rel=1e-9, abs=0)
     assert clamp.c_supply == pytest.approx(4.086e-12, rel=1e-9, abs=0)
     assert clamp.timer_capacitance == pytest.approx(expected.timer_capacitance, rel=1e-3, abs=0)
-    assert clamp.gate_capacitance == pytest.approx(expected.gate_capacitance, rel=1e-3, abs=0)
+    assert clamp.bigfet_capacitance == CAPACITANCE_GRID
 
 
 def test_clamp_devices(fitted):
     clamp, residuals = fitted
-    assert clamp.bigfet == pytest.approx(BIGFET, rel=1e-4, abs=0)
+    assert clamp.bigfet == pytest.approx(BIGFET, rel=1e-3, abs=0)
+    assert clamp.bigfet_junction == pytest.approx(JUNCTION, rel=1e-3, abs=0)
     assert clamp.driver == pytest.approx(DRIVER, rel=1e-4, abs=0)
     assert clamp.diode == pytest.approx(DIODE, rel=1e-4, abs=0)
     assert clamp.reverse_diode == pytest.approx(REVERSE_DIODE, rel=1e-4, abs=0)
-    assert set(residuals) == {"bigfet", "driver", "diode", "reverse_diode", "timer_c", "gate_c"}
+    assert set(residuals) == {"bigfet", "bigfet_reverse", "driver", "diode", "reverse_diode", "timer_c"}
     assert all(value < 1e-4 for value in residuals.values())
 
 
-@pytest.mark.parametrize("vdd, vtimer, vgate", [(1.98, 1.98, 0.007), (1.98, 0.4, 0.9), (3.0, 1.2, 1.6)])
+def test_clamp_ranges(fitted):
+    clamp, _ = fitted
+    expected = {
+        "BigFET gate over its source pin": (-1.2, 3.3),
+        "BigFET drain over its source pin": (-1.6, 5.0),
+        "M_P source-gate voltage": (-1.5, 3.3),
+        "M_P source-drain voltage": (-0.1, 3.3),
+        "R_T voltage": (-1.5, 3.3),
+        "D_P voltage": (-2.0, 1.3),
+        "GATE": (-1.5, 3.3),
+        "TIMER": (-0.4, 3.2),
+        "D_R cathode over anode": (-3.0, 3.29),
+    }
+    assert set(clamp.ranges) == set(expected)
+    for name, span in expected.items():
+        assert clamp.ranges[name] == pytest.approx(span, abs=1e-9), name
+
+
+def test_clamp_ranges_follow_the_narrower_sweep():
+    # the capacitance grid stops at 2 V of drain, inside the 5 V of the forward sweep
+    data = block_data()
+    data["bigfet_grid"] = {**CAPACITANCE_GRID, "drain": [-1.6, -0.5, 0.0, 2.0]}
+    clamp, _ = fit.clamp(data, CELSIUS, SHEET, WIRE_GATE, WIRE_SUPPLY)
+    assert clamp.ranges["BigFET drain over its source pin"] == pytest.approx((-1.6, 2.0), abs=1e-9)
+    # and the reverse sweep stops at -1 V
+    keep = data["bigfet_reverse"]["vds"] > -1.05
+    data["bigfet_reverse"] = {name: values[keep] for name, values in data["bigfet_reverse"].items()}
+    clamp, _ = fit.clamp(data, CELSIUS, SHEET, WIRE_GATE, WIRE_SUPPLY)
+    assert clamp.ranges["BigFET drain over its source pin"] == pytest.approx((-1.0, 2.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("vdd, vtimer, vgate", [(1.98, 1.98, 0.007), (1.98, 0.4, 0.9), (3.0, 1.2, 1.6),
+                                                 (-1.2, -0.1, -0.6)])
 def test_clamp_currents(fitted, vdd, vtimer, vgate):
     clamp, _ = fitted
     found = clamp.currents(vdd, vtimer, vgate)
@@ -198,6 +319,24 @@ def test_clamp_without_bleed():
         fit.clamp(data, CELSIUS, SHEET, WIRE_GATE, WIRE_SUPPLY)
 
 
+def test_clamp_reverse_diode_short_of_the_stress_current():
+    data = block_data()
+    rdiode = data["rdiode_dc"]
+    keep = rdiode["v"] > -1.0
+    data["rdiode_dc"] = {name: values[keep] for name, values in rdiode.items()}
+    assert -data["rdiode_dc"]["i"].min() < 1.3
+    with pytest.raises(FitError, match="reverse diode: the sweep reaches .* short of 1.3 A"):
+        fit.clamp(data, CELSIUS, SHEET, WIRE_GATE, WIRE_SUPPLY)
+
+
+@pytest.mark.parametrize("role", list(STRAPS))
+def test_clamp_strap_missing(role):
+    data = block_data()
+    del data["straps"][role]
+    with pytest.raises(KeyError):
+        fit.clamp(data, CELSIUS, SHEET, WIRE_GATE, WIRE_SUPPLY)
+
+
 # too few points
 
 def test_resistor_too_few():
@@ -209,7 +348,8 @@ def test_resistor_too_few():
 
 
 def test_mos_too_few():
-    vgs, vds, current = bigfet_curves(BIGFET)
+    forward, _ = bigfet_curves()
+    vgs, vds, current = forward["vgs"], forward["vds"], forward["id"]
     keep = slice(0, 19)
     with pytest.raises(FitError, match="fewer than 20"):
         fit.mos(vgs[keep], vds[keep], current[keep], CELSIUS)
@@ -229,12 +369,18 @@ def test_diode_too_few():
         fit.diode(-voltage, -current, CELSIUS)
 
 
-@pytest.mark.parametrize("law", [fit.junction, fit.gate])
-def test_capacitance_too_few(law):
+def test_bigfet_too_few():
+    forward, reverse = bigfet_curves()
+    near = {name: values[reverse["vds"] > -0.25] for name, values in reverse.items()}
+    with pytest.raises(FitError, match="fewer than 20"):
+        fit.bigfet(forward, {name: values[:19] for name, values in near.items()}, CELSIUS)
+
+
+def test_capacitance_too_few():
     with pytest.raises(FitError, match="five positive"):
-        law(GATE_BIAS[:4], np.full(4, 1e-12))
+        fit.junction(TIMER_BIAS[:4], np.full(4, 1e-12))
     with pytest.raises(FitError, match="five positive"):
-        law(GATE_BIAS, np.where(GATE_BIAS == 1.0, 0.0, 1e-12))
+        fit.junction(TIMER_BIAS, np.where(np.isclose(TIMER_BIAS, 1.0), 0.0, 1e-12))
 
 
 # non-finite points
@@ -246,18 +392,22 @@ def bad(values, position, value):
 
 
 def curve_cases():
-    vgs, vds, drain = bigfet_curves(BIGFET)
+    forward, reverse = bigfet_curves()
+    vgs, vds, drain = forward["vgs"], forward["vds"], forward["id"]
     diode_v = np.arange(131) * 0.01
     diode_i = laws.diode_current(diode_v, DIODE, CELSIUS)
-    junction_c = laws.junction_capacitance(TIMER_BIAS, JUNCTION)
-    gate_c = laws.gate_capacitance(GATE_BIAS, GATE)
+    junction_c = laws.junction_capacitance(TIMER_BIAS, TIMER)
     resistor_v = np.arange(34) * 0.1
+
+    def reverse_sweep(*curves):
+        return fit.bigfet(forward, dict(zip(["vgs", "vds", "id"], curves)), CELSIUS)
+
     return {
         "resistor": (fit.resistor, [resistor_v, resistor_v / 58.9e3]),
         "mos": (lambda *curves: fit.mos(*curves, CELSIUS, parallel=True), [vgs, vds, drain]),
+        "bigfet": (reverse_sweep, [reverse["vgs"], reverse["vds"], reverse["id"]]),
         "diode": (lambda *curves: fit.diode(*curves, CELSIUS), [diode_v, diode_i]),
         "junction": (fit.junction, [TIMER_BIAS, junction_c]),
-        "gate": (fit.gate, [GATE_BIAS, gate_c]),
     }
 
 
@@ -278,8 +428,9 @@ def non_finite(name, argument, value):
     non_finite("diode", 1, np.inf),
     non_finite("junction", 0, np.nan),
     non_finite("junction", 1, np.nan),
-    non_finite("gate", 0, np.inf),
-    non_finite("gate", 1, np.nan),
+    non_finite("bigfet", 0, np.nan),
+    non_finite("bigfet", 1, np.inf),
+    non_finite("bigfet", 2, np.nan),
 ])
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_non_finite_points(name, argument, value):

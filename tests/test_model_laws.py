@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import laws  # noqa: E402
 
 # a plain long-channel device, each test changes one term
-MOS = {"vth": 0.5, "n": 1.3, "beta": 2e-3, "theta": 0.0, "alpha": 0.2, "lam": 0.0, "sigma": 0.0}
+MOS = {"vth": 0.5, "n": 1.3, "beta": 2e-3, "theta": 0.0, "alpha": 0.2, "lam": 0.0, "sigma": 0.0, "body": 0.0,
+       "mult": 0.0, "vmult": 1.0}
 
 
 def mos(**changes):
@@ -82,6 +83,48 @@ def test_mos_vectorised():
     assert laws.mos_current(vgs, 1.8, MOS, 27.0) == pytest.approx([1.28e-3, 2.0e-3], rel=1e-5, abs=0)
 
 
+def test_mos_avalanche_multiplication():
+    # saturation at alpha x 1 V + 2 Ut = 0.2517298 V, so 1.5482702 V past it, and the current grows by
+    # 1 + 0.5 x 1.5482701 x exp(-3 / 1.5482701) = 1.111508
+    device = mos(mult=0.5, vmult=3.0)
+    assert laws.mos_current(1.5, 1.8, device, 27.0) == pytest.approx(2.223017e-3, rel=1e-5, abs=0)
+    # in the linear region there is nothing past saturation
+    assert laws.mos_current(1.5, 0.01, mos(alpha=0.5, mult=0.5, vmult=3.0), 27.0) == pytest.approx(
+        36.2457e-6, rel=1e-4, abs=0)
+
+
+# the drain below the source
+
+def test_mos_reverse_is_the_mirror_without_body():
+    # the drain pin 0.5 V below acts as the source: 2 V of gate drive over it, 0.5 V across
+    forward = laws.mos_current(2.0, 0.5, MOS, 27.0)
+    assert laws.mos_current(1.5, -0.5, MOS, 27.0) == pytest.approx(-forward, rel=1e-12, abs=0)
+    # beta x 1.5^2 x tanh(0.5 / (0.2 x 1.5 + 2 Ut)) = 2e-3 x 2.25 x tanh(1.4215455)
+    assert forward == pytest.approx(4.004644e-3, rel=1e-5, abs=0)
+
+
+def test_mos_reverse_body_lowers_the_threshold():
+    # a body 0.5 V forward with coefficient 0.1 lowers vth by 50 mV: overdrive 1.55 V,
+    # 2e-3 x 1.55^2 x tanh(0.5 / (0.31 + 2 Ut)) = 2e-3 x 2.4025 x tanh(1.3822470)
+    current = laws.mos_current(1.5, -0.5, mos(body=0.1), 27.0)
+    assert current == pytest.approx(-4.235384e-3, rel=1e-5, abs=0)
+    # the body term does nothing with the drain above the source
+    assert float(laws.mos_current(1.5, 0.5, mos(body=0.1), 27.0)) == float(laws.mos_current(1.5, 0.5, MOS, 27.0))
+
+
+def test_mos_continuous_through_zero():
+    above = laws.mos_current(1.0, 1e-9, mos(body=0.2), 27.0)
+    below = laws.mos_current(1.0, -1e-9, mos(body=0.2), 27.0)
+    assert above > 0 > below
+    assert below == pytest.approx(-above, rel=1e-6, abs=0)
+
+
+def test_mos_reverse_vectorised():
+    vds = np.array([0.5, -0.5])
+    found = laws.mos_current(np.array([1.5, 1.5]), vds, mos(body=0.1), 27.0)
+    assert found == pytest.approx([float(laws.mos_current(1.5, 0.5, MOS, 27.0)), -4.235384e-3], rel=1e-5, abs=0)
+
+
 # diode_current and diode_voltage
 
 SMALL_RS = {"isat": 1e-14, "n": 1.0, "rs": 1e-6}
@@ -137,14 +180,32 @@ def test_junction_capacitance():
     assert laws.junction_capacitance(-2.0, junction) == pytest.approx(1.61421e-12, rel=1e-5, abs=0)
 
 
-def test_gate_capacitance():
-    gate = {"coff": 5e-12, "delta": 4e-12, "von": 0.6, "width": 0.1}
-    assert laws.gate_capacitance(0.6, gate) == pytest.approx(7e-12, rel=1e-9, abs=0)
-    # von +- width x ln 3 puts a quarter of delta on one side
-    assert laws.gate_capacitance(0.6 + 0.1 * math.log(3), gate) == pytest.approx(8e-12, rel=1e-9, abs=0)
-    assert laws.gate_capacitance(0.6 - 0.1 * math.log(3), gate) == pytest.approx(6e-12, rel=1e-9, abs=0)
-    assert laws.gate_capacitance(3.0, gate) == pytest.approx(9e-12, rel=1e-9, abs=0)
-    assert laws.gate_capacitance(-2.0, gate) == pytest.approx(5e-12, rel=1e-9, abs=0)
+# bilinear table
+
+GRID_X = [0.0, 1.0, 3.0]
+GRID_Y = [-1.0, 0.0]
+# values[i][j] at (GRID_X[i], GRID_Y[j]); every corner differs, so a swapped axis shows
+GRID = [[1.0, 2.0], [5.0, 3.0], [9.0, 4.0]]
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    (0.0, -1.0, 1.0),
+    (3.0, 0.0, 4.0),
+    (1.0, -1.0, 5.0),
+    # halfway along x between 1 and 3 at y = -1
+    (2.0, -1.0, 7.0),
+    # a quarter along y from -1 at x = 0
+    (0.0, -0.75, 1.25),
+    # the middle of the cell [1, 3] x [-1, 0]: the mean of 5, 3, 9 and 4
+    (2.0, -0.5, 5.25),
+])
+def test_bilinear(x, y, expected):
+    assert laws.bilinear(x, y, GRID_X, GRID_Y, GRID) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_bilinear_holds_the_edge():
+    assert laws.bilinear(-2.0, -1.0, GRID_X, GRID_Y, GRID) == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert laws.bilinear(5.0, 2.0, GRID_X, GRID_Y, GRID) == pytest.approx(4.0, rel=1e-12, abs=0)
 
 
 # res_xhigh_po temperature factor

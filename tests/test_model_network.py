@@ -6,12 +6,18 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import stimuli  # noqa: E402
-from model.clamp import Clamp, Stimulus, pwl, simulate  # noqa: E402
+from model.clamp import Clamp, RangeError, Stimulus, pwl, simulate  # noqa: E402
 
 # a device that carries no current at any voltage the benches reach
-OFF_MOS = {"vth": 0.5, "n": 1.3, "beta": 1e-30, "theta": 0.0, "alpha": 0.5, "lam": 0.0, "sigma": 0.0}
+OFF_MOS = {"vth": 0.5, "n": 1.3, "beta": 1e-30, "theta": 0.0, "alpha": 0.5, "lam": 0.0, "sigma": 0.0, "body": 0.0,
+           "mult": 0.0, "vmult": 1.0}
 OFF_DIODE = {"isat": 1e-60, "n": 1.0, "rs": 1.0}
 OPEN = 1e20
+
+
+def flat_grid(cgg, cgd):
+    return {"gate": [-5.0, 5.0], "drain": [-5.0, 5.0], "cgg": [[cgg, cgg], [cgg, cgg]],
+            "cgd": [[cgd, cgd], [cgd, cgd]]}
 
 
 def inert(**changes):
@@ -19,17 +25,20 @@ def inert(**changes):
     clamp = Clamp(
         celsius=27.0,
         bigfet=OFF_MOS,
+        bigfet_junction=OFF_DIODE,
         g_bigfet_leak=0.0,
+        # 2 pF of the BigFET's 8 pF to its drain
+        bigfet_capacitance=flat_grid(8e-12, 2e-12),
         driver=OFF_MOS,
         diode=OFF_DIODE,
         reverse_diode=OFF_DIODE,
         timer_capacitance={"cfixed": 1e-12, "cj0": 0.0, "phi": 0.7, "m": 0.5},
-        gate_capacitance={"coff": 6e-12, "delta": 0.0, "von": 0.6, "width": 0.1},
         r_timer=OPEN,
         r_bleed=OPEN,
         r_gate=OPEN,
         c_timer_supply=1e-12,
-        c_gate_drain=2e-12,
+        c_gate_supply=0.0,
+        c_gate_ground=0.0,
         c_supply=10e-12,
     )
     return clamp.at(**changes)
@@ -39,13 +48,131 @@ def inert(**changes):
 
 def test_capacitance_matrix():
     clamp = inert(timer_capacitance={"cfixed": 0.3e-12, "cj0": 1e-12, "phi": 0.8, "m": 0.5},
-                  gate_capacitance={"coff": 5e-12, "delta": 4e-12, "von": 0.6, "width": 0.1})
-    matrix = clamp.capacitance(2.4, 0.6, 200e-12)
+                  c_gate_supply=0.5e-12, c_gate_ground=1e-12)
+    branch = clamp.currents(2.4, 2.4, 0.6)
+    matrix = clamp.capacitance(2.4, branch, 200e-12)
     assert matrix == pytest.approx(matrix.T, abs=0)
     # each row sums to what the node sees to ground: the rail and C_supply, the junction at
-    # 2.4 V (0.3 + 1 / 2 pF), the gate at von (5 + 4 / 2 pF)
+    # 2.4 V (0.3 + 1 / 2 pF), the gate's 8 - 2 pF to its source and the detector's 1 pF
     assert matrix.sum(axis=1) == pytest.approx([210e-12, 0.8e-12, 7e-12], rel=1e-9, abs=0)
-    assert matrix[0, 1] == pytest.approx(-1e-12, abs=0) and matrix[0, 2] == pytest.approx(-2e-12, abs=0)
+    # the BigFET's 2 pF and the detector's 0.5 pF couple GATE to VDD
+    assert matrix[0, 1] == pytest.approx(-1e-12, abs=0) and matrix[0, 2] == pytest.approx(-2.5e-12, abs=0)
+
+
+def test_capacitance_from_the_grid():
+    # cgd rises from 2 to 8 pF as the drain falls from 0 to -1 V below the source, at any gate
+    grid = {"gate": [-1.0, 1.0], "drain": [-1.0, 0.0], "cgg": [[11e-12, 8e-12], [11e-12, 8e-12]],
+            "cgd": [[8e-12, 2e-12], [8e-12, 2e-12]]}
+    clamp = inert(bigfet_capacitance=grid)
+    for vdd, cgg, cgd in [(0.0, 8e-12, 2e-12), (-1.0, 11e-12, 8e-12), (-0.25, 8.75e-12, 3.5e-12)]:
+        matrix = clamp.capacitance(0.0, clamp.currents(vdd, 0.0, -0.2), 0.0)
+        assert matrix[0, 2] == pytest.approx(-cgd, rel=1e-9, abs=0)
+        assert matrix[2, 2] == pytest.approx(cgg, rel=1e-9, abs=0)
+
+
+# straps
+
+def test_bigfet_straps_in_drain_and_source():
+    # a 1 S leak alone, with 0.25 ohm in the drain and 0.75 ohm in the source, carries VDD / 2 ohm;
+    # its own gate and drain are taken over its source pin, 0.75 ohm x I above VSS
+    clamp = inert(g_bigfet_leak=1.0, r_bigfet_drain=0.25, r_bigfet_source=0.75)
+    current, gate, drain = clamp.bigfet_current(0.5, 2.0)
+    assert current == pytest.approx(1.0, rel=1e-9, abs=0)
+    assert gate == pytest.approx(0.5 - 0.75, rel=1e-9, abs=0)
+    assert drain == pytest.approx(2.0 - 1.0, rel=1e-9, abs=0)
+    current, gate, drain = clamp.bigfet_current(-0.3, -1.0)
+    assert (current, gate, drain) == pytest.approx((-0.5, -0.3 + 0.375, -0.5), rel=1e-9, abs=0)
+    assert clamp.currents(2.0, 2.0, 0.5)["bigfet"] == pytest.approx(1.0, rel=1e-9, abs=0)
+
+
+def test_bigfet_without_straps():
+    clamp = inert(g_bigfet_leak=1.0)
+    assert clamp.bigfet_current(0.5, 2.0) == pytest.approx((2.0, 0.5, 2.0), rel=1e-12, abs=0)
+
+
+def test_bigfet_drain_junction_under_negative_stress():
+    # the channel off: the junction alone, 1e-14 x exp(0.6 / 25.8649 mV) out of VDD
+    clamp = inert(bigfet_junction={"isat": 1e-14, "n": 1.0, "rs": 1e-6})
+    assert clamp.bigfet_current(-0.6, -0.6)[0] == pytest.approx(-118.719e-6, rel=1e-4, abs=0)
+    # in reverse, its saturation current into the drain
+    assert clamp.bigfet_current(0.0, 1.8)[0] == pytest.approx(1e-14, rel=1e-6, abs=0)
+
+
+def test_reverse_diode_straps_add_to_its_resistance():
+    # I = (5 V - Vd) / (1 + 2) kohm with Vd = Ut ln(1 + I / Is), iterated to Vd = 0.66464 V
+    clamp = inert(reverse_diode={"isat": 1e-14, "n": 1.0, "rs": 1e3}, r_reverse_diode=2e3)
+    assert clamp.reverse_diode_current(-5.0) == pytest.approx(-1.44512e-3, rel=1e-4, abs=0)
+    # the cell's own voltage is VDD less the drop in the straps
+    branch = clamp.currents(-5.0, 0.0, 0.0)
+    assert branch["reverse_diode_voltage"] == pytest.approx(-5.0 + 2e3 * 1.44512e-3, rel=1e-4, abs=0)
+
+
+# the fitted range
+
+RANGES = {
+    "BigFET gate over its source pin": (-1.2, 3.3),
+    "BigFET drain over its source pin": (-1.6, 5.0),
+    "M_P source-gate voltage": (-1.5, 3.3),
+    "M_P source-drain voltage": (-0.1, 3.3),
+    "R_T voltage": (-1.5, 3.3),
+    "D_P voltage": (-2.0, 3.3),
+    "GATE": (-1.5, 3.3),
+    "TIMER": (-0.4, 3.3),
+    "D_R cathode over anode": (-3.0, 3.3),
+}
+
+
+def ranged(ranges=None, **changes):
+    # R_B of 1 kohm holds DRIVE at VDD, so M_P's and D_P's voltages follow the three nodes
+    return inert(ranges={**RANGES, **(ranges or {})}, r_bleed=1e3, **changes)
+
+
+def test_check_passes_inside():
+    clamp = ranged()
+    for vdd, vtimer, vgate in [(1.8, 1.8, 0.0), (2.3, 0.5, 1.0), (-1.2, -0.1, -0.6), (3.3, 3.3, 3.3)]:
+        clamp.check(vdd, vtimer, vgate, clamp.currents(vdd, vtimer, vgate))
+
+
+@pytest.mark.parametrize("vdd, vtimer, vgate, quantity", [
+    (5.2, 3.0, 0.0, "BigFET drain"),
+    (-1.7, -0.2, -0.6, "BigFET drain"),
+    (1.8, 1.8, 3.4, "BigFET gate"),
+    (-1.0, -0.2, -1.3, "BigFET gate"),
+    (1.0, 2.6, 0.0, "M_P source-gate"),
+    (3.4, 0.0, 0.0, "M_P source-gate"),
+    (1.0, 1.0, 3.2, "D_P voltage"),
+    (1.8, -0.5, 0.0, "TIMER"),
+])
+def test_check_refuses_outside(vdd, vtimer, vgate, quantity):
+    clamp = ranged()
+    with pytest.raises(RangeError, match=f"{quantity}.* outside the swept"):
+        clamp.check(vdd, vtimer, vgate, clamp.currents(vdd, vtimer, vgate))
+
+
+def test_check_sees_the_cells_behind_their_straps():
+    # 1 S in the BigFET with 1 ohm of straps: 6 V at VDD puts 3 V on the cell, inside its 5 V
+    clamp = ranged(g_bigfet_leak=1.0, r_bigfet_drain=0.5, r_bigfet_source=0.5,
+                   ranges={"M_P source-gate voltage": (-10.0, 10.0), "M_P source-drain voltage": (-10.0, 10.0),
+                           "R_T voltage": (-10.0, 10.0), "D_P voltage": (-10.0, 10.0),
+                           "D_R cathode over anode": (-10.0, 10.0), "TIMER": (-1.0, 10.0)})
+    branch = clamp.currents(6.0, 6.0, 1.5)
+    assert branch["bigfet_drain"] == pytest.approx(3.0, rel=1e-9, abs=0)
+    clamp.check(6.0, 6.0, 1.5, branch)
+    # the same cell drawn without straps sees all 6 V
+    bare = clamp.at(r_bigfet_drain=0.0, r_bigfet_source=0.0)
+    with pytest.raises(RangeError, match="BigFET drain over its source pin of 6 V"):
+        bare.check(6.0, 6.0, 1.5, bare.currents(6.0, 6.0, 1.5))
+
+
+def test_standby_refuses_outside():
+    with pytest.raises(RangeError, match="BigFET drain"):
+        ranged().standby(5.5)
+
+
+def test_negative_pulse_into_an_inert_clamp_is_refused():
+    # nothing conducts, so VDD runs towards -641 V and leaves every range
+    with pytest.raises(RangeError, match="outside the swept"):
+        stimuli.hbm_neg_wave(ranged())
 
 
 # +2 kV HBM into an inert clamp
@@ -72,14 +199,16 @@ def test_hbm_charge_sharing():
 
 # 300 mV step with M_P off
 
-@pytest.mark.parametrize("gate_law", [
-    {"coff": 6e-12, "delta": 0.0, "von": 0.6, "width": 0.1},
-    # delta sits far above GATE, so C_G is still coff
-    {"coff": 6e-12, "delta": 4e-12, "von": 1.0, "width": 0.05},
+@pytest.mark.parametrize("grid", [
+    flat_grid(8e-12, 2e-12),
+    # the channel forms only above 1 V of gate, far above GATE, so the gate still has 8 pF
+    {"gate": [-1.0, 0.5, 1.0, 3.3], "drain": [0.0, 5.0], "cgg": [[8e-12, 8e-12], [8e-12, 8e-12],
+                                                                 [12e-12, 12e-12], [12e-12, 12e-12]],
+     "cgd": [[2e-12, 2e-12], [2e-12, 2e-12], [2e-12, 2e-12], [2e-12, 2e-12]]},
 ])
-def test_step_gate_lift_is_divider(gate_law):
+def test_step_gate_lift_is_divider(grid):
     # R_G of 1 Gohm holds GATE for seconds, so the lift is the divider alone
-    clamp = inert(r_gate=1e9, gate_capacitance=gate_law)
+    clamp = inert(r_gate=1e9, bigfet_capacitance=grid)
     figures, wave = stimuli.step(clamp, 1.8, 0.3)
 
     # 300 mV x C_GD / (C_GD + C_G) = 300 x 2 / (2 + 6) mV
@@ -89,8 +218,7 @@ def test_step_gate_lift_is_divider(gate_law):
 
 
 def test_step_gate_lift_scales_with_amplitude():
-    clamp = inert(r_gate=1e9, c_gate_drain=1e-12, gate_capacitance={"coff": 9e-12, "delta": 0.0, "von": 0.6,
-                                                                     "width": 0.1})
+    clamp = inert(r_gate=1e9, bigfet_capacitance=flat_grid(10e-12, 1e-12))
     # 1 V x 1 / (1 + 9)
     assert stimuli.step(clamp, 1.8, 1.0)[0]["gate_lift_mv"] == pytest.approx(100.0, rel=1e-3, abs=0)
 

@@ -1,0 +1,12 @@
+* papwell_clamp with a resistor on GATE besides its four straps
+.subckt papwell_clamp VDD VSS
+xdetector VDD GATE VSS papwell_detector
+xbigfet bigfet_vdd bigfet_gate bigfet_vss papwell_bigfet
+xrdiode rdiode_vdd rdiode_vss papwell_rdiode
+rbigfet_vdd VDD bigfet_vdd sky130_fd_pr__res_generic_m4 w=1 l=2.48
+rbigfet_vss VSS bigfet_vss sky130_fd_pr__res_generic_m4 w=1 l=2.70
+rrdiode_vdd VDD rdiode_vdd sky130_fd_pr__res_generic_m4 w=1 l=1.63
+rrdiode_vss VSS rdiode_vss sky130_fd_pr__res_generic_m4 w=1 l=10.2
+rgate GATE bigfet_gate sky130_fd_pr__res_generic_m2 w=1 l=400
+cgate GATE VSS 40f
+.ends
