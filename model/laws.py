@@ -1,4 +1,5 @@
 import bisect
+import math
 
 import numpy as np
 from scipy.special import wrightomega
@@ -32,6 +33,8 @@ def mos_current(vgs, vds, p, celsius):
     -vds, lowers the threshold by body x (-vds). sigma is the drain-induced lowering of the
     threshold, and mult and vmult the drain's avalanche multiplication.
     """
+    if not isinstance(vgs, np.ndarray) and not isinstance(vds, np.ndarray):
+        return _mos_scalar(float(vgs), float(vds), p, celsius)
     reverse = vds < 0
     vds_eff = np.abs(vds)
     vgs_eff = np.where(reverse, vgs - vds, vgs)
@@ -46,6 +49,25 @@ def mos_current(vgs, vds, p, celsius):
                * np.tanh(vds_eff / saturation) * (1 + p["lam"] * vds_eff)
                * (1 + p["mult"] * excess * np.exp(-p["vmult"] / excess)))
     return np.where(reverse, -current, current)
+
+
+# the network calls the law for one state at a time, where numpy's overhead outweighs the arithmetic
+def _mos_scalar(vgs, vds, p, celsius):
+    reverse = vds < 0
+    vds_eff = abs(vds)
+    vgs_eff = vgs - vds if reverse else vgs
+    lowering = -p["body"] * vds if reverse else 0.0
+
+    ut = thermal_voltage(celsius)
+    slope = 2 * p["n"] * ut
+    x = (vgs_eff - p["vth"] + lowering + p["sigma"] * vds_eff) / slope
+    overdrive = slope * (max(x, 0.0) + math.log1p(math.exp(-abs(x))))
+    saturation = p["alpha"] * overdrive + 2 * ut
+    excess = max(vds_eff - saturation, 1e-6)
+    current = (p["beta"] * overdrive**2 / (1 + p["theta"] * overdrive)
+               * math.tanh(vds_eff / saturation) * (1 + p["lam"] * vds_eff)
+               * (1 + p["mult"] * excess * math.exp(-p["vmult"] / excess)))
+    return -current if reverse else current
 
 
 def diode_current(v, p, celsius):

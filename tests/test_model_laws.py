@@ -223,3 +223,16 @@ def test_bilinear_holds_the_edge():
 ])
 def test_xhigh_factor(celsius, sheet, expected):
     assert laws.xhigh_factor(celsius, sheet) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_mos_one_state_matches_the_array_law():
+    # the network's scalar path must be the same law as the fit's array path
+    generator = np.random.default_rng(7)
+    vgs = generator.uniform(-1.5, 3.5, 400)
+    vds = generator.uniform(-2.0, 5.0, 400)
+    device = mos(vth=0.68, n=1.21, beta=17.0, theta=2.5, alpha=0.34, lam=-0.09, sigma=0.027, body=0.26, mult=0.6,
+                 vmult=3.3)
+    array = laws.mos_current(vgs, vds, device, 85.0)
+    single = [laws.mos_current(float(g), float(d), device, 85.0) for g, d in zip(vgs, vds)]
+    assert single == pytest.approx(array, rel=1e-12, abs=1e-300)
+    assert laws.mos_current(1.5, 0.0, device, 85.0) == 0.0
