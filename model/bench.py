@@ -175,11 +175,12 @@ def save_wave(path, wave):
 
 
 def measured(name, figure, unmeasured):
-    """A figure whose crossing or peak is not in the record is left unprinted, so its row fails
-    as not measured; a failed simulation or fit still stops the bench."""
+    """A figure whose crossing or peak is not in the record, or whose record leaves the fitted
+    range, is left unprinted, so its row fails as not measured; a failed simulation or fit still
+    stops the bench."""
     try:
         return figure()
-    except figures.MeasureError as error:
+    except (figures.MeasureError, RangeError) as error:
         unmeasured.append(f"{name}: {error}")
         return None
 
@@ -200,24 +201,27 @@ def main():
         vdd = env["vdd"]
 
         for name, wave_of in (("hbm_pos", stimuli.hbm_pos_wave), ("hbm_neg", stimuli.hbm_neg_wave)):
-            wave = wave_of(clamp)
-            save_wave(os.path.join(env["folder"], f"model_{name}.txt"), wave)
             sign = 1 if name == "hbm_pos" else -1
-            peaks[f"model_{name}"] = measured(f"model {name} peak", lambda: figures.peak(sign * wave["vdd"]),
-                                              unmeasured)
-        ramp = stimuli.ramp_wave(clamp, vdd)
-        own = {
-            "t_on_ns": measured("t_on_ns", lambda: stimuli.on_time_ns(ramp), unmeasured),
-            "t_release_us": measured("t_release_us", lambda: stimuli.release_us(ramp), unmeasured),
-            "gate_lift_mv": measured("gate_lift_mv", lambda: stimuli.step(clamp, vdd)[0]["gate_lift_mv"], unmeasured),
-            "istandby_na": stimuli.standby(clamp, vdd)[0]["istandby_na"],
-            "vclamp_1a_v": measured("vclamp_1a_v", lambda: stimuli.tlp(clamp, 1.0)[0]["vclamp_v"], unmeasured),
-        }
+
+            def peak():
+                wave = wave_of(clamp)
+                save_wave(os.path.join(env["folder"], f"model_{name}.txt"), wave)
+                return figures.peak(sign * wave["vdd"])
+
+            peaks[f"model_{name}"] = measured(f"model {name} peak", peak, unmeasured)
+        own = {}
+        ramp = measured("ramp", lambda: stimuli.ramp_wave(clamp, vdd), unmeasured)
+        if ramp is not None:
+            own["t_on_ns"] = measured("t_on_ns", lambda: stimuli.on_time_ns(ramp), unmeasured)
+            own["t_release_us"] = measured("t_release_us", lambda: stimuli.release_us(ramp), unmeasured)
+        own["gate_lift_mv"] = measured("gate_lift_mv", lambda: stimuli.step(clamp, vdd)[0]["gate_lift_mv"], unmeasured)
+        own["istandby_na"] = measured("istandby_na", lambda: stimuli.standby(clamp, vdd)[0]["istandby_na"], unmeasured)
+        own["vclamp_1a_v"] = measured("vclamp_1a_v", lambda: stimuli.tlp(clamp, 1.0)[0]["vclamp_v"], unmeasured)
         for name in ("hbm_pos", "hbm_neg"):
             folder = transistor_hbm(env, name)
             peaks[f"transistor_{name}"] = measured(f"transistor {name} peak",
                                                    lambda: figures.BENCHES[name](folder)["vpeak_v"], unmeasured)
-    except (BenchError, blocks.BlockError, fit.FitError, RangeError, RuntimeError, ValueError) as error:
+    except (BenchError, blocks.BlockError, fit.FitError, RuntimeError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
