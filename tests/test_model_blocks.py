@@ -8,7 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import blocks, curves  # noqa: E402
-from model.bench import BenchError, environment, straps, wire_loads  # noqa: E402
+from model.bench import BenchError, agreement, environment, measured, straps, wire_loads  # noqa: E402
+from model.clamp import RangeError  # noqa: E402
+from benches.figures import MeasureError  # noqa: E402
 from model.blocks import BlockError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
@@ -465,3 +467,37 @@ def test_grid(order):
 def test_grid_refused(rows, message):
     with pytest.raises(BlockError, match=message):
         blocks.grid(rows)
+
+
+# agreement and unmeasured figures
+
+@pytest.mark.parametrize("model, transistors, expected", [
+    (1.2359, 1.2291, 0.553250),
+    (1.2291, 1.2359, -0.550206),
+    (2.0, 1.0, 100.0),
+    (0.5, 1.0, -50.0),
+])
+def test_agreement(model, transistors, expected):
+    assert agreement(model, transistors) == pytest.approx(expected, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("error", [RangeError("TIMER of -0.5 V lies outside the swept -0.4 to 3.3 V"),
+                                   MeasureError("peak lies on the last sample of the record")])
+def test_measured_leaves_a_refused_figure_out(error):
+    unmeasured = []
+
+    def figure():
+        raise error
+
+    assert measured("model hbm_neg peak", figure, unmeasured) is None
+    assert unmeasured == [f"model hbm_neg peak: {error}"]
+    assert measured("t_on_ns", lambda: 683.2, unmeasured) == 683.2
+    assert len(unmeasured) == 1
+
+
+def test_measured_lets_other_errors_stop_the_bench():
+    def figure():
+        raise BlockError("rdiode: ngspice failed")
+
+    with pytest.raises(BlockError):
+        measured("vclamp_1a_v", figure, [])

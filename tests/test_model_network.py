@@ -170,9 +170,10 @@ def test_standby_refuses_outside():
 
 
 def test_negative_pulse_into_an_inert_clamp_is_refused():
-    # nothing conducts, so VDD runs towards -641 V and leaves every range
+    # nothing conducts, so VDD runs towards -641 V and leaves the range
+    open_diode = {**OFF_DIODE, "rs": 1e20}
     with pytest.raises(RangeError, match="outside the swept"):
-        stimuli.hbm_neg_wave(ranged())
+        stimuli.hbm_neg_wave(ranged(reverse_diode=open_diode, bigfet_junction=open_diode))
 
 
 # +2 kV HBM into an inert clamp
@@ -275,3 +276,15 @@ def test_reverse_diode_sign():
     # VSS 0.6 V above VDD forward biases D_R, 1e-14 x exp(0.6 / 25.8649 mV) out of VDD
     assert clamp.reverse_diode_current(-0.6) == pytest.approx(-118.719e-6, rel=1e-4, abs=0)
     assert clamp.reverse_diode_current(1.8) == pytest.approx(1e-14, rel=1e-6, abs=0)
+
+
+def test_negative_hbm_charge_sharing():
+    # the inert clamp's diodes would still conduct near 3.5 V forward, so they get 1e20 ohm in series;
+    # the -2 kV pulse then mirrors the +2 kV one
+    open_diode = {**OFF_DIODE, "rs": 1e20}
+    wave = stimuli.hbm_neg_wave(inert(reverse_diode=open_diode, bigfet_junction=open_diode))
+    assert wave["time"][-1] == pytest.approx(1e-6, rel=1e-12, abs=0)
+    # 1 us is ten time constants, so VDD is within exp(-10) of -641.026 V
+    assert wave["vdd"][-1] == pytest.approx(-641.026, rel=1e-3, abs=0)
+    assert wave["gate"][-1] == pytest.approx(-641.026 / 4, rel=1e-3, abs=0)
+    assert wave["current"][-1] < 0
