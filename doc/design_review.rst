@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Papwell was reviewed before design work began, by working concrete cases through it at the worst corner. R1 to R8 are the findings of that review. R9 and R10 came from a second reading of the plan and the specification, and both were shown by simulation before the circuit was changed. R11 to R15 came from a review of the first circuit, by simulation of copies of its schematics at tt. Figures are from the schematic netlists, in the run named beside each.
+The plan of Papwell was reviewed before design work began, by working concrete cases through it at the worst corner. R1 to R8 are the findings of that review. R9 and R10 came from a second reading of the plan and the specification, and both were shown by simulation before the circuit was changed. R11 to R15 came from a review of the first circuit, by simulation of copies of its schematics at tt. R16 to R25 came from a review of the release, by reading the layout scripts, the model and the benches and by rerunning copies of the extracted cells, and P3 from a review of the revised current-path plan. Each figure names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - serious
      - D_P drawn as p+ in an n-well is a vertical pnp with its collector on VSS, so in silicon most of M_P's current goes to the substrate while the diode model shows none of it.
      - D_P is n+ in an isolated p-well (diode_pw2nd_05v5). Its parasitic npn has base and collector shorted (see R10).
-     - ``make parasitics``, outside CI, at ss, -40 C. With the kit's pnp in place of D_P the clamp never reaches 10 mA (on-time 0 ns). With the npn and the deep n-well on DRIVE the on-time is 655 ns against 689 ns for the diode (2026-12-23).
+     - ``make parasitics``, outside CI, at ss, -40 C. With the kit's pnp in place of D_P the clamp never reaches 10 mA (on-time 0 ns). With the npn and the deep n-well on DRIVE the on-time is 516 ns against 543 ns for the diode on the schematic, 5 % shorter, and the extracted clamp has 669 ns (2026-12-24).
    * - R3
      - serious
      - The shortest on-time pairs slow transistors with low timer resistance. A corner of slow transistors with high resistance shows 0.74 of the true worst on-time, so CI would pass a design 23 % short.
@@ -61,7 +61,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - serious
      - With D_P's deep n-well on VDD the parasitic npn feeds GATE from VDD with gain, so the release is longer in silicon than the diode model shows, and the release row has a maximum.
      - The deep n-well is tied to DRIVE, which shorts the npn's base and collector. Its junction to the substrate is in the netlist on DRIVE (model__parasitic__diode_ps2dn, 900 um2).
-     - ``make parasitics``: with the deep n-well on VDD the release at ss, -40 C grows from 0.91 to 2.46 us. A copy of that bench at ff_hot left the clamp above 10 mA at 20 us with the VDD tie and gave 4.02 us with the DRIVE tie.
+     - ``make parasitics``: with the deep n-well on VDD the release at ss, -40 C grows from 0.70 to 2.29 us (2026-12-24, schematic). A copy of that bench at ff_hot left the clamp above 10 mA at 20 us with the VDD tie and gave 4.02 us with the DRIVE tie.
    * - R11
      - serious
      - The drawn detector as Magic hands it to ngspice, with the drawn diode perimeters and no series-resistance setting. A schematic copy carrying exactly that gave D_P 6 mV forward and GATE at 0 V at tt while about 150 nA of bleed flowed, and the powerup, standby and step benches stopped near 5 us at D_P's sidewall knee.
@@ -87,3 +87,58 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - The HBM stand-in target repeated what the sign-off judges. The HBM rows were pending only because their locked rows gave no reason for a deck without a supply.
      - The locked HBM rows now give that reason. The stand-in target and its two pending rows are gone.
      - hbm_pos_peak and hbm_neg_peak in ``signoff run`` at every locked corner.
+   * - R16
+     - serious
+     - The reverse diode's p+ rings carried one row of licons (585 ohm each, 177 a column, about 162 mA a column at 1.3 A). Counted cut by cut, the VSS side was 0.47 ohm and the VDD side 0.075 ohm against the 0.07 and 0.055 ohm stated, and the diode alone reached 2.989 V at ss_cold against the 3 V limit.
+     - The diode is redrawn as eight 2.65 x 58 um stripes with three licon rows on every inner p+ column and metal 1 to 4 over every column and stripe. Counted, VSS is 0.191 ohm and VDD 0.058 ohm, and both are in rdiode_forward's deck as kit metal 4. The row holds the diode alone to 2.7 V (P3).
+     - rdiode_forward_drop at tt, ss_cold and ff_hot in CI: 2.27 V at tt, 2.19 V at ss_cold and 2.39 V at ff_hot (``.ci/run``, 2026-12-24) (worst at ff_hot, where the kit's metal resistor reads 1.5 times its typical value).
+   * - R17
+     - serious
+     - Magic's resistance extraction of the drawn BigFET, fed at one point, gave 0.114 ohm on VDD and 0.124 ohm on VSS against the 0.037 ohm stated, and bigfet_sink_drain rose from 0.112 to 0.334 V at ff_hot.
+     - Both nets come out as metal 4 straps along the whole array, labelled as the ports, and step down through via arrays to 55 stacked licon and mcon pairs a stripe. Counted, each net is 0.024 ohm from its strap to the farthest finger's licons. Magic's resistance extraction of the new cell, with the metal 4 straps taken as fed along their length, gives 0.032 to 0.033 ohm to the farthest finger. bigfet_sink and papwell_clamp carry the counted figure as kit metal 4.
+     - bigfet_sink_drain at tt, ss_cold and ff_hot in CI: 0.152 V at tt, 0.133 V at ss_cold and 0.186 V at ff_hot (``.ci/run``, 2026-12-24).
+   * - R18
+     - serious
+     - The reverse diode's metal 1 trunks carried about 200 mA per um when fed from one end, near the adiabatic melting density of 0.36 um aluminium under this pulse (about 210 mA per um).
+     - Every strap of the stress path is held to 50 mA/um on metal 1 and 2, 120 mA/um on metal 3 and 4, and 10 mA a cut, with no li carrying the current sideways, and is counted as fed from one end unless the cell draws the strap that feeds it along its length.
+     - Each strap's resistance and current density are written beside it in the layout scripts. The worst are 99 mA/um on the BigFET's metal 4 fed from one end, 28 mA/um on the reverse diode's metal 3 and 0.56 mA a cut (README, Current path).
+   * - R19
+     - serious
+     - The model's -2 kV peak was 2.22 V against the transistors' 0.98 V at tt, 113 to 140 % off at every corner. Its BigFET law was forward-only and fitted from 0.1 to 3.3 V, while the transistors carry most of the current through the drain junction and the reverse channel.
+     - The BigFET's channel law is symmetric in drain and source and is fitted with its drain junction to a forward sweep out to 5 V and a reverse sweep. D_R is swept out to 1.3 A. The model refuses any state outside its sweeps, and the bench runs the -2 kV deck itself.
+     - Project row model_neg_agreement at every corner in CI: 0.17 % at tt, 0.32 % at ss_cold, 0.29 % at ss_hot and 0.89 % at ff_hot (``.ci/run``, 2026-12-24). pytest cases of the refusal.
+   * - R20
+     - moderate
+     - model_on_time was judged with res_xhigh_po's temperature coefficient, which no simulation applies (828 ns at ss_cold against 669 ns on the transistors).
+     - The row and every figure of the model bench are computed without the coefficient, as model_agreement is. The coefficient stays in the datasheet's model curves, labelled as the model's estimate.
+     - model_on_time in CI: 684 ns at ss_cold against 668 ns on the transistors, and the model runs 1.9 to 2.4 % long at every corner (``.ci/run``, 2026-12-24). The fault rt_tenth_model fails it: 84 ns at ss_cold up to 495 ns at ff_hot, so every corner fails.
+   * - R21
+     - moderate
+     - 125 ns of the 169 ns on-time margin at ss_cold came from one extracted capacitor, D_C's n-well to the substrate (0.21 pF), which Magic computes with a fixed coefficient. Without it the on-time is 540.5 ns.
+     - A side run bounds that capacitor at the kit's lowest n-well corner. The on-time stays above 600 ns, so the timer is unchanged.
+     - ``make side-runs`` (2026-12-24, ss_cold): 668.2 ns as extracted, 648.4 ns with the capacitor scaled by the kit's lowest n-well corner (0.79, its sf corner), and 646.0 ns with the kit's own n-well junction at that corner in its place, which also follows the bias.
+   * - R22
+     - moderate
+     - step_recovery's figure is where the current first enters the 1 uA band after the 300 mV step. The current stays 0.68 to 0.95 uA above standby and is within 0.1 uA only after 1.1 to 1.2 us.
+     - The step bench prints the settle time to within 0.1 uA (t_settle_us) beside the row's figure, and the datasheet gives both.
+     - step bench at every corner in CI: 1.12 us at ss_cold to 1.25 us at ff_hot, beside a recovery of 0.012 us (``.ci/run``, 2026-12-24).
+   * - R23
+     - moderate
+     - Under -2 kV the deep n-well's junction to the substrate feeds DRIVE and, through M_P's drain junction, VDD. That path was in no netlist and ran through one mcon and via1 stack with li around the deep n-well's ring.
+     - A side run puts D_N back and reads its current. DRIVE's path is sized for the current at the reverse diode's 2.7 V allocation: metal 1 over the ring (302 licons, 284 mcons), 152 via1 cuts into a metal 2 plate and 57 via1 cuts on M_P's drains, every cut under 2 mA and every strap under 35 mA/um.
+     - ``make side-runs`` (2026-12-24): D_N carries 0.041 mA at ss_cold and 0.021 mA at ff_hot under -2 kV and leaves the peak unchanged, and 74 and 100 mA with VSS held 2.7 V above VDD.
+   * - R24
+     - moderate
+     - The extracted -2 kV peak of 1.06 V came from the fixed per-device body resistance of 400 extracted fingers (the schematic written as 400 fingers gave 1.074 V), not from silicon. The array's body reached VSS only through the outer ring.
+     - The reverse diode alone holds the limit (R16). The BigFET has a p+ tap column in every row, so no finger is more than 7.7 um from a tap.
+     - rdiode_forward_drop in CI; the BigFET's layout script.
+   * - R25
+     - minor
+     - detector_gate_drive reads GATE 500 ns into the ramp through 10 ohm. At that instant GATE is VDD less M_P's source-drain voltage and D_P's drop, and VDD is set by the 10 ohm source, so a stronger BigFET lowers GATE while it sinks more current.
+     - The row stays as the ss_cold check of gate drive. detector_gate_sink, the BigFET's current at the same instant, is the figure that carries the meaning.
+     - detector_gate_drive and detector_gate_sink at ss_cold in CI: 0.712 V and 18.6 mA (``.ci/run``, 2026-12-24).
+   * - P3
+     - serious
+     - The planned 2.4 V for the reverse diode alone did not fit in 2000 um2. Its junction and ``rs_int`` gave 2.28 V at ss_cold, its cuts as drawn 0.54 V more, and 2.4 V would have needed about 2360 um2.
+     - The reverse diode alone is allocated 2.7 V of the 3 V limit, with no help from the BigFET's drain junction. The redrawn diode's larger junction (1230 um2) brings its junction and ``rs_int`` to 1.98 V at ss_cold, which leaves 0.7 V for cuts and straps.
+     - rdiode_forward_drop at 2.7 V in CI (R16).
