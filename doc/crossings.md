@@ -43,129 +43,129 @@ The margin is the distance inside the limit, negative outside it, and in percent
 
 | crossing | row | figure | limit | margin | margin (%) | status |
 |---|---|---|---|---|---|---|
-| ss_cold_res_high_1v62 | clamp_typical | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met |
-| ss_cold_res_high_1v62 | hbm_pos_peak | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met |
-| ss_cold_res_high_1v62 | hbm_neg_peak | 1.062 V | at most 3 V | +1.938 V | +64.6 | met |
-| ss_cold_res_high_1v62 | ramp_on_time | 952 ns | at least 500 ns | +452 ns | +90.4 | met |
-| ss_cold_res_high_1v62 | ramp_release | 1.246 us | at most 5 us | +3.754 us | +75.1 | met |
-| ss_cold_res_high_1v62 | step_gate_lift | 84.75 mV | at most 300 mV | +215.3 mV | +71.8 | met |
-| ss_cold_res_high_1v62 | step_recovery | 0.01113 us | at most 2 us | +1.989 us | +99.4 | met |
-| ss_cold_res_high_1v62 | standby_typical | 80.13 nA | at most 300 nA | +219.9 nA | +73.3 | met |
-| ss_cold_res_high_1v62 | standby_fast_hot | 80.13 nA | at most 40000 nA | +39920 nA | +99.8 | met |
-| ss_cold_res_high_1v62 | hbm_pos_stretch | 2.284 V | at most 4 V | +1.716 V | +42.9 | met (stretch) |
+| ss_cold_res_high_1v62 | clamp_typical | 2.286 V | at most 4.5 V | +2.214 V | +49.2 | met |
+| ss_cold_res_high_1v62 | hbm_pos_peak | 2.286 V | at most 4.5 V | +2.214 V | +49.2 | met |
+| ss_cold_res_high_1v62 | hbm_neg_peak | 1.108 V | at most 3 V | +1.892 V | +63.1 | met |
+| ss_cold_res_high_1v62 | ramp_on_time | 950.7 ns | at least 500 ns | +450.7 ns | +90.1 | met |
+| ss_cold_res_high_1v62 | ramp_release | 1.245 us | at most 5 us | +3.755 us | +75.1 | met |
+| ss_cold_res_high_1v62 | step_gate_lift | 85.53 mV | at most 300 mV | +214.5 mV | +71.5 | met |
+| ss_cold_res_high_1v62 | step_recovery | 0.01128 us | at most 2 us | +1.989 us | +99.4 | met |
+| ss_cold_res_high_1v62 | standby_typical | 80.12 nA | at most 300 nA | +219.9 nA | +73.3 | met |
+| ss_cold_res_high_1v62 | standby_fast_hot | 80.12 nA | at most 40000 nA | +39920 nA | +99.8 | met |
+| ss_cold_res_high_1v62 | hbm_pos_stretch | 2.286 V | at most 4 V | +1.714 V | +42.8 | met (stretch) |
 | ss_cold_res_high_1v62 | standby_driver_headroom | 542.5 mV | at least 150 mV | +392.5 mV | +261.7 | met |
-| ss_cold_res_high_1v98 | clamp_typical | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met |
-| ss_cold_res_high_1v98 | hbm_pos_peak | 2.284 V | at most 4.5 V | +2.216 V | +49.2 | met |
-| ss_cold_res_high_1v98 | hbm_neg_peak | 1.062 V | at most 3 V | +1.938 V | +64.6 | met |
-| ss_cold_res_high_1v98 | ramp_on_time | 1717 ns | at least 500 ns | +1217 ns | +243.5 | met |
-| ss_cold_res_high_1v98 | ramp_release | 1.995 us | at most 5 us | +3.005 us | +60.1 | met |
-| ss_cold_res_high_1v98 | step_gate_lift | 84.73 mV | at most 300 mV | +215.3 mV | +71.8 | met |
-| ss_cold_res_high_1v98 | step_recovery | 0.01112 us | at most 2 us | +1.989 us | +99.4 | met |
+| ss_cold_res_high_1v98 | clamp_typical | 2.286 V | at most 4.5 V | +2.214 V | +49.2 | met |
+| ss_cold_res_high_1v98 | hbm_pos_peak | 2.286 V | at most 4.5 V | +2.214 V | +49.2 | met |
+| ss_cold_res_high_1v98 | hbm_neg_peak | 1.108 V | at most 3 V | +1.892 V | +63.1 | met |
+| ss_cold_res_high_1v98 | ramp_on_time | 1716 ns | at least 500 ns | +1216 ns | +243.3 | met |
+| ss_cold_res_high_1v98 | ramp_release | 1.994 us | at most 5 us | +3.006 us | +60.1 | met |
+| ss_cold_res_high_1v98 | step_gate_lift | 85.52 mV | at most 300 mV | +214.5 mV | +71.5 | met |
+| ss_cold_res_high_1v98 | step_recovery | 0.01129 us | at most 2 us | +1.989 us | +99.4 | met |
 | ss_cold_res_high_1v98 | standby_typical | 106.2 nA | at most 300 nA | +193.8 nA | +64.6 | met |
 | ss_cold_res_high_1v98 | standby_fast_hot | 106.2 nA | at most 40000 nA | +39894 nA | +99.7 | met |
-| ss_cold_res_high_1v98 | hbm_pos_stretch | 2.284 V | at most 4 V | +1.716 V | +42.9 | met (stretch) |
+| ss_cold_res_high_1v98 | hbm_pos_stretch | 2.286 V | at most 4 V | +1.714 V | +42.8 | met (stretch) |
 | ss_cold_res_high_1v98 | standby_driver_headroom | 551.4 mV | at least 150 mV | +401.4 mV | +267.6 | met |
-| ss_hot_res_high_1v62 | clamp_typical | 2.153 V | at most 4.5 V | +2.347 V | +52.2 | met |
-| ss_hot_res_high_1v62 | hbm_pos_peak | 2.153 V | at most 4.5 V | +2.347 V | +52.2 | met |
-| ss_hot_res_high_1v62 | hbm_neg_peak | 0.9227 V | at most 3 V | +2.077 V | +69.2 | met |
-| ss_hot_res_high_1v62 | ramp_on_time | 2377 ns | at least 500 ns | +1877 ns | +375.4 | met |
+| ss_hot_res_high_1v62 | clamp_typical | 2.158 V | at most 4.5 V | +2.342 V | +52.0 | met |
+| ss_hot_res_high_1v62 | hbm_pos_peak | 2.158 V | at most 4.5 V | +2.342 V | +52.0 | met |
+| ss_hot_res_high_1v62 | hbm_neg_peak | 0.9974 V | at most 3 V | +2.003 V | +66.8 | met |
+| ss_hot_res_high_1v62 | ramp_on_time | 2376 ns | at least 500 ns | +1876 ns | +375.1 | met |
 | ss_hot_res_high_1v62 | ramp_release | 2.847 us | at most 5 us | +2.153 us | +43.1 | met |
-| ss_hot_res_high_1v62 | step_gate_lift | 84.98 mV | at most 300 mV | +215 mV | +71.7 | met |
-| ss_hot_res_high_1v62 | step_recovery | 0.01184 us | at most 2 us | +1.988 us | +99.4 | met |
-| ss_hot_res_high_1v62 | standby_typical | 131.4 nA | at most 300 nA | +168.6 nA | +56.2 | met |
-| ss_hot_res_high_1v62 | standby_fast_hot | 131.4 nA | at most 40000 nA | +39869 nA | +99.7 | met |
-| ss_hot_res_high_1v62 | hbm_pos_stretch | 2.153 V | at most 4 V | +1.847 V | +46.2 | met (stretch) |
+| ss_hot_res_high_1v62 | step_gate_lift | 85.82 mV | at most 300 mV | +214.2 mV | +71.4 | met |
+| ss_hot_res_high_1v62 | step_recovery | 0.01181 us | at most 2 us | +1.988 us | +99.4 | met |
+| ss_hot_res_high_1v62 | standby_typical | 131.5 nA | at most 300 nA | +168.5 nA | +56.2 | met |
+| ss_hot_res_high_1v62 | standby_fast_hot | 131.5 nA | at most 40000 nA | +39868 nA | +99.7 | met |
+| ss_hot_res_high_1v62 | hbm_pos_stretch | 2.158 V | at most 4 V | +1.842 V | +46.1 | met (stretch) |
 | ss_hot_res_high_1v62 | standby_driver_headroom | 252.2 mV | at least 150 mV | +102.2 mV | +68.2 | met |
-| ss_hot_res_high_1v98 | clamp_typical | 2.153 V | at most 4.5 V | +2.347 V | +52.2 | met |
-| ss_hot_res_high_1v98 | hbm_pos_peak | 2.153 V | at most 4.5 V | +2.347 V | +52.2 | met |
-| ss_hot_res_high_1v98 | hbm_neg_peak | 0.9227 V | at most 3 V | +2.077 V | +69.2 | met |
-| ss_hot_res_high_1v98 | ramp_on_time | 3444 ns | at least 500 ns | +2944 ns | +588.8 | met |
-| ss_hot_res_high_1v98 | ramp_release | 3.895 us | at most 5 us | +1.105 us | +22.1 | met |
-| ss_hot_res_high_1v98 | step_gate_lift | 84.91 mV | at most 300 mV | +215.1 mV | +71.7 | met |
-| ss_hot_res_high_1v98 | step_recovery | 0.01212 us | at most 2 us | +1.988 us | +99.4 | met |
-| ss_hot_res_high_1v98 | standby_typical | 169.3 nA | at most 300 nA | +130.7 nA | +43.6 | met |
-| ss_hot_res_high_1v98 | standby_fast_hot | 169.3 nA | at most 40000 nA | +39831 nA | +99.6 | met |
-| ss_hot_res_high_1v98 | hbm_pos_stretch | 2.153 V | at most 4 V | +1.847 V | +46.2 | met (stretch) |
+| ss_hot_res_high_1v98 | clamp_typical | 2.158 V | at most 4.5 V | +2.342 V | +52.0 | met |
+| ss_hot_res_high_1v98 | hbm_pos_peak | 2.158 V | at most 4.5 V | +2.342 V | +52.0 | met |
+| ss_hot_res_high_1v98 | hbm_neg_peak | 0.9974 V | at most 3 V | +2.003 V | +66.8 | met |
+| ss_hot_res_high_1v98 | ramp_on_time | 3442 ns | at least 500 ns | +2942 ns | +588.4 | met |
+| ss_hot_res_high_1v98 | ramp_release | 3.894 us | at most 5 us | +1.106 us | +22.1 | met |
+| ss_hot_res_high_1v98 | step_gate_lift | 85.7 mV | at most 300 mV | +214.3 mV | +71.4 | met |
+| ss_hot_res_high_1v98 | step_recovery | 0.01219 us | at most 2 us | +1.988 us | +99.4 | met |
+| ss_hot_res_high_1v98 | standby_typical | 169.4 nA | at most 300 nA | +130.6 nA | +43.5 | met |
+| ss_hot_res_high_1v98 | standby_fast_hot | 169.4 nA | at most 40000 nA | +39831 nA | +99.6 | met |
+| ss_hot_res_high_1v98 | hbm_pos_stretch | 2.158 V | at most 4 V | +1.842 V | +46.1 | met (stretch) |
 | ss_hot_res_high_1v98 | standby_driver_headroom | 262.8 mV | at least 150 mV | +112.8 mV | +75.2 | met |
-| ff_hot_res_low_1v98 | clamp_typical | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met |
-| ff_hot_res_low_1v98 | hbm_pos_peak | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met |
-| ff_hot_res_low_1v98 | hbm_neg_peak | 0.9095 V | at most 3 V | +2.09 V | +69.7 | met |
+| ff_hot_res_low_1v98 | clamp_typical | 1.918 V | at most 4.5 V | +2.582 V | +57.4 | met |
+| ff_hot_res_low_1v98 | hbm_pos_peak | 1.918 V | at most 4.5 V | +2.582 V | +57.4 | met |
+| ff_hot_res_low_1v98 | hbm_neg_peak | 0.9568 V | at most 3 V | +2.043 V | +68.1 | met |
 | ff_hot_res_low_1v98 | ramp_on_time | 2608 ns | at least 500 ns | +2108 ns | +421.5 | met |
 | ff_hot_res_low_1v98 | ramp_release | 2.944 us | at most 5 us | +2.056 us | +41.1 | met |
-| ff_hot_res_low_1v98 | step_gate_lift | 87.9 mV | at most 300 mV | +212.1 mV | +70.7 | met |
-| ff_hot_res_low_1v98 | step_recovery | 0.04056 us | at most 2 us | +1.959 us | +98.0 | met |
-| ff_hot_res_low_1v98 | standby_typical | 199 nA | at most 300 nA | +101 nA | +33.7 | met |
-| ff_hot_res_low_1v98 | standby_fast_hot | 199 nA | at most 40000 nA | +39801 nA | +99.5 | met |
-| ff_hot_res_low_1v98 | hbm_pos_stretch | 1.914 V | at most 4 V | +2.086 V | +52.1 | met (stretch) |
+| ff_hot_res_low_1v98 | step_gate_lift | 88.65 mV | at most 300 mV | +211.3 mV | +70.4 | met |
+| ff_hot_res_low_1v98 | step_recovery | 0.0438 us | at most 2 us | +1.956 us | +97.8 | met |
+| ff_hot_res_low_1v98 | standby_typical | 199.1 nA | at most 300 nA | +100.9 nA | +33.6 | met |
+| ff_hot_res_low_1v98 | standby_fast_hot | 199.1 nA | at most 40000 nA | +39801 nA | +99.5 | met |
+| ff_hot_res_low_1v98 | hbm_pos_stretch | 1.918 V | at most 4 V | +2.082 V | +52.0 | met (stretch) |
 | ff_hot_res_low_1v98 | standby_driver_headroom | 274.6 mV | at least 150 mV | +124.6 mV | +83.0 | met |
-| ff_hot_res_high_1v62 | clamp_typical | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met |
-| ff_hot_res_high_1v62 | hbm_pos_peak | 1.914 V | at most 4.5 V | +2.586 V | +57.5 | met |
-| ff_hot_res_high_1v62 | hbm_neg_peak | 0.9097 V | at most 3 V | +2.09 V | +69.7 | met |
-| ff_hot_res_high_1v62 | ramp_on_time | 2609 ns | at least 500 ns | +2109 ns | +421.9 | met |
-| ff_hot_res_high_1v62 | ramp_release | 3.089 us | at most 5 us | +1.911 us | +38.2 | met |
-| ff_hot_res_high_1v62 | step_gate_lift | 88 mV | at most 300 mV | +212 mV | +70.7 | met |
-| ff_hot_res_high_1v62 | step_recovery | 0.01201 us | at most 2 us | +1.988 us | +99.4 | met |
-| ff_hot_res_high_1v62 | standby_typical | 122 nA | at most 300 nA | +177.9 nA | +59.3 | met |
-| ff_hot_res_high_1v62 | standby_fast_hot | 122 nA | at most 40000 nA | +39878 nA | +99.7 | met |
-| ff_hot_res_high_1v62 | hbm_pos_stretch | 1.914 V | at most 4 V | +2.086 V | +52.2 | met (stretch) |
+| ff_hot_res_high_1v62 | clamp_typical | 1.922 V | at most 4.5 V | +2.578 V | +57.3 | met |
+| ff_hot_res_high_1v62 | hbm_pos_peak | 1.922 V | at most 4.5 V | +2.578 V | +57.3 | met |
+| ff_hot_res_high_1v62 | hbm_neg_peak | 0.9851 V | at most 3 V | +2.015 V | +67.2 | met |
+| ff_hot_res_high_1v62 | ramp_on_time | 2608 ns | at least 500 ns | +2108 ns | +421.6 | met |
+| ff_hot_res_high_1v62 | ramp_release | 3.088 us | at most 5 us | +1.912 us | +38.2 | met |
+| ff_hot_res_high_1v62 | step_gate_lift | 88.76 mV | at most 300 mV | +211.2 mV | +70.4 | met |
+| ff_hot_res_high_1v62 | step_recovery | 0.01208 us | at most 2 us | +1.988 us | +99.4 | met |
+| ff_hot_res_high_1v62 | standby_typical | 122.2 nA | at most 300 nA | +177.8 nA | +59.3 | met |
+| ff_hot_res_high_1v62 | standby_fast_hot | 122.2 nA | at most 40000 nA | +39878 nA | +99.7 | met |
+| ff_hot_res_high_1v62 | hbm_pos_stretch | 1.922 V | at most 4 V | +2.078 V | +52.0 | met (stretch) |
 | ff_hot_res_high_1v62 | standby_driver_headroom | 252.3 mV | at least 150 mV | +102.3 mV | +68.2 | met |
-| ff_cold_res_high_1v62 | clamp_typical | 2.057 V | at most 4.5 V | +2.443 V | +54.3 | met |
-| ff_cold_res_high_1v62 | hbm_pos_peak | 2.057 V | at most 4.5 V | +2.443 V | +54.3 | met |
-| ff_cold_res_high_1v62 | hbm_neg_peak | 1.051 V | at most 3 V | +1.949 V | +65.0 | met |
-| ff_cold_res_high_1v62 | ramp_on_time | 1048 ns | at least 500 ns | +547.9 ns | +109.6 | met |
+| ff_cold_res_high_1v62 | clamp_typical | 2.064 V | at most 4.5 V | +2.436 V | +54.1 | met |
+| ff_cold_res_high_1v62 | hbm_pos_peak | 2.064 V | at most 4.5 V | +2.436 V | +54.1 | met |
+| ff_cold_res_high_1v62 | hbm_neg_peak | 1.098 V | at most 3 V | +1.902 V | +63.4 | met |
+| ff_cold_res_high_1v62 | ramp_on_time | 1047 ns | at least 500 ns | +546.8 ns | +109.4 | met |
 | ff_cold_res_high_1v62 | ramp_release | 1.347 us | at most 5 us | +3.653 us | +73.1 | met |
-| ff_cold_res_high_1v62 | step_gate_lift | 87.5 mV | at most 300 mV | +212.5 mV | +70.8 | met |
-| ff_cold_res_high_1v62 | step_recovery | 0.01105 us | at most 2 us | +1.989 us | +99.4 | met |
+| ff_cold_res_high_1v62 | step_gate_lift | 88.25 mV | at most 300 mV | +211.8 mV | +70.6 | met |
+| ff_cold_res_high_1v62 | step_recovery | 0.01121 us | at most 2 us | +1.989 us | +99.4 | met |
 | ff_cold_res_high_1v62 | standby_typical | 80.12 nA | at most 300 nA | +219.9 nA | +73.3 | met |
 | ff_cold_res_high_1v62 | standby_fast_hot | 80.12 nA | at most 40000 nA | +39920 nA | +99.8 | met |
-| ff_cold_res_high_1v62 | hbm_pos_stretch | 2.057 V | at most 4 V | +1.943 V | +48.6 | met (stretch) |
+| ff_cold_res_high_1v62 | hbm_pos_stretch | 2.064 V | at most 4 V | +1.936 V | +48.4 | met (stretch) |
 | ff_cold_res_high_1v62 | standby_driver_headroom | 542.5 mV | at least 150 mV | +392.5 mV | +261.7 | met |
-| ff_cold_res_high_1v98 | clamp_typical | 2.057 V | at most 4.5 V | +2.443 V | +54.3 | met |
-| ff_cold_res_high_1v98 | hbm_pos_peak | 2.057 V | at most 4.5 V | +2.443 V | +54.3 | met |
-| ff_cold_res_high_1v98 | hbm_neg_peak | 1.051 V | at most 3 V | +1.949 V | +65.0 | met |
-| ff_cold_res_high_1v98 | ramp_on_time | 1795 ns | at least 500 ns | +1295 ns | +258.9 | met |
+| ff_cold_res_high_1v98 | clamp_typical | 2.064 V | at most 4.5 V | +2.436 V | +54.1 | met |
+| ff_cold_res_high_1v98 | hbm_pos_peak | 2.064 V | at most 4.5 V | +2.436 V | +54.1 | met |
+| ff_cold_res_high_1v98 | hbm_neg_peak | 1.098 V | at most 3 V | +1.902 V | +63.4 | met |
+| ff_cold_res_high_1v98 | ramp_on_time | 1794 ns | at least 500 ns | +1294 ns | +258.8 | met |
 | ff_cold_res_high_1v98 | ramp_release | 2.079 us | at most 5 us | +2.921 us | +58.4 | met |
-| ff_cold_res_high_1v98 | step_gate_lift | 87.49 mV | at most 300 mV | +212.5 mV | +70.8 | met |
-| ff_cold_res_high_1v98 | step_recovery | 0.01104 us | at most 2 us | +1.989 us | +99.4 | met |
+| ff_cold_res_high_1v98 | step_gate_lift | 88.25 mV | at most 300 mV | +211.8 mV | +70.6 | met |
+| ff_cold_res_high_1v98 | step_recovery | 0.01122 us | at most 2 us | +1.989 us | +99.4 | met |
 | ff_cold_res_high_1v98 | standby_typical | 106.2 nA | at most 300 nA | +193.8 nA | +64.6 | met |
 | ff_cold_res_high_1v98 | standby_fast_hot | 106.2 nA | at most 40000 nA | +39894 nA | +99.7 | met |
-| ff_cold_res_high_1v98 | hbm_pos_stretch | 2.057 V | at most 4 V | +1.943 V | +48.6 | met (stretch) |
+| ff_cold_res_high_1v98 | hbm_pos_stretch | 2.064 V | at most 4 V | +1.936 V | +48.4 | met (stretch) |
 | ff_cold_res_high_1v98 | standby_driver_headroom | 551.4 mV | at least 150 mV | +401.4 mV | +267.6 | met |
-| tt_cold_1v80 | clamp_typical | 2.185 V | at most 4.5 V | +2.315 V | +51.4 | met |
-| tt_cold_1v80 | hbm_pos_peak | 2.185 V | at most 4.5 V | +2.315 V | +51.4 | met |
-| tt_cold_1v80 | hbm_neg_peak | 1.056 V | at most 3 V | +1.944 V | +64.8 | met |
-| tt_cold_1v80 | ramp_on_time | 1181 ns | at least 500 ns | +681.1 ns | +136.2 | met |
+| tt_cold_1v80 | clamp_typical | 2.186 V | at most 4.5 V | +2.314 V | +51.4 | met |
+| tt_cold_1v80 | hbm_pos_peak | 2.186 V | at most 4.5 V | +2.314 V | +51.4 | met |
+| tt_cold_1v80 | hbm_neg_peak | 1.093 V | at most 3 V | +1.907 V | +63.6 | met |
+| tt_cold_1v80 | ramp_on_time | 1180 ns | at least 500 ns | +680.3 ns | +136.1 | met |
 | tt_cold_1v80 | ramp_release | 1.428 us | at most 5 us | +3.572 us | +71.4 | met |
-| tt_cold_1v80 | step_gate_lift | 86.1 mV | at most 300 mV | +213.9 mV | +71.3 | met |
-| tt_cold_1v80 | step_recovery | 0.01133 us | at most 2 us | +1.989 us | +99.4 | met |
+| tt_cold_1v80 | step_gate_lift | 86.87 mV | at most 300 mV | +213.1 mV | +71.0 | met |
+| tt_cold_1v80 | step_recovery | 0.01147 us | at most 2 us | +1.989 us | +99.4 | met |
 | tt_cold_1v80 | standby_typical | 106.7 nA | at most 300 nA | +193.3 nA | +64.4 | met |
 | tt_cold_1v80 | standby_fast_hot | 106.7 nA | at most 40000 nA | +39893 nA | +99.7 | met |
-| tt_cold_1v80 | hbm_pos_stretch | 2.185 V | at most 4 V | +1.815 V | +45.4 | met (stretch) |
+| tt_cold_1v80 | hbm_pos_stretch | 2.186 V | at most 4 V | +1.814 V | +45.4 | met (stretch) |
 | tt_cold_1v80 | standby_driver_headroom | 550.7 mV | at least 150 mV | +400.7 mV | +267.1 | met |
-| tt_hot_1v80 | clamp_typical | 2.033 V | at most 4.5 V | +2.467 V | +54.8 | met |
-| tt_hot_1v80 | hbm_pos_peak | 2.033 V | at most 4.5 V | +2.467 V | +54.8 | met |
-| tt_hot_1v80 | hbm_neg_peak | 0.9167 V | at most 3 V | +2.083 V | +69.4 | met |
-| tt_hot_1v80 | ramp_on_time | 2583 ns | at least 500 ns | +2083 ns | +416.5 | met |
+| tt_hot_1v80 | clamp_typical | 2.035 V | at most 4.5 V | +2.465 V | +54.8 | met |
+| tt_hot_1v80 | hbm_pos_peak | 2.035 V | at most 4.5 V | +2.465 V | +54.8 | met |
+| tt_hot_1v80 | hbm_neg_peak | 0.9768 V | at most 3 V | +2.023 V | +67.4 | met |
+| tt_hot_1v80 | ramp_on_time | 2582 ns | at least 500 ns | +2082 ns | +416.3 | met |
 | tt_hot_1v80 | ramp_release | 2.982 us | at most 5 us | +2.018 us | +40.4 | met |
-| tt_hot_1v80 | step_gate_lift | 86.46 mV | at most 300 mV | +213.5 mV | +71.2 | met |
-| tt_hot_1v80 | step_recovery | 0.01235 us | at most 2 us | +1.988 us | +99.4 | met |
-| tt_hot_1v80 | standby_typical | 163.9 nA | at most 300 nA | +136.1 nA | +45.4 | met |
-| tt_hot_1v80 | standby_fast_hot | 163.9 nA | at most 40000 nA | +39836 nA | +99.6 | met |
-| tt_hot_1v80 | hbm_pos_stretch | 2.033 V | at most 4 V | +1.967 V | +49.2 | met (stretch) |
+| tt_hot_1v80 | step_gate_lift | 87.23 mV | at most 300 mV | +212.8 mV | +70.9 | met |
+| tt_hot_1v80 | step_recovery | 0.01239 us | at most 2 us | +1.988 us | +99.4 | met |
+| tt_hot_1v80 | standby_typical | 164 nA | at most 300 nA | +136 nA | +45.3 | met |
+| tt_hot_1v80 | standby_fast_hot | 164 nA | at most 40000 nA | +39836 nA | +99.6 | met |
+| tt_hot_1v80 | hbm_pos_stretch | 2.035 V | at most 4 V | +1.965 V | +49.1 | met (stretch) |
 | tt_hot_1v80 | standby_driver_headroom | 263.2 mV | at least 150 mV | +113.2 mV | +75.5 | met |
 
 ## Smallest margin of each row
 
 | row | limit | figure | crossing | margin | margin (%) |
 |---|---|---|---|---|---|
-| clamp_typical | at most 4.5 V | 2.284 V | ss_cold_res_high_1v62 | +2.216 V | +49.2 |
-| hbm_pos_peak | at most 4.5 V | 2.284 V | ss_cold_res_high_1v62 | +2.216 V | +49.2 |
-| hbm_neg_peak | at most 3 V | 1.062 V | ss_cold_res_high_1v62 | +1.938 V | +64.6 |
-| ramp_on_time | at least 500 ns | 952 ns | ss_cold_res_high_1v62 | +452 ns | +90.4 |
-| ramp_release | at most 5 us | 3.895 us | ss_hot_res_high_1v98 | +1.105 us | +22.1 |
-| step_gate_lift | at most 300 mV | 88 mV | ff_hot_res_high_1v62 | +212 mV | +70.7 |
-| step_recovery | at most 2 us | 0.04056 us | ff_hot_res_low_1v98 | +1.959 us | +98.0 |
-| standby_typical | at most 300 nA | 199 nA | ff_hot_res_low_1v98 | +101 nA | +33.7 |
-| standby_fast_hot | at most 40000 nA | 199 nA | ff_hot_res_low_1v98 | +39801 nA | +99.5 |
-| hbm_pos_stretch | at most 4 V | 2.284 V | ss_cold_res_high_1v62 | +1.716 V | +42.9 |
+| clamp_typical | at most 4.5 V | 2.286 V | ss_cold_res_high_1v62 | +2.214 V | +49.2 |
+| hbm_pos_peak | at most 4.5 V | 2.286 V | ss_cold_res_high_1v62 | +2.214 V | +49.2 |
+| hbm_neg_peak | at most 3 V | 1.108 V | ss_cold_res_high_1v62 | +1.892 V | +63.1 |
+| ramp_on_time | at least 500 ns | 950.7 ns | ss_cold_res_high_1v62 | +450.7 ns | +90.1 |
+| ramp_release | at most 5 us | 3.894 us | ss_hot_res_high_1v98 | +1.106 us | +22.1 |
+| step_gate_lift | at most 300 mV | 88.76 mV | ff_hot_res_high_1v62 | +211.2 mV | +70.4 |
+| step_recovery | at most 2 us | 0.0438 us | ff_hot_res_low_1v98 | +1.956 us | +97.8 |
+| standby_typical | at most 300 nA | 199.1 nA | ff_hot_res_low_1v98 | +100.9 nA | +33.6 |
+| standby_fast_hot | at most 40000 nA | 199.1 nA | ff_hot_res_low_1v98 | +39801 nA | +99.5 |
+| hbm_pos_stretch | at most 4 V | 2.286 V | ss_cold_res_high_1v62 | +1.714 V | +42.8 |
 | standby_driver_headroom | at least 150 mV | 252.2 mV | ss_hot_res_high_1v62 | +102.2 mV | +68.2 |
