@@ -23,62 +23,62 @@ Over the locked corners, a power-up ramp must take at least 6.626 us, which ff_h
 
 | ramp time (us) | peak clamp current (uA) | within 100 uA | source |
 |---|---|---|---|
-| 0.5 | 54798 | no | extracted core |
-| 1 | 53067 | no | extracted core |
-| 2 | 31620 | no | extracted core |
-| 3.162 | 4392.4 | no | extracted core |
-| 3.348 | 860.13 | no | extracted core |
-| 3.446 | 167.27 | no | extracted core |
-| 3.546 | 35.765 | yes | extracted core |
-| 3.976 | 6.8111 | yes | extracted core |
-| 5 | 3.2862 | yes | extracted core |
-| 10 | 1.6561 | yes | extracted core |
-| 20 | 0.8645 | yes | extracted core |
+| 0.5 | 54668 | no | extracted core |
+| 1 | 52949 | no | extracted core |
+| 2 | 31563 | no | extracted core |
+| 3.162 | 4379.7 | no | extracted core |
+| 3.348 | 857.99 | no | extracted core |
+| 3.446 | 168.24 | no | extracted core |
+| 3.546 | 36.489 | yes | extracted core |
+| 3.976 | 7.1608 | yes | extracted core |
+| 5 | 3.5577 | yes | extracted core |
+| 10 | 1.8107 | yes | extracted core |
+| 20 | 0.94147 | yes | extracted core |
 
 ## ss_cold
 
 | ramp time (us) | peak clamp current (uA) | within 100 uA | source |
 |---|---|---|---|
-| 0.5 | 21276 | no | extracted core |
-| 1 | 15086 | no | extracted core |
-| 1.414 | 256.4 | no | extracted core |
-| 1.445 | 59.577 | yes | extracted core |
-| 1.477 | 28.031 | yes | extracted core |
-| 1.542 | 22.428 | yes | extracted core |
-| 1.682 | 15.277 | yes | extracted core |
-| 2 | 8.5453 | yes | extracted core |
-| 5 | 3.054 | yes | extracted core |
-| 10 | 1.5849 | yes | extracted core |
-| 20 | 0.82523 | yes | extracted core |
+| 0.5 | 21242 | no | extracted core |
+| 1 | 15002 | no | extracted core |
+| 1.414 | 232.57 | no | extracted core |
+| 1.445 | 55.022 | yes | extracted core |
+| 1.477 | 28.636 | yes | extracted core |
+| 1.542 | 23.122 | yes | extracted core |
+| 1.682 | 15.974 | yes | extracted core |
+| 2 | 9.1719 | yes | extracted core |
+| 5 | 3.3449 | yes | extracted core |
+| 10 | 1.7297 | yes | extracted core |
+| 20 | 0.89747 | yes | extracted core |
 
 ## ss_hot
 
 | ramp time (us) | peak clamp current (uA) | within 100 uA | source |
 |---|---|---|---|
-| 0.5 | 46687 | no | extracted core |
-| 1 | 44886 | no | extracted core |
-| 2 | 25296 | no | extracted core |
-| 3.162 | 959.3 | no | extracted core |
-| 3.348 | 111.43 | no | extracted core |
-| 3.446 | 44.46 | yes | extracted core |
-| 3.546 | 22.472 | yes | extracted core |
-| 3.976 | 7.0099 | yes | extracted core |
-| 5 | 3.3445 | yes | extracted core |
-| 10 | 1.6376 | yes | extracted core |
-| 20 | 0.85799 | yes | extracted core |
+| 0.5 | 46584 | no | extracted core |
+| 1 | 44792 | no | extracted core |
+| 2 | 25252 | no | extracted core |
+| 3.162 | 959.68 | no | extracted core |
+| 3.348 | 112.5 | no | extracted core |
+| 3.446 | 45.284 | yes | extracted core |
+| 3.546 | 23.04 | yes | extracted core |
+| 3.976 | 7.3542 | yes | extracted core |
+| 5 | 3.6044 | yes | extracted core |
+| 10 | 1.788 | yes | extracted core |
+| 20 | 0.93255 | yes | extracted core |
 
 ## ff_hot
 
 | ramp time (us) | peak clamp current (uA) | within 100 uA | source |
 |---|---|---|---|
-| 0.5 | 87748 | no | extracted core |
-| 1 | 86968 | no | extracted core |
-| 2 | 77146 | no | extracted core |
-| 5 | 16476 | no | extracted core |
-| 5.946 | 2709.5 | no | extracted core |
-| 6.484 | 114.61 | no | extracted core |
-| 6.626 | 46.23 | yes | extracted core |
-| 6.771 | 21.719 | yes | extracted core |
-| 7.071 | 8.0299 | yes | extracted core |
-| 10 | 1.7975 | yes | extracted core |
-| 20 | 0.88979 | yes | extracted core |
+| 0.5 | 87430 | no | extracted core |
+| 1 | 86667 | no | extracted core |
+| 2 | 77023 | no | extracted core |
+| 5 | 16500 | no | extracted core |
+| 5.946 | 2749.7 | no | extracted core |
+| 6.484 | 119.62 | no | extracted core |
+| 6.626 | 48.269 | yes | extracted core |
+| 6.771 | 22.656 | yes | extracted core |
+| 7.071 | 8.3831 | yes | extracted core |
+| 10 | 1.9438 | yes | extracted core |
+| 20 | 0.96917 | yes | extracted core |
