@@ -16,17 +16,17 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - serious
      - 10 ns ramp at ss, -40 C, 1.62 V. An hvt driver at L 0.5 um needs 1.15 to 1.2 V across it before it conducts, so with a 1 us timer the on-time falls to 0.15 to 0.47 us against the 500 ns limit.
      - M_P is a standard pfet_01v8 at L 0.25 um (threshold about 1.05 V), the timer is near 2 us, and C_T is over ten times M_P's gate capacitance.
-     - ramp_on_time at every locked corner in CI. At ss_cold the on-time is 689 ns (``make signoff``, 2026-12-23).
+     - ramp_on_time at every locked corner in CI. At ss_cold the on-time is 668 ns (``.ci/run``, 2026-12-24).
    * - R2
      - serious
      - D_P drawn as p+ in an n-well is a vertical pnp with its collector on VSS, so in silicon most of M_P's current goes to the substrate while the diode model shows none of it.
      - D_P is n+ in an isolated p-well (diode_pw2nd_05v5). Its parasitic npn has base and collector shorted (see R10).
-     - ``make parasitics``, outside CI, at ss, -40 C. With the kit's pnp in place of D_P the clamp never reaches 10 mA (on-time 0 ns). With the npn and the deep n-well on DRIVE the on-time is 516 ns against 543 ns for the diode on the schematic, 5 % shorter, and the extracted clamp has 669 ns (2026-12-24).
+     - ``make parasitics``, outside CI, at ss, -40 C. With the kit's pnp in place of D_P the clamp never reaches 10 mA (on-time 0 ns). With the npn and the deep n-well on DRIVE the on-time is 516 ns against 543 ns for the diode on the schematic, 5 % shorter, and the extracted clamp has 668 ns in CI (2026-12-24).
    * - R3
      - serious
      - The shortest on-time pairs slow transistors with low timer resistance. A corner of slow transistors with high resistance shows 0.74 of the true worst on-time, so CI would pass a design 23 % short.
      - The locked corners pair slow transistors with res low and fast ones with res high.
-     - ss_cold, ss_hot and ff_hot in CI, and ``make crossings`` outside CI at the ten crossings that they leave out (ss with res high at both temperatures and supplies, ff with res low, ff at 1.62 V, ff at -40 C and 1.98 V, tt at -40 C and 85 C), with the whole clamp extracted. Every row is met at every crossing. The shortest on-time there is 952 ns (ss, -40 C, res high), so ss_cold with res low (669 ns) stays the binding corner. Its table is ``doc/crossings.md`` (2026-12-24).
+     - ss_cold, ss_hot and ff_hot in CI, and ``make crossings`` outside CI at the ten crossings that they leave out (ss with res high at both temperatures and supplies, ff with res low, ff at 1.62 V, ff at -40 C and 1.98 V, tt at -40 C and 85 C), with the whole clamp extracted. Every row is met at every crossing. The shortest on-time there is 951 ns (ss, -40 C, res high), so ss_cold with res low (668 ns) stays the binding corner. Its table is ``doc/crossings.md`` (2026-12-24).
    * - R4
      - serious
      - A gate strap left open at one end cannot fail LVS, because every finger is strapped at both ends.
@@ -41,7 +41,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - moderate
      - An R_G of 250 kohm gives R_G C_G of 2.8 us, which with the longer timer of R1 pushes the release at ff_hot past 5 us.
      - R_G is about 50 kohm, and D_P is 500 um2 so that it carries the larger gate current.
-     - ramp_release at ff_hot (res high). The release is 4.10 us (``make signoff``, 2026-12-23).
+     - ramp_release at ff_hot (res high). The release is 4.15 us (``.ci/run``, 2026-12-24).
    * - R7
      - moderate
      - res_high_po is 325 ohm per square, so the planned R_G area was three times too small.

@@ -23,7 +23,7 @@ The clamp has two ports, VDD and VSS. Every cell shares the substrate with VSS.
 | papwell_detector | xschem schematic, Magic layout | VDD GATE VSS | R_T, D_C, M_P, D_P, R_G, R_B |
 | papwell_bigfet | xschem schematic, Magic layout | VDD GATE VSS | eight nfet_01v8 of 1000 um at L 0.15 um |
 | papwell_rdiode | xschem schematic, Magic layout | VDD VSS | eight diode_pw2nd_05v5 stripes |
-| papwell_clamp | hand-written SPICE | VDD VSS | the three cells and the GATE route |
+| papwell_clamp | hand-written SPICE | VDD VSS | the three cells, the counted strap resistance of the BigFET and the reverse diode, and the GATE route |
 
 | device | kit device | size |
 |---|---|---|
@@ -34,9 +34,9 @@ The clamp has two ports, VDD and VSS. Every cell shares the substrate with VSS.
 | R_G | res_xhigh_po_0p35 | 7 um, about 50 kohm |
 | R_B | res_xhigh_po_0p35 | eight segments of 200 um, each folded in four legs, about 12 Mohm |
 | BigFET | nfet_01v8 | 8 x 1000 um, 20 um fingers, L 0.15 um |
-| D_R | diode_pw2nd_05v5 | eight stripes of 2 x 60 um |
+| D_R | diode_pw2nd_05v5 | eight stripes of 2.65 x 58 um, 1230 um2 |
 
-The deep n-well's junction to the substrate is not in the netlist, because the kit has no layout device for it. The extraction carries its wiring capacitance on DRIVE. Dropping it from the schematic raised the -2 kV peak at ss_cold from 1.70 to 1.73 V and moved the ramp figures by under 0.1 % (schematic, `signoff sim` of ramp and hbm_neg with and without it on 2026-12-23, design review R12).
+The deep n-well's junction to the substrate (D_N) is not in the netlist, because the kit has no layout device for it. The extraction carries its wiring capacitance on DRIVE. `make side-runs` puts it back on the whole extracted clamp (`doc/side_runs.md`, 2026-12-24). Under -2 kV it conducts less than 0.1 mA and leaves the peak unchanged, but with VSS 2.7 V above VDD, the reverse diode's own allocation, it carries 74 mA at ss_cold and 100 mA at ff_hot from VSS into DRIVE and on through M_P's drain junction. DRIVE's cuts and metal are sized for that current.
 
 ## Layout
 
@@ -45,83 +45,117 @@ All three cells are drawn by the Magic scripts `layout/papwell_detector.tcl`, `l
 | block | size | area | limit |
 |---|---|---|---|
 | papwell_detector | 71.0 x 77.4 um | 5496 um2 | 6000 um2 |
-| papwell_bigfet | 51.5 x 182.6 um | 9413 um2 | 15000 um2 |
-| papwell_rdiode | 29.3 x 62.4 um | 1827 um2 | 2000 um2 |
+| papwell_bigfet | 29.8 x 182.3 um | 5441 um2 | 15000 um2 |
+| papwell_rdiode | 33.2 x 59.3 um | 1967 um2 | 2000 um2 |
 
-The BigFET stacks its eight instances in one column. Metal 1 and metal 2 straps take each instance's sources to the VSS trunk on the left and its drains to the VDD trunk on the right, and every finger's gate is contacted at both ends. A p+ guard ring on VSS surrounds the array. The straps come to 0.037 ohm per net from the trunk to the farthest finger (hand figure, since the extraction carries capacitance only), which holds only if the level above joins each trunk along its length. In the detector, D_C takes the north-west corner and R_B the east side. D_P sits in its deep n-well ring in the south-west corner, with M_P, R_G and R_T between it and R_B, so TIMER and GATE stay short. GATE leaves on metal 2 at the west edge and VDD at the east edge.
+The BigFET stacks eight rows of 50 fingers in one column. Each row is two generator instances of 26 and 24 fingers with a p+ tap column on VSS between them, so no finger is more than 7.7 um from a tap, and a p+ guard ring on VSS surrounds the array. Every source and drain stripe carries 55 stacked licon and mcon pairs and goes up through via1 to metal 2 bands, which are doubled on metal 3. VSS and VDD come out as two metal 4 straps along the whole column, VSS on the west (15.2 um wide) and VDD on the east (13.1 um), and GATE as a metal 3 pin at the south-west corner. Every finger's gate is contacted at both ends.
 
-The reverse diode is one generator array of eight 2 x 60 um stripes that share their p+ rings, inside a p+ ring on VSS. Twelve metal 2 bands take VSS and VDD in turn to a trunk on each side, 0.07 ohm on VSS and 0.055 ohm on VDD by hand.
+The reverse diode is eight generator stripes of 2.65 x 58 um with hand-drawn p+ columns between them, three licon rows on each inner column, inside a p+ ring on VSS. Metal 1, 2 and 3 run over every column and stripe, joined by via arrays along their length, up to two metal 4 straps across the whole cell, VDD over the north half and VSS over the south. Three layouts were weighed within the 2000 um2 (eight, six or four stripes). Fewer, wider stripes gain 70 to 120 mV in the model only because the kit's `rs_int` scales with area alone, while in silicon the current crowds to the stripe edges that face the p+, so the eight stripes keep the old edge length of 928 um.
+
+In the detector, D_C takes the north-west corner and R_B the east side. D_P sits in its deep n-well ring in the south-west corner, with M_P, R_G and R_T between it and R_B, so TIMER and GATE stay short. The deep n-well's ring carries metal 1 and lands through 152 via1 cuts on a DRIVE plate of metal 2 that reaches M_P's drains. GATE leaves on metal 2 at the west edge and VDD at the east edge.
 
 ![papwell_detector](doc/img/papwell_detector.png) ![papwell_bigfet](doc/img/papwell_bigfet.png) ![papwell_rdiode](doc/img/papwell_rdiode.png)
 
 Magic's netlist of a drawn kit diode does not simulate in ngspice (tool notes on drawn kit diodes). The detector and the reverse diode are therefore simulated from `build/sim/papwell_detector.spice` and `build/sim/papwell_rdiode.spice`, which `layout/diode_settings.py` makes in the build from Magic's netlists by giving each kit diode the schematic's zero perimeter and series resistance (`doc/failures.md`).
 
+### Current path
+
+The extraction carries capacitance only, so the resistance of the stress path is counted by hand, cut by cut at the kit's per-cut values and by squares, from each cell's metal 4 port straps to the contacts of its farthest finger or stripe. Each figure is written beside its straps in the layout script. The block benches (bigfet_sink, rdiode_forward) and `spice/papwell_clamp.spice`, which every clamp bench includes, carry it in series as kit metal 4 resistors, which follow the kit's resistor corners and temperature (about 0.6 times the typical figure at ss_cold and 1.5 times at ff_hot).
+
+| net | counted before | counted now | of which cuts | largest share |
+|---|---|---|---|---|
+| BigFET VDD | 0.42 ohm (0.037 stated) | 0.024 ohm | 0.019 ohm | licon to n+, 55 a stripe |
+| BigFET VSS | 0.42 ohm (0.037 stated) | 0.024 ohm | 0.019 ohm | licon to n+, 55 a stripe |
+| reverse diode VSS | 0.47 ohm (0.07 stated) | 0.191 ohm | 0.155 ohm | licon to p+, 3906 in all |
+| reverse diode VDD | 0.075 ohm (0.055 stated) | 0.058 ohm | 0.025 ohm | metal 4 strap, 0.021 ohm |
+
+The earlier figures took every trunk as fed along its length, which no drawn strap did, and left out the contacts. The BigFET's "before" figure is its old layout recounted the same way with the trunks fed from one end.
+
+Metal is held to a quarter of the adiabatic melting density of the 1.3 A pulse, and every cut to 10 mA. No li carries the stress current sideways, except the reverse diode's n+ plates, where the generator's licon and mcon arrays lie up to 0.18 um apart (counted as one li square a licon, 0.0013 ohm in all).
+
+| layer | rule at 1.3 A | BigFET, worst | reverse diode, worst |
+|---|---|---|---|
+| metal 1 | 50 mA/um | 5.8 mA/um | 10.5 mA/um |
+| metal 2 | 50 mA/um | 17 mA/um | 10.5 mA/um |
+| metal 3 | 120 mA/um | 17 mA/um | 28 mA/um |
+| metal 4 | 120 mA/um | 99 mA/um, fed from one end | 44 mA/um, fed from one end |
+| any cut | 10 mA | 0.23 mA (via3) | 0.56 mA (via3) |
+
+The metal 4 straps are where the rails must land. The BigFET's run north to south and the reverse diode's east to west, so a rail that crosses a cell must meet each strap of its own net alone.
+
 ## Results
 
-Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only). Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone on 2026-12-24 (`make test`: pytest, then `signoff run` on every configuration). The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
+Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone of 254711c with an empty HOME on 2026-12-24 (`make test`: pytest, then `signoff run` on every configuration), which took 633 s. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
 | clamp_typical, +2 kV peak at tt | at most 4.5 V | 2.11 V | tt | extracted layout, CI run |
 | hbm_pos_peak, +2 kV peak | at most 4.5 V | 2.28 V | ss_cold | extracted layout, CI run |
-| hbm_neg_peak, -2 kV peak | at most 3 V | 1.06 V | ss_cold | extracted layout, CI run |
-| ramp_on_time, 10 mA window on a 10 ns ramp | at least 500 ns | 669 ns | ss_cold | extracted layout, CI run |
+| hbm_neg_peak, -2 kV peak | at most 3 V | 1.09 V | ss_cold | extracted layout, CI run |
+| ramp_on_time, 10 mA window on a 10 ns ramp | at least 500 ns | 668 ns | ss_cold | extracted layout, CI run |
 | ramp_release, below 1 mA after the ramp | at most 5 us | 4.15 us | ff_hot | extracted layout, CI run |
-| powerup_current, 20 us power-up | at most 100 uA | 0.89 uA | ff_hot | extracted layout, CI run |
-| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88 mV | ff_hot | extracted layout, CI run |
+| powerup_current, 20 us power-up | at most 100 uA | 0.97 uA | ff_hot | extracted layout, CI run |
+| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88.7 mV | ff_hot | extracted layout, CI run |
 | step_recovery, within 1 uA of standby | at most 2 us | 0.012 us | ff_hot | extracted layout, CI run |
 | standby_typical | at most 300 nA | 120.5 nA | tt | extracted layout, CI run |
-| standby_mismatch, 30 fixed-seed samples | at most 300 nA | 120.9 nA | tt, sample 24 | extracted layout, CI run |
-| standby_fast_hot | at most 40 uA | 155.5 nA | ff_hot | extracted layout, CI run |
-| model_agreement, model against transistors under +2 kV | at most 10 % | 0.73 % | ff_hot | model and extracted layout, CI run |
+| standby_mismatch, 30 fixed-seed samples | at most 300 nA | 121.1 nA | tt, sample 15 | extracted layout, CI run |
+| standby_fast_hot | at most 40 uA | 155.6 nA | ff_hot | extracted layout, CI run |
+| model_agreement, model against transistors under +2 kV | at most 10 % | 0.49 % | ff_hot | model and extracted layout, CI run |
 | hbm_pos_stretch, +2 kV peak at tt (stretch) | at most 4.0 V | 2.11 V | tt | extracted layout, CI run |
 | standby_driver_headroom (project row), M_P's voltages below the rail | at least 150 mV | 263 mV | ff_hot | extracted layout, CI run |
-| model_on_time (project row), the model's 10 mA window with R_T's temperature coefficient | at least 500 ns | 828 ns | ss_cold | model, CI run |
+| model_on_time (project row), the model's 10 mA window without R_T's temperature coefficient | at least 500 ns | 684 ns | ss_cold | model, CI run |
+| model_neg_agreement (project row), model against transistors under -2 kV | at most 10 % | 0.89 % | ff_hot | model and extracted layout, CI run |
 
-The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml` and `signoff/papwell_rdiode.toml`), on their extracted layouts at tt, ss_cold and ff_hot.
+The step bench also prints the settle time to within 0.1 uA of the settled current, which has no row: 1.12 us at ss_cold to 1.25 us at ff_hot in the same run.
+
+The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml` and `signoff/papwell_rdiode.toml`), on their extracted layouts at tt, ss_cold and ff_hot. The BigFET's and the reverse diode's benches carry their counted strap resistance.
 
 | row | limit | worst | at |
 |---|---|---|---|
 | detector_area | at most 6000 um2 | 5496 um2 | |
 | detector_gate_drive, GATE 500 ns into the 10 ns ramp, BigFET as the load | at least 0.70 V | 0.712 V | ss_cold (its only corner) |
 | detector_gate_sink, BigFET current at the same instant | at least 10 mA | 18.6 mA | ss_cold |
-| bigfet_area | at most 15000 um2 | 9413 um2 | |
-| bigfet_sink_drain, drain voltage at 1 A with the gate at the supply | at most 1.0 V | 0.112 V | ff_hot |
-| rdiode_area | at most 2000 um2 | 1827 um2 | |
-| rdiode_forward_drop, the reverse diode alone at 1.3 A | at most 3.0 V | 2.28 V | ss_cold |
+| bigfet_area | at most 15000 um2 | 5441 um2 | |
+| bigfet_sink_drain, drain voltage at 1 A with the gate at the supply | at most 1.0 V | 0.186 V | ff_hot |
+| rdiode_area | at most 2000 um2 | 1967 um2 | |
+| rdiode_forward_drop, the reverse diode alone at 1.3 A | at most 2.7 V | 2.39 V | ff_hot |
 
-Every configuration gave SIGNOFF PASS in that run, and every planted fault was caught: D_P reversed left at most 120 ns of on-time, R_T at a tenth gave 87 ns of on-time at ss_cold and a model on-time of 104 to 421 ns, and the BigFET finger without drain contacts failed lvs. `signoff run --release` was then run on each configuration in the same clone on 2026-12-24.
+detector_gate_drive reads GATE at an instant when VDD is set by the 10 ohm source, so a stronger BigFET pulls GATE lower while it sinks more current. detector_gate_sink is the figure that carries the meaning. The reverse diode's worst corner is ff_hot because the kit's metal resistor there reads about 1.5 times its typical value.
 
-| configuration | signoff run | signoff run --release |
-|---|---|---|
-| papwell_bigfet | SIGNOFF PASS | SIGNOFF PASS |
-| papwell_detector | SIGNOFF PASS | SIGNOFF PASS |
-| papwell_rdiode | SIGNOFF PASS | SIGNOFF PASS |
-| papwell | SIGNOFF PASS | SIGNOFF PASS |
+Every configuration gave SIGNOFF PASS in that run, and every planted fault was caught. D_P reversed left at most 124 ns of on-time, R_T at a tenth gave 87 ns of on-time at ss_cold and a model on-time of 84 to 495 ns over the four corners, and the BigFET finger without drain contacts failed lvs. `signoff run --release` was not run on this change.
+
+| configuration | signoff run |
+|---|---|
+| papwell_bigfet | SIGNOFF PASS |
+| papwell_detector | SIGNOFF PASS |
+| papwell_rdiode | SIGNOFF PASS |
+| papwell | SIGNOFF PASS |
 
 ## Behavioural model
 
-`model/` holds the behavioural model: the device laws of the BigFET, M_P, D_P, D_R, R_T, R_G, the bleed, C_T(V), C_G(V) and C_GD, fitted at each corner to block simulations of the three extracted cells, and integrated as a network of VDD, TIMER and GATE. The command bench `model` fits it, runs its +2 kV pulse beside the transistor deck, and prints the error and the model's own figures. The model carries res_xhigh_po's temperature coefficient, which ngspice drops, and gives the datasheet's curves of clamp voltage against current, standby current, on-time and release against temperature, and gate lift against step amplitude (`make curves`).
+`model/` holds the behavioural model: the device laws of the BigFET (a channel symmetric in drain and source, with its drain junction), M_P, D_P, D_R, R_T, R_G, the bleed, C_T(V), C_G(V) and C_GD, and the counted strap resistances, fitted at each corner to block simulations of the three extracted cells and integrated as a network of VDD, TIMER and GATE. It refuses a state outside the ranges of its block sweeps. The command bench `model` fits it, runs its +2 kV and -2 kV pulses beside the transistor decks of both HBM rows on the same netlist, and prints the signed errors and the model's own figures, all without res_xhigh_po's temperature coefficient, which ngspice drops. With the coefficient the model gives the datasheet's estimates of clamp voltage against current, standby current, on-time and release against temperature, and gate lift against step amplitude (`make curves`).
 
-| corner | transistors, +2 kV peak | model | error |
-|---|---|---|---|
-| tt | 2.108 V | 2.093 V | 0.69 % |
-| ss_cold | 2.285 V | 2.272 V | 0.54 % |
-| ss_hot | 2.154 V | 2.146 V | 0.38 % |
-| ff_hot | 1.914 V | 1.900 V | 0.73 % |
+| corner | +2 kV, transistors | +2 kV, model | error | -2 kV, transistors | -2 kV, model | error |
+|---|---|---|---|---|---|---|
+| tt | 2.110 V | 2.111 V | +0.08 % | 1.033 V | 1.035 V | +0.17 % |
+| ss_cold | 2.285 V | 2.287 V | +0.10 % | 1.090 V | 1.086 V | -0.32 % |
+| ss_hot | 2.155 V | 2.153 V | -0.12 % | 0.969 V | 0.972 V | +0.29 % |
+| ff_hot | 1.922 V | 1.931 V | +0.49 % | 0.985 V | 0.994 V | +0.89 % |
 
-Standby current is almost all bleed through R_B (117 of the model's 118 nA at tt, from the model fitted to the CI run's block simulations). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
+The figures are from the CI run above. Under -2 kV the BigFET's drain junction and reverse channel carry most of the current (about 1.05 of 1.29 A at the peak at tt, in a transistor run made while the model was fitted), so the model's BigFET law is fitted to a reverse drain sweep as well as to a forward one out to 5 V.
 
-The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to the substrate that the schematic does not have, so the drawn timer is slower (D_C was shrunk from 1800 to 1440 um2 for it, `doc/failures.md`). The -2 kV peak falls because the kit's transistor model gives each of the 400 extracted fingers the body resistance that the schematic gives each of its eight instances. The schematic's 1.73 V is the figure to design against there. The table below compares the two at the outer corners, from the `make signoff` run of 2026-12-23 and from `signoff sim --schematic --samples 0` of every bench on that day, with the detector and the BigFET extracted and the reverse diode still a schematic. Drawing the reverse diode later moved the +2 kV peak at tt by 0.1 mV and left the -2 kV peak at ss_cold at 1.062 V.
+Standby current is almost all bleed through R_B (118.5 of the model's 120.0 nA at tt, from the model fitted to the block simulations of the CI run's tt corner, rerun on its files). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
+
+The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to the substrate that the schematic does not have, so the drawn timer is slower (D_C was shrunk from 1800 to 1440 um2 for it, `doc/failures.md`). `make side-runs` bounds that capacitor at the kit's lowest n-well corner: the on-time at ss_cold falls from 668 to 646 ns (`doc/side_runs.md`). The -2 kV peak falls because the kit's transistor model gives each of the 400 extracted fingers the body resistance that the schematic gives each of its eight instances, and the reverse diode's own row holds the diode alone to 2.7 V at 1.3 A for that reason. The table below compares the schematic and the extraction at the outer corners, both with the counted straps in the clamp's netlist: the schematic from `signoff sim --schematic --samples 0` of every clamp bench on 2026-12-24, and the extraction from the CI run.
 
 | figure | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
 |---|---|---|---|---|
-| +2 kV peak | 2.28 V | 2.28 V | 1.92 V | 1.91 V |
-| -2 kV peak | 1.73 V | 1.06 V | 1.50 V | 0.91 V |
-| on-time | 544 ns | 669 ns | 2944 ns | 3692 ns |
+| +2 kV peak | 2.29 V | 2.28 V | 1.92 V | 1.92 V |
+| -2 kV peak | 1.71 V | 1.09 V | 1.57 V | 0.99 V |
+| on-time | 544 ns | 668 ns | 2940 ns | 3690 ns |
 | release | 0.73 us | 0.89 us | 3.31 us | 4.15 us |
-| power-up peak | 0.63 uA | 0.81 uA | 0.65 uA | 0.87 uA |
-| gate lift | 84.4 mV | 84.7 mV | 88.2 mV | 88.0 mV |
+| power-up peak | 0.65 uA | 0.90 uA | 0.67 uA | 0.97 uA |
+| gate lift | 84.4 mV | 85.5 mV | 88.2 mV | 88.7 mV |
 | step recovery | 0.012 us | 0.012 us | 0.013 us | 0.012 us |
 | driver headroom | 550 mV | 550 mV | 263 mV | 263 mV |
 
@@ -133,11 +167,11 @@ The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to t
 
 The plots are made by `make plots` (`doc/plots.py` and `doc/layout_plots.py`) from one `signoff sim` run of each bench shown, on 2026-12-24 with the whole clamp extracted, and from the built GDS.
 
-The corners are closed by `make crossings`, which runs the ramp, standby, step and HBM benches once at each of the ten crossings of process, supply, temperature and passives that the locked corners leave out, with the whole clamp extracted. Every row is met at each of them (`doc/crossings.md`, generated by that run on 2026-12-24). The smallest margins there are the release at ss, 85 C, 1.98 V, res high (3.90 us against 5 us) and the driver headroom at ss and ff, 85 C, 1.62 V, res high (252 mV against 150 mV). The shortest on-time among them is 952 ns, so ss_cold stays the binding corner.
+The corners are closed by `make crossings`, which runs the ramp, standby, step and HBM benches once at each of the ten crossings of process, supply, temperature and passives that the locked corners leave out, with the whole clamp extracted. Every row is met at each of them (`doc/crossings.md`, generated by that run on 2026-12-24 with the redrawn current path). The smallest margins there are the release at ss, 85 C, 1.98 V, res high (3.89 us against 5 us) and the driver headroom at ss and ff, 85 C, 1.62 V, res high (252 mV against 150 mV). The shortest on-time among them is 951 ns, so ss_cold stays the binding corner.
 
 ## Open items
 
-`signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. It is empty: every row of the specification and every project row is met at every locked corner on the extracted layout.
+`signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. Every row of the specification and every project row is met at every locked corner on the extracted layout. The one entry is the I/O-pad diode pair, which the specification names as later work and which is not built yet.
 
 ## Use
 
@@ -163,6 +197,7 @@ make test        # unit tests, then make signoff
 | `make powerup-ramp` | the shortest power-up ramp within 100 uA at each locked corner, written to `doc/powerup_ramp.md` (outside CI) |
 | `make points` | the transistor points of the datasheet curves alone (outside CI) |
 | `make kitclamp` | the kit's own 1.8 V rail clamp on Papwell's benches, written to `doc/kit_clamp.md` (outside CI) |
+| `make side-runs` | the timer well at the kit's lowest n-well capacitance and D_N put back under -2 kV, written to `doc/side_runs.md` (outside CI) |
 
 ## Benches
 
@@ -174,11 +209,11 @@ Each bench of the clamp is a plain ngspice deck in `benches/`. It includes `spic
 | hbm_neg | the same at -2 kV | vpeak_v (VSS above VDD) |
 | ramp | 0 to the corner's supply in 10 ns through 10 ohm, 20 us | t_on_ns, t_release_us |
 | powerup | 0 to the supply in 20 us through 10 ohm, 200 pF rail, 60 us | ipeak_ua |
-| step | supply through 1 ohm with 200 pF, settled, then +300 mV in 1 ns at 60 us, 20 us after | gate_lift_mv, t_recover_us |
+| step | supply through 1 ohm with 200 pF, settled, then +300 mV in 1 ns at 60 us, 20 us after | gate_lift_mv, t_recover_us, t_settle_us (within 0.1 uA) |
 | standby | 20 us ramp to the supply, 200 us, average of the last 10 us | istandby_na, mp_headroom_mv |
 | detector_gate | the ramp bench's stimulus on the detector alone, with the BigFET's schematic on GATE | vgate_v, isink_a at 500 ns |
-| bigfet_sink | 0 to 1.5 kV in 10 ns through 1.5 kohm into the BigFET with a 200 pF rail, gate at the supply through 200 ohm | vdrain_v |
-| rdiode_forward | 1.3 A driven into VSS of the reverse diode alone, VDD held at 0 V | vforward_v |
-| model | command bench (`python3 -m model.bench`): block simulations of the three cells, the fit, the model's +2 kV pulse, and the hbm_pos deck on the same netlist | hbm_pos_error_pct, t_on_ns, t_release_us, gate_lift_mv, istandby_na, vclamp_1a_v |
+| bigfet_sink | 0 to 1.5 kV in 10 ns through 1.5 kohm into the BigFET and its counted straps with a 200 pF rail, gate at the supply through 200 ohm | vdrain_v |
+| rdiode_forward | 1.3 A driven into VSS of the reverse diode alone and its counted straps, VDD held at 0 V | vforward_v |
+| model | command bench (`python3 -m model.bench`): block simulations of the three cells and the straps, the fit, the model's pulses of both polarities, and the hbm_pos and hbm_neg decks on the same netlist | hbm_pos_error_pct, hbm_neg_error_pct and their signed forms, both peaks of model and transistors, t_on_ns, t_release_us, gate_lift_mv, istandby_na, vclamp_1a_v |
 
 The planted faults in `tests/faults/` must each be caught. D_P reversed and R_T at a tenth of its length, each drawn so in the detector's layout and schematic alike, must fail ramp_on_time, and R_T at a tenth must also fail the model's on-time row (model_on_time). One BigFET drain stripe without its contacts must fail lvs. The design review is in `doc/design_review.rst`, and the failures met during design, including the workarounds for the kit's diode models in ngspice, are in `doc/failures.md`.

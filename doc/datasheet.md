@@ -26,59 +26,60 @@ The specification's power-up row ramps the supply in 20 us. Faster ramps start t
 
 ## Operation
 
-In standby, TIMER sits at VDD through R_T, so the trigger driver M_P has no gate drive. The bleed R_B from VDD to DRIVE keeps the series diode D_P a few hundred millivolts forward, so M_P never sees the full rail, and R_G holds GATE within a few millivolts of VSS (6.1 mV at tt in the standby bench of the CI run, extracted layout). The standby current is almost all the bleed (117 of 118 nA at tt in the model of the same run).
+In standby, TIMER sits at VDD through R_T, so the trigger driver M_P has no gate drive. The bleed R_B from VDD to DRIVE keeps the series diode D_P a few hundred millivolts forward, so M_P never sees the full rail, and R_G holds GATE within a few millivolts of VSS (6.1 mV at tt in the model fitted to the CI run's tt blocks). The standby current is almost all the bleed (118.5 of 120.0 nA at tt in the model fitted to the CI run's tt blocks).
 
-When VDD rises faster than the timer (R_T with D_C, about 2 us at tt in the model's fit of the CI run) can follow, TIMER lags VDD by more than M_P's threshold. M_P then charges GATE through D_P and the BigFET sinks the stress current. Under a +2 kV pulse the gate first follows VDD through the BigFET's gate-drain capacitance, and the rail peaks during that turn-on, 2 to 3 ns into the pulse (extracted layout and model, `make plots` of 2026-12-24, plot under Behavioural model). The BigFET stays on until TIMER has recovered to within M_P's threshold of VDD and R_G has discharged GATE. Under negative stress the reverse diode D_R and the BigFET's drain junction conduct.
+When VDD rises faster than the timer (R_T with D_C, about 2 us at tt in the model's fit of the CI run) can follow, TIMER lags VDD by more than M_P's threshold. M_P then charges GATE through D_P and the BigFET sinks the stress current. Under a +2 kV pulse the gate first follows VDD through the BigFET's gate-drain capacitance, and the rail peaks during that turn-on, 2 to 3 ns into the pulse (extracted layout and model, `make plots` of 2026-12-24, plot under Behavioural model). The BigFET stays on until TIMER has recovered to within M_P's threshold of VDD and R_G has discharged GATE. Under negative stress the reverse diode D_R and the BigFET's drain junction and reverse channel conduct, the BigFET carrying about 1.05 of the 1.29 A at the -2 kV peak at tt (a transistor run made while the model was fitted).
 
 ## Electrical characteristics
 
-Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts (capacitance only). The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone on 2026-12-24, where every configuration gave SIGNOFF PASS.
+Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone of 254711c on 2026-12-24, where every configuration gave SIGNOFF PASS.
 
 | figure | condition | limit | value | at | source |
 |---|---|---|---|---|---|
 | peak VDD to VSS, +2 kV HBM | typical | at most 4.5 V (stretch 4.0 V) | 2.11 V | tt | extracted layout |
 | peak VDD to VSS, +2 kV HBM | every corner | at most 4.5 V | 2.28 V | ss_cold | extracted layout |
-| peak VSS to VDD, -2 kV HBM | every corner | at most 3 V | 1.06 V | ss_cold | extracted layout |
-| on-time at 10 mA or more | VDD ramped from 0 in 10 ns through 10 ohm | at least 500 ns | 669 ns | ss_cold | extracted layout |
+| peak VSS to VDD, -2 kV HBM | every corner | at most 3 V | 1.09 V | ss_cold | extracted layout |
+| on-time at 10 mA or more | VDD ramped from 0 in 10 ns through 10 ohm | at least 500 ns | 668 ns | ss_cold | extracted layout |
 | release below 1 mA, from the ramp's start | the same ramp | at most 5 us | 4.15 us | ff_hot | extracted layout |
-| peak clamp current in power-up | 20 us ramp through 10 ohm, 200 pF rail | at most 100 uA | 0.89 uA | ff_hot | extracted layout |
-| BigFET gate lift | 300 mV rail step in 1 ns | at most 300 mV | 88.0 mV | ff_hot | extracted layout |
+| peak clamp current in power-up | 20 us ramp through 10 ohm, 200 pF rail | at most 100 uA | 0.97 uA | ff_hot | extracted layout |
+| BigFET gate lift | 300 mV rail step in 1 ns | at most 300 mV | 88.7 mV | ff_hot | extracted layout |
 | recovery to within 1 uA of standby | the same step | at most 2 us | 0.012 us | ff_hot | extracted layout |
+| settle to within 0.1 uA of standby | the same step | none | 1.25 us | ff_hot | extracted layout |
 | standby current | 1.8 V, 27 C | at most 300 nA | 120.5 nA | tt | extracted layout |
-| standby current, 30 fixed-seed mismatch samples | 1.8 V, 27 C | at most 300 nA | 120.9 nA | tt, sample 24 | extracted layout |
-| standby current | ff, 1.98 V, 85 C | at most 40 uA | 155.5 nA | ff_hot | extracted layout |
-| standby current | ss, 1.62 V, -40 C and 85 C | none | 107.4 nA and 165.8 nA | ss_cold, ss_hot | extracted layout |
-| model against transistors, +2 kV peak | every corner | at most 10 % | 0.73 % | ff_hot | model and extracted layout |
+| standby current, 30 fixed-seed mismatch samples | 1.8 V, 27 C | at most 300 nA | 121.1 nA | tt, sample 15 | extracted layout |
+| standby current | ff, 1.98 V, 85 C | at most 40 uA | 155.6 nA | ff_hot | extracted layout |
+| model against transistors, +2 kV peak | every corner | at most 10 % | 0.49 % | ff_hot | model and extracted layout |
+| model against transistors, -2 kV peak | every corner | at most 10 % | 0.89 % | ff_hot | model and extracted layout |
 | M_P's headroom below the rail in standby | every corner | at least 150 mV | 263 mV | ff_hot | extracted layout |
-| model on-time, with R_T's temperature coefficient | every corner | at least 500 ns | 828 ns | ss_cold | model |
+| model on-time, without R_T's temperature coefficient | every corner | at least 500 ns | 684 ns | ss_cold | model |
 | GATE 500 ns into the 10 ns ramp, BigFET as load | detector alone | at least 0.70 V | 0.712 V | ss_cold | extracted detector |
 | BigFET current at that instant | detector alone | at least 10 mA | 18.6 mA | ss_cold | extracted detector |
-| BigFET drain at 1 A, gate at the supply | BigFET alone | at most 1.0 V | 0.112 V | ff_hot | extracted BigFET |
-| reverse diode drop at 1.3 A | reverse diode alone | at most 3.0 V | 2.28 V | ss_cold | extracted reverse diode |
-| clamp voltage at 1 A, TLP | 100 ns pulse, 70 to 90 % window | none | 1.61 V (1.79 V at ss_cold) | tt | model |
-| shortest power-up ramp within 100 uA | 0 V to VDD through 10 ohm | none | 6.63 us | ff_hot | extracted layout, `make powerup-ramp` |
+| BigFET drain at 1 A, gate at the supply | BigFET alone, with its straps | at most 1.0 V | 0.186 V | ff_hot | extracted BigFET |
+| reverse diode drop at 1.3 A | reverse diode alone, with its straps | at most 2.7 V | 2.39 V | ff_hot | extracted reverse diode |
+| clamp voltage at 1 A, TLP | 100 ns pulse, 70 to 90 % window | none | 1.65 V (1.80 V at ss_cold) | tt | model |
+| shortest power-up ramp within 100 uA | 0 V to VDD through 10 ohm | none | 6.63 us | ff_hot | extracted layout, `make powerup-ramp` of 2026-12-24 |
 
-The 30 mismatch samples spread from 120.1 to 120.9 nA. The rows on the detector, the BigFET and the reverse diode alone come from their own configurations, run at tt, ss_cold and ff_hot in the same CI run. The BigFET's and the reverse diode's rows leave out metal resistance (see below).
+The 30 mismatch samples spread from 120.1 to 121.1 nA. The settle time to 0.1 uA runs from 1.12 us at ss_cold to 1.25 us at ff_hot, while the current first enters the 1 uA band of step_recovery after about 12 ns. The rows on the detector, the BigFET and the reverse diode alone come from their own configurations, run at tt, ss_cold and ff_hot in the same CI run. The reverse diode's 2.7 V is its share of the 3 V limit with no help from the BigFET's drain junction. GATE 500 ns into the ramp is VDD less M_P's and D_P's drops, and VDD is set there by the 10 ohm source, so the BigFET current at that instant is the figure that carries the meaning.
 
 ## Typical curves
 
-The curves below are made by `make curves` on a single day: the model is fitted at each temperature to the block simulations of the extracted cells at process tt and 1.8 V, and the points are transistor runs of the whole extracted clamp in the same run (`doc/curves.md` holds the numbers). The model carries res_xhigh_po's temperature coefficient, which ngspice drops, so its solid curves are the ones to expect in silicon. Its dashed curves leave the coefficient out, as the transistors do, and show the agreement.
+The curves below are made by `make curves` on 2026-12-24: the model is fitted at each temperature to the block simulations of the extracted cells at process tt and 1.8 V, and the points are transistor runs of the whole extracted clamp in the same run (`doc/curves.md` holds the numbers). The model's solid curves carry res_xhigh_po's temperature coefficient, which ngspice drops. They are the model's estimate of silicon, and no simulation checks them. Its dashed curves leave the coefficient out, as the transistors do, and show the agreement. Without the coefficient the model's on-time runs 1.7 to 2.5 % longer than the transistors' in that run.
 
 ![clamp voltage against discharge current](img/clamp_voltage.png)
 
-The clamp voltage is read as a TLP system reads it: the mean VDD-to-VSS voltage from 70 to 90 % of a 100 ns rectangular current pulse into the unpowered rail with its 200 pF. At 1 A the clamp holds 1.61 V, and the differential resistance above 0.5 A is about 0.26 ohm. The turn-on overshoot of a real pulse (2.11 V under +2 kV at tt) comes on top, in the first few nanoseconds.
+The clamp voltage is read as a TLP system reads it: the mean VDD-to-VSS voltage from 70 to 90 % of a 100 ns rectangular current pulse into the unpowered rail with its 200 pF. At 1 A the clamp holds 1.65 V in the model and 1.63 V on the transistors, with the counted strap resistance, and the differential resistance above 0.5 A is about 0.3 ohm. The turn-on overshoot of a real pulse (2.11 V under +2 kV at tt) comes on top, in the first few nanoseconds.
 
 ![standby current against temperature](img/standby_temperature.png)
 
-Standby current at 1.8 V rises from about 91 nA at -40 C to 177 nA at 85 C in the model with the resistor coefficient. Most of it is the bleed through R_B, whose resistance falls by 14 % from 25 to 85 C. The transistor points lack that coefficient and rise only through the devices (107 to 164 nA).
+Standby current at 1.8 V rises from about 92 nA at -40 C to 180 nA at 85 C in the model's estimate with the resistor coefficient. Most of it is the bleed through R_B, whose resistance falls by 14 % from 25 to 85 C. The transistor points lack that coefficient and rise only through the devices (107 to 164 nA).
 
 ![on-time and release against temperature](img/timing_temperature.png)
 
-On the 10 ns ramp at tt, the on-time grows with temperature because the driver threshold falls, and the coefficient of R_T works against it. In the model with the coefficient the on-time runs from 1.47 us at -40 C to 2.23 us at 85 C, and the release from 1.75 to 2.57 us. The transistors, with R_T fixed, give 1.18 to 2.58 us of on-time and 1.43 to 2.98 us of release, so ngspice's on-time is the shorter one when cold and its release the longer one when hot. Both lie on the pessimistic side of their limits.
+On the 10 ns ramp at tt, the on-time grows with temperature because the driver threshold falls, and the coefficient of R_T works against it. In the model's estimate with the coefficient the on-time runs from 1.45 us at -40 C to 2.21 us at 85 C, and the release from 1.73 to 2.55 us. The transistors, with R_T fixed, give 1.18 to 2.58 us of on-time and 1.43 to 2.98 us of release. If the PDK's coefficient holds in silicon, ngspice's on-time is the shorter one when cold and its release the longer one when hot, so the transistor figures lie on the pessimistic side of both limits. That conclusion rests on the PDK's coefficient alone.
 
 ![gate lift against step amplitude](img/gate_lift.png)
 
-A fast rail step lifts GATE through the BigFET's gate-drain capacitance by 29 % of the step up to 0.75 V of step. At 1 V in 1 ns, M_P starts to conduct and the clamp sinks about 66 mA for a moment (transistor point of the same `make curves` run, extracted layout), which is the intended response to a step of that size.
+A fast rail step lifts GATE through the BigFET's gate-drain capacitance by 29 % of the step up to 0.75 V of step. At 1 V in 1 ns, M_P starts to conduct and the clamp sinks about 65 mA for a moment (transistor point of the same `make curves` run, extracted layout), which is the intended response to a step of that size.
 
 ## Power-up
 
@@ -86,43 +87,44 @@ A supply that ramps faster than the timer can follow turns the clamp on, as a fa
 
 | corner | shortest passing ramp | longest failing ramp | peak at the shortest passing ramp |
 |---|---|---|---|
-| tt (1.8 V, 27 C) | 3.55 us | 3.45 us | 35.8 uA |
-| ss_cold (1.62 V, -40 C, res low) | 1.45 us | 1.41 us | 59.6 uA |
-| ss_hot (1.62 V, 85 C, res low) | 3.45 us | 3.35 us | 44.5 uA |
-| ff_hot (1.98 V, 85 C, res high) | 6.63 us | 6.48 us | 46.2 uA |
+| tt (1.8 V, 27 C) | 3.55 us | 3.45 us | 36.5 uA |
+| ss_cold (1.62 V, -40 C, res low) | 1.45 us | 1.41 us | 55.0 uA |
+| ss_hot (1.62 V, 85 C, res low) | 3.45 us | 3.35 us | 45.3 uA |
+| ff_hot (1.98 V, 85 C, res high) | 6.63 us | 6.48 us | 48.3 uA |
 
-A supply must therefore ramp in 6.7 us or more to stay within 100 uA at every locked corner. The current rises steeply below that: at tt a 3.2 us ramp draws 4.4 mA and a 2 us ramp 32 mA. At the specification's 20 us the peak is 0.83 to 0.89 uA. Slower supplies, and those that cannot source the clamp's on-current for a few microseconds, are unaffected except for that transient current.
+A supply must therefore ramp in 6.7 us or more to stay within 100 uA at every locked corner. The current rises steeply below that: at tt a 3.2 us ramp draws 4.4 mA and a 2 us ramp 32 mA. At the specification's 20 us the peak is 0.90 to 0.97 uA in the CI run. Slower supplies, and those that cannot source the clamp's on-current for a few microseconds, are unaffected except for that transient current.
 
 ## Behavioural model
 
-The behavioural model in `model/` writes the clamp as its device laws and integrates them. Its parameters are fitted at each corner to simulations of the three cells, each on its own with its inner nets held by sources, made through the corner's PDK models and the sign-off netlists of the extracted cells. No device parameter is typed in. The only numbers taken from elsewhere are res_xhigh_po's temperature coefficient, which ngspice drops, with the sheet resistance of each resistor corner that it depends on (both from the PDK's model files), and the GATE route's capacitance, read from papwell_clamp's netlist.
+The behavioural model in `model/` writes the clamp as its device laws and integrates them. Its parameters are fitted at each corner to simulations of the three cells, each on its own with its inner nets held by sources, made through the corner's PDK models and the sign-off netlists of the extracted cells. No device parameter is typed in. The strap resistances are read from papwell_clamp's netlist and simulated at the corner, and the GATE route's capacitance is read from the same netlist. The only numbers taken from elsewhere are res_xhigh_po's temperature coefficient, which ngspice drops, with the sheet resistance of each resistor corner that it depends on (both from the PDK's model files).
 
 | element | law | fitted to |
 |---|---|---|
-| BigFET | drain current with a smooth subthreshold tail (EKV interpolation), mobility and saturation terms, drain-induced threshold lowering, and a drain-to-source leakage conductance | DC sweep of papwell_bigfet, gate 0 to 3.3 V, drain 0.1 to 3.3 V |
-| M_P and the bleed R_B | the same law for the pMOS, with the bleed as a conductance beside it | DC sweep of papwell_detector with VDD at 3.3 V and TIMER and DRIVE held |
-| R_T, R_G | linear, times the res_xhigh_po temperature factor | the same sweep (R_T), and GATE swept with DRIVE at 0 V (R_G) |
-| D_P, D_R | junction with series resistance | forward sweeps of the detector and of papwell_rdiode |
-| C_T(V) | junction capacitance of D_C plus a fixed part (its n-well and wiring) | AC at TIMER, biased 0 to 2.2 V |
-| C_G(V), C_GD | BigFET gate capacitance stepping at threshold, and the gate-drain capacitance with DRIVE's coupling to VDD | AC on papwell_bigfet and on the detector with DRIVE and GATE driven together |
+| BigFET | drain current with a smooth subthreshold tail (EKV interpolation), symmetric in drain and source, with mobility and saturation terms, drain-induced threshold lowering, body and avalanche terms, and the drain junction | DC sweeps of papwell_bigfet, gate 0 to 3.3 V, drain forward out to 5 V and reversed |
+| M_P and the bleed R_B | the same law for the pMOS, with the bleed as a conductance beside it | DC sweep of papwell_detector with TIMER and DRIVE held |
+| R_T, R_G | linear, with the res_xhigh_po temperature factor in the curves only | the same sweep (R_T), and GATE swept with DRIVE at 0 V (R_G) |
+| D_P, D_R | junction with series resistance | forward sweeps of the detector and of papwell_rdiode, D_R out to the 1.3 A it carries |
+| C_T(V) | junction capacitance of D_C plus a fixed part (its n-well and wiring) | AC at TIMER |
+| C_G, C_GD | BigFET gate and gate-drain capacitance over gate and drain bias, with DRIVE's coupling to VDD | AC on papwell_bigfet and on the detector with DRIVE and GATE driven together |
+| straps | series resistance in the BigFET's drain and source and in D_R | the PDK metal resistors of papwell_clamp, at the corner |
 | rail | capacitance of the three cells from VDD to VSS | AC on each cell |
 
-DRIVE is solved at each instant rather than integrated. It rides on GATE through D_P, so its capacitance is lumped onto GATE. Lumping it that way brought the model's gate lift at tt from 78 to 86.5 mV, the transistors' figure (side runs of the model and of the extracted clamp while the model was built on 2026-12-24, `doc/failures.md`). The same network, with the bench's own source and rail, gives the +2 kV pulse, the 10 ns ramp, the 300 mV step, the standby operating point and the TLP pulse.
+DRIVE is solved at each instant rather than integrated. It rides on GATE through D_P, so its capacitance is lumped onto GATE. The same network, with the bench's own source and rail, gives both HBM pulses, the 10 ns ramp, the 300 mV step, the standby operating point and the TLP pulse. The model refuses any state outside the ranges of its block sweeps, and a figure whose record leaves them is not printed.
 
-The command bench `model` in `signoff/papwell.toml` runs the block simulations, fits, runs the model's +2 kV pulse and the transistor deck of the hbm_pos row on the same netlist, and prints the model's error. The agreement is judged on the model without the resistor coefficient, as the transistors have none. Its own figures carry the coefficient.
+The command bench `model` in `signoff/papwell.toml` runs the block simulations, fits, runs the model's pulses of both polarities and the transistor decks of the two HBM rows on the same netlist, and prints the signed errors. Every figure it prints leaves the resistor coefficient out, as the transistors do.
 
-| corner | transistors, +2 kV peak | model, +2 kV peak | error | model on-time | model release | model gate lift | model standby | model clamp voltage at 1 A |
-|---|---|---|---|---|---|---|---|---|
-| tt | 2.108 V | 2.093 V | 0.69 % | 1880 ns | 2.19 us | 86.5 mV | 118.0 nA | 1.61 V |
-| ss_cold | 2.285 V | 2.272 V | 0.54 % | 828 ns | 1.08 us | 85.2 mV | 92.8 nA | 1.79 V |
-| ss_hot | 2.154 V | 2.146 V | 0.38 % | 1456 ns | 1.75 us | 84.5 mV | 178.9 nA | 1.58 V |
-| ff_hot | 1.914 V | 1.900 V | 0.73 % | 3168 ns | 3.54 us | 87.7 mV | 172.6 nA | 1.44 V |
+| corner | +2 kV, transistors | +2 kV, model | error | -2 kV, transistors | -2 kV, model | error | model on-time | model release | model gate lift | model standby | model clamp voltage at 1 A |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.110 V | 2.111 V | +0.08 % | 1.033 V | 1.035 V | +0.17 % | 1869 ns | 2.18 us | 85.4 mV | 120.0 nA | 1.65 V |
+| ss_cold | 2.285 V | 2.287 V | +0.10 % | 1.090 V | 1.086 V | -0.32 % | 684 ns | 0.90 us | 83.9 mV | 107.6 nA | 1.80 V |
+| ss_hot | 2.155 V | 2.153 V | -0.12 % | 0.969 V | 0.972 V | +0.29 % | 1699 ns | 2.03 us | 83.6 mV | 165.2 nA | 1.60 V |
+| ff_hot | 1.922 V | 1.931 V | +0.49 % | 0.985 V | 0.994 V | +0.89 % | 3760 ns | 4.20 us | 86.6 mV | 150.0 nA | 1.49 V |
 
-The figures are from the same CI run. The model's on-time, release and standby carry the resistor coefficient, so they differ from the transistors' at the hot and cold corners by design. Without it the model's on-time was within 4 % of the transistors' at every corner while the model was built (for example 695 against 669 ns at ss_cold). The bench takes about 45 s a corner, most of it the transistor +2 kV run.
+The figures are from the same CI run. The model's on-time runs 1.9 to 2.4 % longer than the transistors' at every corner. The bench takes about two minutes a corner, most of it the block simulations and the two transistor HBM runs.
 
 ![+2 kV pulse at tt, model against the extracted clamp](img/model_hbm_pos_tt.png)
 
-The project row model_on_time holds the model's on-time, with the resistor coefficient, to the specification's 500 ns at every corner. The planted fault that draws R_T at a tenth of its length must fail it, and does, with 104 to 421 ns over the four corners (the CI run of 2026-12-24).
+The project row model_on_time holds the model's on-time to the specification's 500 ns at every corner. The planted fault that draws R_T at a tenth of its length must fail it, and does, with 84 to 495 ns over the four corners (the same CI run).
 
 ## Beside the kit's rail clamp
 
@@ -131,12 +133,12 @@ The PDK's own 1.8 V rail clamp, `sky130_fd_io__top_lvclamp`, is an RC-triggered 
 | figure | Papwell, tt | kit clamp, tt | Papwell, worst corner | kit clamp, worst corner | limit |
 |---|---|---|---|---|---|
 | +2 kV peak | 2.11 V | 2.81 V | 2.29 V (ss_cold) | 3.10 V (ss_hot) | 4.5 V |
-| -2 kV peak | 0.98 V | 1.16 V | 1.06 V (ss_cold) | 1.34 V (ss_hot) | 3 V |
-| on-time of the 10 ns ramp | 1827 ns | 1183 ns | 669 ns (ss_cold) | 770 ns (ss_cold) | 500 ns min |
+| -2 kV peak | 1.03 V | 1.16 V | 1.09 V (ss_cold) | 1.34 V (ss_hot) | 3 V |
+| on-time of the 10 ns ramp | 1827 ns | 1183 ns | 668 ns (ss_cold) | 770 ns (ss_cold) | 500 ns min |
 | release | 2.15 us | 1.29 us | 4.15 us (ff_hot) | 2.36 us (ff_hot) | 5 us |
-| gate lift, 300 mV step | 86 mV | 7.6 mV | 88 mV (ff_hot) | 10.6 mV (ss_hot) | 300 mV |
-| recovery after the step | 0.011 us | 0.20 us | 0.012 us (ff_hot) | 2.13 us (ff_hot) | 2 us |
-| standby current | 120.5 nA | 1.06 nA | 165.8 nA (ss_hot) | 279 nA (ff_hot) | 300 nA at tt, 40 uA at ff_hot |
+| gate lift, 300 mV step | 87 mV | 7.6 mV | 89 mV (ff_hot) | 10.6 mV (ss_hot) | 300 mV |
+| recovery after the step | 0.012 us | 0.20 us | 0.012 us (ff_hot) | 2.13 us (ff_hot) | 2 us |
+| standby current | 120.5 nA | 1.06 nA | 165.9 nA (ss_hot) | 279 nA (ff_hot) | 300 nA at tt, 40 uA at ff_hot |
 
 Papwell holds the rail 0.4 to 1.0 V lower under +2 kV, depending on the corner, and meets every row at every corner. The kit clamp misses the step recovery at ff_hot. Its inverter holds the BigFET gate much harder after a step, while Papwell's gate is held only by R_G, so Papwell's gate lift is ten times larger, though well within its limit. At typical the kit clamp draws a hundredth of Papwell's standby current, because almost all of Papwell's is the bleed that keeps D_P forward. At ff_hot the kit clamp's off-state leakage overtakes it.
 
@@ -147,10 +149,33 @@ The three cells are drawn by short Magic scripts with the PDK's device generator
 | block | size | area | area limit |
 |---|---|---|---|
 | papwell_detector | 71.0 x 77.4 um | 5496 um2 | 6000 um2 |
-| papwell_bigfet | 51.5 x 182.6 um | 9413 um2 | 15000 um2 |
-| papwell_rdiode | 29.3 x 62.4 um | 1827 um2 | 2000 um2 |
+| papwell_bigfet | 29.8 x 182.3 um | 5441 um2 | 15000 um2 |
+| papwell_rdiode | 33.2 x 59.3 um | 1967 um2 | 2000 um2 |
 
-The area limits are the architecture's budgets, held by a row in each block's configuration. The three blocks come to 16736 um2. The BigFET's VDD and VSS trunks, and the reverse diode's, must be joined along their length by the level above, which the strap resistances under Not in the simulation assume.
+The area limits are the architecture's budgets, held by a row in each block's configuration. The three blocks come to 12904 um2.
+
+| cell | pin | layer | shape |
+|---|---|---|---|
+| papwell_bigfet | VSS | metal 4 | strap along the west side, 15.2 x 182.3 um |
+| papwell_bigfet | VDD | metal 4 | strap along the east side, 13.1 x 182.3 um |
+| papwell_bigfet | GATE | metal 3 | pin at the south-west corner |
+| papwell_rdiode | VDD | metal 4 | strap across the north half |
+| papwell_rdiode | VSS | metal 4 | strap across the south half |
+| papwell_detector | VDD, GATE | metal 2 | VDD at the east edge, GATE at the west edge |
+| papwell_detector | VSS | metal 1 | ground ring |
+
+The rails must land on the BigFET's and the reverse diode's metal 4 straps along their length, since the counted resistances below start there. The straps of the two cells run at right angles, so a rail that crosses a cell must meet each strap of its own net alone.
+
+The resistance of the stress path is counted by hand, because the extraction carries capacitance only. It runs from each metal 4 strap to the contacts of the farthest finger or stripe, counted cut by cut at the PDK's per-cut values (licon 585 ohm to p+ and 185 ohm to n+) and by squares. The block benches and the clamp's netlist carry each figure as a PDK metal 4 resistor, which follows the resistor corner and temperature.
+
+| net | resistance | of which cuts | drop at 1.3 A |
+|---|---|---|---|
+| BigFET VDD | 0.024 ohm | 0.019 ohm | 31 mV |
+| BigFET VSS | 0.024 ohm | 0.019 ohm | 31 mV |
+| reverse diode VDD | 0.058 ohm | 0.025 ohm | 75 mV |
+| reverse diode VSS | 0.191 ohm | 0.155 ohm | 248 mV |
+
+Every strap of the stress path is held to a quarter of the adiabatic melting density of aluminium under the 1.3 A pulse (50 mA/um on metal 1 and 2, 120 mA/um on metal 3 and 4) and every cut to 10 mA. The largest are 99 mA/um on the BigFET's metal 4 if fed from one end and 0.56 mA a cut.
 
 ![papwell_detector](img/papwell_detector.png) ![papwell_bigfet](img/papwell_bigfet.png) ![papwell_rdiode](img/papwell_rdiode.png)
 
@@ -160,8 +185,10 @@ The following are outside what ngspice shows here, with what is known of each.
 
 | effect | what the simulation does | what is known |
 |---|---|---|
-| parasitic bipolars under D_P | the kit's diode model has none | `make parasitics` (2026-12-23, schematic netlists, ss_cold) put the kit's npn in place of D_P with the deep n-well on DRIVE, as drawn: on-time 655 ns against 690 ns for the diode, about 5 % shorter. Applied to the extracted figure of 669 ns this leaves about 636 ns against the 500 ns limit. Drawn as p+ in an n-well, D_P would have sent M_P's current to the substrate and the clamp would never reach 10 mA. |
+| parasitic bipolars under D_P | the PDK's diode model has none | `make parasitics` (2026-12-24, schematic netlists, ss_cold) put the PDK's npn in place of D_P with the deep n-well on DRIVE, as drawn: on-time 516 ns against 543 ns for the diode, 5 % shorter. Applied to the extracted figure of 668 ns this leaves about 635 ns against the 500 ns limit. Drawn as p+ in an n-well, D_P would have sent M_P's current to the substrate and the clamp would never reach 10 mA. |
 | BigFET snapback | BSIM4 has none | The rail stays below 2.4 V under +2 kV at every corner, and nothing relies on the lateral npn of the BigFET. Its trigger voltage is not given by the kit's models. |
-| metal resistance | the extraction carries capacitance only | By hand, the BigFET's straps come to 0.037 ohm per net and the reverse diode's to 0.07 ohm on VSS and 0.055 ohm on VDD, with each trunk fed along its length. At 1.3 A that adds about 0.1 V to the +2 kV peak and 0.16 V to the -2 kV peak. The wiring from the pads to the clamp is the user's. |
+| metal resistance | the extraction carries capacitance only | Counted by hand from the metal 4 straps (see Layout) and carried in every bench as PDK metal 4 resistors. The wiring from the pads to the clamp is the user's. |
 | res_xhigh_po temperature coefficient | ngspice drops it, because the PDK writes the body as a behavioural resistor | The PDK's model gives tc1 = -1.47e-3 - 5e-7 x sheet resistance per K and tc2 = 2.7e-6 per K2 about 25 C (about -2.5e-3 per K at 2 kohm per square). The behavioural model carries it. Without it the cold on-time and the hot release in every transistor figure are pessimistic, and the hot standby current is optimistic by about 12 % at 85 C. |
-| body resistance of the extracted BigFET | the PDK's nfet_01v8 gives each device a fixed body resistance | With 400 extracted fingers the -2 kV peak at ss_cold falls from 1.73 V (schematic, `signoff sim --schematic` of 2026-12-23) to 1.06 V (extracted layout, CI run). Neither figure stands for the real substrate, and the schematic's is the one to design against. |
+| body resistance of the extracted BigFET | the PDK's nfet_01v8 gives each device a fixed body resistance | The BigFET's drain junction carries most of the -2 kV current in every run, and its share rests on that fixed resistance (400 extracted fingers carry fifty times more than the schematic's eight instances), not on the substrate. The BigFET has a p+ tap within 7.7 um of every finger, and the reverse diode alone holds 2.7 V at 1.3 A, within the 3 V limit. |
+| deep n-well junction of D_P | the PDK has no layout device for it, so no netlist holds it | `make side-runs` (2026-12-24) put it back: under -2 kV it carries under 0.1 mA and leaves the peak unchanged. With VSS held 2.7 V above VDD it carries up to 100 mA (ff_hot) into DRIVE, which is sized for it. |
+| D_C's n-well capacitance | Magic extracts it with a fixed coefficient (0.21 pF) | The same side runs put the PDK's n-well junction at its lowest corner in its place: the on-time at ss_cold falls from 668 to 646 ns. |
