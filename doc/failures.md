@@ -140,3 +140,23 @@ The side run with D_N put back stopped at 91 ns of the -2 kV pulse ("timestep to
 
 `make parasitics` cut D_P out of the detector's schematic and moved the deep n-well junction onto its own node, and stopped at its netlist check once D_N had left the schematic. The bench now adds the junction itself, at the drawn 690 um2, to each cut netlist.
 
+
+## Model of the BigFET under negative stress
+
+The model's -2 kV peak was 2.22 V against the transistors' 0.98 V at tt, because its BigFET law ran forward only and was fitted from 0.1 to 3.3 V on the drain. At the -2 kV peak the BigFET's drain junction and its reversed channel carry most of the current. The law is now symmetric in drain and source, with its drain junction, and is fitted to a forward sweep out to 5 V and a reverse sweep together. Fitting the forward sweep alone at ff_hot left a residual of 0.39, because the hot junction's reverse current (about 1.1 nA) is a flat floor that the leakage conductance cannot follow. One junction law over both sweeps brought it to 0.16.
+
+## Timer capacitance fit in a wrong minimum
+
+With TIMER's bias points reaching -0.4 V for the negative pulse, the junction fit settled in a wrong minimum, because the law's forward clamp at half the built-in voltage fell inside the data. The fit now starts the built-in voltage at 1.5 V.
+
+## Model figures that left the fitted range
+
+Under the R_T fault the +2 kV record leaves the range of the block sweeps, and a bench that stops on the refusal was counted by signoff as a crash, not as a caught fault. A figure whose record leaves the range is now left unprinted, so its own row fails as not measured, and the model's on-time under the fault is still printed.
+
+## Slow capacitance runs on the BigFET
+
+Each AC point on the 400 extracted fingers took about 0.1 s, and the gate and drain capacitance grid over both biases needed hundreds. The gate and the drain are now excited together a quarter period apart, which gives both capacitances from one run, on a grid of 110 points.
+
+## Block runs without the sign-off's ngspice settings
+
+Scratch block runs made without signoff's `.spiceinit` (`ngbehavior=hsa`, `numdgt=10`) differed from the bench's by up to 13 % on small reverse currents and moved the model's +2 kV peak from 2.170 to 2.158 V. Scratch runs copy that file.
