@@ -49,8 +49,8 @@ def wire_loads(path=CLAMP_NETLIST):
     found = {}
     pattern = re.compile(r"^(c\w+)\s+(\w+)\s+(\w+)\s+([0-9.eE+-]+)([fpn]?)\s*$", re.IGNORECASE)
     scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
-    for line in open(path):
-        match = pattern.match(line.strip())
+    for line in clamp_lines(path)[1]:
+        match = pattern.match(line)
         if match:
             nodes = {match.group(2).upper(), match.group(3).upper()}
             key = frozenset(nodes)
