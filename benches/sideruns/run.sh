@@ -137,19 +137,32 @@ import sys
 
 import numpy as np
 
-from figures import MeasureError, first_window, load, peak, ramp
+from figures import MeasureError, load, peak, ramp
 
 out = sys.argv[1]
 day = sys.argv[2]
 well_area, well_perimeter, dnw_area, dnw_perimeter, area_mult, perimeter_mult = map(float, sys.argv[3:9])
 corner = sys.argv[9]
+RAMP = ["current", "gate", "timer", "drive", "vdd"]
+
+
+def whole(path, names, stop):
+    """A record that ngspice cut short would still give figures, so each must reach its stop time."""
+    time, wave = load(path, names)
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"{path}: record ends at {time[-1]:g} s, before {stop:g} s")
+    return time, wave
+
+
 try:
+    for name in ("base_ramp/spec/ramp/ss_cold", "well_scaled", "well_junction"):
+        whole(os.path.join(out, name, "ramp.txt"), RAMP, 20e-6)
     base = ramp(os.path.join(out, "base_ramp/spec/ramp/ss_cold"))
     scaled = ramp(os.path.join(out, "well_scaled"))
     junction = ramp(os.path.join(out, "well_junction"))
     deep = {}
     for name in ("ss_cold", "ff_hot"):
-        time, wave = load(os.path.join(out, f"deep_{name}/hbm_neg.txt"), ["vdd", "current", "drive", "clamp"])
+        time, wave = whole(os.path.join(out, f"deep_{name}/hbm_neg.txt"), ["vdd", "current", "drive", "clamp"], 1e-6)
         base_neg = load(os.path.join(out, f"base_hbm_neg/spec/hbm_neg/{name}/hbm_neg.txt"), ["vdd", "gate", "current"])[1]
         # the source reads DRIVE into D_N's cathode, so forward current is negative
         sweep = np.loadtxt(os.path.join(out, f"deep_dc_{name}/deep_dc.txt"), ndmin=2)
