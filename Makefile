@@ -1,5 +1,5 @@
 export PDK ?= sky130A
-CELLS := papwell_detector papwell_bigfet papwell_rdiode
+CELLS := papwell_detector papwell_bigfet papwell_rdiode papwell_paddiodes
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/home
 DRAWN := papwell_detector papwell_bigfet papwell_rdiode
@@ -38,6 +38,12 @@ $(SIMULATED:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds
 $(SIMULATED:%=build/sim/%.spice): build/sim/%.spice: build/extracted/%.spice build/xschem/%.spice layout/diode_settings.py
 	@mkdir -p build/sim
 	python3 layout/diode_settings.py build/xschem/$*.spice $< > $@.tmp
+	mv $@.tmp $@
+
+# the pad diodes' drawn perimeters, which the simulated netlist leaves out, for the capacitance bench
+build/sim/papwell_paddiodes_sidewalls.spice: build/extracted/papwell_paddiodes.spice layout/diode_settings.py
+	@mkdir -p build/sim
+	python3 layout/diode_settings.py --sidewalls $< > $@.tmp
 	mv $@.tmp $@
 
 # every configuration runs, and the target fails if any of them fails

@@ -2,7 +2,8 @@
 
 Magic writes a drawn diode with its drawn perimeter and no series resistance, on which ngspice
 stalls at the sidewall knee. This is a simulator workaround: areas, nodes and every other line
-stay as Magic wrote them.
+stay as Magic wrote them. With --sidewalls it writes the drawn perimeters instead, as a cell of
+their own for a small-signal bench to hang beside the one it simulates.
 """
 
 import re
@@ -88,13 +89,63 @@ def apply_settings(text, settings):
     return "\n".join(out) + "\n"
 
 
+# a thousandth of a square micrometre keeps the kit's area law defined and adds under 1 aF; rs_int
+# is zero because at 1 MHz a series resistance of rs_int / area would hide the sidewall
+SIDEWALL_AREA = "0.001"
+
+
+def sidewalls(text):
+    """The drawn diodes of the cell with their perimeter alone, as the cell NAME_sidewalls."""
+    name, ports, out = None, [], []
+    for statement, _ in statements(text):
+        words = statement.split()
+        if words and words[0].lower() == ".subckt":
+            if name is not None:
+                raise NetlistError(f"a second subcircuit: {statement}")
+            if len(words) < 3:
+                raise NetlistError(f"subcircuit without ports: {statement}")
+            name, ports = words[1], words[2:]
+        elif is_diode(statement):
+            if name is None:
+                raise NetlistError(f"diode outside a subcircuit: {statement}")
+            instance, positional, parameters = parse_diode(statement)
+            values = {key.lower(): value for key, value in parameters}
+            strays = [node for node in positional[:2] if node not in ports]
+            if strays:
+                raise NetlistError(f"{' and '.join(strays)} is no port, so the sidewall has no node: {statement}")
+            try:
+                perimeter = float(values.get("perim", "nan"))
+            except ValueError as error:
+                raise NetlistError(f"unreadable perim: {statement}") from error
+            if not perimeter > 0:
+                raise NetlistError(f"no drawn perimeter: {statement}")
+            out.append(f"{instance} {' '.join(positional)} area={SIDEWALL_AREA} perim={values['perim']} rs_int=0")
+    if name is None:
+        raise NetlistError("no subcircuit")
+    if not out:
+        raise NetlistError(f"{name} holds no kit diode")
+    header = [f"* drawn sidewalls of {name}, written by layout/diode_settings.py from Magic's netlist",
+              f".subckt {name}_sidewalls {' '.join(ports)}"]
+    return "\n".join(header + out + [f".ends {name}_sidewalls"]) + "\n"
+
+
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: diode_settings.py SCHEMATIC EXTRACTED > NETLIST")
-    with open(argv[1]) as schematic, open(argv[2]) as extracted:
-        schematic_text, extracted_text = schematic.read(), extracted.read()
+    usage = "usage: diode_settings.py SCHEMATIC EXTRACTED > NETLIST\n       diode_settings.py --sidewalls EXTRACTED > NETLIST"
+    if len(argv) == 3 and argv[1] == "--sidewalls":
+        files = argv[2:]
+    elif len(argv) == 3 and not argv[1].startswith("-"):
+        files = argv[1:]
+    else:
+        sys.exit(usage)
     try:
-        sys.stdout.write(apply_settings(extracted_text, schematic_settings(schematic_text)))
+        texts = []
+        for path in files:
+            with open(path) as stream:
+                texts.append(stream.read())
+        if argv[1] == "--sidewalls":
+            sys.stdout.write(sidewalls(texts[0]))
+        else:
+            sys.stdout.write(apply_settings(texts[1], schematic_settings(texts[0])))
     except NetlistError as error:
         sys.exit(f"diode_settings.py: {error}")
 

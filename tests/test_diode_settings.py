@@ -41,3 +41,27 @@ def test_missing_argument():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "usage" in result.stderr
+
+
+def sidewalls(extracted):
+    return subprocess.run([sys.executable, str(SCRIPT), "--sidewalls", str(CASES / extracted)],
+                          capture_output=True, text=True)
+
+
+def test_known_sidewalls():
+    result = sidewalls("diode_settings_pad_extracted.spice")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == (CASES / "diode_settings_pad_sidewalls.spice").read_text()
+
+
+@pytest.mark.parametrize("extracted, message", [
+    ("diode_settings_pad_no_perim.spice", "no drawn perimeter"),
+    ("diode_settings_pad_inner_node.spice", "a_1_2# is no port"),
+    ("diode_settings_pad_no_diode.spice", "holds no kit diode"),
+    ("diode_settings_unparsed.spice", "two nodes and a kit diode model"),
+])
+def test_sidewalls_refused(extracted, message):
+    result = sidewalls(extracted)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert result.stdout == ""
