@@ -207,8 +207,39 @@ def step_amplitude(folder):
     }
 
 
+# pad zap modes: the stressed voltage is PAD against the grounded rail, or the grounded rail against PAD
+PAD_MODES = {"pad_ps": 1, "pad_nd": -1, "pad_pd": 1, "pad_ns": -1}
+
+
+def pad_zap(folder, mode):
+    time, wave = load(os.path.join(folder, f"{mode}.txt"), ["pad", "rail", "gate", "source"])
+    return {"vpeak_v": peak(PAD_MODES[mode] * wave["pad"])}
+
+
+# PAD is held at 0 V and then at the supply; each level is averaged over the last 10 us before it ends
+PAD_LOW_END = 150e-6
+LEAK_SPAN = 10e-6
+
+
+def pad_leak(folder):
+    time, wave = load(os.path.join(folder, "pad_leak.txt"), ["current", "pad", "vdd"])
+    low = average(time, wave["current"], PAD_LOW_END - LEAK_SPAN, PAD_LOW_END)
+    high = average(time, wave["current"], time[-1] - LEAK_SPAN, time[-1])
+    supply = average(time, wave["vdd"], time[-1] - LEAK_SPAN, time[-1])
+    pad_high = average(time, wave["pad"], time[-1] - LEAK_SPAN, time[-1])
+    # the high level must have reached PAD, or only the low level was measured
+    if abs(pad_high - supply) > 0.01 * supply:
+        raise MeasureError(f"PAD sits at {pad_high:.4g} V against a supply of {supply:.4g} V at the end")
+    return {
+        "ileak_pad_low_na": low * 1e9,
+        "ileak_pad_high_na": high * 1e9,
+        "ileak_na": max(abs(low), abs(high)) * 1e9,
+    }
+
+
 BENCHES = {"hbm_pos": hbm_pos, "hbm_neg": hbm_neg, "ramp": ramp, "powerup": powerup, "step": step, "standby": standby,
-           "tlp": tlp, "step_amplitude": step_amplitude}
+           "tlp": tlp, "step_amplitude": step_amplitude, "pad_leak": pad_leak}
+BENCHES.update({mode: lambda folder, mode=mode: pad_zap(folder, mode) for mode in PAD_MODES})
 
 
 def main(argv):
