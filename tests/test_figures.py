@@ -284,3 +284,78 @@ def test_step_amplitude_record_ending_at_step(tmp_path):
                np.full_like(time, 1.8))
     with pytest.raises(MeasureError):
         figures.step_amplitude(tmp_path)
+
+
+# pad zap modes: the positive modes read PAD's highest point, the negative ones its lowest
+
+PAD_ZAPS = {"pad_ps": 1, "pad_pd": 1, "pad_nd": -1, "pad_ns": -1}
+
+
+@pytest.mark.parametrize("mode", sorted(PAD_ZAPS))
+@pytest.mark.parametrize("first, second", [(3.3, 4.4), (4.4, 3.3)])
+def test_pad_zap_peak(tmp_path, mode, first, second):
+    time = np.linspace(0, 200e-9, 201)
+    sign = PAD_ZAPS[mode]
+    pad = sign * triangles(time, [(40e-9, first), (140e-9, second)]) - sign * triangles(time, [(90e-9, 5.0)])
+    write_wave(tmp_path / f"{mode}.txt", time, pad, 0.5 * pad, 0.3 * pad, np.full_like(time, sign * 1.3))
+    assert figures.pad_zap(tmp_path, mode) == {"vpeak_v": pytest.approx(4.4)}
+
+
+@pytest.mark.parametrize("mode", sorted(PAD_ZAPS))
+def test_pad_zap_main(monkeypatch, capsys, tmp_path, mode):
+    time = np.linspace(0, 200e-9, 201)
+    pad = PAD_ZAPS[mode] * triangles(time, [(60e-9, 2.6)])
+    write_wave(tmp_path / f"{mode}.txt", time, pad, pad, pad, pad)
+    assert run_main(monkeypatch, capsys, tmp_path, mode) == (0, "vpeak_v = 2.6\n")
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("mode", sorted(PAD_ZAPS))
+@pytest.mark.parametrize("kind", sorted(BROKEN))
+def test_pad_zap_broken_file(monkeypatch, capsys, tmp_path, mode, kind):
+    (tmp_path / f"{mode}.txt").write_text(BROKEN[kind].replace("\n", " 0 0\n") if BROKEN[kind] else "")
+    assert run_main(monkeypatch, capsys, tmp_path, mode) == (1, "")
+
+
+@pytest.mark.parametrize("mode", sorted(PAD_ZAPS))
+def test_pad_zap_missing_file(monkeypatch, capsys, tmp_path, mode):
+    assert run_main(monkeypatch, capsys, tmp_path, mode) == (1, "")
+
+
+# pad leakage: the last 10 us of each level, the larger magnitude of the two
+
+def leak_record(path, low, high, pad_high=1.98, stop=300e-6):
+    time = np.unique(np.concatenate([np.linspace(0, stop, 301), [figures.PAD_LOW_END]]))
+    current = np.where(time <= figures.PAD_LOW_END, low, high)
+    # a spike just before the averaging window, which a window in the wrong place would take in
+    current = current + np.where((time > 135e-6) & (time < 140e-6), 5e-6, 0.0)
+    pad = np.where(time <= figures.PAD_LOW_END, 0.0, pad_high)
+    write_wave(path, time, current, pad, np.full_like(time, 1.98))
+
+
+@pytest.mark.parametrize("low, high, larger", [(-2e-9, 40e-9, 40), (-40e-9, 2e-9, 40), (3e-9, -1e-9, 3)])
+def test_pad_leak_larger_level(tmp_path, low, high, larger):
+    leak_record(tmp_path / "pad_leak.txt", low, high)
+    assert figures.pad_leak(tmp_path) == {"ileak_pad_low_na": pytest.approx(low * 1e9),
+                                          "ileak_pad_high_na": pytest.approx(high * 1e9),
+                                          "ileak_na": pytest.approx(larger)}
+
+
+def test_pad_leak_pad_short_of_supply(tmp_path):
+    leak_record(tmp_path / "pad_leak.txt", 1e-9, 1e-9, pad_high=0.9)
+    with pytest.raises(MeasureError, match="PAD sits"):
+        figures.pad_leak(tmp_path)
+
+
+def test_pad_leak_record_cut_before_low_level_ends(tmp_path):
+    time = np.linspace(0, 100e-6, 101)
+    write_wave(tmp_path / "pad_leak.txt", time, np.full_like(time, 1e-9), np.zeros_like(time), np.full_like(time, 1.98))
+    with pytest.raises(MeasureError, match="outside"):
+        figures.pad_leak(tmp_path)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("kind", sorted(BROKEN))
+def test_pad_leak_broken_file(monkeypatch, capsys, tmp_path, kind):
+    (tmp_path / "pad_leak.txt").write_text(BROKEN[kind])
+    assert run_main(monkeypatch, capsys, tmp_path, "pad_leak") == (1, "")
