@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp powerup-ramp points curves plots side-runs clean
+.PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp powerup-ramp pad-bus points curves plots side-runs clean
 
 all: netlists layout
 
@@ -78,6 +78,10 @@ kitclamp: netlists layout
 # shortest power-up ramp within the specification's current at each locked corner, outside CI
 powerup-ramp: netlists layout
 	bash benches/sweeps/powerup_ramp.sh build/sweeps/powerup
+
+# largest pad-ring bus per rail that holds the pad's zap modes through the clamp, outside CI
+pad-bus: netlists layout
+	bash benches/sweeps/pad_bus.sh build/sweeps/pad_bus/runs
 
 # transistor points of the datasheet curves at tt, outside CI
 points: netlists layout
