@@ -232,7 +232,26 @@ def simulate(clamp, stimulus, stop, start_state=None, edge_end=20e-9, edge_step=
         return evaluate(t, y)[0]
 
     y0 = np.zeros(4 if hbm else 3) if start_state is None else np.array(start_state, dtype=float)
+    time, states = integrate(derivative, y0, stop, edge_end, edge_step, samples)
 
+    # the rail's share from the exact rate at each sample, since a difference quotient rings at edges
+    current = np.empty_like(time)
+    for k, (t, y) in enumerate(zip(time, states.T)):
+        rates, branch, source = evaluate(t, y)
+        clamp.check(y[0], y[1], y[2], branch)
+        current[k] = source - stimulus.c_rail * rates[0]
+    return {
+        "time": time,
+        "vdd": states[0],
+        "timer": states[1],
+        "gate": states[2],
+        "current": current,
+    }
+
+
+def integrate(derivative, y0, stop, edge_end, edge_step, samples):
+    """Integrates in two pieces, fine steps up to edge_end and a coarse tail to stop, and returns
+    the sample times and the states, one row a state."""
     # the edge needs fine steps, the tail none
     pieces = []
     edge_end = min(edge_end, stop)
@@ -252,18 +271,4 @@ def simulate(clamp, stimulus, stop, start_state=None, edge_end=20e-9, edge_step=
     time = np.concatenate([piece.t for piece in pieces])
     states = np.concatenate([piece.y for piece in pieces], axis=1)
     keep = np.concatenate(([True], np.diff(time) > 0))
-    time, states = time[keep], states[:, keep]
-
-    # the rail's share from the exact rate at each sample, since a difference quotient rings at edges
-    current = np.empty_like(time)
-    for k, (t, y) in enumerate(zip(time, states.T)):
-        rates, branch, source = evaluate(t, y)
-        clamp.check(y[0], y[1], y[2], branch)
-        current[k] = source - stimulus.c_rail * rates[0]
-    return {
-        "time": time,
-        "vdd": states[0],
-        "timer": states[1],
-        "gate": states[2],
-        "current": current,
-    }
+    return time[keep], states[:, keep]
