@@ -88,6 +88,18 @@ def diode_voltage(i, p, celsius):
     return nut * np.log1p(i / p["isat"]) + i * p["rs"]
 
 
+def pad_diode_current(v, p, celsius, r_series=0.0):
+    """Current of a pad diode at v, anode over cathode: the forward law with its series resistance
+    and r_series above 0 V, and below it the reverse saturation current isat_reverse with a leakage
+    conductance g beside it. A reversed junction carries picoamperes, so its straps drop nothing."""
+    forward = np.maximum(v, 0.0)
+    reverse = np.minimum(v, 0.0)
+    law = {"isat": p["isat"], "n": p["n"], "rs": p["rs"] + r_series}
+    nut = p["n"] * thermal_voltage(celsius)
+    return (diode_current(forward, law, celsius)
+            + p["isat_reverse"] * np.expm1(reverse / nut) + p["g"] * reverse)
+
+
 def junction_capacitance(v, p):
     """Reverse-biased junction, C = C0 / (1 + V / phi)^m, plus a fixed part (wiring, n-well)."""
     return p["cfixed"] + p["cj0"] / (1 + np.maximum(v, -0.5 * p["phi"]) / p["phi"]) ** p["m"]

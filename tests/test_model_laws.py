@@ -167,6 +167,38 @@ def test_diode_round_trip(diode):
     assert laws.diode_current(voltage, diode, 85.0) == pytest.approx(current, rel=1e-6, abs=0)
 
 
+# pad diodes, forward law above 0 V and leakage below
+
+PAD = {"isat": 1e-14, "n": 1.0, "rs": 1e-6, "isat_reverse": 5e-12, "g": 1e-12}
+
+
+def test_pad_diode_forward():
+    # the forward law alone, as diode_current gives it
+    assert laws.pad_diode_current(0.6, PAD, 27.0) == pytest.approx(118.719e-6, rel=1e-4, abs=0)
+    # I = (5 V - Vd) / (1 + 2) kohm with Vd = Ut ln(1 + I / Is), iterated to Vd = 0.66464 V
+    law = {**PAD, "rs": 1e3}
+    assert laws.pad_diode_current(5.0, law, 27.0, r_series=2e3) == pytest.approx(1.44512e-3, rel=1e-4, abs=0)
+    assert laws.pad_diode_current(5.0, law, 27.0) == pytest.approx(4.30711e-3, rel=1e-5, abs=0)
+
+
+def test_pad_diode_reverse():
+    # far reversed, -5 pA - 2 V x 1 pS
+    assert laws.pad_diode_current(-2.0, PAD, 27.0) == pytest.approx(-7e-12, rel=1e-9, abs=0)
+    # 5 pA x (exp(-50 mV / 25.8649 mV) - 1) - 50 mV x 1 pS = 5 pA x -0.855304 - 0.05 pA
+    assert laws.pad_diode_current(-0.05, PAD, 27.0) == pytest.approx(-4.32652e-12, rel=1e-5, abs=0)
+    # the straps carry no reverse current worth a drop
+    assert laws.pad_diode_current(-2.0, PAD, 27.0, r_series=1e6) == laws.pad_diode_current(-2.0, PAD, 27.0)
+
+
+def test_pad_diode_continuous_through_zero():
+    for v in (-1e-9, 0.0, 1e-9):
+        assert abs(laws.pad_diode_current(v, PAD, 27.0)) < 1e-18
+    voltage = np.linspace(-5.5, 2.5, 801)
+    current = laws.pad_diode_current(voltage, {**PAD, "rs": 0.4}, 27.0)
+    assert np.all(np.diff(current) > 0)
+    assert np.all(np.sign(current[voltage != 0]) == np.sign(voltage[voltage != 0]))
+
+
 # capacitances
 
 def test_junction_capacitance():
