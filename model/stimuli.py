@@ -1,5 +1,6 @@
 from benches import figures
 from model.clamp import Stimulus, pwl, simulate
+from model.pad import simulate_ps
 
 HBM_VOLTAGE = 2000.0
 HBM_EDGE = 10e-9
@@ -31,6 +32,17 @@ def hbm_neg(clamp):
     # VSS above VDD, as the transistor deck reads it
     wave = hbm_neg_wave(clamp)
     return {"vpeak_v": figures.peak(-wave["vdd"])}, wave
+
+
+def pad_ps_wave(pad):
+    wave = pwl([(0, 0), (HBM_EDGE, HBM_VOLTAGE)])
+    return simulate_ps(pad, wave, HBM_RESISTANCE, HBM_CAPACITANCE, RAIL, 1e-6, edge_end=30e-9, edge_step=0.01e-9)
+
+
+def pad_ps(pad):
+    # PAD over the grounded VSS, as the transistor deck reads it
+    wave = pad_ps_wave(pad)
+    return {"vpeak_v": figures.peak(wave["pad"])}, wave
 
 
 def ramp_wave(clamp, vdd):

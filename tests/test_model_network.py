@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import stimuli  # noqa: E402
+from model import laws, stimuli  # noqa: E402
 from model.clamp import Clamp, RangeError, Stimulus, pwl, simulate  # noqa: E402
+from model.pad import Pad  # noqa: E402
 
 # a device that carries no current at any voltage the benches reach
 OFF_MOS = {"vth": 0.5, "n": 1.3, "beta": 1e-30, "theta": 0.0, "alpha": 0.5, "lam": 0.0, "sigma": 0.0, "body": 0.0,
@@ -288,3 +289,101 @@ def test_negative_hbm_charge_sharing():
     assert wave["vdd"][-1] == pytest.approx(-641.026, rel=1e-3, abs=0)
     assert wave["gate"][-1] == pytest.approx(-641.026 / 4, rel=1e-3, abs=0)
     assert wave["current"][-1] < 0
+
+
+# PS mode: the diode pair and the bus in front of the clamp
+
+OPEN_PAD = {"isat": 1e-60, "n": 1.0, "rs": 1e20, "isat_reverse": 0.0, "g": 0.0}
+
+
+def fixed(capacitance):
+    return {"cfixed": capacitance, "cj0": 0.0, "phi": 0.7, "m": 0.5}
+
+
+def pad_of(clamp, **changes):
+    """Both diodes open, 1 pF across D_UP and 2 pF across D_DN, and 1 ohm of bus."""
+    pad = Pad(clamp=clamp, up=OPEN_PAD, down=OPEN_PAD, up_capacitance=fixed(1e-12), down_capacitance=fixed(2e-12),
+              r_bus=1.0)
+    return pad.at(**changes)
+
+
+def test_pad_diode_currents_and_their_straps():
+    # I = (5 V - Vd) / (1 + 2) kohm with Vd = Ut ln(1 + I / Is), iterated to Vd = 0.66464 V
+    law = {"isat": 1e-14, "n": 1.0, "rs": 1e3, "isat_reverse": 1e-14, "g": 0.0}
+    pad = pad_of(inert(), up=law, down=law, r_up=2e3, r_down=2e3)
+    current, voltage = pad.up_current(5.0)
+    assert current == pytest.approx(1.44512e-3, rel=1e-4, abs=0)
+    # the diode itself sees 5 V less the straps' drop
+    assert voltage == pytest.approx(5.0 - 2e3 * 1.44512e-3, rel=1e-4, abs=0)
+    assert pad.down_current(5.0) == pytest.approx((current, voltage), rel=1e-12, abs=0)
+    # reversed, the saturation current flows and the straps drop nothing
+    assert pad.down_current(-3.0) == pytest.approx((-1e-14, -3.0), rel=1e-6, abs=0)
+
+
+PAD_RANGES = {"D_UP anode over cathode": (-5.5, 2.5), "D_DN anode over cathode": (-5.5, 2.5)}
+
+
+def test_pad_check():
+    pad = pad_of(inert(), ranges=PAD_RANGES)
+    for up, down in [(0.0, 0.0), (2.5, -5.5), (-5.5, 2.5), (1.9, -4.4)]:
+        pad.check(up, down)
+    for up, down, quantity in [(2.6, 0.0, "D_UP"), (-5.6, 0.0, "D_UP"), (0.0, -5.6, "D_DN"), (0.0, 2.51, "D_DN")]:
+        with pytest.raises(RangeError, match=f"{quantity} anode over cathode of .* outside the swept"):
+            pad.check(up, down)
+
+
+def test_ps_charge_sharing():
+    # nothing conducts: PAD takes 2 pF to ground and 1 pF in series with the rail's 200 pF and the
+    # inert clamp's 12 pF, so 2 + 212 / 213 pF, and it settles at 2000 x 100 / (100 + 2.995305) V
+    wave = stimuli.pad_ps_wave(pad_of(inert()))
+    assert wave["time"][-1] == pytest.approx(1e-6, rel=1e-12, abs=0)
+    assert wave["pad"][-1] == pytest.approx(1941.836, rel=1e-5, abs=0)
+    assert wave["rail"][-1] == pytest.approx(1941.836 / 213, rel=1e-5, abs=0)
+    # no current is left in the bus, and the clamp divides as under +2 kV on its rail
+    assert wave["vdd"][-1] == pytest.approx(wave["rail"][-1], rel=1e-6, abs=0)
+    assert wave["timer"][-1] == pytest.approx(wave["rail"][-1] / 2, rel=1e-5, abs=0)
+    assert wave["gate"][-1] == pytest.approx(wave["rail"][-1] / 4, rel=1e-5, abs=0)
+    assert wave["current"][-1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ps_through_the_up_diode_and_the_bus():
+    # D_UP with 1 ohm and 0.5 ohm of straps, and a clamp of 1 S behind 1 ohm of bus
+    up = {"isat": 1e-14, "n": 1.0, "rs": 1.0, "isat_reverse": 1e-14, "g": 0.0}
+    pad = pad_of(inert(g_bigfet_leak=1.0), up=up, r_up=0.5)
+    wave = stimuli.pad_ps_wave(pad)
+
+    def at(name, instant=300e-9):
+        return float(np.interp(instant, wave["time"], wave[name]))
+
+    # 300 ns into the 150 ns decay, the HBM current is 1.28986 A x exp(-290 / 150), with the
+    # 1.29 A at the end of the 10 ns edge
+    current = at("current")
+    assert current == pytest.approx(0.18660, rel=1e-2, abs=0)
+    # the clamp sees half the rail, the bus taking the other half
+    assert at("vdd") / at("rail") == pytest.approx(0.5, rel=1e-4, abs=0)
+    # the rail is 2 ohm x the current less the 200 pF's share, 2 I / (1 - 2 ohm x 200 pF / 150 ns)
+    assert at("rail") == pytest.approx(2 * current / (1 - 400e-12 / 150e-9), rel=3e-4, abs=0)
+    # D_UP drops the forward law at that current over its 1.5 ohm
+    drop = laws.diode_voltage(current, {**up, "rs": 1.5}, 27.0)
+    assert at("pad") - at("rail") == pytest.approx(drop, rel=1e-4, abs=0)
+
+
+def test_ps_refuses_the_up_diode_outside():
+    up = {"isat": 1e-14, "n": 1.0, "rs": 1.0, "isat_reverse": 1e-14, "g": 0.0}
+    pad = pad_of(inert(g_bigfet_leak=1.0), up=up, ranges={**PAD_RANGES, "D_UP anode over cathode": (-5.5, 0.5)})
+    with pytest.raises(RangeError, match="D_UP anode over cathode of .* outside the swept -5.5 to 0.5 V"):
+        stimuli.pad_ps_wave(pad)
+
+
+def test_ps_refuses_the_down_diode_outside():
+    # with both diodes open PAD runs to 1942 V, far past D_DN's 5.5 V reverse sweep
+    pad = pad_of(inert(), ranges={**PAD_RANGES, "D_UP anode over cathode": (-1e4, 1e4)})
+    with pytest.raises(RangeError, match="D_DN anode over cathode of -.* outside the swept -5.5 to 2.5 V"):
+        stimuli.pad_ps_wave(pad)
+
+
+def test_ps_refuses_the_clamp_outside():
+    up = {"isat": 1e-14, "n": 1.0, "rs": 1.0, "isat_reverse": 1e-14, "g": 0.0}
+    clamp = ranged(g_bigfet_leak=1.0, ranges={"BigFET drain over its source pin": (-1.6, 0.3)})
+    with pytest.raises(RangeError, match="BigFET drain over its source pin of .* outside the swept -1.6 to 0.3 V"):
+        stimuli.pad_ps_wave(pad_of(clamp, up=up, ranges=PAD_RANGES))
