@@ -1,8 +1,9 @@
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 
 from model import laws
 from model.clamp import Clamp
+from model.pad import Pad
 
 FLOOR = 1e-12
 # peak current of the 2 kV pulse into 1.5 kohm, which the sweeps of the stress path must reach
@@ -189,12 +190,12 @@ def bigfet(forward, reverse, celsius):
     return law, leak, diode_p, rms_forward, rms_reverse
 
 
-def diode(v, current, celsius, low=1e-11):
+def diode(v, current, celsius, low=1e-11, name="diode", limit=0.02):
     """Fits Is, n and Rs in forward voltage against current."""
-    v, current = _finite("diode", v, current)
+    v, current = _finite(name, v, current)
     use = current > low
     if use.sum() < 8:
-        raise FitError("diode: fewer than 8 forward points")
+        raise FitError(f"{name}: fewer than 8 forward points")
     order = np.argsort(v[use])
     v, current = v[use][order], current[use][order]
     ut = laws.thermal_voltage(celsius)
@@ -212,7 +213,7 @@ def diode(v, current, celsius, low=1e-11):
     result = least_squares(residual, x0, bounds=([np.log(isat0) - 15, 0.8, np.log(1e-3)],
                                                 [np.log(isat0) + 15, 3.0, np.log(1e5)]),
                            x_scale="jac", max_nfev=2000)
-    rms = _checked("diode", result, residual(result.x), 0.02)
+    rms = _checked(name, result, residual(result.x), limit)
     return unpack(result.x), rms
 
 
@@ -235,13 +236,54 @@ def _capacitance(name, law, keys, v, c, start, limit):
     return unpack(result.x), rms
 
 
-def junction(v, c):
+def junction(v, c, name="junction"):
     """Fits cfixed + cj0 / (1 + V / phi)^m."""
     def start(c):
         return ([0.2 * c.min(), c.max() - 0.2 * c.min(), 1.5, 0.4],
                 [0, 0, 0.1, 0.05], [c.max(), 3 * c.max(), 3.0, 1.5])
 
-    return _capacitance("junction", laws.junction_capacitance, ["cfixed", "cj0", "phi", "m"], v, c, start, 0.03)
+    return _capacitance(name, laws.junction_capacitance, ["cfixed", "cj0", "phi", "m"], v, c, start, 0.03)
+
+
+def leakage(v, current, nut, name="leakage"):
+    """Fits a reversed junction, I = Is (exp(V / n Ut) - 1) + G V, with n Ut from its forward law,
+    in current relative to each point's."""
+    v, current = _finite(name, v, current)
+    use = v < -0.02
+    if use.sum() < 5:
+        raise FitError(f"{name}: fewer than 5 reversed points")
+    v, current = v[use], current[use]
+    if not np.all(current < 0):
+        raise FitError(f"{name}: a reversed junction must carry negative current")
+    scale = -current
+    unit = float(np.median(scale))
+    terms = np.column_stack([np.expm1(v / nut), v]) * unit / scale[:, None]
+    (isat, conductance), _ = nnls(terms, -np.ones_like(v))
+    isat, conductance = isat * unit, conductance * unit
+    residual = (isat * np.expm1(v / nut) + conductance * v - current) / scale
+    rms = float(np.sqrt(np.mean(residual**2)))
+    if not rms <= 0.1:
+        raise FitError(f"{name}: rms residual {rms:.3g} over 0.1")
+    return float(isat), float(conductance), rms
+
+
+def pad_diode(name, forward, reverse, capacitance, celsius):
+    """A pad diode's junction law, C(V) and swept range from its forward and reverse sweeps and its
+    C-V run. The forward law must hold within 5 mV rms from 10 pA to the end of the sweep, past the
+    stress current, so a high-injection knee below about 0.1 A fails it (the kit's ik shows none)."""
+    v, current = _finite(f"{name} forward", forward["v"], forward["i"])
+    if not current.max() >= STRESS_CURRENT:
+        raise FitError(f"{name} forward: the sweep reaches {current.max():.3g} A, short of {STRESS_CURRENT:g} A")
+    law, rms_forward = diode(v, current, celsius, name=f"{name} forward", limit=0.005)
+    nut = law["n"] * laws.thermal_voltage(celsius)
+    isat, conductance, rms_reverse = leakage(reverse["v"], reverse["i"], nut, f"{name} reverse")
+    law.update(isat_reverse=isat, g=conductance)
+    bias, c = _finite(f"{name} capacitance", capacitance["v"], capacitance["c"])
+    if np.any(bias < 0):
+        raise FitError(f"{name} capacitance: a forward bias in the C-V run")
+    junction_c, rms_c = junction(bias, c, f"{name} capacitance")
+    lowest = max(float(np.min(reverse["v"])), -float(np.max(bias)))
+    return law, junction_c, (lowest, float(np.max(v))), (rms_forward, rms_reverse, rms_c)
 
 
 def span(*arrays):
@@ -336,3 +378,28 @@ def clamp(data, celsius, sheet_ohm, wire_gate, wire_supply, resistor_tc=True):
         ranges={name: (float(low), float(high)) for name, (low, high) in ranges.items()},
     )
     return fitted, residuals
+
+
+def pad(data, clamp, celsius):
+    """papwell_pad from the diode pair's block data, the bus and strap resistances, and the fitted clamp."""
+    residuals = {}
+    fitted = {}
+    for name, key in (("D_UP", "up"), ("D_DN", "down")):
+        law, capacitance, swept, rms = pad_diode(name, data[f"{key}_forward"], data[f"{key}_reverse"],
+                                                 data[f"{key}_c"], celsius)
+        fitted[key] = (law, capacitance, swept)
+        prefix = name.lower()
+        residuals[prefix], residuals[f"{prefix}_reverse"], residuals[f"{prefix}_c"] = rms
+
+    straps = data["straps"]
+    return Pad(
+        clamp=clamp,
+        up=fitted["up"][0],
+        down=fitted["down"][0],
+        up_capacitance=fitted["up"][1],
+        down_capacitance=fitted["down"][1],
+        r_bus=straps["bus_vdd"] + straps["bus_vss"],
+        r_up=straps["diodes_pad"] + straps["diodes_vdd"],
+        r_down=straps["diodes_pad"] + straps["diodes_vss"],
+        ranges={"D_UP anode over cathode": fitted["up"][2], "D_DN anode over cathode": fitted["down"][2]},
+    ), residuals

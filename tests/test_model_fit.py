@@ -440,3 +440,161 @@ def test_non_finite_points(name, argument, value):
     arguments[argument] = bad(arguments[argument], position, value)
     with pytest.raises(FitError):
         law(*arguments)
+
+
+# the pad diode pair
+
+# every parameter of the two differs, so a diode fitted from the other's sweep shows
+UP = {"isat": 2.17e-14, "n": 1.363, "rs": 0.4286, "isat_reverse": 2.15e-14, "g": 1.0e-12}
+DOWN = {"isat": 3.18e-12, "n": 1.293, "rs": 0.6131, "isat_reverse": 3.17e-12, "g": 1.3e-12}
+UP_C = {"cfixed": 0.02e-12, "cj0": 1.037e-12, "phi": 0.6587, "m": 0.3463}
+DOWN_C = {"cfixed": 0.05e-12, "cj0": 2.16e-12, "phi": 0.729, "m": 0.44}
+PAD_BIAS = np.array([0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5])
+PAD_STRAPS = {"bus_vdd": 0.25, "bus_vss": 0.26, "diodes_pad": 0.08, "diodes_vdd": 0.07, "diodes_vss": 0.125}
+
+
+def pad_sweeps(law, capacitance):
+    """A diode's forward, reverse and C-V data on the bench's grids, from the pad diode law."""
+    forward = np.arange(251) * 0.01
+    reverse = -np.arange(111) * 0.05
+    return ({"v": forward, "i": laws.pad_diode_current(forward, law, CELSIUS)},
+            {"v": reverse, "i": laws.pad_diode_current(reverse, law, CELSIUS)},
+            {"v": PAD_BIAS, "c": laws.junction_capacitance(PAD_BIAS, capacitance)})
+
+
+def pad_block_data():
+    up = pad_sweeps(UP, UP_C)
+    down = pad_sweeps(DOWN, DOWN_C)
+    return {"up_forward": up[0], "up_reverse": up[1], "up_c": up[2],
+            "down_forward": down[0], "down_reverse": down[1], "down_c": down[2],
+            "straps": dict(PAD_STRAPS)}
+
+
+@pytest.mark.parametrize("law, capacitance", [(UP, UP_C), (DOWN, DOWN_C)])
+def test_pad_diode_recovers_parameters(law, capacitance):
+    fitted, fitted_c, swept, rms = fit.pad_diode("D_UP", *pad_sweeps(law, capacitance), CELSIUS)
+    assert fitted == pytest.approx(law, rel=1e-3, abs=0)
+    assert fitted_c == pytest.approx(capacitance, rel=1e-3, abs=0)
+    assert swept == pytest.approx((-5.5, 2.5), abs=1e-12)
+    assert max(rms) < 1e-4
+
+
+@pytest.mark.parametrize("change", [
+    {"rs": 2 * UP["rs"]}, {"isat": 2 * UP["isat"]}, {"n": 0.75 * UP["n"]}, {"g": 2 * UP["g"]},
+    {"isat_reverse": 2 * UP["isat_reverse"]},
+], ids=["rs", "isat", "n", "g", "isat_reverse"])
+def test_pad_diode_sees_a_factor_of_two(change):
+    fitted, _, _, _ = fit.pad_diode("D_UP", *pad_sweeps({**UP, **change}, UP_C), CELSIUS)
+    for name, value in change.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-3, abs=0)
+        assert fitted[name] != pytest.approx(UP[name], rel=0.2, abs=0)
+
+
+def test_pad_diode_twice_the_emission_coefficient():
+    # n = 2.73 drops 2.2 V in the junction alone at 1.3 A, so the 2.5 V sweep falls short
+    with pytest.raises(FitError, match="D_UP forward: the sweep reaches 0.103 A, short of 1.3 A"):
+        fit.pad_diode("D_UP", *pad_sweeps({**UP, "n": 2 * UP["n"]}, UP_C), CELSIUS)
+
+
+def test_pad_diode_forward_short_of_the_stress_current():
+    forward, reverse, capacitance = pad_sweeps(UP, UP_C)
+    keep = forward["v"] <= 1.5
+    short = {name: values[keep] for name, values in forward.items()}
+    assert short["i"].max() < 1.3
+    with pytest.raises(FitError, match="D_UP forward: the sweep reaches .* short of 1.3 A"):
+        fit.pad_diode("D_UP", short, reverse, capacitance, CELSIUS)
+
+
+def test_pad_diode_refuses_a_high_injection_knee():
+    # the plain law cannot follow a knee at 67 uA, I = Ib / (1 + sqrt(Ib / Ik)), and must not pass
+    current = np.logspace(-11, np.log10(3.0), 300)
+    knee = 6.7e-5
+    root = (current / np.sqrt(knee) + np.sqrt(current**2 / knee + 4 * current)) / 2
+    ut = laws.thermal_voltage(CELSIUS)
+    voltage = UP["n"] * ut * np.log1p(root**2 / UP["isat"]) + current * UP["rs"]
+    _, reverse, capacitance = pad_sweeps(UP, UP_C)
+    with pytest.raises(FitError, match="D_UP forward: rms residual"):
+        fit.pad_diode("D_UP", {"v": voltage, "i": current}, reverse, capacitance, CELSIUS)
+
+
+def test_pad_diode_reverse_of_the_wrong_sign():
+    forward, reverse, capacitance = pad_sweeps(UP, UP_C)
+    with pytest.raises(FitError, match="D_UP reverse: a reversed junction must carry negative current"):
+        fit.pad_diode("D_UP", forward, {"v": reverse["v"], "i": -reverse["i"]}, capacitance, CELSIUS)
+    # a forward sweep that runs the wrong way never reaches the stress current
+    with pytest.raises(FitError, match="D_UP forward"):
+        fit.pad_diode("D_UP", {"v": -forward["v"], "i": -forward["i"]}, reverse, capacitance, CELSIUS)
+
+
+def test_pad_diode_capacitance_with_forward_bias():
+    forward, reverse, capacitance = pad_sweeps(UP, UP_C)
+    with pytest.raises(FitError, match="D_UP capacitance: a forward bias"):
+        fit.pad_diode("D_UP", forward, reverse, {"v": -capacitance["v"], "c": capacitance["c"]}, CELSIUS)
+
+
+def test_pad_diode_range_follows_the_shorter_reverse_run():
+    forward, reverse, capacitance = pad_sweeps(UP, UP_C)
+    keep = capacitance["v"] <= 4.0
+    _, _, swept, _ = fit.pad_diode("D_UP", forward, reverse, {name: values[keep] for name, values in capacitance.items()},
+                                   CELSIUS)
+    assert swept == pytest.approx((-4.0, 2.5), abs=1e-12)
+
+
+def test_leakage():
+    # I = 3 pA x (exp(V / 40 mV) - 1) + 1 pS x V exactly
+    voltage = -np.arange(111) * 0.05
+    current = 3e-12 * np.expm1(voltage / 0.04) + 1e-12 * voltage
+    isat, conductance, rms = fit.leakage(voltage, current, 0.04)
+    assert (isat, conductance) == pytest.approx((3e-12, 1e-12), rel=1e-9, abs=0)
+    assert rms < 1e-9
+    # points inside 20 mV are left out, and fewer than five are refused
+    with pytest.raises(FitError, match="fewer than 5"):
+        fit.leakage(np.array([0.0, -0.01, -0.1, -0.2, -0.3, -0.4]), np.full(6, -1e-12), 0.04)
+
+
+def test_pad():
+    clamp = expected_clamp()
+    pad, residuals = fit.pad(pad_block_data(), clamp, CELSIUS)
+    assert pad.clamp is clamp
+    assert pad.up == pytest.approx(UP, rel=1e-3, abs=0)
+    assert pad.down == pytest.approx(DOWN, rel=1e-3, abs=0)
+    assert pad.up_capacitance == pytest.approx(UP_C, rel=1e-3, abs=0)
+    assert pad.down_capacitance == pytest.approx(DOWN_C, rel=1e-3, abs=0)
+    # both buses carry the clamp's current; PAD's strap is in each diode's branch
+    assert pad.r_bus == pytest.approx(0.51, rel=1e-12, abs=0)
+    assert pad.r_up == pytest.approx(0.15, rel=1e-12, abs=0)
+    assert pad.r_down == pytest.approx(0.205, rel=1e-12, abs=0)
+    assert pad.ranges == {"D_UP anode over cathode": pytest.approx((-5.5, 2.5), abs=1e-12),
+                          "D_DN anode over cathode": pytest.approx((-5.5, 2.5), abs=1e-12)}
+    assert set(residuals) == {"d_up", "d_up_reverse", "d_up_c", "d_dn", "d_dn_reverse", "d_dn_c"}
+    assert all(value < 1e-4 for value in residuals.values())
+
+
+def test_pad_swapped_diodes():
+    # D_DN's sweeps filed as D_UP's give D_DN's law there
+    data = pad_block_data()
+    for name in ("forward", "reverse", "c"):
+        data[f"up_{name}"], data[f"down_{name}"] = data[f"down_{name}"], data[f"up_{name}"]
+    pad, _ = fit.pad(data, expected_clamp(), CELSIUS)
+    assert pad.up == pytest.approx(DOWN, rel=1e-3, abs=0)
+    assert pad.up["rs"] != pytest.approx(UP["rs"], rel=0.1, abs=0)
+
+
+@pytest.mark.parametrize("role", list(PAD_STRAPS))
+def test_pad_strap_missing(role):
+    data = pad_block_data()
+    del data["straps"][role]
+    with pytest.raises(KeyError):
+        fit.pad(data, expected_clamp(), CELSIUS)
+
+
+@pytest.mark.parametrize("sweep, column", [("up_forward", "v"), ("up_forward", "i"), ("up_reverse", "i"),
+                                           ("down_reverse", "v"), ("down_c", "c"), ("up_c", "v")])
+@pytest.mark.parametrize("value", [np.nan, np.inf])
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+def test_pad_non_finite_points(sweep, column, value):
+    data = pad_block_data()
+    values = data[sweep][column]
+    data[sweep][column] = bad(values, len(values) // 2, value)
+    with pytest.raises(FitError, match="non-finite"):
+        fit.pad(data, expected_clamp(), CELSIUS)
