@@ -24,6 +24,12 @@ TIMER_BIAS = [-0.4, -0.2, 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2
 # D_R is swept until it carries the 1.3 A of the -2 kV pulse at every corner
 RDIODE_LOW = -3.0
 
+# each pad diode is swept forward past the 1.3 A of a 2 kV pulse at every corner, and reversed
+# to 5.5 V, past what the idle diode of every zap mode holds
+PAD_FORWARD = 2.5
+PAD_REVERSE = 5.5
+PAD_BIAS = [0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5]
+
 
 class BlockError(Exception):
     pass
@@ -143,6 +149,44 @@ echo capacitance rdiode $&crail
 """
 
 BLOCKS = {"bigfet": BIGFET, "detector": DETECTOR, "rdiode": RDIODE}
+
+# each diode alone: PAD stays at 0 V and the other diode's rail with it, so D_UP is swept from VDD
+# and D_DN from VSS, and each current is read at that rail's own source
+PADDIODES = f"""
+vpad pad 0 0
+vsupply vdd 0 0
+vground vss 0 0
+xpaddiodes pad vdd vss papwell_paddiodes
+.option num_threads=1
+.control
+dc vsupply 0 {-PAD_FORWARD:g} -0.01
+wrdata paddiodes_up_forward.txt v(vdd) i(vsupply)
+dc vsupply 0 {PAD_REVERSE:g} 0.05
+wrdata paddiodes_up_reverse.txt v(vdd) i(vsupply)
+alter vsupply dc = 0
+dc vground 0 {PAD_FORWARD:g} 0.01
+wrdata paddiodes_down_forward.txt v(vss) i(vground)
+dc vground 0 {-PAD_REVERSE:g} -0.05
+wrdata paddiodes_down_reverse.txt v(vss) i(vground)
+alter vground dc = 0
+alter vsupply ac = 1
+foreach bias {words(PAD_BIAS)}
+  alter vsupply dc = $bias
+  ac lin 1 {AC_HZ:g} {AC_HZ:g}
+  let cup = -imag(i(vsupply)) / (2 * pi * {AC_HZ:g})
+  echo capacitance up $bias $&cup
+end
+alter vsupply ac = 0
+alter vsupply dc = 0
+alter vground ac = 1
+foreach bias {words([-bias for bias in PAD_BIAS])}
+  alter vground dc = $bias
+  ac lin 1 {AC_HZ:g} {AC_HZ:g}
+  let cdown = -imag(i(vground)) / (2 * pi * {AC_HZ:g})
+  echo capacitance down $bias $&cdown
+end
+.endc
+"""
 
 
 def straps_body(straps):
@@ -303,6 +347,48 @@ def collect(folder, straps):
         "rdiode_c": rdiode_c[0],
         "straps": strap_values(logs["straps"], straps),
     }
+
+
+def collect_pad(folder, straps):
+    """The diode pair's data, each diode's voltage anode over cathode and its current from anode to
+    cathode, and the pad cell's bus and strap resistances."""
+    logs = {}
+    for name in ("paddiodes", "pad_straps"):
+        path = os.path.join(folder, f"{name}.log")
+        if not os.path.exists(path):
+            raise BlockError(f"{path}: missing")
+        logs[name] = open(path).read()
+
+    sweeps = {}
+    for name in ("up_forward", "up_reverse", "down_forward", "down_reverse"):
+        sweeps[name] = table(os.path.join(folder, f"paddiodes_{name}.txt"), 2)
+    caps = capacitances(logs["paddiodes"])
+    for key in ("up", "down"):
+        if key not in caps or len(caps[key]) < 5 or any(len(values) != 2 for values in caps[key]):
+            raise BlockError(f"capacitance {key}: missing or malformed")
+    up_c = np.array(caps["up"])
+    down_c = np.array(caps["down"])
+
+    # D_UP's cathode is the swept VDD and its current enters that source; D_DN's anode is the swept
+    # VSS and its current leaves that source
+    data = {}
+    for name in ("up_forward", "up_reverse"):
+        vdd, current = sweeps[name]
+        data[name] = {"v": -vdd, "i": current}
+    for name in ("down_forward", "down_reverse"):
+        vss, current = sweeps[name]
+        data[name] = {"v": vss, "i": -current}
+    data["up_c"] = {"v": up_c[:, 0], "c": up_c[:, 1]}
+    data["down_c"] = {"v": -down_c[:, 0], "c": down_c[:, 1]}
+    data["straps"] = strap_values(logs["pad_straps"], straps)
+    return data
+
+
+def simulate_pad(folder, header, netlist, straps):
+    os.makedirs(folder, exist_ok=True)
+    run("paddiodes", folder, header, netlist, PADDIODES)
+    run("pad_straps", folder, header, netlist, straps_body(straps))
+    return collect_pad(folder, straps)
 
 
 def simulate_all(folder, header, netlist, vdd, straps):
