@@ -11,7 +11,9 @@ from model.clamp import RangeError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLAMP_NETLIST = os.path.join(ROOT, "spice", "papwell_clamp.spice")
-HBM_DECKS = {name: os.path.join(ROOT, "benches", f"{name}.sp") for name in ("hbm_pos", "hbm_neg")}
+PAD_NETLIST = os.path.join(ROOT, "spice", "papwell_pad.spice")
+# the transistor decks that the bench runs beside the model, with the levels each includes
+DECKS = {"hbm_pos": ["papwell_clamp"], "hbm_neg": ["papwell_clamp"], "pad_ps": ["papwell_clamp", "papwell_pad"]}
 SHEET_OHM = {"typ": 2000.0, "low": 1700.0, "high": 2300.0}
 
 
@@ -73,8 +75,10 @@ STRAP_LINE = re.compile(r"^(r\S*)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_generic_\
 NUMBER = re.compile(r"^[0-9]*\.?[0-9]+(e[+-]?[0-9]+)?$", re.IGNORECASE)
 
 
-def clamp_lines(path):
-    """papwell_clamp's ports and element lines, continuations joined and comments dropped."""
+def subckt_lines(path, name, count):
+    """The ports and element lines of subcircuit name, continuations joined and comments dropped."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: missing")
     lines = []
     inside = False
     ports = None
@@ -83,7 +87,7 @@ def clamp_lines(path):
         if not line or line.startswith("*"):
             continue
         words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "papwell_clamp":
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
             inside, ports = True, [word.upper() for word in words[2:]]
         elif words[0].lower() == ".ends":
             inside = False
@@ -93,15 +97,20 @@ def clamp_lines(path):
             lines[-1] += " " + line[1:].strip()
         elif inside:
             lines.append(line)
-    if ports is None or len(ports) != 2:
-        raise BenchError(f"{path}: no papwell_clamp subcircuit with two ports")
+    if ports is None or len(ports) != count:
+        raise BenchError(f"{path}: no {name} subcircuit with {count} ports")
     return ports, lines
 
 
-def straps(path=CLAMP_NETLIST):
-    """The kit metal resistors that papwell_clamp puts between its rails and the BigFET's and the
-    reverse diode's pins, each as its name, model and size."""
-    rails, lines = clamp_lines(path)
+def clamp_lines(path):
+    """papwell_clamp's ports and element lines."""
+    return subckt_lines(path, "papwell_clamp", 2)
+
+
+def strap_lines(path, ports, lines, roles, owner, others=False):
+    """The kit metal resistors of roles, each between a port and one pin of a placed cell, as its
+    name, model and size. A resistor that fills no role is refused, and so is any other element
+    line unless others allows it."""
     pins = {}
     resistors = []
     for line in lines:
@@ -119,22 +128,49 @@ def straps(path=CLAMP_NETLIST):
                 raise BenchError(f"{path}: unparsed strap line: {line!r}")
             resistors.append({"name": match.group(1), "nodes": {match.group(2).upper(), match.group(3).upper()},
                               "model": match.group(4), "params": f"w={sizes['w']} l={sizes['l']}"})
+        elif not others:
+            raise BenchError(f"{path}: unparsed line: {line!r}")
 
     found = []
-    for role, (rail, cell, pin) in STRAP_ROLES.items():
+    for role, (port, cell, pin) in roles.items():
         if cell not in pins or len(pins[cell]) <= pin:
             raise BenchError(f"{path}: no {cell} with its pins")
         node = pins[cell][pin]
-        if node == rails[rail]:
+        if node == ports[port]:
             raise BenchError(f"{path}: {cell} pin {pin + 1} sits on {node} with no strap")
-        matches = [item for item in resistors if item["nodes"] == {rails[rail], node}]
+        matches = [item for item in resistors if item["nodes"] == {ports[port], node}]
         if len(matches) != 1:
-            raise BenchError(f"{path}: {len(matches)} strap lines between {rails[rail]} and {cell} pin {node}")
+            raise BenchError(f"{path}: {len(matches)} strap lines between {ports[port]} and {cell} pin {node}")
         found.append({"role": role, **{key: matches[0][key] for key in ("name", "model", "params")}})
     spare = {item["name"] for item in resistors} - {item["name"] for item in found}
     if spare:
-        raise BenchError(f"{path}: resistor {', '.join(sorted(spare))} is no strap of the BigFET or the reverse diode")
+        raise BenchError(f"{path}: resistor {', '.join(sorted(spare))} is no strap of {owner}")
     return found
+
+
+def straps(path=CLAMP_NETLIST):
+    """The kit metal resistors that papwell_clamp puts between its rails and the BigFET's and the
+    reverse diode's pins. Its wire load capacitors are read by wire_loads."""
+    ports, lines = clamp_lines(path)
+    return strap_lines(path, ports, lines, STRAP_ROLES, "the BigFET or the reverse diode", others=True)
+
+
+# the pad-ring bus from each rail to a clamp pin, and the pad cell's straps from each port to a
+# diode pin: (port, cell, pin)
+PAD_STRAP_ROLES = {
+    "bus_vdd": (1, "papwell_clamp", 0),
+    "bus_vss": (2, "papwell_clamp", 1),
+    "diodes_pad": (0, "papwell_paddiodes", 0),
+    "diodes_vdd": (1, "papwell_paddiodes", 1),
+    "diodes_vss": (2, "papwell_paddiodes", 2),
+}
+
+
+def pad_straps(path=PAD_NETLIST):
+    """The bus and strap resistors of papwell_pad. The model carries nothing else at that level,
+    so any other element line is refused."""
+    ports, lines = subckt_lines(path, "papwell_pad", 3)
+    return strap_lines(path, ports, lines, PAD_STRAP_ROLES, "the bus or the pad cell")
 
 
 def fitted_clamp(env, resistor_tc=False):
@@ -145,19 +181,33 @@ def fitted_clamp(env, resistor_tc=False):
     return clamp, residuals
 
 
-def transistor_hbm(env, name):
-    """A locked HBM deck itself, on the same header and netlist."""
-    source = HBM_DECKS[name]
+def fitted_pad(env, clamp):
+    data = blocks.simulate_pad(os.path.join(env["folder"], "blocks"), env["header"], env["netlist"], pad_straps())
+    return fit.pad(data, clamp, env["celsius"])
+
+
+def transistor_text(name, header, netlist):
+    """A locked deck as the bench runs it: the corner's header and netlist first, and its levels
+    included from the project."""
+    source = os.path.join(ROOT, "benches", f"{name}.sp")
+    if not os.path.exists(source):
+        raise BenchError(f"{source}: missing")
+    lines = open(source).read().splitlines()
+    body = "\n".join(lines[1:])
+    for level in DECKS[name]:
+        include = f".include spice/{level}.spice"
+        if include not in body:
+            raise BenchError(f"{source}: {level} include not found")
+        body = body.replace(include, f".include {os.path.join(ROOT, 'spice', level + '.spice')}")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, ""])
+
+
+def transistor_deck(env, name):
+    """A locked deck itself, on the same header and netlist."""
     folder = os.path.join(env["folder"], name)
     os.makedirs(folder, exist_ok=True)
-    text = open(source).read()
-    if ".include spice/papwell_clamp.spice" not in text:
-        raise BenchError(f"{source}: papwell_clamp include not found")
-    lines = text.splitlines()
-    body = "\n".join(lines[1:]).replace(".include spice/papwell_clamp.spice", f".include {CLAMP_NETLIST}")
-    deck = "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}", body, ""])
     with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
-        stream.write(deck)
+        stream.write(transistor_text(name, env["header"], env["netlist"]))
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
@@ -166,10 +216,10 @@ def transistor_hbm(env, name):
     return folder
 
 
-def save_wave(path, wave):
+def save_wave(path, wave, names=("vdd", "gate", "current")):
     """The model's waveform in wrdata's layout, a time column before each vector."""
     columns = []
-    for name in ("vdd", "gate", "current"):
+    for name in names:
         columns += [wave["time"], wave[name]]
     np.savetxt(path, np.column_stack(columns))
 
@@ -198,6 +248,8 @@ def main():
         # the transistors' resistors have no temperature coefficient in ngspice, and neither has
         # the model here, so every printed figure is one that a simulation can check
         clamp, residuals = fitted_clamp(env)
+        pad, pad_residuals = fitted_pad(env, clamp)
+        residuals.update(pad_residuals)
         vdd = env["vdd"]
 
         for name, wave_of in (("hbm_pos", stimuli.hbm_pos_wave), ("hbm_neg", stimuli.hbm_neg_wave)):
@@ -209,6 +261,13 @@ def main():
                 return figures.peak(sign * wave["vdd"])
 
             peaks[f"model_{name}"] = measured(f"model {name} peak", peak, unmeasured)
+
+        def pad_peak():
+            wave = stimuli.pad_ps_wave(pad)
+            save_wave(os.path.join(env["folder"], "model_pad_ps.txt"), wave, ("pad", "rail", "gate", "current"))
+            return figures.peak(wave["pad"])
+
+        peaks["model_pad_ps"] = measured("model pad_ps peak", pad_peak, unmeasured)
         own = {}
         ramp = measured("ramp", lambda: stimuli.ramp_wave(clamp, vdd), unmeasured)
         if ramp is not None:
@@ -217,8 +276,8 @@ def main():
         own["gate_lift_mv"] = measured("gate_lift_mv", lambda: stimuli.step(clamp, vdd)[0]["gate_lift_mv"], unmeasured)
         own["istandby_na"] = measured("istandby_na", lambda: stimuli.standby(clamp, vdd)[0]["istandby_na"], unmeasured)
         own["vclamp_1a_v"] = measured("vclamp_1a_v", lambda: stimuli.tlp(clamp, 1.0)[0]["vclamp_v"], unmeasured)
-        for name in ("hbm_pos", "hbm_neg"):
-            folder = transistor_hbm(env, name)
+        for name in DECKS:
+            folder = transistor_deck(env, name)
             peaks[f"transistor_{name}"] = measured(f"transistor {name} peak",
                                                    lambda: figures.BENCHES[name](folder)["vpeak_v"], unmeasured)
     except (BenchError, blocks.BlockError, fit.FitError, RuntimeError, ValueError) as error:
@@ -226,13 +285,13 @@ def main():
         return 1
 
     printed = {}
-    for name in ("hbm_pos", "hbm_neg"):
+    for name in DECKS:
         model, transistors = peaks[f"model_{name}"], peaks[f"transistor_{name}"]
         if model is not None and transistors is not None:
             signed = agreement(model, transistors)
             printed[f"{name}_error_pct"] = abs(signed)
             printed[f"{name}_signed_error_pct"] = signed
-    for name in ("hbm_pos", "hbm_neg"):
+    for name in DECKS:
         printed[f"model_{name}_vpeak_v"] = peaks[f"model_{name}"]
         printed[f"transistor_{name}_vpeak_v"] = peaks[f"transistor_{name}"]
     printed.update(own)

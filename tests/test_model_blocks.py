@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -7,8 +8,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import blocks, curves  # noqa: E402
-from model.bench import BenchError, agreement, environment, measured, straps, wire_loads  # noqa: E402
+from model import bench, blocks, curves  # noqa: E402
+from model.bench import (BenchError, agreement, environment, measured, pad_straps, straps, transistor_text,  # noqa: E402
+                         wire_loads)
 from model.clamp import RangeError  # noqa: E402
 from benches.figures import MeasureError  # noqa: E402
 from model.blocks import BlockError  # noqa: E402
@@ -501,3 +503,208 @@ def test_measured_lets_other_errors_stop_the_bench():
 
     with pytest.raises(BlockError):
         measured("vclamp_1a_v", figure, [])
+
+
+# the pad diode pair's block folder
+
+def pad_data():
+    """collect_pad's view of the diode pair: voltages anode over cathode, currents anode to cathode."""
+    return {
+        "up_forward": {"v": np.array([0.0, 0.01, 0.6, 1.2, 2.5]),
+                       "i": np.array([0.0, 2.1e-14, 5.3e-7, 0.308, 3.15])},
+        "up_reverse": {"v": np.array([0.0, -0.05, -1.0, -3.0, -5.5]),
+                       "i": np.array([0.0, -6.9e-14, -1.02e-12, -3.02e-12, -5.52e-12])},
+        "down_forward": {"v": np.array([0.0, 0.01, 0.6, 1.2, 2.5]),
+                         "i": np.array([0.0, 3.3e-13, 1.96e-4, 0.546, 2.58])},
+        "down_reverse": {"v": np.array([0.0, -0.05, -1.0, -3.0, -5.5]),
+                         "i": np.array([0.0, -2.4e-12, -4.18e-12, -6.18e-12, -8.68e-12])},
+        "up_c": {"v": np.array([0.0, 0.5, 1.0, 3.0, 5.5]),
+                 "c": np.array([1.037, 0.853, 0.753, 0.573, 0.478]) * 1e-12},
+        "down_c": {"v": np.array([0.0, 0.5, 1.0, 3.0, 5.5]),
+                   "c": np.array([2.16, 1.69, 1.46, 1.07, 0.86]) * 1e-12},
+        "straps": {"bus_vdd": 0.25002, "bus_vss": 0.25003, "diodes_pad": 0.0800, "diodes_vdd": 0.0700,
+                   "diodes_vss": 0.125},
+    }
+
+
+PAD_STRAPS = [
+    {"role": "bus_vdd", "name": "rbus_vdd", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=5.435"},
+    {"role": "bus_vss", "name": "rbus_vss", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=5.435"},
+    {"role": "diodes_pad", "name": "rdiodes_pad", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=1.739"},
+    {"role": "diodes_vdd", "name": "rdiodes_vdd", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=1.522"},
+    {"role": "diodes_vss", "name": "rdiodes_vss", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=2.717"},
+]
+
+
+def write_pad_folder(folder, data):
+    """The files of the diode pair's deck. D_UP is swept from VDD, so the file holds VDD = -v and the
+    current into the VDD source; D_DN is swept from VSS, whose source gives out its current."""
+    for name in ("up_forward", "up_reverse"):
+        write_table(folder / f"paddiodes_{name}.txt", -data[name]["v"], data[name]["i"])
+    for name in ("down_forward", "down_reverse"):
+        write_table(folder / f"paddiodes_{name}.txt", data[name]["v"], -data[name]["i"])
+    lines = [capacitance_line("up", v, c) for v, c in zip(data["up_c"]["v"], data["up_c"]["c"])]
+    lines += [capacitance_line("down", -v, c) for v, c in zip(data["down_c"]["v"], data["down_c"]["c"])]
+    names = {strap["role"]: strap["name"] for strap in PAD_STRAPS}
+    logs = {
+        "paddiodes": lines,
+        "pad_straps": [f"strap {names[role]} {value:.6G}" for role, value in data["straps"].items()],
+    }
+    for name, lines in logs.items():
+        text = "\n".join(["", "Circuit: model block " + name, ""] + lines + ["", "ngspice-42 done"])
+        (folder / f"{name}.log").write_text(text + "\n")
+
+
+@pytest.fixture
+def pad_folder(tmp_path):
+    write_pad_folder(tmp_path, pad_data())
+    return tmp_path
+
+
+def test_collect_pad(pad_folder):
+    found = blocks.collect_pad(str(pad_folder), PAD_STRAPS)
+    expected = pad_data()
+    assert set(found) == set(expected)
+    for key, value in expected.items():
+        assert set(found[key]) == set(value), key
+        for name in value:
+            assert np.asarray(found[key][name]) == pytest.approx(np.asarray(value[name]), rel=1e-6, abs=0), (key, name)
+
+
+def test_collect_pad_signs(pad_folder):
+    # as ngspice writes them: D_UP forward has VDD below PAD and current into the VDD source,
+    # D_DN forward has VSS above PAD and current out of the VSS source
+    vdd, into_supply = blocks.table(str(pad_folder / "paddiodes_up_forward.txt"), 2)
+    vss, into_ground = blocks.table(str(pad_folder / "paddiodes_down_forward.txt"), 2)
+    assert vdd[-1] == pytest.approx(-2.5, abs=0) and into_supply[-1] == pytest.approx(3.15, rel=1e-9, abs=0)
+    assert vss[-1] == pytest.approx(2.5, abs=0) and into_ground[-1] == pytest.approx(-2.58, rel=1e-9, abs=0)
+    found = blocks.collect_pad(str(pad_folder), PAD_STRAPS)
+    assert found["up_forward"]["i"][-1] > 0 and found["down_forward"]["i"][-1] > 0
+    assert found["up_reverse"]["i"][-1] < 0 and found["down_reverse"]["i"][-1] < 0
+    assert found["down_c"]["v"][-1] == pytest.approx(5.5, abs=0)
+
+
+PAD_FILES = ["paddiodes.log", "pad_straps.log", "paddiodes_up_forward.txt", "paddiodes_up_reverse.txt",
+             "paddiodes_down_forward.txt", "paddiodes_down_reverse.txt"]
+
+
+@pytest.mark.parametrize("name", PAD_FILES)
+def test_collect_pad_file_missing(pad_folder, name):
+    (pad_folder / name).unlink()
+    with pytest.raises(BlockError, match="missing"):
+        blocks.collect_pad(str(pad_folder), PAD_STRAPS)
+
+
+@pytest.mark.parametrize("name", PAD_FILES[2:])
+def test_collect_pad_table_garbled(pad_folder, name):
+    path = pad_folder / name
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2][:30]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BlockError, match="unreadable"):
+        blocks.collect_pad(str(pad_folder), PAD_STRAPS)
+
+
+@pytest.mark.parametrize("name", PAD_FILES[2:])
+def test_collect_pad_table_non_finite(pad_folder, name):
+    path = pad_folder / name
+    lines = path.read_text().splitlines()
+    words = lines[3].split()
+    words[3] = "nan"
+    lines[3] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BlockError, match="non-finite"):
+        blocks.collect_pad(str(pad_folder), PAD_STRAPS)
+
+
+@pytest.mark.parametrize("change", [
+    without("capacitance up"),
+    without("capacitance down", keep=4),
+    replaced("capacitance up 0.5", "capacitance up 0.5"),
+    replaced("capacitance down -1 ", "capacitance down -1 1.46E-12 1.46E-12"),
+    replaced("capacitance down -1 ", "capacitance down -1 inf"),
+    replaced("strap rdiodes_vss", "strap rdiodes_vss $&ohm4"),
+    without("strap rbus_vdd"),
+], ids=["no up", "four down", "up short", "down long", "down infinite", "strap garbled", "no bus strap"])
+def test_collect_pad_log_refused(pad_folder, change):
+    for name in ("paddiodes", "pad_straps"):
+        edit_log(pad_folder, name, change)
+    with pytest.raises(BlockError):
+        blocks.collect_pad(str(pad_folder), PAD_STRAPS)
+
+
+def test_paddiodes_deck_sweeps_each_diode_from_its_own_rail():
+    lines = blocks.PADDIODES.strip().splitlines()
+    assert "xpaddiodes pad vdd vss papwell_paddiodes" in lines
+    assert "dc vsupply 0 -2.5 -0.01" in lines and "dc vsupply 0 5.5 0.05" in lines
+    assert "dc vground 0 2.5 0.01" in lines and "dc vground 0 -5.5 -0.05" in lines
+    assert "wrdata paddiodes_up_forward.txt v(vdd) i(vsupply)" in lines
+    assert "wrdata paddiodes_down_reverse.txt v(vss) i(vground)" in lines
+    assert "foreach bias 0 -0.25 -0.5 -0.75 -1 -1.5 -2 -2.5 -3 -3.5 -4 -4.5 -5 -5.5" in lines
+
+
+# the bus and straps of papwell_pad
+
+def test_pad_straps_of_the_pad():
+    assert pad_straps() == PAD_STRAPS
+
+
+def test_pad_straps_case_order_and_continuation():
+    assert pad_straps(str(CASES / "pad_straps.spice")) == [
+        {"role": "bus_vdd", "name": "rbus_vdd", "model": "sky130_fd_pr__res_generic_m5", "params": "w=4 l=20"},
+        {"role": "bus_vss", "name": "rbus_vss", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=5.4e0"},
+        {"role": "diodes_pad", "name": "rdiodes_pad", "model": "sky130_fd_pr__res_generic_m3", "params": "w=2 l=1.2"},
+        {"role": "diodes_vdd", "name": "rdiodes_vdd", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=1.522"},
+        {"role": "diodes_vss", "name": "RDIODES_VSS", "model": "sky130_fd_pr__res_generic_m4", "params": "w=1 l=2.717"},
+    ]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("pad_strap_missing.spice", "0 strap lines between VSS and papwell_paddiodes pin DIODES_VSS"),
+    ("pad_strap_garbled.spice", "unparsed strap line: 'rbus_vss"),
+    ("pad_strap_ideal.spice", "unparsed strap line: 'rbus_vdd"),
+    ("pad_strap_capacitor.spice", "unparsed line: 'cpad PAD VSS 1p'"),
+    ("pad_strap_stray.spice", "resistor rleak is no strap of the bus or the pad cell"),
+    ("pad_strap_on_rail.spice", "papwell_paddiodes pin 2 sits on VDD with no strap"),
+    ("pad_strap_doubled.spice", "2 strap lines between VSS and papwell_clamp pin CLAMP_VSS"),
+    ("pad_clamp_twice.spice", "papwell_clamp placed twice"),
+    ("pad_two_ports.spice", "no papwell_pad subcircuit with 3 ports"),
+    ("clamp_straps.spice", "no papwell_pad subcircuit"),
+    ("pad_absent.spice", "missing"),
+])
+def test_pad_straps_refused(name, message):
+    with pytest.raises(BenchError, match=re.escape(message)):
+        pad_straps(str(CASES / name))
+
+
+def test_straps_file_missing():
+    with pytest.raises(BenchError, match="missing"):
+        straps(str(CASES / "clamp_absent.spice"))
+
+
+# the transistor decks the bench runs itself
+
+def test_transistor_text_of_the_pad():
+    text = transistor_text("pad_ps", "/corner/header.spice", "/corner/cells.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith("* pad_ps:")
+    assert lines[1:5] == [
+        ".include /corner/header.spice",
+        ".include /corner/cells.spice",
+        f".include {ROOT / 'spice' / 'papwell_clamp.spice'}",
+        f".include {ROOT / 'spice' / 'papwell_pad.spice'}",
+    ]
+    assert "xdut pad vdd 0 papwell_pad" in lines and lines[-1] == ".end"
+
+
+def test_transistor_text_without_its_level(monkeypatch, tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    deck = (ROOT / "benches" / "pad_ps.sp").read_text().replace(".include spice/papwell_pad.spice\n", "")
+    (benches / "pad_ps.sp").write_text(deck)
+    monkeypatch.setattr(bench, "ROOT", str(tmp_path))
+    with pytest.raises(BenchError, match="papwell_pad include not found"):
+        transistor_text("pad_ps", "/corner/header.spice", "/corner/cells.spice")
+    (benches / "pad_ps.sp").unlink()
+    with pytest.raises(BenchError, match="missing"):
+        transistor_text("pad_ps", "/corner/header.spice", "/corner/cells.spice")
