@@ -9,8 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import bench, blocks, curves  # noqa: E402
-from model.bench import (BenchError, agreement, environment, measured, pad_straps, straps, transistor_text,  # noqa: E402
-                         wire_loads)
+from model.bench import (BenchError, agreement, environment, measured, pad_straps, straps,  # noqa: E402
+                         transistor_text, wire_loads)
 from model.clamp import RangeError  # noqa: E402
 from benches.figures import MeasureError  # noqa: E402
 from model.blocks import BlockError  # noqa: E402

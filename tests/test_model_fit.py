@@ -535,8 +535,8 @@ def test_pad_diode_capacitance_with_forward_bias():
 def test_pad_diode_range_follows_the_shorter_reverse_run():
     forward, reverse, capacitance = pad_sweeps(UP, UP_C)
     keep = capacitance["v"] <= 4.0
-    _, _, swept, _ = fit.pad_diode("D_UP", forward, reverse, {name: values[keep] for name, values in capacitance.items()},
-                                   CELSIUS)
+    shorter = {name: values[keep] for name, values in capacitance.items()}
+    _, _, swept, _ = fit.pad_diode("D_UP", forward, reverse, shorter, CELSIUS)
     assert swept == pytest.approx((-4.0, 2.5), abs=1e-12)
 
 
