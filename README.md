@@ -144,6 +144,17 @@ Every configuration gave SIGNOFF PASS in that run, and every planted fault was c
 
 The figures are from the CI run above. Under -2 kV the BigFET's drain junction and reverse channel carry most of the current (about 1.05 of 1.29 A at the peak at tt, in a transistor run made while the model was fitted), so the model's BigFET law is fitted to a reverse drain sweep as well as to a forward one out to 5 V.
 
+In PS mode (+2 kV on PAD, VSS grounded, VDD floating on its 200 pF) the model puts the I/O-pad diode pair in front of the clamp. D_UP and D_DN each have a junction law, the forward current with its series resistance and below 0 V a saturation current with a leakage conductance, and a junction capacitance. Both are fitted at each corner to sweeps of papwell_paddiodes: forward to 2.5 V, past the 1.3 A of the pulse, reversed to 5.5 V, and a C-V run over the reverse range. The kit's high-injection knee current (`ik`) leaves no mark on either forward curve in ngspice, so the plain law holds within 0.1 mV rms and has no high-injection term. The pad-ring buses and the pad cell's straps are read from papwell_pad's netlist and simulated at the corner as kit metal 4. In the network, D_UP and its straps join PAD to the pad-side VDD, the two buses lie in series in front of the clamp because all of the clamp's current returns through its VSS bus, and D_DN hangs reversed from PAD to ground. The bench runs the pad_ps deck beside the model, and the project row model_pad_agreement holds the peak PAD-to-VSS voltage within 10 %.
+
+| corner | PS, transistors | PS, model | error | bus per rail |
+|---|---|---|---|---|
+| tt | 4.342 V | 4.367 V | +0.59 % | 0.256 ohm |
+| ss_cold | 4.153 V | 4.167 V | +0.34 % | 0.156 ohm |
+| ss_hot | 4.282 V | 4.293 V | +0.27 % | 0.244 ohm |
+| ff_hot | 4.601 V | 4.636 V | +0.75 % | 0.379 ohm |
+
+These figures are from `signoff sim` of the model bench at each corner on d2d595b, with papwell_paddiodes simulated from its schematic. The bus is kit metal 4 drawn for 0.25 ohm, so it follows the corner's sheet resistance and temperature, and the transistors' PS peak at ff_hot is over pad_ps_peak's 4.5 V. The diodes' capacitance hardly matters to the peak: doubling either diode's, or taking D_UP's to a hundredth, moved the model's peak at tt by less than 0.01 %.
+
 Standby current is almost all bleed through R_B (118.5 of the model's 120.0 nA at tt, from the model fitted to the block simulations of the CI run's tt corner, rerun on its files). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
 
 The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to the substrate that the schematic does not have, so the drawn timer is slower (D_C was shrunk from 1800 to 1440 um2 for it, `doc/failures.md`). `make side-runs` bounds that capacitor at the kit's lowest n-well corner: the on-time at ss_cold falls from 668 to 646 ns (`doc/side_runs.md`). The -2 kV peak falls because the kit's transistor model gives each of the 400 extracted fingers the body resistance that the schematic gives each of its eight instances, and the reverse diode's own row holds the diode alone to 2.7 V at 1.3 A for that reason. The table below compares the schematic and the extraction at the outer corners, both with the counted straps in the clamp's netlist: the schematic from `signoff sim --schematic --samples 0` of every clamp bench on 2026-12-24, and the extraction from the CI run.
@@ -214,6 +225,6 @@ Each bench of the clamp is a plain ngspice deck in `benches/`. It includes `spic
 | detector_gate | the ramp bench's stimulus on the detector alone, with the BigFET's schematic on GATE | vgate_v, isink_a at 500 ns |
 | bigfet_sink | 0 to 1.5 kV in 10 ns through 1.5 kohm into the BigFET and its counted straps with a 200 pF rail, gate at the supply through 200 ohm | vdrain_v |
 | rdiode_forward | 1.3 A driven into VSS of the reverse diode alone and its counted straps, VDD held at 0 V | vforward_v |
-| model | command bench (`python3 -m model.bench`): block simulations of the three cells and the straps, the fit, the model's pulses of both polarities, and the hbm_pos and hbm_neg decks on the same netlist | hbm_pos_error_pct, hbm_neg_error_pct and their signed forms, both peaks of model and transistors, t_on_ns, t_release_us, gate_lift_mv, istandby_na, vclamp_1a_v |
+| model | command bench (`python3 -m model.bench`): block simulations of the three cells, the pad diode pair, the straps and the buses, the fit, the model's pulses of both polarities and of PS mode, and the hbm_pos, hbm_neg and pad_ps decks on the same netlist | hbm_pos_error_pct, hbm_neg_error_pct, pad_ps_error_pct and their signed forms, the peaks of model and transistors, t_on_ns, t_release_us, gate_lift_mv, istandby_na, vclamp_1a_v |
 
 The planted faults in `tests/faults/` must each be caught. D_P reversed and R_T at a tenth of its length, each drawn so in the detector's layout and schematic alike, must fail ramp_on_time, and R_T at a tenth must also fail the model's on-time row (model_on_time). One BigFET drain stripe without its contacts must fail lvs. The design review is in `doc/design_review.rst`, and the failures met during design, including the workarounds for the kit's diode models in ngspice, are in `doc/failures.md`.
