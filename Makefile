@@ -2,10 +2,10 @@ export PDK ?= sky130A
 CELLS := papwell_detector papwell_bigfet papwell_rdiode papwell_paddiodes
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/home
-DRAWN := papwell_detector papwell_bigfet papwell_rdiode
-SIMULATED := papwell_detector papwell_rdiode
+DRAWN := papwell_detector papwell_bigfet papwell_rdiode papwell_paddiodes
+SIMULATED := papwell_detector papwell_rdiode papwell_paddiodes
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell
+CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell_paddiodes papwell
 PYTHON_EXE ?= python3
 
 .PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp powerup-ramp points curves plots side-runs clean
