@@ -14,6 +14,28 @@ proc clear {layers x0 y0 x1 y1} {
     }
 }
 
+# resistance at 1.3 A, counted cut by cut and by squares: licon 585 ohm to p+ and 185 to n+, mcon 9.3,
+# via1 4.5, via2 and via3 3.41; li 12.8, metal 1 and 2 0.125, metal 3 and 4 0.047 ohm/sq.
+# assumed spread: every cut of an array carries the same current; each stripe or column takes its share
+# under its own strap and drains it evenly along its length; the pad and each rail land on their metal 4
+# strap along its length. where licon and mcon arrays keep their own pitches, the li landing is one
+# square a licon. from the port strap to the farthest stripe's or column's contacts:
+#   PAD, D_UP side  strap 0.0025 + fingers 0.0135 = straps 0.0160; via3 0.0037 + via2 0.0009 + via1 0.0005
+#                   + mcon 0.0009 + li landing 0.0011 + licon 0.0504 = cuts 0.0575; in all 0.0735 ohm
+#   PAD, D_DN side  strap 0.0025 + fingers 0.0255 = straps 0.0280; via3 0.0047 + via2 0.0011 + via1 0.0007
+#                   + mcon 0.0009 + li landing 0.0011 + licon 0.0156 = cuts 0.0241; in all 0.0522 ohm
+#   VDD             strap 0.0021 + stacks 0.0107 = straps 0.0128; via3 0.0055 + via2 0.0020 + via1 0.0018
+#                   + mcon 0.0020 + li landing 0.0028 + licon 0.0407 = cuts 0.0549; in all 0.0677 ohm
+#   VSS             strap 0.0021 + stacks 0.0071 = straps 0.0092; via3 0.0041 + via2 0.0009 + via1 0.0007
+#                   + mcon 0.0010 + li landing 0.0014 + licon 0.0656 = cuts 0.0738; in all 0.0830 ohm
+# only one diode conducts at a time, so the pad level carries PAD at the D_UP side's 0.0735 ohm, and
+# benches/paddiodes_forward.sp carries each side at its own figure.
+# PAD's wiring capacitance sets the plan as much as these figures do. Magic counts about 0.13 fF per um of
+# stripe edge, mostly fringe between one net's li and metal 1 and the other net's diffusion and well, and
+# that barely falls with the spacing that margins or narrower metal can buy here. So each diode is three
+# wide stripes, the pad metal stays in the middle of its stripes, and the rail straps cross the pad
+# fingers where these have no metal 3: 74.8 fF on PAD in all (53.6 to VDD, 21.3 to VSS).
+
 # stripe plans
 set up_count 3
 set up_width 15.82
@@ -25,11 +47,14 @@ set dn_length 39.5
 set dn_rows 19
 set ring_rows 3
 
-# contacts kept this far inside each stripe edge, and the width of the pad fingers on metal 2 and 3
+# pad contacts kept this far inside each stripe edge, and the pad fingers' width on metal 2 and 3
 set up_margin 0.3
 set dn_margin 1.0
 set up_finger 10.0
 set dn_finger 6.0
+
+# rail contacts: licon rows left out on each side of a column, and how far the rail stacks stay
+# inside their column except under their own strap
 set up_inset 1
 set dn_inset 0
 set stack_inset 1.0
@@ -72,7 +97,9 @@ set dn_right [lindex $dn_columns end 1]
 set left [expr {min($up_left - 0.18, $dn_left - 0.125)}]
 set right [expr {-$left}]
 
-# stripes from the kit's generators, flattened so that the contacts near each edge can be taken out
+# stripes from the kit's generators, flattened so that the ring's li and the pad contacts near each
+# edge can be taken out. each stripe's guard ring is drawn without contacts and lies inside the tap
+# columns and ring rows drawn below
 proc stripe {device name x y width length margin diffusion contact} {
     box values [format %.3fum [expr {$x - 0.425}]] [format %.3fum [expr {$y - 0.425}]] \
         [format %.3fum [expr {$x - 0.425}]] [format %.3fum [expr {$y - 0.425}]]
@@ -100,7 +127,8 @@ foreach x $dn_stripes {
     incr j
 }
 
-# tap columns: licons 0.34 apart across and 0.36 along, an mcon over each at 0.36 both ways
+# tap columns: licons 0.34 apart across and 0.36 along, an mcon over each at 0.36 both ways, so the
+# outermost of 19 sit 0.18 um apart, counted as a landing of one li square
 proc column {tap contact x0 x1 y0 y1 cut0 cut1 metal0 metal1 inset} {
     rect $tap $x0 $y0 $x1 $y1
     set x0 [expr {$x0 + 0.34 * $inset}]
@@ -118,7 +146,6 @@ proc column {tap contact x0 x1 y0 y1 cut0 cut1 metal0 metal1 inset} {
     }
     rect m1 [expr {$centre - $span / 2 - 0.06}] [expr {min($metal0, $low - 0.06)}] [expr {$centre + $span / 2 + 0.06}] \
         [expr {max($metal1, $low + 0.36 * ($count - 1) + 0.23)}]
-    return $count
 }
 
 # ring rows: licons 0.36 apart along the row, the rows 0.34 apart, an mcon over each
@@ -145,34 +172,34 @@ proc ring {tap contact x0 x1 y0 y1 metal} {
         rect m1 [expr {$low - 0.06}] [expr {$centre - $span / 2 - 0.03}] [expr {$low + 0.36 * ($count - 1) + 0.23}] \
             [expr {$centre + $span / 2 + 0.03}]
     }
-    return [expr {$count * $rows}]
 }
 
-# D_UP's n-well with its n+ columns and ring on VDD
+# D_UP's n-well on VDD: four n+ columns of 12 x 83 licon and mcon pairs (two of the 14 rows left out),
+# three ring rows of 188 along the top, 4548 in all (185 / 4548 = 0.0407 ohm, 9.3 / 4548 = 0.0020 ohm,
+# 0.29 mA a cut). the ring row beside D_DN's ring is tied through li alone and not counted
 rect nwell [expr {$up_left - 0.18}] 0.065 [expr {$up_right + 0.18}] $well_top
-set vdd_licon 0
 foreach c $up_columns {
     lassign $c x0 x1
-    set count [column nsd nsc $x0 $x1 0.245 [expr {$up_top + 0.34}] [expr {$up_bottom - 0.13}] [expr {$up_top + 0.13}] \
-        $up_bottom [expr {$up_top + 0.4}] $up_inset]
-    incr vdd_licon [expr {$count * (int(round(($x1 - $x0 + 0.17) / 0.34)) - 2 * $up_inset)}]
+    column nsd nsc $x0 $x1 0.245 [expr {$up_top + 0.34}] [expr {$up_bottom - 0.13}] [expr {$up_top + 0.13}] \
+        $up_bottom [expr {$up_top + 0.4}] $up_inset
 }
-incr vdd_licon [ring nsd nsc $up_left $up_right [expr {$up_top + 0.34}] [expr {$up_top + 0.34 + $band}] 1]
-set vdd_ring [ring nsd nsc $up_left $up_right 0.245 0.415 0]
+ring nsd nsc $up_left $up_right [expr {$up_top + 0.34}] [expr {$up_top + 0.34 + $band}] 1
+ring nsd nsc $up_left $up_right 0.245 0.415 0
 
-# D_DN's p+ columns and ring on VSS
-set vss_licon 0
+# D_DN's p+ columns and ring on VSS: four columns of 19 x 110 pairs and three ring rows of 187, 8921 in
+# all (585 / 8921 = 0.0656 ohm, 9.3 / 8921 = 0.0010 ohm, 0.15 mA a cut); its inner ring row as D_UP's
 foreach c $dn_columns {
     lassign $c x0 x1
-    set count [column psd psc $x0 $x1 [expr {$dn_bottom - 0.34}] -0.235 [expr {$dn_bottom - 0.13}] [expr {$dn_top + 0.13}] \
-        [expr {$dn_bottom - 0.4}] $dn_top $dn_inset]
-    incr vss_licon [expr {$count * (int(round(($x1 - $x0 + 0.17) / 0.34)) - 2 * $dn_inset)}]
+    column psd psc $x0 $x1 [expr {$dn_bottom - 0.34}] -0.235 [expr {$dn_bottom - 0.13}] [expr {$dn_top + 0.13}] \
+        [expr {$dn_bottom - 0.4}] $dn_top $dn_inset
 }
-incr vss_licon [ring psd psc $dn_left $dn_right [expr {$dn_bottom - 0.34 - $band}] [expr {$dn_bottom - 0.34}] 1]
-set vss_ring [ring psd psc $dn_left $dn_right -0.235 -0.065 0]
-puts "licons: VDD $vdd_licon (+$vdd_ring ring), VSS $vss_licon (+$vss_ring ring)"
+ring psd psc $dn_left $dn_right [expr {$dn_bottom - 0.34 - $band}] [expr {$dn_bottom - 0.34}] 1
+ring psd psc $dn_left $dn_right -0.235 -0.065 0
 
-# metal 4 straps across the whole width: PAD over the double ring, VDD and VSS across the middle of their diode
+# metal 4 straps across the whole width, 68.22 um: PAD over the double ring (7.33 um), VDD and VSS across
+# the middle of their diode (6 um). drained evenly by their via3 from the edge where the rail lands:
+# 0.0025 ohm on PAD and 0.0021 on each rail, 19 mA per um. fed from one end a strap would carry 217 mA per
+# um, over the 120 allowed, so each net must land on its strap along the strap's length
 set pad_low [expr {$dn_top - $pad_reach}]
 set pad_high [expr {$up_bottom + $pad_reach}]
 set vdd_centre [expr {($up_bottom + $up_top) / 2}]
@@ -182,8 +209,17 @@ set vss_centre [expr {($dn_bottom + $dn_top) / 2}]
 set vss_low [expr {$vss_centre - $rail_band / 2}]
 set vss_high [expr {$vss_centre + $rail_band / 2}]
 
-# pad fingers: metal 2 along every stripe, metal 3 over it except under the rail strap, joined by a
-# metal 3 plate over the double ring
+# pad fingers: metal 2 along every stripe, metal 3 over it except under the rail strap and 1 um beside
+# it, joined by a metal 3 plate over the double ring, where via3 takes them to the PAD strap.
+# D_UP: three stripes of 45 x 86 licons, 11610 (0.0504 ohm, 0.11 mA a cut), 10332 mcon, 8184 via1,
+# 3600 via2; via3 930 on the plate and D_UP's finger ends (0.0037 ohm, 1.4 mA a cut). each finger takes
+# 433 mA, 389 of it past the strap's edge, and drains it over 26.5 um: metal 3 and 2 10 um wide and
+# metal 1 15.3 um, 415 S um (202 S um on the 8 um bridge without metal 3), 17.6 mV, 0.0135 ohm; at the
+# strap's edge 20 mA per um on metal 3, 8 on metal 2 and 1, 11 on metal 2 at the bridge.
+# D_DN: three stripes of 34 x 116 licons, 11832 (0.0156 ohm), 10464 mcon, 6480 via1, 3150 via2, via3 720 on the plate and D_DN's
+# finger ends (0.0047 ohm, 1.8 mA a cut). 400 of each finger's 433 mA run 36.5 um past the strap on
+# 6 um fingers over 11.6 um of metal 1, 268 S um (140 on the bridge), 33.2 mV, 0.0255 ohm; 32 mA per um
+# on metal 3, 12 on metal 2 and 1, 15 on metal 2 at the bridge
 proc finger {x0 x1 y0 y1 m3} {
     rect m2 $x0 $y0 $x1 $y1
     rect via1 [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
@@ -194,14 +230,14 @@ proc finger {x0 x1 y0 y1 m3} {
 }
 foreach x $up_stripes {
     set centre [expr {$x + $up_width / 2}]
-    finger [expr {$centre - $up_finger / 2}] [expr {$centre + $up_finger / 2}] [expr {$up_bottom + 0.03}] [expr {$up_top - 0.03}] \
-        [list $dn_top [expr {$vdd_low - $clearance}] [expr {$vdd_high + $clearance}] [expr {$up_top - 0.03}]]
+    finger [expr {$centre - $up_finger / 2}] [expr {$centre + $up_finger / 2}] [expr {$up_bottom + 0.03}] [expr {$up_top - 1.0}] \
+        [list $dn_top [expr {$vdd_low - $clearance}] [expr {$vdd_high + $clearance}] [expr {$up_top - 1.0}]]
     rect via3 [expr {$centre - $up_finger / 2 + 0.1}] [expr {$up_bottom + 0.1}] [expr {$centre + $up_finger / 2 - 0.1}] [expr {$pad_high - 0.1}]
 }
 foreach x $dn_stripes {
     set centre [expr {$x + $dn_width / 2}]
-    finger [expr {$centre - $dn_finger / 2}] [expr {$centre + $dn_finger / 2}] [expr {$dn_bottom + 0.03}] [expr {$dn_top - 0.03}] \
-        [list [expr {$dn_bottom + 0.03}] [expr {$vss_low - $clearance}] [expr {$vss_high + $clearance}] $up_bottom]
+    finger [expr {$centre - $dn_finger / 2}] [expr {$centre + $dn_finger / 2}] [expr {$dn_bottom + 1.0}] [expr {$dn_top - 0.03}] \
+        [list [expr {$dn_bottom + 1.0}] [expr {$vss_low - $clearance}] [expr {$vss_high + $clearance}] $up_bottom]
     rect via3 [expr {$centre - $dn_finger / 2 + 0.1}] [expr {$pad_low + 0.1}] [expr {$centre + $dn_finger / 2 - 0.1}] [expr {$dn_top - 0.1}]
 }
 set plate_left [expr {min([lindex $up_stripes 0], [lindex $dn_stripes 0]) + 0.5}]
@@ -209,24 +245,57 @@ set plate_right [expr {-$plate_left}]
 rect m3 $plate_left $dn_top $plate_right $up_bottom
 rect via3 [expr {$plate_left + 0.1}] [expr {$dn_top + 0.1}] [expr {$plate_right - 0.1}] [expr {$up_bottom - 0.1}]
 
-# rail stacks on metal 2 and 3 along every column, from the outer ring to a clearance short of the
-# pad strap, stepping up to metal 4 under their own strap only
+# rail stacks on metal 2 and 3 along every column, from the outer ring to 1 um short of the pad strap,
+# stepping up to metal 4 under their own strap only, where metal 3 covers the whole column.
+# VDD: each column takes 325 mA under the strap; the run up to the ring, 11.9 um of metal 3 and 2
+# 2.59 um wide and metal 1 4.25 um (110 S um), carries 153 mA with the ring's share: 10.5 mV, then 3.5 mV
+# along the ring plate to the contacts between two columns; 30 mA per um on metal 3 and 11 on metal 2
+# and 1 at the strap's edge. the run down to the double ring, its last 4.1 um on metal 1 alone, 7.8 mV.
+# 616 via3 (0.0055 ohm, 2.1 mA a cut), 1705 via2 (0.0020), 2451 via1 (0.0018 ohm).
+# VSS: 325 mA a column on 4.29 um of metal 3 and 2 and 6.77 um of metal 1 (180 S um); the run down to
+# the ring carries 148 mA over 16.9 um, 7.9 mV and 1.3 mV along the ring plate, 17 mA per um on metal 3;
+# the run up 6.8 mV. 840 via3 (0.0041 ohm, 1.5 mA a cut), 3728 via2 (0.0009), 6035 via1 (0.0007 ohm)
 proc stack {x0 x1 y0 y1 low high} {
-    rect m2 $x0 $y0 $x1 $y1
-    rect m3 $x0 $y0 $x1 $y1
-    rect via1 [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
-    rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    set inner0 [expr {$x0 + $::stack_inset}]
+    set inner1 [expr {$x1 - $::stack_inset}]
+    rect m2 $inner0 $y0 $inner1 $y1
+    rect m3 $inner0 $y0 $inner1 $y1
+    rect via1 [expr {$inner0 + 0.06}] [expr {$y0 + 0.06}] [expr {$inner1 - 0.06}] [expr {$y1 - 0.06}]
+    rect via2 [expr {$inner0 + 0.1}] [expr {$y0 + 0.1}] [expr {$inner1 - 0.1}] [expr {$y1 - 0.1}]
+    rect m3 $x0 $low $x1 $high
     rect via3 [expr {$x0 + 0.1}] [expr {$low + 0.1}] [expr {$x1 - 0.1}] [expr {$high - 0.1}]
 }
 foreach c $up_columns {
     lassign $c x0 x1
-    stack [expr {$x0 + $stack_inset}] [expr {$x1 - $stack_inset}] [expr {$pad_high + $clearance}] [expr {$up_top + 0.19}] $vdd_low $vdd_high
+    stack $x0 $x1 [expr {$pad_high + $clearance}] [expr {$up_top + 0.4}] $vdd_low $vdd_high
 }
 foreach c $dn_columns {
     lassign $c x0 x1
-    stack [expr {$x0 + $stack_inset}] [expr {$x1 - $stack_inset}] [expr {$dn_bottom - 0.19}] [expr {$pad_low - $clearance}] $vss_low $vss_high
+    stack $x0 $x1 [expr {$dn_bottom - 0.4}] [expr {$pad_low - $clearance}] $vss_low $vss_high
 }
 
+# metal 2 and 3 over the outer ring rows, so the ring's contacts between the columns are fed on three
+# layers and not on the ring's 0.95 um of metal 1 alone (11 mV to the farthest on VDD)
+proc plate {x0 x1 y0 y1} {
+    rect m2 $x0 $y0 $x1 $y1
+    rect m3 $x0 $y0 $x1 $y1
+    rect via1 [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
+    rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+}
+foreach c $up_columns {
+    lassign $c x0 x1
+    rect m2 [expr {$x0 + $stack_inset}] [expr {$up_top + 0.3}] [expr {$x1 - $stack_inset}] [expr {$up_top + 0.8}]
+    rect m3 [expr {$x0 + $stack_inset}] [expr {$up_top + 0.3}] [expr {$x1 - $stack_inset}] [expr {$up_top + 0.8}]
+}
+foreach c $dn_columns {
+    lassign $c x0 x1
+    rect m2 [expr {$x0 + $stack_inset}] [expr {$dn_bottom - 0.8}] [expr {$x1 - $stack_inset}] [expr {$dn_bottom - 0.3}]
+    rect m3 [expr {$x0 + $stack_inset}] [expr {$dn_bottom - 0.8}] [expr {$x1 - $stack_inset}] [expr {$dn_bottom - 0.3}]
+}
+plate [expr {$up_left + 0.06}] [expr {$up_right - 0.06}] [expr {$up_top + 0.7}] [expr {$up_top + 0.39 + $band}]
+plate [expr {$dn_left + 0.06}] [expr {$dn_right - 0.06}] [expr {$dn_bottom - 0.39 - $band}] [expr {$dn_bottom - 0.7}]
+
+# ports
 rect m4 $left $pad_low $right $pad_high
 rect m4 $left $vdd_low $right $vdd_high
 rect m4 $left $vss_low $right $vss_high
@@ -240,7 +309,6 @@ box values [format %.3fum $left] [format %.3fum $vss_low] [format %.3fum $right]
 label VSS c metal4
 port make 3
 
-puts "outline: [format %.3f [expr {$right - $left}]] x [format %.3f [expr {$well_top - $floor}]] um"
 select top cell
 gds write papwell_paddiodes.gds
 quit -noprompt
