@@ -29,9 +29,9 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@
 
-# the drawn detector and reverse diode are simulated from Magic's netlist with the schematic's
-# diode settings, because Magic's own diode lines stall ngspice. The extraction runs with sim
-# empty, since signoff refuses a configuration whose own netlist does not exist yet.
+# the drawn detector, reverse diode and pad diodes are simulated from Magic's netlist with the
+# schematic's diode settings, because Magic's own diode lines stall ngspice. The extraction runs
+# with sim empty, since signoff refuses a configuration whose own netlist does not exist yet.
 $(SIMULATED:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract -D sim= signoff/$*.toml $*
 
