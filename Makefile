@@ -2,10 +2,10 @@ export PDK ?= sky130A
 CELLS := papwell_detector papwell_bigfet papwell_rdiode papwell_paddiodes
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/home
-DRAWN := papwell_detector papwell_bigfet papwell_rdiode
-SIMULATED := papwell_detector papwell_rdiode
+DRAWN := papwell_detector papwell_bigfet papwell_rdiode papwell_paddiodes
+SIMULATED := papwell_detector papwell_rdiode papwell_paddiodes
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell
+CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell_paddiodes papwell
 PYTHON_EXE ?= python3
 
 .PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp powerup-ramp pad-bus points curves plots side-runs clean
@@ -29,9 +29,9 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@
 
-# the drawn detector and reverse diode are simulated from Magic's netlist with the schematic's
-# diode settings, because Magic's own diode lines stall ngspice. The extraction runs with sim
-# empty, since signoff refuses a configuration whose own netlist does not exist yet.
+# the drawn detector, reverse diode and pad diodes are simulated from Magic's netlist with the
+# schematic's diode settings, because Magic's own diode lines stall ngspice. The extraction runs
+# with sim empty, since signoff refuses a configuration whose own netlist does not exist yet.
 $(SIMULATED:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract -D sim= signoff/$*.toml $*
 
