@@ -14,7 +14,7 @@ all: netlists layout
 
 netlists: $(NETLISTS)
 
-layout: $(DRAWN:%=build/gds/%.gds) $(SIMULATED:%=build/sim/%.spice)
+layout: $(DRAWN:%=build/gds/%.gds) $(SIMULATED:%=build/sim/%.spice) build/sim/papwell_paddiodes_sidewalls.spice
 
 # xschem needs its own folder under HOME, and keeps undo in memory so parallel runs never collide
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

@@ -8,7 +8,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root"
 
 config=benches/crossings/crossings.toml
-benches="ramp standby step hbm_pos hbm_neg"
+benches="ramp standby step hbm_pos hbm_neg pad_ps pad_nd pad_leak"
 command="bash benches/crossings/run.sh ${1:-build/crossings}"
 
 crossings=$(python3 -c '

@@ -231,8 +231,12 @@ def render(crossings, results, rows, benches, sources, command, date):
         "and every row on them is judged there.",
         "",
     ]
-    if {"hbm_pos", "hbm_neg"} & set(benches):
-        lines += ["The HBM benches have no supply, so crossings that differ in supply alone give the same HBM peaks.", ""]
+    unpowered = [kind for kind, names in (("HBM", {"hbm_pos", "hbm_neg"}), ("pad zap", {"pad_ps", "pad_nd", "pad_pd", "pad_ns"}))
+                 if names & set(benches)]
+    if unpowered:
+        kinds = " and ".join(unpowered)
+        lines += [f"The {kinds} benches have no supply, so crossings that differ in supply alone give the same "
+                  f"{kinds} peaks.", ""]
     if named:
         lines += [f"Rows that the specification names at fewer corners ({listed(named)}) are judged at every crossing "
                   "as well, because `--corner` replaces a row's own corners.", ""]

@@ -160,3 +160,33 @@ Each AC point on the 400 extracted fingers took about 0.1 s, and the gate and dr
 ## Block runs without the sign-off's ngspice settings
 
 Scratch block runs made without signoff's `.spiceinit` (`ngbehavior=hsa`, `numdgt=10`) differed from the bench's by up to 13 % on small reverse currents and moved the model's +2 kV peak from 2.170 to 2.158 V. Scratch runs copy that file.
+
+## Pad zap modes worst at ff_hot
+
+The pad diodes were first sized at ss_cold, the worst corner when the pad-ring bus is taken as a fixed 0.25 ohm. papwell_pad writes each bus as kit metal 4, which follows the resistor corner and the temperature: 0.156 ohm a rail at ss_cold, 0.256 at tt, 0.244 at ss_hot and 0.379 at ff_hot. At ff_hot the two buses alone take 0.98 V of the 4.5 V at 1.3 A, and PS and ND are worst there (4.584 and 4.600 V with the drawn pair, against 4.146 and 4.205 V at ss_cold). Three ways out were tried on copies of the pad level, each with the drawn cell's counted straps:
+
+- Larger diodes. PS holds 4.5 V at ff_hot from about 1650 um2 of D_UP (4.451 V at 1800 um2) and ND from about 1850 um2 of D_DN (4.434 V at 2000 um2). That pair loads PAD with about 3.0 pF against pad_capacitance's 2.5 pF and needs about 6200 um2 against paddiodes_area's 5000 um2.
+- A lower clamp voltage. Two BigFETs in parallel (16000 um) brought PS to 4.441 V and ND to 4.458 V at ff_hot, but the stronger BigFET pulls the supply of the detector_gate bench lower, and GATE 500 ns into the ramp falls to 0.686 V at ss_cold against detector_gate_drive's 0.70 V. Widening M_P from 60 to 80 um moved GATE by under 1 mV, because DRIVE already sits within 55 mV of VDD there and 0.67 V of the deficit is D_P's drop. A larger D_P would lower that drop at the cost of the standby headroom that a smaller bleed needs.
+- The buses themselves are the integrator's, so `make pad-bus` gives the largest bus per rail for which PS and ND hold at ss_cold and ff_hot, and the datasheet states it.
+
+pad_ps_peak and pad_nd_peak are therefore met at tt, ss_cold and ss_hot and missed at ff_hot, and stand in the pending list with their best figures.
+
+## Pad wiring capacitance
+
+The first drawing of the pad pair used four stripes a diode, stacks along the full length of every stripe and column as in the reverse diode, and the rail straps at the outer ends. PAD carried 111 fF of wiring capacitance, against about 80 fF that pad_capacitance leaves beside the junctions. Magic counts about 0.13 to 0.17 fF for each micrometre of stripe edge, mostly fringe between one net's li and metal 1 and the other net's diffusion and well, and wider contact margins hardly lower it. Each diode is now three wide stripes with the pad metal kept in their middle, narrower D_DN fingers and rail stacks kept 1 um inside their columns, which gives 74.8 fF. The wide stripes also cut D_UP's sidewall to 272 um of perimeter.
+
+## Pad rails fed from one end
+
+With the rail straps at the outer ends of the cell, VDD and VSS counted 0.107 and 0.126 ohm, because each column's stack carried its current the full length of the diode. The rail straps now cross the middle of their own diode, which halves the run: 0.068 and 0.083 ohm. The ring rows were still fed on 0.95 um of metal 1 alone, 11 mV at the farthest VDD contact, and now carry metal 2 and 3 plates. Narrowed VDD stacks left too few via3 cuts (0.010 ohm), so metal 3 is widened to the full column under the strap (0.0055 ohm).
+
+## Pad cell DRC on the first drawing
+
+The generator's li overhangs a stripe's end by 0.02 um and left slivers once the margins were cleared, so the clear now runs past the stripe ends. Contacts reached the ends of the ring rows (licon.7, li.5) and now start at least 0.12 um inside. The 15 um pad metal 1 sat 0.26 um from the ring's metal 1 against 0.28 um, so the ring's metal 1 enclosure is smaller.
+
+## Two sign-off runs of one configuration at once
+
+Two `signoff sim` runs of papwell.toml started together interfered: one run's folder vanished and the other reported a different pad_nd figure (4.243 V at ss_cold against 4.205 V alone). Runs of one configuration are made one after another.
+
+## Reverse fit of the pad diodes
+
+The first reverse fit of D_UP and D_DN used only the points at least 0.2 V reversed and left out the exponential tail, which is still about 0.9 % of the current there at 85 C, so a synthetic curve's saturation current came back 0.33 % off. The reverse law is now Is (exp(V / n Ut) - 1) + G V, with n Ut from the forward law, and recovers the known curve exactly.
