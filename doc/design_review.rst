@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Papwell was reviewed before design work began, by working concrete cases through it at the worst corner. R1 to R8 are the findings of that review. R9 and R10 came from a second reading of the plan and the specification, and both were shown by simulation before the circuit was changed. R11 to R15 came from a review of the first circuit, by simulation of copies of its schematics at tt. R16 to R25 came from a review of the release, by reading the layout scripts, the model and the benches and by rerunning copies of the extracted cells, and P3 from a review of the revised current-path plan. Each figure names the run that made it.
+The plan of Papwell was reviewed before design work began, by working concrete cases through it at the worst corner. R1 to R8 are the findings of that review. R9 and R10 came from a second reading of the plan and the specification, and both were shown by simulation before the circuit was changed. R11 to R15 came from a review of the first circuit, by simulation of copies of its schematics at tt. R16 to R25 came from a review of the release, by reading the layout scripts, the model and the benches and by rerunning copies of the extracted cells. P1 to P5 came from a review of the revised current-path, model and pad-mode plan, and X5 from rerunning the pad sizes on the extracted clamp. Each figure names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - serious
      - D_P drawn as p+ in an n-well is a vertical pnp with its collector on VSS, so in silicon most of M_P's current goes to the substrate while the diode model shows none of it.
      - D_P is n+ in an isolated p-well (diode_pw2nd_05v5). Its parasitic npn has base and collector shorted (see R10).
-     - ``make parasitics``, outside CI, at ss, -40 C. With the kit's pnp in place of D_P the clamp never reaches 10 mA (on-time 0 ns). With the npn and the deep n-well on DRIVE the on-time is 516 ns against 543 ns for the diode on the schematic, 5 % shorter, and the extracted clamp has 668 ns in CI (2026-12-24).
+     - ``make parasitics``, outside CI, at ss, -40 C. With the kit's pnp in place of D_P the clamp never reaches 10 mA (on-time 0 ns). With the npn and the deep n-well on DRIVE the on-time is 516.5 ns against 543.8 ns for the diode on the schematic, 5 % shorter, and the extracted clamp has 668 ns in CI (2026-12-24).
    * - R3
      - serious
      - The shortest on-time pairs slow transistors with low timer resistance. A corner of slow transistors with high resistance shows 0.74 of the true worst on-time, so CI would pass a design 23 % short.
@@ -142,3 +142,23 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - The planned 2.4 V for the reverse diode alone did not fit in 2000 um2. Its junction and ``rs_int`` gave 2.28 V at ss_cold, its cuts as drawn 0.54 V more, and 2.4 V would have needed about 2360 um2.
      - The reverse diode alone is allocated 2.7 V of the 3 V limit, with no help from the BigFET's drain junction. The redrawn diode's larger junction (1230 um2) brings its junction and ``rs_int`` to 1.98 V at ss_cold, which leaves 0.7 V for cuts and straps.
      - rdiode_forward_drop at 2.7 V in CI (R16).
+   * - P1
+     - serious
+     - PS and ND at ss_cold with the first planned 800 um2 of pd2nw and 1300 um2 of pw2nd. The kit's junctions drop 1.145 and 0.944 V at 1.3 A before ``rs_int``, and the whole clamp gave PS 4.37 V and ND 4.18 V before any strap or contact, which the counted straps push over 4.5 V.
+     - The sizes come from the whole clamp in ngspice: D_UP 1400 um2 and D_DN 1600 um2, drawn as three stripes each, with the pad cell's straps counted (PAD 0.0735, VDD 0.0677 and VSS 0.0830 ohm) and in the pad level.
+     - pad_ps_peak and pad_nd_peak at every corner in CI: PS 4.330, 4.146, 4.271 and 4.584 V and ND 4.363, 4.205, 4.277 and 4.600 V at tt, ss_cold, ss_hot and ff_hot. Both miss at ff_hot, where the kit metal buses read 0.379 ohm a rail, and stand in the pending list with three recorded attempts (``doc/failures.md``, Pad zap modes worst at ff_hot).
+   * - P2
+     - serious
+     - With those sizes and 0.25 ohm buses the pair loads PAD with about 2.3 pF, sidewalls included, against a planned 2 pF.
+     - pad_capacitance holds 2.5 pF at tt and 2 pF stays as a stretch row. The pad metal is kept clear of the rails, which brings PAD's wiring to 74.8 fF, and the wide stripes bring the drawn sidewalls to 33 fF.
+     - pad_capacitance at tt in CI: 2.393 pF, of which 0.033 pF are the drawn sidewalls that the bench hangs beside the extracted cell.
+   * - P5
+     - moderate
+     - A model of the pad diodes fitted to forward sweeps alone refuses every pad run, because the idle diode of each zap mode sits 2 to 4.5 V reversed.
+     - Each diode is fitted to a forward sweep to 2.5 V (past 1.3 A), a reverse sweep to -5.5 V and a C-V run over the reverse range, and the model refuses a diode voltage outside them.
+     - Project row model_pad_agreement in CI: the model's PS peak is within 0.27 to 0.76 % of the transistors' at every corner. pytest cases of the fits and the refusal.
+   * - X5
+     - serious
+     - The pad sizes came from the schematic clamp. On the extracted clamp with its counted straps at ss_cold and 0.25 ohm buses, PS is 4.37 V with 1200 um2 and ND 4.32 V with 1600 um2, 3 to 4 % inside 4.5 V before the pad cell's own cuts, and larger diodes miss pad_capacitance.
+     - D_UP is 1400 um2, which the capacitance row leaves room for, and the cell's cuts are kept to 0.07 to 0.08 ohm a net. The clamp's voltage at 1.3 A and the bus are the shared levers: a doubled BigFET was tried and fails detector_gate_drive, and the bus rule is stated for the integrator.
+     - pad_ps_peak, pad_nd_peak and pad_capacitance in CI (P1, P2). ``make pad-bus`` gives the largest bus per rail that holds 4.5 V at ss_cold and ff_hot (``doc/pad_bus.md``).

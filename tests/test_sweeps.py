@@ -190,6 +190,24 @@ def test_source(tmp_path, case, label):
     assert sweep.source(str(tmp_path)) == label
 
 
+PAD_CELLS = (*sweep.CORE, "papwell_paddiodes")
+
+
+@pytest.mark.parametrize("case, label", [
+    ("cells_pad_extracted.spice", "extracted core"),
+    ("cells_pad_schematic.spice", "schematic"),
+])
+def test_source_with_pad(tmp_path, case, label):
+    shutil.copy(CASES / case, tmp_path / "cells.spice")
+    assert sweep.source(str(tmp_path), PAD_CELLS) == label
+
+
+def test_source_pad_missing(tmp_path):
+    shutil.copy(CASES / "cells_extracted.spice", tmp_path / "cells.spice")
+    with pytest.raises(SweepError, match="no title for papwell_paddiodes"):
+        sweep.source(str(tmp_path), PAD_CELLS)
+
+
 def test_source_missing(tmp_path):
     with pytest.raises(SweepError, match="cells.spice"):
         sweep.source(str(tmp_path))

@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from powerup_ramp import corner_settings, passives  # noqa: E402
-from sweep import SweepError, simulate  # noqa: E402
+from sweep import CORE, SweepError, simulate  # noqa: E402
 
 CORNERS = ["ss_cold", "ff_hot"]
 MODES = {"pad_ps": "PS, +2 kV on PAD, VSS grounded", "pad_nd": "ND, -2 kV on PAD, VDD grounded"}
@@ -62,7 +62,7 @@ def write_variants(folder):
 
 def sweep(mode, corner, out):
     found = simulate(f"pad_bus_{mode.removeprefix('pad_')}", corner, "pad_bus_ohm", VALUES_OHM,
-                     os.path.join(out, mode, corner))
+                     os.path.join(out, mode, corner), cells=(*CORE, "papwell_paddiodes"))
     peaks = {}
     for value, (figures, origin) in found.items():
         if "vpeak_v" not in figures:
@@ -94,7 +94,8 @@ def write(path, command, results, settings):
         f"{', '.join(VALUES_OHM)} ohm (kit metal 4, scaled from the bench's {NOMINAL_OHM:g} ohm, which the resistor corner "
         f"and temperature then move; 0 ohm is drawn as 0.1 mohm). Each peak is held to the rail's {LIMIT_V:g} V.",
         "",
-        "Every run simulated the detector, the BigFET and the reverse diode extracted from their layouts."
+        "Every run simulated the detector, the BigFET, the reverse diode and the pad diodes extracted from their "
+        "layouts."
         if sources == {"extracted core"} else "The last column of each table names the netlist of each run.",
         "",
     ]

@@ -26,19 +26,20 @@ def same(a, b):
     return abs(a - b) <= 1e-9 * max(abs(a), abs(b), 1e-30)
 
 
-def source(folder):
-    """'extracted core' when the detector, the BigFET and the reverse diode all came from their layouts, else 'schematic'."""
+def source(folder, cells=CORE):
+    """'extracted' when every one of cells came from its layout, else 'schematic'; cells defaults to the
+    detector, the BigFET and the reverse diode, the core of every clamp bench."""
     path = os.path.join(folder, "cells.spice")
     try:
         with open(path) as stream:
             titles = [line for line in stream if line.startswith("* papwell_")]
     except OSError as error:
         raise SweepError(f"{path}: {error}") from error
-    named = {cell for cell in CORE for title in titles if title.startswith(f"* {cell}")}
-    if named != set(CORE):
-        raise SweepError(f"{path}: no title for {', '.join(sorted(set(CORE) - named))}")
-    extracted = {cell for cell in CORE for title in titles if title.startswith(f"* {cell}, extracted")}
-    return "extracted core" if extracted == set(CORE) else "schematic"
+    named = {cell for cell in cells for title in titles if title.startswith(f"* {cell}")}
+    if named != set(cells):
+        raise SweepError(f"{path}: no title for {', '.join(sorted(set(cells) - named))}")
+    extracted = {cell for cell in cells for title in titles if title.startswith(f"* {cell}, extracted")}
+    return "extracted core" if extracted == set(cells) else "schematic"
 
 
 def missed(out):
@@ -64,7 +65,7 @@ def figures_of(text, where):
     return figures
 
 
-def simulate(bench, corner, setting, values, out, jobs=1):
+def simulate(bench, corner, setting, values, out, jobs=1, cells=CORE):
     """Figures and netlist source of each run, keyed by the setting's value as a float.
 
     signoff sim empties out first, so its output goes to out.log beside the folder.
@@ -103,5 +104,5 @@ def simulate(bench, corner, setting, values, out, jobs=1):
         folder = [folder for key, folder in folders.items() if same(key, value)]
         if len(figures) != 1 or len(folder) != 1:
             raise SweepError(f"{bench} at {corner}, {setting}={text}: no figures or no run folder, see {out}.log")
-        found[value] = (figures[0], source(folder[0]))
+        found[value] = (figures[0], source(folder[0], cells))
     return found

@@ -18,12 +18,30 @@ VSS ──┴───────────┴─────────┴�
 
 The clamp has two ports, VDD and VSS. Every cell shares the substrate with VSS.
 
+Each I/O pad of the domain gets a diode pair, papwell_paddiodes, which returns the stress between the pad and either rail through the clamp. D_UP takes the pad above VDD and D_DN takes it below VSS. Between the pad cells and the clamp runs the integrator's pad-ring bus, which papwell_pad models at 0.25 ohm a rail.
+
+```
+         rail bus (0.25 ohm)
+VDD ──┬──────/\/\/──────────┬────────
+      │ cathode (n-well)     │
+      D_UP                   │
+      │ anode (p+)           papwell_clamp
+PAD ──┤                      │
+      │ cathode (n+)         │
+      D_DN                   │
+      │ anode (substrate)    │
+VSS ──┴──────/\/\/──────────┴────────
+         rail bus (0.25 ohm)
+```
+
 | cell | views | ports | contents |
 |---|---|---|---|
 | papwell_detector | xschem schematic, Magic layout | VDD GATE VSS | R_T, D_C, M_P, D_P, R_G, R_B |
 | papwell_bigfet | xschem schematic, Magic layout | VDD GATE VSS | eight nfet_01v8 of 1000 um at L 0.15 um |
 | papwell_rdiode | xschem schematic, Magic layout | VDD VSS | eight diode_pw2nd_05v5 stripes |
 | papwell_clamp | hand-written SPICE | VDD VSS | the three cells, the counted strap resistance of the BigFET and the reverse diode, and the GATE route |
+| papwell_paddiodes | xschem schematic, Magic layout | PAD VDD VSS | D_UP and D_DN, three stripes each |
+| papwell_pad | hand-written SPICE | PAD VDD VSS | papwell_clamp, papwell_paddiodes with its counted straps, and the rail buses as kit metal 4 |
 
 | device | kit device | size |
 |---|---|---|
@@ -35,32 +53,37 @@ The clamp has two ports, VDD and VSS. Every cell shares the substrate with VSS.
 | R_B | res_xhigh_po_0p35 | eight segments of 200 um, each folded in four legs, about 12 Mohm |
 | BigFET | nfet_01v8 | 8 x 1000 um, 20 um fingers, L 0.15 um |
 | D_R | diode_pw2nd_05v5 | eight stripes of 2.65 x 58 um, 1230 um2 |
+| D_UP | diode_pd2nw_05v5, anode on PAD, n-well on VDD | three stripes of 15.82 x 29.5 um, 1400 um2 |
+| D_DN | diode_pw2nd_05v5, cathode on PAD, anode the substrate on VSS | three stripes of 13.5 x 39.5 um, 1600 um2 |
 
 The deep n-well's junction to the substrate (D_N) is not in the netlist, because the kit has no layout device for it. The extraction carries its wiring capacitance on DRIVE. `make side-runs` puts it back on the whole extracted clamp (`doc/side_runs.md`, 2026-12-24). Under -2 kV it conducts less than 0.1 mA and leaves the peak unchanged, but with VSS 2.7 V above VDD, the reverse diode's own allocation, it carries 74 mA at ss_cold and 100 mA at ff_hot from VSS into DRIVE and on through M_P's drain junction. DRIVE's cuts and metal are sized for that current.
 
 ## Layout
 
-All three cells are drawn by the Magic scripts `layout/papwell_detector.tcl`, `layout/papwell_bigfet.tcl` and `layout/papwell_rdiode.tcl` with the kit's device generators, placed and strapped by hand. `make layout` builds their GDS into `build/gds`. Each has a configuration of its own (`signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml`, `signoff/papwell_rdiode.toml`), in which it is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS.
+All four cells are drawn by the Magic scripts `layout/papwell_detector.tcl`, `layout/papwell_bigfet.tcl`, `layout/papwell_rdiode.tcl` and `layout/papwell_paddiodes.tcl` with the kit's device generators, placed and strapped by hand. `make layout` builds their GDS into `build/gds`. Each has a configuration of its own (`signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml`, `signoff/papwell_rdiode.toml`, `signoff/papwell_paddiodes.toml`), in which it is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS.
 
 | block | size | area | limit |
 |---|---|---|---|
 | papwell_detector | 71.0 x 77.4 um | 5496 um2 | 6000 um2 |
 | papwell_bigfet | 29.8 x 182.3 um | 5441 um2 | 15000 um2 |
 | papwell_rdiode | 33.2 x 59.3 um | 1967 um2 | 2000 um2 |
+| papwell_paddiodes | 68.2 x 73.0 um | 4981 um2 | 5000 um2 |
 
 The BigFET stacks eight rows of 50 fingers in one column. Each row is two generator instances of 26 and 24 fingers with a p+ tap column on VSS between them, so no finger is more than 7.7 um from a tap, and a p+ guard ring on VSS surrounds the array. Every source and drain stripe carries 55 stacked licon and mcon pairs and goes up through via1 to metal 2 bands, which are doubled on metal 3. VSS and VDD come out as two metal 4 straps along the whole column, VSS on the west (15.2 um wide) and VDD on the east (13.1 um), and GATE as a metal 3 pin at the south-west corner. Every finger's gate is contacted at both ends.
 
 The reverse diode is eight generator stripes of 2.65 x 58 um with hand-drawn p+ columns between them, three licon rows on each inner column, inside a p+ ring on VSS. Metal 1, 2 and 3 run over every column and stripe, joined by via arrays along their length, up to two metal 4 straps across the whole cell, VDD over the north half and VSS over the south. Three layouts were weighed within the 2000 um2 (eight, six or four stripes). Fewer, wider stripes gain 70 to 120 mV in the model only because the kit's `rs_int` scales with area alone, while in silicon the current crowds to the stripe edges that face the p+, so the eight stripes keep the old edge length of 928 um.
 
+The pad diodes sit one above the other, D_UP in its n-well on the north side and D_DN on the south, with the n-well's n+ ring on VDD and D_DN's p+ ring on VSS side by side across the middle as a double ring. Each diode is three generator stripes running north to south, with hand-drawn tap columns between them (14 licon rows on each of D_UP's n+ columns, 19 on each of D_DN's p+ columns). Three metal 4 straps cross the whole width: PAD over the double ring, where the fingers of both diodes meet it, and VDD and VSS across the middle of their own diode, so that no column carries its current more than half the diode's length. PAD's metal stays in the middle of its stripes and the rail stacks stay 1 um inside their columns, because PAD's capacitance to the rails is what limits the pad row most: PAD carries 74.8 fF of wiring in the extraction (53.6 fF to VDD, 21.3 fF to VSS), and the three wide stripes of each diode keep the drawn sidewalls to 272 and 318 um of perimeter. The kit's diode model has no lateral well resistance, so it does not see that D_UP's 15.8 um stripes crowd their current toward the n+ columns.
+
 In the detector, D_C takes the north-west corner and R_B the east side. D_P sits in its deep n-well ring in the south-west corner, with M_P, R_G and R_T between it and R_B, so TIMER and GATE stay short. The deep n-well's ring carries metal 1 and lands through 152 via1 cuts on a DRIVE plate of metal 2 that reaches M_P's drains. GATE leaves on metal 2 at the west edge and VDD at the east edge.
 
-![papwell_detector](doc/img/papwell_detector.png) ![papwell_bigfet](doc/img/papwell_bigfet.png) ![papwell_rdiode](doc/img/papwell_rdiode.png)
+![papwell_detector](doc/img/papwell_detector.png) ![papwell_bigfet](doc/img/papwell_bigfet.png) ![papwell_rdiode](doc/img/papwell_rdiode.png) ![papwell_paddiodes](doc/img/papwell_paddiodes.png)
 
-Magic's netlist of a drawn kit diode does not simulate in ngspice (tool notes on drawn kit diodes). The detector and the reverse diode are therefore simulated from `build/sim/papwell_detector.spice` and `build/sim/papwell_rdiode.spice`, which `layout/diode_settings.py` makes in the build from Magic's netlists by giving each kit diode the schematic's zero perimeter and series resistance (`doc/failures.md`).
+Magic's netlist of a drawn kit diode does not simulate in ngspice (tool notes on drawn kit diodes). The detector, the reverse diode and the pad diodes are therefore simulated from `build/sim/papwell_detector.spice`, `build/sim/papwell_rdiode.spice` and `build/sim/papwell_paddiodes.spice`, which `layout/diode_settings.py` makes in the build from Magic's netlists by giving each kit diode the schematic's zero perimeter and series resistance (`doc/failures.md`). The same script writes the pad diodes' drawn perimeters alone as `build/sim/papwell_paddiodes_sidewalls.spice` (kit diodes of a thousandth of a square micrometre and the drawn perimeter), which the capacitance bench hangs beside the simulated cell.
 
 ### Current path
 
-The extraction carries capacitance only, so the resistance of the stress path is counted by hand, cut by cut at the kit's per-cut values and by squares, from each cell's metal 4 port straps to the contacts of its farthest finger or stripe. Each figure is written beside its straps in the layout script. The block benches (bigfet_sink, rdiode_forward) and `spice/papwell_clamp.spice`, which every clamp bench includes, carry it in series as kit metal 4 resistors, which follow the kit's resistor corners and temperature (about 0.6 times the typical figure at ss_cold and 1.5 times at ff_hot).
+The extraction carries capacitance only, so the resistance of the stress path is counted by hand, cut by cut at the kit's per-cut values and by squares, from each cell's metal 4 port straps to the contacts of its farthest finger or stripe. Each figure is written beside its straps in the layout script. The block benches (bigfet_sink, rdiode_forward, paddiodes_forward), `spice/papwell_clamp.spice`, which every clamp bench includes, and `spice/papwell_pad.spice`, which every pad bench includes, carry it in series as kit metal 4 resistors, which follow the kit's resistor corners and temperature (about 0.6 times the typical figure at ss_cold and 1.5 times at ff_hot).
 
 | net | counted before | counted now | of which cuts | largest share |
 |---|---|---|---|---|
@@ -68,20 +91,24 @@ The extraction carries capacitance only, so the resistance of the stress path is
 | BigFET VSS | 0.42 ohm (0.037 stated) | 0.024 ohm | 0.019 ohm | licon to n+, 55 a stripe |
 | reverse diode VSS | 0.47 ohm (0.07 stated) | 0.191 ohm | 0.155 ohm | licon to p+, 3906 in all |
 | reverse diode VDD | 0.075 ohm (0.055 stated) | 0.058 ohm | 0.025 ohm | metal 4 strap, 0.021 ohm |
+| pad diodes PAD, D_UP side | | 0.0735 ohm | 0.0575 ohm | licon to p+, 0.0504 ohm |
+| pad diodes PAD, D_DN side | | 0.0522 ohm | 0.0241 ohm | pad fingers, 0.0255 ohm |
+| pad diodes VDD | | 0.0677 ohm | 0.0549 ohm | licon to n+, 0.0407 ohm |
+| pad diodes VSS | | 0.0830 ohm | 0.0738 ohm | licon to p+, 0.0656 ohm |
 
-The earlier figures took every trunk as fed along its length, which no drawn strap did, and left out the contacts. The BigFET's "before" figure is its old layout recounted the same way with the trunks fed from one end.
+The earlier figures took every trunk as fed along its length, which no drawn strap did, and left out the contacts. The BigFET's "before" figure is its old layout recounted the same way with the trunks fed from one end. Only one pad diode conducts at a time, so papwell_pad carries PAD at the larger D_UP side, and paddiodes_forward carries each side at its own figure. A single extraction of the drawn pad cell with KLayout's resistance extractor (`klayout.pex`), made once while it was drawn and not kept in the project, gave 0.058, 0.024, 0.051 and 0.072 ohm for the four pad nets, each below its hand count.
 
 Metal is held to a quarter of the adiabatic melting density of the 1.3 A pulse, and every cut to 10 mA. No li carries the stress current sideways, except the reverse diode's n+ plates, where the generator's licon and mcon arrays lie up to 0.18 um apart (counted as one li square a licon, 0.0013 ohm in all).
 
-| layer | rule at 1.3 A | BigFET, worst | reverse diode, worst |
-|---|---|---|---|
-| metal 1 | 50 mA/um | 5.8 mA/um | 10.5 mA/um |
-| metal 2 | 50 mA/um | 17 mA/um | 10.5 mA/um |
-| metal 3 | 120 mA/um | 17 mA/um | 28 mA/um |
-| metal 4 | 120 mA/um | 99 mA/um, fed from one end | 44 mA/um, fed from one end |
-| any cut | 10 mA | 0.23 mA (via3) | 0.56 mA (via3) |
+| layer | rule at 1.3 A | BigFET, worst | reverse diode, worst | pad diodes, worst |
+|---|---|---|---|---|
+| metal 1 | 50 mA/um | 5.8 mA/um | 10.5 mA/um | 12 mA/um |
+| metal 2 | 50 mA/um | 17 mA/um | 10.5 mA/um | 15 mA/um |
+| metal 3 | 120 mA/um | 17 mA/um | 28 mA/um | 32 mA/um |
+| metal 4 | 120 mA/um | 99 mA/um, fed from one end | 44 mA/um, fed from one end | 19 mA/um, fed along its length |
+| any cut | 10 mA | 0.23 mA (via3) | 0.56 mA (via3) | 2.1 mA (via3) |
 
-The metal 4 straps are where the rails must land. The BigFET's run north to south and the reverse diode's east to west, so a rail that crosses a cell must meet each strap of its own net alone.
+The metal 4 straps are where the rails must land. The BigFET's run north to south and the reverse diode's east to west, so a rail that crosses a cell must meet each strap of its own net alone. The pad diodes' straps are 6 um tall and would carry 217 mA/um if fed from one end, so PAD, VDD and VSS must each land on their strap along its length, and a pad-ring rail that feeds the cell from one side must bring at least 11 um of metal 4 (1.3 A at 120 mA/um).
 
 ## Results
 
@@ -105,6 +132,20 @@ Every figure is untrimmed and comes from ngspice with the kit's models. The rows
 | standby_driver_headroom (project row), M_P's voltages below the rail | at least 150 mV | 263 mV | ff_hot | extracted layout, CI run |
 | model_on_time (project row), the model's 10 mA window without R_T's temperature coefficient | at least 500 ns | 684 ns | ss_cold | model, CI run |
 | model_neg_agreement (project row), model against transistors under -2 kV | at most 10 % | 0.89 % | ff_hot | model and extracted layout, CI run |
+| model_pad_agreement (project row), model against transistors in PS mode | at most 10 % | 0.76 % | ff_hot | model and extracted layout, CI run |
+
+The pad rows are judged on papwell_pad, the clamp and the pad diodes extracted, with the 0.25 ohm buses and the counted straps of both cells, in the same run.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| pad_ps_peak, PAD to VSS under +2 kV on PAD | at most 4.5 V | 4.330 V | 4.146 V | 4.271 V | 4.584 V, missed |
+| pad_nd_peak, VDD to PAD under -2 kV on PAD | at most 4.5 V | 4.363 V | 4.205 V | 4.277 V | 4.600 V, missed |
+| pad_pd_peak, PAD to VDD under +2 kV on PAD | at most 3 V | 1.857 V | 1.796 V | 1.833 V | 1.931 V |
+| pad_ns_peak, VSS to PAD under -2 kV on PAD | at most 3 V | 1.891 V | 1.855 V | 1.840 V | 1.948 V |
+| pad_capacitance, PAD at VDD/2 with the drawn sidewalls (stretch 2 pF) | at most 2.5 pF | 2.393 pF | | | |
+| pad_leakage, PAD at 0 V and at VDD | at most 100 nA | | | | 0.68 nA |
+
+PS and ND miss at ff_hot. There the buses, kit metal 4 at the high resistor corner and 85 C, read 0.379 ohm a rail and take 0.98 V of the peak, against 0.40 V at ss_cold. Both rows stand in the pending list with three recorded attempts (`doc/failures.md`, Pad zap modes worst at ff_hot), and `make pad-bus` states the bus that holds them (`doc/pad_bus.md`, 0.1 ohm a rail).
 
 The step bench also prints the settle time to within 0.1 uA of the settled current, which has no row: 1.12 us at ss_cold to 1.25 us at ff_hot in the same run.
 
@@ -119,6 +160,8 @@ The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwel
 | bigfet_sink_drain, drain voltage at 1 A with the gate at the supply | at most 1.0 V | 0.186 V | ff_hot |
 | rdiode_area | at most 2000 um2 | 1967 um2 | |
 | rdiode_forward_drop, the reverse diode alone at 1.3 A | at most 2.7 V | 2.39 V | ff_hot |
+| paddiodes_area | at most 5000 um2 | 4981 um2 | |
+| paddiodes_forward_drop, the larger of D_UP's and D_DN's drops at 1.3 A | at most 2.2 V | 1.94 V | ff_hot |
 
 detector_gate_drive reads GATE at an instant when VDD is set by the 10 ohm source, so a stronger BigFET pulls GATE lower while it sinks more current. detector_gate_sink is the figure that carries the meaning. The reverse diode's worst corner is ff_hot because the kit's metal resistor there reads about 1.5 times its typical value.
 
@@ -129,6 +172,7 @@ Every configuration gave SIGNOFF PASS in that run, and every planted fault was c
 | papwell_bigfet | SIGNOFF PASS |
 | papwell_detector | SIGNOFF PASS |
 | papwell_rdiode | SIGNOFF PASS |
+| papwell_paddiodes | SIGNOFF PASS |
 | papwell | SIGNOFF PASS |
 
 ## Behavioural model
@@ -182,7 +226,9 @@ The corners are closed by `make crossings`, which runs the ramp, standby, step a
 
 ## Open items
 
-`signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. Every row of the specification and every project row is met at every locked corner on the extracted layout. The one entry is the I/O-pad diode pair, which the specification names as later work and which is not built yet.
+`signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. Every row of the specification is met at every locked corner on the extracted layout. Two project rows are not: pad_ps_peak and pad_nd_peak miss 4.5 V at ff_hot by 0.08 and 0.10 V with the 0.25 ohm buses, after three recorded attempts (see Results). At the crossings of `make crossings` they also miss where slow transistors meet high metal resistance (`doc/crossings.md`).
+
+Two effects of the pad diodes are outside every row. D_UP is also the kit's vertical pnp (pnp_05v5) to the substrate, which the diode model leaves out. `make parasitics` puts it in PS mode, where it carries most of the stress straight to VSS and lowers the peak, so the diode model is the pessimistic side (`benches/parasitics/README.md`). In normal operation the same pnp injects into the substrate whenever PAD overshoots VDD. The kit's `rs_int` also scales with area alone, so the lateral well resistance of D_UP's 15.8 um stripes is not simulated.
 
 ## Use
 
@@ -197,12 +243,13 @@ make test        # unit tests, then make signoff
 
 | target | what it does |
 |---|---|
-| `make netlists` | netlists the three xschem cells into `build/xschem` |
-| `make layout` | the GDS of the three drawn blocks in `build/gds`, and the simulation netlists of the detector and the reverse diode in `build/sim` |
-| `make signoff` | `signoff run` on papwell_bigfet, papwell_detector, papwell_rdiode and papwell: DRC, LVS and block rows of the drawn blocks, every bench and the model at every locked corner, the mismatch run and the planted faults |
+| `make netlists` | netlists the four xschem cells into `build/xschem` |
+| `make layout` | the GDS of the four drawn blocks in `build/gds`, and the simulation netlists of the detector, the reverse diode and the pad diodes, with the pad diodes' drawn sidewalls, in `build/sim` |
+| `make signoff` | `signoff run` on papwell_bigfet, papwell_detector, papwell_rdiode, papwell_paddiodes and papwell: DRC, LVS and block rows of the drawn blocks, every bench and the model at every locked corner, the mismatch run and the planted faults |
 | `make test` | pytest, then `make signoff` |
-| `make crossings` | the ramp, standby, step and HBM benches at the ten crossings that the locked corners leave out, written to `doc/crossings.md` (outside CI) |
-| `make parasitics` | the side bench in which the kit's bipolars stand in for D_P at ss, -40 C (`benches/parasitics/README.md`, outside CI) |
+| `make crossings` | the ramp, standby, step, HBM, PS, ND and pad leakage benches at the ten crossings that the locked corners leave out, written to `doc/crossings.md` (outside CI) |
+| `make parasitics` | the side bench in which the kit's bipolars stand in for D_P at ss, -40 C, and for D_UP in PS mode at ss_cold and ff_hot (`benches/parasitics/README.md`, outside CI) |
+| `make pad-bus` | PS and ND over 0 to 1 ohm of bus per rail at ss_cold and ff_hot, and the largest bus that holds 4.5 V, written to `doc/pad_bus.md` (outside CI) |
 | `make plots` | the waveform plots and layout pictures in `doc/img` |
 | `make curves` | the model's datasheet curves over temperature at tt with the transistor points of the same run, written to `doc/img` and `doc/curves.md` (outside CI) |
 | `make powerup-ramp` | the shortest power-up ramp within 100 uA at each locked corner, written to `doc/powerup_ramp.md` (outside CI) |
@@ -225,6 +272,10 @@ Each bench of the clamp is a plain ngspice deck in `benches/`. It includes `spic
 | detector_gate | the ramp bench's stimulus on the detector alone, with the BigFET's schematic on GATE | vgate_v, isink_a at 500 ns |
 | bigfet_sink | 0 to 1.5 kV in 10 ns through 1.5 kohm into the BigFET and its counted straps with a 200 pF rail, gate at the supply through 200 ohm | vdrain_v |
 | rdiode_forward | 1.3 A driven into VSS of the reverse diode alone and its counted straps, VDD held at 0 V | vforward_v |
+| pad_ps, pad_nd, pad_pd, pad_ns | the 2 kV pulse of hbm_pos on PAD of papwell_pad, one rail grounded and the other floating on 200 pF | vpeak_v, the stressed voltage of the mode |
+| pad_cap | PAD at VDD/2 with both rails powered, AC at 1 MHz, the drawn sidewalls beside the cell | cpad_pf, sidewall_pf |
+| pad_leak | rails powered, PAD held at 0 V through 1 kohm until 150 us and then at the supply, 300 us | ileak_na, the larger of the two levels' averages over their last 10 us |
+| paddiodes_forward | 1.3 A through each pad diode alone and its counted straps | vforward_v, the larger of the two drops |
 | model | command bench (`python3 -m model.bench`): block simulations of the three cells, the pad diode pair, the straps and the buses, the fit, the model's pulses of both polarities and of PS mode, and the hbm_pos, hbm_neg and pad_ps decks on the same netlist | hbm_pos_error_pct, hbm_neg_error_pct, pad_ps_error_pct and their signed forms, the peaks of model and transistors, t_on_ns, t_release_us, gate_lift_mv, istandby_na, vclamp_1a_v |
 
-The planted faults in `tests/faults/` must each be caught. D_P reversed and R_T at a tenth of its length, each drawn so in the detector's layout and schematic alike, must fail ramp_on_time, and R_T at a tenth must also fail the model's on-time row (model_on_time). One BigFET drain stripe without its contacts must fail lvs. The design review is in `doc/design_review.rst`, and the failures met during design, including the workarounds for the kit's diode models in ngspice, are in `doc/failures.md`.
+The planted faults in `tests/faults/` must each be caught. D_P reversed and R_T at a tenth of its length, each drawn so in the detector's layout and schematic alike, must fail ramp_on_time, and R_T at a tenth must also fail the model's on-time row (model_on_time). One BigFET drain stripe without its contacts must fail lvs. D_UP drawn reversed, its p+ on VDD and its n-well on PAD in layout and schematic alike, must fail pad_leakage. The design review is in `doc/design_review.rst`, and the failures met during design, including the workarounds for the kit's diode models in ngspice, are in `doc/failures.md`.

@@ -11,7 +11,7 @@ Every figure in this datasheet is untrimmed. Each comes from ngspice with the PD
 | VDD | supply | clamped rail: BigFET drain, detector supply, reverse diode cathode |
 | VSS | ground | ground and substrate: BigFET source and body, reverse diode anode |
 
-The clamp has no other pin. GATE, TIMER and DRIVE are internal nets.
+The clamp has no other pin. GATE, TIMER and DRIVE are internal nets. The pad diode pair, papwell_paddiodes, is a cell of its own with the pins PAD, VDD and VSS (see I/O pad).
 
 ## Operating conditions
 
@@ -142,6 +142,39 @@ The PDK's own 1.8 V rail clamp, `sky130_fd_io__top_lvclamp`, is an RC-triggered 
 
 Papwell holds the rail 0.4 to 1.0 V lower under +2 kV, depending on the corner, and meets every row at every corner. The kit clamp misses the step recovery at ff_hot. Its inverter holds the BigFET gate much harder after a step, while Papwell's gate is held only by R_G, so Papwell's gate lift is ten times larger, though well within its limit. At typical the kit clamp draws a hundredth of Papwell's standby current, because almost all of Papwell's is the bleed that keeps D_P forward. At ff_hot the kit clamp's off-state leakage overtakes it.
 
+## I/O pad
+
+Each I/O pad of the domain carries papwell_paddiodes. D_UP (diode_pd2nw_05v5, 1400 um2, anode on PAD and n-well on VDD) takes the pad above VDD, and D_DN (diode_pw2nd_05v5, 1600 um2, cathode on PAD and the substrate on VSS) takes it below VSS. Stress between the pad and the other rail runs through one diode, the pad-ring bus and the rail clamp. The figures below are for papwell_pad, which joins the pad cell to the clamp through 0.25 ohm of bus on each rail, written as PDK metal 4 so that it follows the resistor corner and temperature (0.156 ohm at ss_cold, 0.256 ohm at tt, 0.244 ohm at ss_hot and 0.379 ohm at ff_hot). The pad cell's counted straps (PAD 0.0735 ohm, VDD 0.0677 ohm, VSS 0.0830 ohm) are in series, and every cell is extracted from its layout.
+
+| pin | layer | function |
+|---|---|---|
+| PAD | metal 4 strap across the middle of the cell | the protected pad: D_UP's anode and D_DN's cathode |
+| VDD | metal 4 strap across the north half | D_UP's n-well |
+| VSS | metal 4 strap across the south half | D_DN's anode, the substrate |
+
+The four zap modes put the 2 kV pulse (100 pF, 1.5 kohm, 10 ns edge) on PAD with one rail grounded and the other floating on its 200 pF.
+
+| mode | stress | grounded | path | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| PS, PAD to VSS | +2 kV | VSS | D_UP, VDD bus, clamp, VSS bus | 4.5 V | 4.330 V | 4.146 V | 4.271 V | 4.584 V, missed |
+| ND, VDD to PAD | -2 kV | VDD | VDD bus, clamp, VSS bus, D_DN | 4.5 V | 4.363 V | 4.205 V | 4.277 V | 4.600 V, missed |
+| PD, PAD to VDD | +2 kV | VDD | D_UP | 3 V | 1.857 V | 1.796 V | 1.833 V | 1.931 V |
+| NS, VSS to PAD | -2 kV | VSS | D_DN | 3 V | 1.891 V | 1.855 V | 1.840 V | 1.948 V |
+
+| figure | condition | limit | value | at | source |
+|---|---|---|---|---|---|
+| PAD capacitance | PAD at VDD/2, both rails powered | at most 2.5 pF (stretch 2 pF) | 2.393 pF | tt | extracted layout, drawn sidewalls added |
+| PAD leakage, the larger of PAD at 0 V and at VDD | both rails powered | at most 100 nA | 0.68 nA | ff_hot | extracted layout |
+| larger forward drop of D_UP and D_DN at 1.3 A | pad cell alone, with its straps | at most 2.2 V | 1.94 V | ff_hot | extracted pad cell |
+| pad cell area | | at most 5000 um2 | 4981 um2 | | layout |
+| model against transistors, PS peak | every corner | at most 10 % | 0.76 % | ff_hot | model and extracted layout |
+
+Every figure above comes from the sign-off run of `.ci/run` named under Electrical characteristics. The extracted netlist carries the diodes' areas with no perimeter, so the capacitance bench hangs the drawn sidewalls beside it as PDK diodes of the drawn perimeter (272 um of pd2nw and 318 um of pw2nd) and no area, which the PDK's own sidewall coefficients turn into 0.033 pF at the bench's bias. The rest is 2.29 pF of junction area and 74.8 fF of wiring on PAD.
+
+PS and ND miss the 4.5 V limit at ff_hot, where the two buses alone take 0.98 V at 1.3 A. They are listed in the pending list with three attempts: larger diodes would meet them only at about 3.0 pF and 6200 um2, and a doubled BigFET meets them but lowers the detector's gate drive below its own row. The bus is the integrator's, and `make pad-bus` (`doc/pad_bus.md`) gives the rule: PS and ND hold 4.5 V at ss_cold and ff_hot with at most 0.1 ohm of bus per rail between the pad cell and its clamp, and fail with 0.25 ohm at ff_hot and with 0.5 ohm at ss_cold. The figure is the bus at the typical sheet resistance, which metal 4 raises to about 0.15 ohm at ff_hot. A clamp must therefore sit within 0.1 ohm of rail metal, at the typical sheet resistance, of every pad it serves.
+
+The pad's rails must land on the cell's metal 4 straps along their length. The straps are 6 um tall and would carry 217 mA/um if fed from one end, so a rail that feeds the cell from one side must bring at least 11 um of metal 4 (1.3 A at 120 mA/um).
+
 ## Layout
 
 The three cells are drawn by short Magic scripts with the PDK's device generators and placed next to each other by the user, with GATE routed from the detector to the BigFET (about 200 um of metal 2 is assumed, 40 fF). Each is clean in DRC (the PDK's KLayout deck and Magic's full rules) and matches its schematic in LVS in its own sign-off configuration.
@@ -151,8 +184,9 @@ The three cells are drawn by short Magic scripts with the PDK's device generator
 | papwell_detector | 71.0 x 77.4 um | 5496 um2 | 6000 um2 |
 | papwell_bigfet | 29.8 x 182.3 um | 5441 um2 | 15000 um2 |
 | papwell_rdiode | 33.2 x 59.3 um | 1967 um2 | 2000 um2 |
+| papwell_paddiodes | 68.2 x 73.0 um | 4981 um2 | 5000 um2 |
 
-The area limits are the architecture's budgets, held by a row in each block's configuration. The three blocks come to 12904 um2.
+The area limits are the architecture's budgets, held by a row in each block's configuration. The three blocks of the clamp come to 12904 um2, and each pad adds its own papwell_paddiodes.
 
 | cell | pin | layer | shape |
 |---|---|---|---|
@@ -174,10 +208,14 @@ The resistance of the stress path is counted by hand, because the extraction car
 | BigFET VSS | 0.024 ohm | 0.019 ohm | 31 mV |
 | reverse diode VDD | 0.058 ohm | 0.025 ohm | 75 mV |
 | reverse diode VSS | 0.191 ohm | 0.155 ohm | 248 mV |
+| pad diodes PAD, D_UP side | 0.0735 ohm | 0.0575 ohm | 96 mV |
+| pad diodes PAD, D_DN side | 0.0522 ohm | 0.0241 ohm | 68 mV |
+| pad diodes VDD | 0.0677 ohm | 0.0549 ohm | 88 mV |
+| pad diodes VSS | 0.0830 ohm | 0.0738 ohm | 108 mV |
 
 Every strap of the stress path is held to a quarter of the adiabatic melting density of aluminium under the 1.3 A pulse (50 mA/um on metal 1 and 2, 120 mA/um on metal 3 and 4) and every cut to 10 mA. The largest are 99 mA/um on the BigFET's metal 4 if fed from one end and 0.56 mA a cut.
 
-![papwell_detector](img/papwell_detector.png) ![papwell_bigfet](img/papwell_bigfet.png) ![papwell_rdiode](img/papwell_rdiode.png)
+![papwell_detector](img/papwell_detector.png) ![papwell_bigfet](img/papwell_bigfet.png) ![papwell_rdiode](img/papwell_rdiode.png) ![papwell_paddiodes](img/papwell_paddiodes.png)
 
 ## Not in the simulation
 
@@ -185,7 +223,9 @@ The following are outside what ngspice shows here, with what is known of each.
 
 | effect | what the simulation does | what is known |
 |---|---|---|
-| parasitic bipolars under D_P | the PDK's diode model has none | `make parasitics` (2026-12-24, schematic netlists, ss_cold) put the PDK's npn in place of D_P with the deep n-well on DRIVE, as drawn: on-time 516 ns against 543 ns for the diode, 5 % shorter. Applied to the extracted figure of 668 ns this leaves about 635 ns against the 500 ns limit. Drawn as p+ in an n-well, D_P would have sent M_P's current to the substrate and the clamp would never reach 10 mA. |
+| parasitic bipolars under D_P | the PDK's diode model has none | `make parasitics` (2026-12-24, schematic netlists, ss_cold) put the PDK's npn in place of D_P with the deep n-well on DRIVE, as drawn: on-time 516.5 ns against 543.8 ns for the diode, 5 % shorter. Applied to the extracted figure of 668 ns this leaves about 635 ns against the 500 ns limit. Drawn as p+ in an n-well, D_P would have sent M_P's current to the substrate and the clamp would never reach 10 mA. |
+| vertical pnp under D_UP | the PDK's pd2nw model has none, and no row sees it | D_UP's p+ in its n-well over the substrate is the PDK's pnp_05v5. `make parasitics` (2026-12-24, schematic netlists, PS mode) put that pnp in place of D_UP: about 60 % of D_UP's current at the peak goes straight to VSS, and the PS peak falls from 4.16 to 3.21 V at ss_cold and from 4.60 to 3.12 V at ff_hot, so the diode model is the pessimistic side there. In normal operation an overshoot of PAD above VDD injects into the substrate the same way. |
+| lateral well resistance of D_UP | the PDK's `rs_int` scales with area alone | D_UP's stripes are 15.8 um wide, so in silicon its current crowds toward the n+ columns beside each stripe and its forward drop is higher than simulated. |
 | BigFET snapback | BSIM4 has none | The rail stays below 2.4 V under +2 kV at every corner, and nothing relies on the lateral npn of the BigFET. Its trigger voltage is not given by the kit's models. |
 | metal resistance | the extraction carries capacitance only | Counted by hand from the metal 4 straps (see Layout) and carried in every bench as PDK metal 4 resistors. The wiring from the pads to the clamp is the user's. |
 | res_xhigh_po temperature coefficient | ngspice drops it, because the PDK writes the body as a behavioural resistor | The PDK's model gives tc1 = -1.47e-3 - 5e-7 x sheet resistance per K and tc2 = 2.7e-6 per K2 about 25 C (about -2.5e-3 per K at 2 kohm per square). The behavioural model carries it. Without it the cold on-time and the hot release in every transistor figure are pessimistic, and the hot standby current is optimistic by about 12 % at 85 C. |

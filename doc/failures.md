@@ -163,10 +163,10 @@ Scratch block runs made without signoff's `.spiceinit` (`ngbehavior=hsa`, `numdg
 
 ## Pad zap modes worst at ff_hot
 
-The pad diodes were first sized at ss_cold, the worst corner when the pad-ring bus is taken as a fixed 0.25 ohm. papwell_pad writes each bus as kit metal 4, which follows the resistor corner and the temperature: 0.156 ohm a rail at ss_cold, 0.256 at tt, 0.244 at ss_hot and 0.379 at ff_hot. At ff_hot the two buses alone take 0.98 V of the 4.5 V at 1.3 A, and PS and ND are worst there (4.584 and 4.600 V with the drawn pair, against 4.146 and 4.205 V at ss_cold). Three ways out were tried on copies of the pad level, each with the drawn cell's counted straps:
+The pad diodes were first sized at ss_cold, the worst corner when the pad-ring bus is taken as a fixed 0.25 ohm. papwell_pad writes each bus as kit metal 4, which follows the resistor corner and the temperature: 0.156 ohm a rail at ss_cold, 0.256 at tt, 0.244 at ss_hot and 0.379 at ff_hot. At ff_hot the two buses alone take 0.98 V of the 4.5 V at 1.3 A, and PS and ND are worst there (4.584 and 4.600 V with the drawn pair, against 4.146 and 4.205 V at ss_cold). Three ways out were tried in ngspice runs of copies of the pad level (on 2026-12-24, with the extracted clamp and the drawn cell's counted straps, not kept in the project):
 
 - Larger diodes. PS holds 4.5 V at ff_hot from about 1650 um2 of D_UP (4.451 V at 1800 um2) and ND from about 1850 um2 of D_DN (4.434 V at 2000 um2). That pair loads PAD with about 3.0 pF against pad_capacitance's 2.5 pF and needs about 6200 um2 against paddiodes_area's 5000 um2.
-- A lower clamp voltage. Two BigFETs in parallel (16000 um) brought PS to 4.441 V and ND to 4.458 V at ff_hot, but the stronger BigFET pulls the supply of the detector_gate bench lower, and GATE 500 ns into the ramp falls to 0.686 V at ss_cold against detector_gate_drive's 0.70 V. Widening M_P from 60 to 80 um moved GATE by under 1 mV, because DRIVE already sits within 55 mV of VDD there and 0.67 V of the deficit is D_P's drop. A larger D_P would lower that drop at the cost of the standby headroom that a smaller bleed needs.
+- A lower clamp voltage. Two BigFETs in parallel (16000 um) brought PS to 4.441 V and ND to 4.458 V at ff_hot, but the stronger BigFET pulls the supply of the detector_gate bench lower, and GATE 500 ns into the ramp falls to 0.686 V at ss_cold against detector_gate_drive's 0.70 V. Widening M_P from 60 to 80 um moved GATE by under 1 mV, because DRIVE already sits within 55 mV of VDD there and 0.67 V of the deficit is D_P's drop. A larger D_P would lower that drop at the cost of the standby headroom that standby_driver_headroom holds.
 - The buses themselves are the integrator's, so `make pad-bus` gives the largest bus per rail for which PS and ND hold at ss_cold and ff_hot, and the datasheet states it.
 
 pad_ps_peak and pad_nd_peak are therefore met at tt, ss_cold and ss_hot and missed at ff_hot, and stand in the pending list with their best figures.

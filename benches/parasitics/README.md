@@ -46,10 +46,10 @@ From `make parasitics` (which calls `run.sh`) on 2026-12-24, on the schematic ne
 
 | Variant | D_P construction | t_on (ns) | Peak GATE (V) | Peak clamp current (mA) | Release below 1 mA (us) |
 |---|---|---|---|---|---|
-| designed | pw2nd diode, deep n-well on DRIVE (as drawn) | 543.4 | 0.722 | 21.7 | 0.73 |
+| designed | pw2nd diode, deep n-well on DRIVE (as drawn) | 543.8 | 0.721 | 21.8 | 0.73 |
 | pnp | p+ in n-well, pnp_05v5_W3p40L3p40 m=43, collector on VSS | 0.0 | 0.668 | 7.6 | 0.46 |
-| npn_drive | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on DRIVE | 516.0 | 0.720 | 21.1 | 0.70 |
-| npn_vdd | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on VDD | 1091.4 | 0.717 | 19.8 | 2.29 |
+| npn_drive | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on DRIVE | 516.5 | 0.719 | 21.3 | 0.70 |
+| npn_vdd | n+ in p-well, npn_05v5_W1p00L1p00 m=500, collector on VDD | 1095.2 | 0.716 | 19.9 | 2.29 |
 
 ## Consequences for the design
 
@@ -58,3 +58,24 @@ Drawn as p+ in an n-well, D_P would send most of the current of M_P to the subst
 With the deep n-well tied to DRIVE, the parasitic npn works as a diode-connected transistor and all of its emitter current reaches GATE. The on-time drops by about 5 % against the pw2nd model and stays above the limit, so the chosen construction holds.
 
 Tying the deep n-well to VDD turns the npn into an emitter follower from VDD. It supplies GATE with gain, which nearly doubles the on-time and lengthens the release. Note that this row depends on the kit cell chosen, because the cell's p-well to deep n-well capacitance, which lies between DRIVE and VDD here, scales with m. A run outside this bench with sky130_fd_pr__npn_05v5_W1p00L2p00 and m=250, made before the diode perimeters were set to zero, gave 1050 ns, against 663 ns for the same cell with the deep n-well on DRIVE. A DC operating point of the npn_vdd deck at 1.62 V, from the same earlier netlist, also drew 0.79 uA of standby current against 0.11 uA for the designed deck, because the npn multiplies the bleed current of R_B into GATE. The DRIVE tie of the design avoids both effects.
+
+## D_UP in PS mode
+
+D_UP, the pad cell's up diode, is p+ on PAD in an n-well on VDD over the p substrate, so it is also the emitter junction of the PDK's vertical pnp, with its collector on VSS. The pad decks `pad_designed.sp` and `pad_pnp.sp` run the +2 kV pulse of the PS mode (VSS grounded, VDD floating on 200 pF) on papwell_pad with the schematic netlists. `run.sh` cuts every pd2nw stripe from PAD to VDD out of `build/xschem/papwell_paddiodes.spice` and puts one instance of `papwell_up` with their summed area (1400 um2) in their place. The designed deck defines it as the pd2nw diode, and the pnp deck as sky130_fd_pr__pnp_05v5_W3p40L3p40 with `m` set to the area over the cell's 11.56 um2 emitter (121), its collector on the cell's VSS. Both decks run at ss_cold and at ff_hot, from `ss_cold.spice` and `ff_hot.spice`, and sense the emitter and collector currents through 0 V sources.
+
+| Figure | Definition |
+|---|---|
+| PS peak | highest PAD voltage over the 1 us record, VSS being ground |
+| To the substrate at the peak | collector current over emitter current at the instant of the PS peak |
+| To the substrate over the pulse | collector charge over emitter charge over the whole record |
+
+From `make parasitics` on 2026-12-24, with the schematic netlists, the pad cell's counted straps and the 0.25 ohm buses of papwell_pad:
+
+| Corner | D_UP modelled as | PS peak, PAD to VSS (V) | Peak current into D_UP (A) | To the substrate at the peak (%) | To the substrate over the pulse (%) |
+|---|---|---|---|---|---|
+| ss_cold | pd2nw diode (as drawn) | 4.159 | 1.287 | none | none |
+| ss_cold | pnp_05v5_W3p40L3p40, collector on VSS | 3.209 | 1.288 | 58.7 | 70.1 |
+| ff_hot | pd2nw diode (as drawn) | 4.599 | 1.287 | none | none |
+| ff_hot | pnp_05v5_W3p40L3p40, collector on VSS | 3.122 | 1.288 | 60.6 | 72.1 |
+
+With the PDK's pnp, about 60 % of D_UP's current at the peak and 70 % of its charge go straight to the substrate instead of through the VDD bus and the clamp, and the PS peak falls by 0.95 V at ss_cold and 1.48 V at ff_hot. The pad rows are judged on the diode model, so they are the pessimistic side of this parasitic in PS mode. The same pnp injects hole current into the substrate whenever PAD overshoots VDD in normal operation, which no row sees. The pnp cell's own high-current terms (its knee current is 0.39 mA a device, against about 11 mA here) set these shares, so they are the PDK model's estimate, not a silicon figure.
