@@ -171,7 +171,7 @@ The four zap modes put the 2 kV pulse (100 pF, 1.5 kohm, 10 ns edge) on PAD with
 
 Every figure above comes from the sign-off run of `.ci/run` named under Electrical characteristics. The extracted netlist carries the diodes' areas with no perimeter, so the capacitance bench hangs the drawn sidewalls beside it as PDK diodes of the drawn perimeter (272 um of pd2nw and 318 um of pw2nd) and no area, which the PDK's own sidewall coefficients turn into 0.033 pF at the bench's bias. The rest is 2.29 pF of junction area and 74.8 fF of wiring on PAD.
 
-PS and ND miss the 4.5 V limit at ff_hot, where the two buses alone take 0.98 V at 1.3 A. They are listed in the pending list with three attempts: larger diodes would meet them only at about 3.0 pF and 6200 um2, and a doubled BigFET meets them but lowers the detector's gate drive below its own row. The bus is the integrator's, and `make pad-bus` (`doc/pad_bus.md`) gives the rule: PS and ND hold 4.5 V at ss_cold and ff_hot with at most 0.1 ohm of bus per rail between the pad cell and its clamp, and fail with 0.25 ohm at ff_hot and with 0.5 ohm at ss_cold. The figure is the bus at the typical sheet resistance, which metal 4 raises to about 0.15 ohm at ff_hot. A clamp must therefore sit within 0.1 ohm of rail metal, at the typical sheet resistance, of every pad it serves.
+PS and ND miss the 4.5 V limit at ff_hot, where the two buses alone take 0.98 V at 1.3 A, and at the corner crossings where slow transistors meet high metal resistance (4.727 and 4.743 V at ss, 85 C with res high, `make crossings` of 2026-12-24). They are listed in the pending list with three attempts: larger diodes would meet them only at about 3.0 pF and 6200 um2, and a doubled BigFET meets them but lowers the detector's gate drive below its own row. The bus is the integrator's, and `make pad-bus` (`doc/pad_bus.md`) gives the rule: PS and ND hold 4.5 V at ss_cold and ff_hot with at most 0.1 ohm of bus per rail between the pad cell and its clamp, and fail with 0.25 ohm at ff_hot and with 0.5 ohm at ss_cold. The figure is the bus at the typical sheet resistance, which metal 4 raises to about 0.15 ohm at ff_hot. A clamp must therefore sit within 0.1 ohm of rail metal, at the typical sheet resistance, of every pad it serves.
 
 The pad's rails must land on the cell's metal 4 straps along their length. The straps are 6 um tall and would carry 217 mA/um if fed from one end, so a rail that feeds the cell from one side must bring at least 11 um of metal 4 (1.3 A at 120 mA/um).
 

@@ -169,7 +169,7 @@ The pad diodes were first sized at ss_cold, the worst corner when the pad-ring b
 - A lower clamp voltage. Two BigFETs in parallel (16000 um) brought PS to 4.441 V and ND to 4.458 V at ff_hot, but the stronger BigFET pulls the supply of the detector_gate bench lower, and GATE 500 ns into the ramp falls to 0.686 V at ss_cold against detector_gate_drive's 0.70 V. Widening M_P from 60 to 80 um moved GATE by under 1 mV, because DRIVE already sits within 55 mV of VDD there and 0.67 V of the deficit is D_P's drop. A larger D_P would lower that drop at the cost of the standby headroom that standby_driver_headroom holds.
 - The buses themselves are the integrator's, so `make pad-bus` gives the largest bus per rail for which PS and ND hold at ss_cold and ff_hot, and the datasheet states it.
 
-pad_ps_peak and pad_nd_peak are therefore met at tt, ss_cold and ss_hot and missed at ff_hot, and stand in the pending list with their best figures.
+pad_ps_peak and pad_nd_peak are therefore met at tt, ss_cold and ss_hot and missed at ff_hot, and stand in the pending list with their figures. `make crossings` finds them worse still where slow transistors meet high metal resistance: 4.727 and 4.743 V at ss, 85 C with res high.
 
 ## Pad wiring capacitance
 
