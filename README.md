@@ -73,7 +73,7 @@ The BigFET stacks eight rows of 50 fingers in one column. Each row is two genera
 
 The reverse diode is eight generator stripes of 2.65 x 58 um with hand-drawn p+ columns between them, three licon rows on each inner column, inside a p+ ring on VSS. Metal 1, 2 and 3 run over every column and stripe, joined by via arrays along their length, up to two metal 4 straps across the whole cell, VDD over the north half and VSS over the south. Three layouts were weighed within the 2000 um2 (eight, six or four stripes). Fewer, wider stripes gain 70 to 120 mV in the model only because the kit's `rs_int` scales with area alone, while in silicon the current crowds to the stripe edges that face the p+, so the eight stripes keep the old edge length of 928 um.
 
-The pad diodes sit one above the other, D_UP in its n-well on the north side and D_DN on the south, with the n-well's n+ ring on VDD and D_DN's p+ ring on VSS side by side across the middle as a double ring. Each diode is three generator stripes running north to south, with hand-drawn tap columns between them (14 licon rows on each of D_UP's n+ columns, 19 on each of D_DN's p+ columns). Three metal 4 straps cross the whole width: PAD over the double ring, where the fingers of both diodes meet it, and VDD and VSS across the middle of their own diode, so that no column carries its current more than half the diode's length. PAD's metal stays in the middle of its stripes and the rail stacks stay 1 um inside their columns, because PAD's capacitance to the rails is what limits the pad row most: PAD carries 74.8 fF of wiring in the extraction (53.6 fF to VDD, 21.3 fF to VSS), and the three wide stripes of each diode keep the drawn sidewalls to 272 and 318 um of perimeter. The kit's diode model has no lateral well resistance, so it does not see that D_UP's 15.8 um stripes crowd their current toward the n+ columns.
+The pad diodes sit one above the other, D_UP in its n-well on the north side and D_DN on the south, with the n-well's n+ ring on VDD and D_DN's p+ ring on VSS side by side across the middle as a double ring. Each diode is three generator stripes running north to south, with hand-drawn tap columns between them (12 licon rows along each of D_UP's n+ columns, 19 along each of D_DN's p+ columns). Three metal 4 straps cross the whole width: PAD over the double ring, where the fingers of both diodes meet it, and VDD and VSS across the middle of their own diode, so that no column carries its current more than half the diode's length. PAD's metal stays in the middle of its stripes and the rail stacks stay 1 um inside their columns, because PAD's capacitance to the rails is what limits the pad row most: PAD carries 74.8 fF of wiring in the extraction (53.6 fF to VDD, 21.3 fF to VSS), and the three wide stripes of each diode keep the drawn sidewalls to 272 and 318 um of perimeter. The kit's diode model has no lateral well resistance, so it does not see that D_UP's 15.8 um stripes crowd their current toward the n+ columns.
 
 In the detector, D_C takes the north-west corner and R_B the east side. D_P sits in its deep n-well ring in the south-west corner, with M_P, R_G and R_T between it and R_B, so TIMER and GATE stay short. The deep n-well's ring carries metal 1 and lands through 152 via1 cuts on a DRIVE plate of metal 2 that reaches M_P's drains. GATE leaves on metal 2 at the west edge and VDD at the east edge.
 
@@ -112,7 +112,7 @@ The metal 4 straps are where the rails must land. The BigFET's run north to sout
 
 ## Results
 
-Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone of 254711c with an empty HOME on 2026-12-24 (`make test`: pytest, then `signoff run` on every configuration), which took 633 s. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
+Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone of bf8742f with an empty HOME on 2026-12-24 (`make test`: pytest, then `signoff run` on every configuration), which took 762 s. The clamp's figures are the same as in the run before the pad diodes were added, to every printed digit. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
@@ -165,7 +165,7 @@ The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwel
 
 detector_gate_drive reads GATE at an instant when VDD is set by the 10 ohm source, so a stronger BigFET pulls GATE lower while it sinks more current. detector_gate_sink is the figure that carries the meaning. The reverse diode's worst corner is ff_hot because the kit's metal resistor there reads about 1.5 times its typical value.
 
-Every configuration gave SIGNOFF PASS in that run, and every planted fault was caught. D_P reversed left at most 124 ns of on-time, R_T at a tenth gave 87 ns of on-time at ss_cold and a model on-time of 84 to 495 ns over the four corners, and the BigFET finger without drain contacts failed lvs. `signoff run --release` was not run on this change.
+Every configuration but papwell gave SIGNOFF PASS in that run. papwell gave SIGNOFF OPEN, because pad_ps_peak and pad_nd_peak miss at ff_hot and stand in the pending list. Every planted fault was caught. D_P reversed left at most 124 ns of on-time, R_T at a tenth gave 87 ns of on-time at ss_cold and a model on-time of 84 to 495 ns over the four corners, the BigFET finger without drain contacts failed lvs, and D_UP reversed drew 1.16 mA from PAD at ff_hot against pad_leakage's 100 nA. `signoff run --release` was not run on this change.
 
 | configuration | signoff run |
 |---|---|
@@ -173,7 +173,7 @@ Every configuration gave SIGNOFF PASS in that run, and every planted fault was c
 | papwell_detector | SIGNOFF PASS |
 | papwell_rdiode | SIGNOFF PASS |
 | papwell_paddiodes | SIGNOFF PASS |
-| papwell | SIGNOFF PASS |
+| papwell | SIGNOFF OPEN (pad_ps_peak and pad_nd_peak pending) |
 
 ## Behavioural model
 
@@ -192,12 +192,12 @@ In PS mode (+2 kV on PAD, VSS grounded, VDD floating on its 200 pF) the model pu
 
 | corner | PS, transistors | PS, model | error | bus per rail |
 |---|---|---|---|---|
-| tt | 4.342 V | 4.367 V | +0.59 % | 0.256 ohm |
-| ss_cold | 4.153 V | 4.167 V | +0.34 % | 0.156 ohm |
-| ss_hot | 4.282 V | 4.293 V | +0.27 % | 0.244 ohm |
-| ff_hot | 4.601 V | 4.636 V | +0.75 % | 0.379 ohm |
+| tt | 4.330 V | 4.356 V | +0.59 % | 0.256 ohm |
+| ss_cold | 4.146 V | 4.160 V | +0.34 % | 0.156 ohm |
+| ss_hot | 4.271 V | 4.282 V | +0.27 % | 0.244 ohm |
+| ff_hot | 4.584 V | 4.619 V | +0.76 % | 0.379 ohm |
 
-These figures are from `signoff sim` of the model bench at each corner on d2d595b, with papwell_paddiodes simulated from its schematic. The bus is kit metal 4 drawn for 0.25 ohm, so it follows the corner's sheet resistance and temperature, and the transistors' PS peak at ff_hot is over pad_ps_peak's 4.5 V. The diodes' capacitance hardly matters to the peak: doubling either diode's, or taking D_UP's to a hundredth, moved the model's peak at tt by less than 0.01 %.
+These figures are from the CI run above, with every cell extracted. The bus resistances are the kit metal resistor read at each corner by a block run of the model bench on 2026-12-24 while the model was fitted. The bus is kit metal 4 drawn for 0.25 ohm, so it follows the corner's sheet resistance and temperature, and the transistors' PS peak at ff_hot is over pad_ps_peak's 4.5 V. The diodes' capacitance hardly matters to the peak: doubling either diode's, or taking D_UP's to a hundredth, moved the model's peak at tt by less than 0.01 % (model runs made while the model was built, with the pad diodes still from their schematic).
 
 Standby current is almost all bleed through R_B (118.5 of the model's 120.0 nA at tt, from the model fitted to the block simulations of the CI run's tt corner, rerun on its files). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
 

@@ -32,7 +32,7 @@ When VDD rises faster than the timer (R_T with D_C, about 2 us at tt in the mode
 
 ## Electrical characteristics
 
-Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone of 254711c on 2026-12-24, where every configuration gave SIGNOFF PASS.
+Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts, or the pad level with the pad diodes extracted too, (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone of bf8742f on 2026-12-24. Every configuration gave SIGNOFF PASS there except papwell, which gave SIGNOFF OPEN because PS and ND, listed as pending, miss at ff_hot (see I/O pad).
 
 | figure | condition | limit | value | at | source |
 |---|---|---|---|---|---|
