@@ -299,14 +299,20 @@ def strap_values(log_text, straps):
     return values
 
 
-def collect(folder, straps):
-    """Every block's data as arrays, read from the files the decks wrote."""
+def read_logs(folder, names):
+    """The text of each named block run's log, which must be there."""
     logs = {}
-    for name in [*BLOCKS, "straps"]:
+    for name in names:
         path = os.path.join(folder, f"{name}.log")
         if not os.path.exists(path):
             raise BlockError(f"{path}: missing")
         logs[name] = open(path).read()
+    return logs
+
+
+def collect(folder, straps):
+    """Every block's data as arrays, read from the files the decks wrote."""
+    logs = read_logs(folder, [*BLOCKS, "straps"])
 
     gate, drain, current = table(os.path.join(folder, "bigfet_dc.txt"), 3)
     reverse_gate, reverse_drain, reverse_current = table(os.path.join(folder, "bigfet_reverse.txt"), 3)
@@ -352,12 +358,7 @@ def collect(folder, straps):
 def collect_pad(folder, straps):
     """The diode pair's data, each diode's voltage anode over cathode and its current from anode to
     cathode, and the pad cell's bus and strap resistances."""
-    logs = {}
-    for name in ("paddiodes", "pad_straps"):
-        path = os.path.join(folder, f"{name}.log")
-        if not os.path.exists(path):
-            raise BlockError(f"{path}: missing")
-        logs[name] = open(path).read()
+    logs = read_logs(folder, ["paddiodes", "pad_straps"])
 
     sweeps = {}
     for name in ("up_forward", "up_reverse", "down_forward", "down_reverse"):
