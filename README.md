@@ -73,7 +73,7 @@ The BigFET stacks eight rows of 50 fingers in one column. Each row is two genera
 
 The reverse diode is eight generator stripes of 2.65 x 58 um with hand-drawn p+ columns between them, three licon rows on each inner column, inside a p+ ring on VSS. Metal 1, 2 and 3 run over every column and stripe, joined by via arrays along their length, up to two metal 4 straps across the whole cell, VDD over the north half and VSS over the south. Three layouts were weighed within the 2000 um2 (eight, six or four stripes). Fewer, wider stripes gain 70 to 120 mV in the model only because the kit's `rs_int` scales with area alone, while in silicon the current crowds to the stripe edges that face the p+, so the eight stripes keep the old edge length of 928 um.
 
-The pad diodes sit one above the other, D_UP in its n-well on the north side and D_DN on the south, with the n-well's n+ ring on VDD and D_DN's p+ ring on VSS side by side across the middle as a double ring. Each diode is three generator stripes running north to south, with hand-drawn tap columns between them (12 licon rows along each of D_UP's n+ columns, 19 along each of D_DN's p+ columns). Three metal 4 straps cross the whole width: PAD over the double ring, where the fingers of both diodes meet it, and VDD and VSS across the middle of their own diode, so that no column carries its current more than half the diode's length. PAD's metal stays in the middle of its stripes and the rail stacks stay 1 um inside their columns, because PAD's capacitance to the rails is what limits the pad row most: PAD carries 74.8 fF of wiring in the extraction (53.6 fF to VDD, 21.3 fF to VSS), and the three wide stripes of each diode keep the drawn sidewalls to 272 and 318 um of perimeter. The kit's diode model has no lateral well resistance, so it does not see that D_UP's 15.8 um stripes crowd their current toward the n+ columns.
+The pad diodes sit one above the other, D_UP in its n-well on the north side and D_DN on the south, with the n-well's n+ ring on VDD and D_DN's p+ ring on VSS side by side across the middle as a double ring. Each diode is three generator stripes running north to south, with hand-drawn tap columns between them (12 licon rows along each of D_UP's n+ columns, 19 along each of D_DN's p+ columns). Three metal 4 straps cross the whole width: PAD over the double ring, where the fingers of both diodes meet it, and VDD and VSS across the middle of their own diode, so that no column carries its current more than half the diode's length. PAD's metal stays in the middle of its stripes and the rail stacks stay 1 um inside their columns, because PAD's capacitance to the rails is what limits the pad row most: PAD carries 74.8 fF of wiring in Magic's extraction of the CI run's build (53.6 fF to VDD, 21.3 fF to VSS), and the three wide stripes of each diode keep the drawn sidewalls to 272 and 318 um of perimeter. The kit's diode model has no lateral well resistance, so it does not see that D_UP's 15.8 um stripes crowd their current toward the n+ columns.
 
 In the detector, D_C takes the north-west corner and R_B the east side. D_P sits in its deep n-well ring in the south-west corner, with M_P, R_G and R_T between it and R_B, so TIMER and GATE stay short. The deep n-well's ring carries metal 1 and lands through 152 via1 cuts on a DRIVE plate of metal 2 that reaches M_P's drains. GATE leaves on metal 2 at the west edge and VDD at the east edge.
 
