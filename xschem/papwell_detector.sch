@@ -97,69 +97,28 @@ C {devices/lab_pin.sym} 320 420 0 0 {name=l23 lab=GATE}
 C {devices/lab_pin.sym} 320 480 0 0 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 300 450 0 0 {name=l25 lab=VSS}
 T {R_G, about 50 kohm, so R_G C_G stays under 0.7 us} 340 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 0 0 0 {name=R6
-L=200
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=MB[1:50]
+L=7.9
+W=0.42
+nf=1
+mult=1
+ad="'W * 0.105'"
+pd="'W + 0.21'"
+as="'W * 0.105'"
+ps="'W + 0.21'"
+nrd="'0.105 / W'" nrs="'0.105 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 -30 0 0 {name=l26 lab=VDD}
-C {devices/lab_pin.sym} 560 30 0 0 {name=l27 lab=B1}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 100 0 0 {name=R7
-L=200
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 70 0 0 {name=l29 lab=B1}
-C {devices/lab_pin.sym} 560 130 0 0 {name=l30 lab=B2}
-C {devices/lab_pin.sym} 540 100 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 200 0 0 {name=R8
-L=200
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 170 0 0 {name=l32 lab=B2}
-C {devices/lab_pin.sym} 560 230 0 0 {name=l33 lab=B3}
-C {devices/lab_pin.sym} 540 200 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 300 0 0 {name=R9
-L=200
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 270 0 0 {name=l35 lab=B3}
-C {devices/lab_pin.sym} 560 330 0 0 {name=l36 lab=B4}
-C {devices/lab_pin.sym} 540 300 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 400 0 0 {name=R10
-L=200
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 370 0 0 {name=l38 lab=B4}
-C {devices/lab_pin.sym} 560 430 0 0 {name=l39 lab=B5}
-C {devices/lab_pin.sym} 540 400 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 500 0 0 {name=R11
-L=200
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 470 0 0 {name=l41 lab=B5}
-C {devices/lab_pin.sym} 560 530 0 0 {name=l42 lab=B6}
-C {devices/lab_pin.sym} 540 500 0 0 {name=l43 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 600 0 0 {name=R12
-L=200
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 570 0 0 {name=l44 lab=B6}
-C {devices/lab_pin.sym} 560 630 0 0 {name=l45 lab=B7}
-C {devices/lab_pin.sym} 540 600 0 0 {name=l46 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 700 0 0 {name=R13
-L=200
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 670 0 0 {name=l47 lab=B7}
-C {devices/lab_pin.sym} 560 730 0 0 {name=l48 lab=DRIVE}
-C {devices/lab_pin.sym} 540 700 0 0 {name=l49 lab=VSS}
-T {R_B, about 12 Mohm, holds D_P a few hundred mV
-forward in standby so M_P never sees the full rail} 590 -20 0 0 0.2 0.2 {}
+}
+C {devices/lab_pin.sym} 580 -30 0 0 {name=l26 lab=VDD,BN[1:49]}
+C {devices/lab_pin.sym} 540 0 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l28 lab=VDD}
+C {devices/lab_pin.sym} 580 30 0 0 {name=l29 lab=BN[1:49],DRIVE}
+T {B_P, the standby bleed: fifty pfets in series, gates on VSS, bodies on VDD,
+which feed about 30 nA at tt and hold D_P a few hundred mV forward so M_P never sees the full rail.
+W 0.42 um is the kit's narrowest; L 7.9 um is the longest below the bin (L 8 to 20 um at W 0.42 um)
+whose parameters fail at ss. Fifty such devices give 28 nA at tt; ninety-four gave 15 nA but
+only 143 mV of headroom at ss, 85 C, 1.62 V. Inner diffusions are shared and uncontacted:
+each holds half of 0.21 um of diffusion on either side; nrd and nrs are that half in squares,
+because with nrd=0 ngspice's timestep collapsed in the standby power-up at ss and ff, 85 C} 590 -20 0 0 0.2 0.2 {}
