@@ -60,7 +60,7 @@ proc label_port {name layer x1 y1 x2 y2 index} {
 }
 
 # outline and ground ring
-set width 70.8
+set width 55.3
 set height 77.11
 set tap 0.41
 
@@ -83,9 +83,20 @@ set dc_y 52.7
 set mp_x 37.055
 set mp_y 15.0
 
+# B_P, ten strips of five gates in one n-well on VDD, gates on VSS
+set bp_x 45.3
+set bp_y 25.0
+set bp_strips 10
+set bp_gates 5
+set bp_w 0.42
+set bp_l 7.9
+set bp_pitch [expr {$bp_w + 0.27}]
+set bp_end 0.3
+set bp_length [expr {$bp_gates * $bp_l + ($bp_gates - 1) * 0.21 + 2 * $bp_end}]
+set bp_top [expr {$bp_y + $bp_length}]
+set bp_right [expr {$bp_x + ($bp_strips - 1) * $bp_pitch + $bp_w}]
+
 # resistors, all on the substrate
-set rb_x0 45.13
-set rb_y 49.96
 set rt_x0 42.5
 set rt_leg 14.6
 
@@ -105,9 +116,6 @@ place mp sky130_fd_pr__pfet_01v8 $mp_x $mp_y w 10 l 0.25 nf 6
 place rg sky130_fd_pr__res_xhigh_po_0p35 $rg_x $rg_y l 7 guard 0
 
 # every segment is folded in four legs, and the three bends add 1.59 um to Magic's length
-for {set i 0} {$i < 8} {incr i} {
-    place rb$i sky130_fd_pr__res_xhigh_po_0p35 [expr {$rb_x0 + $i * $pitch}] $rb_y l 49.6 nx 4 snake 1 guard 0
-}
 for {set i 0} {$i < 4} {incr i} {
     place rt$i sky130_fd_pr__res_xhigh_po_0p35 [expr {$rt_x0 + $i * $pitch}] $rt_y l $rt_leg nx 4 snake 1 guard 0
 }
@@ -131,14 +139,43 @@ rect m1 [expr {$well_x1 + 0.51}] 23.32 [expr {$well_x2 - 0.51}] 25.6
 rect m1 28.35 [expr {$well_y1 + 0.51}] 31.2 [expr {$well_y2 - 0.51}]
 
 # series straps at the segment heads
-for {set i 0} {$i < 7} {incr i} {
-    set x [expr {$rb_x0 + $i * $pitch}]
-    rect li [expr {$x + 1.07}] [expr {$rb_y - 25.9}] [expr {$x + 2.25}] [expr {$rb_y - 24.5}]
-}
 for {set i 0} {$i < 3} {incr i} {
     set x [expr {$rt_x0 + $i * $pitch}]
     rect li [expr {$x + 1.07}] [expr {$rt_head - 0.8}] [expr {$x + 2.25}] [expr {$rt_head + 0.6}]
 }
+
+# the generators contact every finger, so the stack's strips and gates are painted. strip 0 starts
+# at DRIVE, the strips are joined at alternate ends, and strip 9 ends on VDD beside the n-well tap
+for {set i 0} {$i < $bp_strips} {incr i} {
+    set x [expr {$bp_x + $i * $bp_pitch}]
+    rect pdiff $x $bp_y [expr {$x + $bp_w}] $bp_top
+    foreach y [list [expr {$bp_y + 0.145}] [expr {$bp_top - 0.145}]] {
+        rect pdc [expr {$x + 0.125}] [expr {$y - 0.085}] [expr {$x + 0.295}] [expr {$y + 0.085}]
+        rect li [expr {$x + 0.045}] [expr {$y - 0.165}] [expr {$x + 0.375}] [expr {$y + 0.165}]
+    }
+}
+for {set i 0} {$i < $bp_strips - 1} {incr i} {
+    set x [expr {$bp_x + $i * $bp_pitch}]
+    set y [expr {$i % 2 ? $bp_y + 0.145 : $bp_top - 0.145}]
+    rect li [expr {$x + 0.045}] [expr {$y - 0.165}] [expr {$x + $bp_pitch + 0.375}] [expr {$y + 0.165}]
+}
+for {set j 0} {$j < $bp_gates} {incr j} {
+    set y [expr {$bp_y + $bp_end + $j * ($bp_l + 0.21)}]
+    rect poly [expr {$bp_x - 0.6}] $y [expr {$bp_right + 0.13}] [expr {$y + $bp_l}]
+}
+rect poly [expr {$bp_x - 0.6}] [expr {$bp_y + $bp_end}] [expr {$bp_x - 0.13}] [expr {$bp_top + 0.6}]
+set bp_gate_y [expr {$bp_top + 0.35}]
+rect poly [expr {$bp_x - 0.7}] [expr {$bp_gate_y - 0.25}] [expr {$bp_x - 0.03}] [expr {$bp_gate_y + 0.25}]
+rect pc [expr {$bp_x - 0.45}] [expr {$bp_gate_y - 0.085}] [expr {$bp_x - 0.28}] [expr {$bp_gate_y + 0.085}]
+rect li [expr {$bp_x - 0.53}] [expr {$bp_gate_y - 0.165}] [expr {$bp_x - 0.2}] [expr {$bp_gate_y + 0.165}]
+mcon_at [expr {$bp_x - 0.365}] $bp_gate_y
+rect m1 [expr {$bp_x - 0.615}] $bp_gate_y [expr {$bp_x - 0.115}] $height
+
+# body tap on VDD
+set tap_x [expr {$bp_right + 0.3}]
+strip nsd nsc $tap_x $bp_y [expr {$tap_x + $tap}] $bp_top 0
+rect li [expr {$bp_right - $bp_w + 0.045}] $bp_y $tap_x [expr {$bp_y + 0.31}]
+rect nwell [expr {$bp_x - 0.8}] [expr {$bp_y - 0.3}] [expr {$tap_x + $tap + 0.3}] [expr {$bp_top + 0.3}]
 
 # GATE from the cathode plate of D_P to R_G and out on the west side
 rect m2 0 10.6 [expr {$rg_x + 0.4}] 11.6
@@ -156,9 +193,9 @@ foreach offset {-1.62 -0.54 0.54 1.62} {
 set rt_vdd [expr {$rt_x0 + 3 * $pitch + 1.245}]
 stack_at $rt_vdd $rt_head
 rect m2 [expr {$rt_vdd - 0.25}] [expr {$rt_head - 0.2}] [expr {$rt_vdd + 0.25}] 12.25
-set rb_vdd [expr {$rb_x0 + 7 * $pitch + 1.245}]
-stack_at $rb_vdd [expr {$rb_y - 25.0}]
-rect m2 [expr {$rb_vdd - 0.25}] 11.75 [expr {$rb_vdd + 0.25}] [expr {$rb_y - 24.8}]
+set bp_vdd [expr {$bp_right - $bp_w / 2}]
+stack_at $bp_vdd [expr {$bp_y + 0.145}]
+rect m2 [expr {$bp_vdd - 0.25}] 11.75 [expr {$bp_vdd + 0.25}] [expr {$bp_y + 0.4}]
 
 # body of M_P to its outer sources
 rect li [expr {$mp_x - 1.705}] [expr {$mp_y + 4.9}] [expr {$mp_x - 1.535}] [expr {$mp_y + 5.8}]
@@ -168,15 +205,16 @@ rect li [expr {$mp_x + 1.535}] [expr {$mp_y - 5.8}] [expr {$mp_x + 1.705}] [expr
 # the plate takes D_N's 100 mA at 15 mA/um. via1 is 152 cuts on the ring (0.03 ohm, 0.7 mA a
 # cut) and 57 on the three drain stripes (0.08 ohm, 1.8 mA a cut), and the drain stripes' 87 p+
 # licons are 6.7 ohm at 1.2 mA a cut
-rect m2 28.3 13.0 [expr {$rb_x0 - 1.0}] 19.6
+rect m2 28.3 13.0 44.13 19.6
 rect via1 28.5 13.15 31.05 19.45
 foreach offset {-1.08 0 1.08} {
     set x [expr {$mp_x + $offset}]
     rect via1 [expr {$x - 0.13}] 13.2 [expr {$x + 0.13}] 19.4
 }
-set rb_drive [expr {$rb_x0 - 1.245}]
-stack_at $rb_drive [expr {$rb_y - 25.0}]
-rect m2 [expr {$rb_drive - 0.25}] 17.75 [expr {$rb_drive + 0.25}] [expr {$rb_y - 24.8}]
+set bp_drive [expr {$bp_x + $bp_w / 2}]
+stack_at $bp_drive [expr {$bp_y + 0.145}]
+rect m2 44.0 17.75 [expr {$bp_drive + 0.25}] 19.6
+rect m2 [expr {$bp_drive - 0.25}] 17.75 [expr {$bp_drive + 0.25}] [expr {$bp_y + 0.4}]
 
 # TIMER from the gates of M_P to the end of R_T and the n-well ring of D_C
 set timer_x 40.7
