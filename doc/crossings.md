@@ -6,9 +6,9 @@ The locked corners pair slow transistors with low timer resistance and fast ones
 
 The HBM and pad zap benches have no supply, so crossings that differ in supply alone give the same HBM and pad zap peaks.
 
-Rows that the specification names at fewer corners (clamp_typical, standby_typical, standby_fast_hot, hbm_pos_stretch and pad_leakage) are judged at every crossing as well, because `--corner` replaces a row's own corners.
+Rows that the specification names at fewer corners (clamp_typical, standby_typical, standby_fast_hot, hbm_pos_stretch, standby_tt_bleed_stretch, standby_ff_hot_bleed and pad_leakage) are judged at every crossing as well, because `--corner` replaces a row's own corners.
 
-Mismatch rows (standby_mismatch) are left out (`--samples 0`).
+Mismatch rows (standby_mismatch, standby_driver_headroom_mismatch and standby_tt_bleed) are left out (`--samples 0`).
 
 ## Run
 
@@ -43,162 +43,184 @@ The margin is the distance inside the limit, negative outside it, and in percent
 
 | crossing | row | figure | limit | margin | margin (%) | status |
 |---|---|---|---|---|---|---|
-| ss_cold_res_high_1v62 | clamp_typical | 2.286 V | at most 4.5 V | +2.214 V | +49.2 | met |
-| ss_cold_res_high_1v62 | hbm_pos_peak | 2.286 V | at most 4.5 V | +2.214 V | +49.2 | met |
+| ss_cold_res_high_1v62 | clamp_typical | 2.287 V | at most 4.5 V | +2.213 V | +49.2 | met |
+| ss_cold_res_high_1v62 | hbm_pos_peak | 2.287 V | at most 4.5 V | +2.213 V | +49.2 | met |
 | ss_cold_res_high_1v62 | hbm_neg_peak | 1.108 V | at most 3 V | +1.892 V | +63.1 | met |
-| ss_cold_res_high_1v62 | ramp_on_time | 950.7 ns | at least 500 ns | +450.7 ns | +90.1 | met |
+| ss_cold_res_high_1v62 | ramp_on_time | 950.5 ns | at least 500 ns | +450.5 ns | +90.1 | met |
 | ss_cold_res_high_1v62 | ramp_release | 1.245 us | at most 5 us | +3.755 us | +75.1 | met |
-| ss_cold_res_high_1v62 | step_gate_lift | 85.53 mV | at most 300 mV | +214.5 mV | +71.5 | met |
-| ss_cold_res_high_1v62 | step_recovery | 0.01128 us | at most 2 us | +1.989 us | +99.4 | met |
-| ss_cold_res_high_1v62 | standby_typical | 80.12 nA | at most 300 nA | +219.9 nA | +73.3 | met |
-| ss_cold_res_high_1v62 | standby_fast_hot | 80.12 nA | at most 40000 nA | +39920 nA | +99.8 | met |
-| ss_cold_res_high_1v62 | hbm_pos_stretch | 2.286 V | at most 4 V | +1.714 V | +42.8 | met (stretch) |
-| ss_cold_res_high_1v62 | standby_driver_headroom | 542.5 mV | at least 150 mV | +392.5 mV | +261.7 | met |
-| ss_cold_res_high_1v62 | pad_ps_peak | 4.438 V | at most 4.5 V | +0.06165 V | +1.4 | met |
-| ss_cold_res_high_1v62 | pad_nd_peak | 4.504 V | at most 4.5 V | -0.00407 V | -0.1 | missed |
+| ss_cold_res_high_1v62 | step_gate_lift | 85.56 mV | at most 300 mV | +214.4 mV | +71.5 | met |
+| ss_cold_res_high_1v62 | step_recovery | 0.01155 us | at most 2 us | +1.988 us | +99.4 | met |
+| ss_cold_res_high_1v62 | standby_typical | 15.67 nA | at most 300 nA | +284.3 nA | +94.8 | met |
+| ss_cold_res_high_1v62 | standby_fast_hot | 15.67 nA | at most 40000 nA | +39984 nA | +100.0 | met |
+| ss_cold_res_high_1v62 | hbm_pos_stretch | 2.287 V | at most 4 V | +1.713 V | +42.8 | met (stretch) |
+| ss_cold_res_high_1v62 | standby_driver_headroom | 495.4 mV | at least 150 mV | +345.4 mV | +230.3 | met |
+| ss_cold_res_high_1v62 | standby_tt_bleed_stretch | 15.67 nA | at most 20 nA | +4.326 nA | +21.6 | met (stretch) |
+| ss_cold_res_high_1v62 | standby_ff_hot_bleed | 15.67 nA | at most 100 nA | +84.33 nA | +84.3 | met |
+| ss_cold_res_high_1v62 | pad_ps_peak | 4.438 V | at most 4.5 V | +0.06155 V | +1.4 | met |
+| ss_cold_res_high_1v62 | pad_nd_peak | 4.504 V | at most 4.5 V | -0.00417 V | -0.1 | missed |
 | ss_cold_res_high_1v62 | pad_leakage | 0.00486 nA | at most 100 nA | +100 nA | +100.0 | met |
-| ss_cold_res_high_1v98 | clamp_typical | 2.286 V | at most 4.5 V | +2.214 V | +49.2 | met |
-| ss_cold_res_high_1v98 | hbm_pos_peak | 2.286 V | at most 4.5 V | +2.214 V | +49.2 | met |
+| ss_cold_res_high_1v98 | clamp_typical | 2.287 V | at most 4.5 V | +2.213 V | +49.2 | met |
+| ss_cold_res_high_1v98 | hbm_pos_peak | 2.287 V | at most 4.5 V | +2.213 V | +49.2 | met |
 | ss_cold_res_high_1v98 | hbm_neg_peak | 1.108 V | at most 3 V | +1.892 V | +63.1 | met |
-| ss_cold_res_high_1v98 | ramp_on_time | 1716 ns | at least 500 ns | +1216 ns | +243.3 | met |
+| ss_cold_res_high_1v98 | ramp_on_time | 1716 ns | at least 500 ns | +1216 ns | +243.2 | met |
 | ss_cold_res_high_1v98 | ramp_release | 1.994 us | at most 5 us | +3.006 us | +60.1 | met |
-| ss_cold_res_high_1v98 | step_gate_lift | 85.52 mV | at most 300 mV | +214.5 mV | +71.5 | met |
-| ss_cold_res_high_1v98 | step_recovery | 0.01129 us | at most 2 us | +1.989 us | +99.4 | met |
-| ss_cold_res_high_1v98 | standby_typical | 106.2 nA | at most 300 nA | +193.8 nA | +64.6 | met |
-| ss_cold_res_high_1v98 | standby_fast_hot | 106.2 nA | at most 40000 nA | +39894 nA | +99.7 | met |
-| ss_cold_res_high_1v98 | hbm_pos_stretch | 2.286 V | at most 4 V | +1.714 V | +42.8 | met (stretch) |
-| ss_cold_res_high_1v98 | standby_driver_headroom | 551.4 mV | at least 150 mV | +401.4 mV | +267.6 | met |
-| ss_cold_res_high_1v98 | pad_ps_peak | 4.438 V | at most 4.5 V | +0.06165 V | +1.4 | met |
-| ss_cold_res_high_1v98 | pad_nd_peak | 4.504 V | at most 4.5 V | -0.00407 V | -0.1 | missed |
+| ss_cold_res_high_1v98 | step_gate_lift | 85.55 mV | at most 300 mV | +214.5 mV | +71.5 | met |
+| ss_cold_res_high_1v98 | step_recovery | 0.01189 us | at most 2 us | +1.988 us | +99.4 | met |
+| ss_cold_res_high_1v98 | standby_typical | 39.42 nA | at most 300 nA | +260.6 nA | +86.9 | met |
+| ss_cold_res_high_1v98 | standby_fast_hot | 39.42 nA | at most 40000 nA | +39961 nA | +99.9 | met |
+| ss_cold_res_high_1v98 | hbm_pos_stretch | 2.287 V | at most 4 V | +1.713 V | +42.8 | met (stretch) |
+| ss_cold_res_high_1v98 | standby_driver_headroom | 521.3 mV | at least 150 mV | +371.3 mV | +247.6 | met |
+| ss_cold_res_high_1v98 | standby_tt_bleed_stretch | 39.42 nA | at most 20 nA | -19.42 nA | -97.1 | missed (stretch) |
+| ss_cold_res_high_1v98 | standby_ff_hot_bleed | 39.42 nA | at most 100 nA | +60.58 nA | +60.6 | met |
+| ss_cold_res_high_1v98 | pad_ps_peak | 4.438 V | at most 4.5 V | +0.06155 V | +1.4 | met |
+| ss_cold_res_high_1v98 | pad_nd_peak | 4.504 V | at most 4.5 V | -0.00417 V | -0.1 | missed |
 | ss_cold_res_high_1v98 | pad_leakage | 0.00594 nA | at most 100 nA | +99.99 nA | +100.0 | met |
-| ss_hot_res_high_1v62 | clamp_typical | 2.158 V | at most 4.5 V | +2.342 V | +52.0 | met |
-| ss_hot_res_high_1v62 | hbm_pos_peak | 2.158 V | at most 4.5 V | +2.342 V | +52.0 | met |
-| ss_hot_res_high_1v62 | hbm_neg_peak | 0.9974 V | at most 3 V | +2.003 V | +66.8 | met |
-| ss_hot_res_high_1v62 | ramp_on_time | 2376 ns | at least 500 ns | +1876 ns | +375.1 | met |
-| ss_hot_res_high_1v62 | ramp_release | 2.847 us | at most 5 us | +2.153 us | +43.1 | met |
+| ss_hot_res_high_1v62 | clamp_typical | 2.154 V | at most 4.5 V | +2.346 V | +52.1 | met |
+| ss_hot_res_high_1v62 | hbm_pos_peak | 2.154 V | at most 4.5 V | +2.346 V | +52.1 | met |
+| ss_hot_res_high_1v62 | hbm_neg_peak | 0.9975 V | at most 3 V | +2.003 V | +66.8 | met |
+| ss_hot_res_high_1v62 | ramp_on_time | 2375 ns | at least 500 ns | +1875 ns | +375.0 | met |
+| ss_hot_res_high_1v62 | ramp_release | 2.845 us | at most 5 us | +2.155 us | +43.1 | met |
 | ss_hot_res_high_1v62 | step_gate_lift | 85.82 mV | at most 300 mV | +214.2 mV | +71.4 | met |
-| ss_hot_res_high_1v62 | step_recovery | 0.01181 us | at most 2 us | +1.988 us | +99.4 | met |
-| ss_hot_res_high_1v62 | standby_typical | 131.5 nA | at most 300 nA | +168.5 nA | +56.2 | met |
-| ss_hot_res_high_1v62 | standby_fast_hot | 131.5 nA | at most 40000 nA | +39868 nA | +99.7 | met |
-| ss_hot_res_high_1v62 | hbm_pos_stretch | 2.158 V | at most 4 V | +1.842 V | +46.1 | met (stretch) |
-| ss_hot_res_high_1v62 | standby_driver_headroom | 252.2 mV | at least 150 mV | +102.2 mV | +68.2 | met |
-| ss_hot_res_high_1v62 | pad_ps_peak | 4.727 V | at most 4.5 V | -0.2266 V | -5.0 | missed |
-| ss_hot_res_high_1v62 | pad_nd_peak | 4.743 V | at most 4.5 V | -0.2429 V | -5.4 | missed |
+| ss_hot_res_high_1v62 | step_recovery | 0.01243 us | at most 2 us | +1.988 us | +99.4 | met |
+| ss_hot_res_high_1v62 | standby_typical | 43.5 nA | at most 300 nA | +256.5 nA | +85.5 | met |
+| ss_hot_res_high_1v62 | standby_fast_hot | 43.5 nA | at most 40000 nA | +39956 nA | +99.9 | met |
+| ss_hot_res_high_1v62 | hbm_pos_stretch | 2.154 V | at most 4 V | +1.846 V | +46.2 | met (stretch) |
+| ss_hot_res_high_1v62 | standby_driver_headroom | 174 mV | at least 150 mV | +24 mV | +16.0 | met |
+| ss_hot_res_high_1v62 | standby_tt_bleed_stretch | 43.5 nA | at most 20 nA | -23.5 nA | -117.5 | missed (stretch) |
+| ss_hot_res_high_1v62 | standby_ff_hot_bleed | 43.5 nA | at most 100 nA | +56.5 nA | +56.5 | met |
+| ss_hot_res_high_1v62 | pad_ps_peak | 4.727 V | at most 4.5 V | -0.2267 V | -5.0 | missed |
+| ss_hot_res_high_1v62 | pad_nd_peak | 4.743 V | at most 4.5 V | -0.243 V | -5.4 | missed |
 | ss_hot_res_high_1v62 | pad_leakage | 0.6793 nA | at most 100 nA | +99.32 nA | +99.3 | met |
-| ss_hot_res_high_1v98 | clamp_typical | 2.158 V | at most 4.5 V | +2.342 V | +52.0 | met |
-| ss_hot_res_high_1v98 | hbm_pos_peak | 2.158 V | at most 4.5 V | +2.342 V | +52.0 | met |
-| ss_hot_res_high_1v98 | hbm_neg_peak | 0.9974 V | at most 3 V | +2.003 V | +66.8 | met |
-| ss_hot_res_high_1v98 | ramp_on_time | 3442 ns | at least 500 ns | +2942 ns | +588.4 | met |
-| ss_hot_res_high_1v98 | ramp_release | 3.894 us | at most 5 us | +1.106 us | +22.1 | met |
-| ss_hot_res_high_1v98 | step_gate_lift | 85.7 mV | at most 300 mV | +214.3 mV | +71.4 | met |
-| ss_hot_res_high_1v98 | step_recovery | 0.01219 us | at most 2 us | +1.988 us | +99.4 | met |
-| ss_hot_res_high_1v98 | standby_typical | 169.4 nA | at most 300 nA | +130.6 nA | +43.5 | met |
-| ss_hot_res_high_1v98 | standby_fast_hot | 169.4 nA | at most 40000 nA | +39831 nA | +99.6 | met |
-| ss_hot_res_high_1v98 | hbm_pos_stretch | 2.158 V | at most 4 V | +1.842 V | +46.1 | met (stretch) |
-| ss_hot_res_high_1v98 | standby_driver_headroom | 262.8 mV | at least 150 mV | +112.8 mV | +75.2 | met |
-| ss_hot_res_high_1v98 | pad_ps_peak | 4.727 V | at most 4.5 V | -0.2266 V | -5.0 | missed |
-| ss_hot_res_high_1v98 | pad_nd_peak | 4.743 V | at most 4.5 V | -0.2429 V | -5.4 | missed |
-| ss_hot_res_high_1v98 | pad_leakage | 0.6804 nA | at most 100 nA | +99.32 nA | +99.3 | met |
-| ff_hot_res_low_1v98 | clamp_typical | 1.918 V | at most 4.5 V | +2.582 V | +57.4 | met |
-| ff_hot_res_low_1v98 | hbm_pos_peak | 1.918 V | at most 4.5 V | +2.582 V | +57.4 | met |
-| ff_hot_res_low_1v98 | hbm_neg_peak | 0.9568 V | at most 3 V | +2.043 V | +68.1 | met |
-| ff_hot_res_low_1v98 | ramp_on_time | 2608 ns | at least 500 ns | +2108 ns | +421.5 | met |
-| ff_hot_res_low_1v98 | ramp_release | 2.944 us | at most 5 us | +2.056 us | +41.1 | met |
-| ff_hot_res_low_1v98 | step_gate_lift | 88.65 mV | at most 300 mV | +211.3 mV | +70.4 | met |
-| ff_hot_res_low_1v98 | step_recovery | 0.0438 us | at most 2 us | +1.956 us | +97.8 | met |
-| ff_hot_res_low_1v98 | standby_typical | 199.1 nA | at most 300 nA | +100.9 nA | +33.6 | met |
-| ff_hot_res_low_1v98 | standby_fast_hot | 199.1 nA | at most 40000 nA | +39801 nA | +99.5 | met |
-| ff_hot_res_low_1v98 | hbm_pos_stretch | 1.918 V | at most 4 V | +2.082 V | +52.0 | met (stretch) |
-| ff_hot_res_low_1v98 | standby_driver_headroom | 274.6 mV | at least 150 mV | +124.6 mV | +83.0 | met |
-| ff_hot_res_low_1v98 | pad_ps_peak | 4.127 V | at most 4.5 V | +0.3727 V | +8.3 | met |
+| ss_hot_res_high_1v98 | clamp_typical | 2.154 V | at most 4.5 V | +2.346 V | +52.1 | met |
+| ss_hot_res_high_1v98 | hbm_pos_peak | 2.154 V | at most 4.5 V | +2.346 V | +52.1 | met |
+| ss_hot_res_high_1v98 | hbm_neg_peak | 0.9975 V | at most 3 V | +2.003 V | +66.8 | met |
+| ss_hot_res_high_1v98 | ramp_on_time | 3440 ns | at least 500 ns | +2940 ns | +588.1 | met |
+| ss_hot_res_high_1v98 | ramp_release | 3.891 us | at most 5 us | +1.109 us | +22.2 | met |
+| ss_hot_res_high_1v98 | step_gate_lift | 85.75 mV | at most 300 mV | +214.3 mV | +71.4 | met |
+| ss_hot_res_high_1v98 | step_recovery | 0.02633 us | at most 2 us | +1.974 us | +98.7 | met |
+| ss_hot_res_high_1v98 | standby_typical | 72.25 nA | at most 300 nA | +227.8 nA | +75.9 | met |
+| ss_hot_res_high_1v98 | standby_fast_hot | 72.25 nA | at most 40000 nA | +39928 nA | +99.8 | met |
+| ss_hot_res_high_1v98 | hbm_pos_stretch | 2.154 V | at most 4 V | +1.846 V | +46.2 | met (stretch) |
+| ss_hot_res_high_1v98 | standby_driver_headroom | 205.3 mV | at least 150 mV | +55.29 mV | +36.9 | met |
+| ss_hot_res_high_1v98 | standby_tt_bleed_stretch | 72.25 nA | at most 20 nA | -52.25 nA | -261.2 | missed (stretch) |
+| ss_hot_res_high_1v98 | standby_ff_hot_bleed | 72.25 nA | at most 100 nA | +27.75 nA | +27.8 | met |
+| ss_hot_res_high_1v98 | pad_ps_peak | 4.727 V | at most 4.5 V | -0.2267 V | -5.0 | missed |
+| ss_hot_res_high_1v98 | pad_nd_peak | 4.743 V | at most 4.5 V | -0.243 V | -5.4 | missed |
+| ss_hot_res_high_1v98 | pad_leakage | 0.6803 nA | at most 100 nA | +99.32 nA | +99.3 | met |
+| ff_hot_res_low_1v98 | clamp_typical | 1.919 V | at most 4.5 V | +2.581 V | +57.4 | met |
+| ff_hot_res_low_1v98 | hbm_pos_peak | 1.919 V | at most 4.5 V | +2.581 V | +57.4 | met |
+| ff_hot_res_low_1v98 | hbm_neg_peak | 0.9569 V | at most 3 V | +2.043 V | +68.1 | met |
+| ff_hot_res_low_1v98 | ramp_on_time | 2606 ns | at least 500 ns | +2106 ns | +421.1 | met |
+| ff_hot_res_low_1v98 | ramp_release | 2.941 us | at most 5 us | +2.059 us | +41.2 | met |
+| ff_hot_res_low_1v98 | step_gate_lift | 88.67 mV | at most 300 mV | +211.3 mV | +70.4 | met |
+| ff_hot_res_low_1v98 | step_recovery | 0.07065 us | at most 2 us | +1.929 us | +96.5 | met |
+| ff_hot_res_low_1v98 | standby_typical | 67.02 nA | at most 300 nA | +233 nA | +77.7 | met |
+| ff_hot_res_low_1v98 | standby_fast_hot | 67.02 nA | at most 40000 nA | +39933 nA | +99.8 | met |
+| ff_hot_res_low_1v98 | hbm_pos_stretch | 1.919 V | at most 4 V | +2.081 V | +52.0 | met (stretch) |
+| ff_hot_res_low_1v98 | standby_driver_headroom | 213.3 mV | at least 150 mV | +63.28 mV | +42.2 | met |
+| ff_hot_res_low_1v98 | standby_tt_bleed_stretch | 67.02 nA | at most 20 nA | -47.02 nA | -235.1 | missed (stretch) |
+| ff_hot_res_low_1v98 | standby_ff_hot_bleed | 67.02 nA | at most 100 nA | +32.98 nA | +33.0 | met |
+| ff_hot_res_low_1v98 | pad_ps_peak | 4.127 V | at most 4.5 V | +0.373 V | +8.3 | met |
 | ff_hot_res_low_1v98 | pad_nd_peak | 4.133 V | at most 4.5 V | +0.367 V | +8.2 | met |
-| ff_hot_res_low_1v98 | pad_leakage | 0.6804 nA | at most 100 nA | +99.32 nA | +99.3 | met |
-| ff_hot_res_high_1v62 | clamp_typical | 1.922 V | at most 4.5 V | +2.578 V | +57.3 | met |
-| ff_hot_res_high_1v62 | hbm_pos_peak | 1.922 V | at most 4.5 V | +2.578 V | +57.3 | met |
-| ff_hot_res_high_1v62 | hbm_neg_peak | 0.9851 V | at most 3 V | +2.015 V | +67.2 | met |
-| ff_hot_res_high_1v62 | ramp_on_time | 2608 ns | at least 500 ns | +2108 ns | +421.6 | met |
-| ff_hot_res_high_1v62 | ramp_release | 3.088 us | at most 5 us | +1.912 us | +38.2 | met |
-| ff_hot_res_high_1v62 | step_gate_lift | 88.76 mV | at most 300 mV | +211.2 mV | +70.4 | met |
-| ff_hot_res_high_1v62 | step_recovery | 0.01208 us | at most 2 us | +1.988 us | +99.4 | met |
-| ff_hot_res_high_1v62 | standby_typical | 122.2 nA | at most 300 nA | +177.8 nA | +59.3 | met |
-| ff_hot_res_high_1v62 | standby_fast_hot | 122.2 nA | at most 40000 nA | +39878 nA | +99.7 | met |
-| ff_hot_res_high_1v62 | hbm_pos_stretch | 1.922 V | at most 4 V | +2.078 V | +52.0 | met (stretch) |
-| ff_hot_res_high_1v62 | standby_driver_headroom | 252.3 mV | at least 150 mV | +102.3 mV | +68.2 | met |
-| ff_hot_res_high_1v62 | pad_ps_peak | 4.584 V | at most 4.5 V | -0.0841 V | -1.9 | missed |
-| ff_hot_res_high_1v62 | pad_nd_peak | 4.601 V | at most 4.5 V | -0.1005 V | -2.2 | missed |
+| ff_hot_res_low_1v98 | pad_leakage | 0.6803 nA | at most 100 nA | +99.32 nA | +99.3 | met |
+| ff_hot_res_high_1v62 | clamp_typical | 1.923 V | at most 4.5 V | +2.577 V | +57.3 | met |
+| ff_hot_res_high_1v62 | hbm_pos_peak | 1.923 V | at most 4.5 V | +2.577 V | +57.3 | met |
+| ff_hot_res_high_1v62 | hbm_neg_peak | 0.9852 V | at most 3 V | +2.015 V | +67.2 | met |
+| ff_hot_res_high_1v62 | ramp_on_time | 2607 ns | at least 500 ns | +2107 ns | +421.3 | met |
+| ff_hot_res_high_1v62 | ramp_release | 3.086 us | at most 5 us | +1.914 us | +38.3 | met |
+| ff_hot_res_high_1v62 | step_gate_lift | 88.8 mV | at most 300 mV | +211.2 mV | +70.4 | met |
+| ff_hot_res_high_1v62 | step_recovery | 0.02328 us | at most 2 us | +1.977 us | +98.8 | met |
+| ff_hot_res_high_1v62 | standby_typical | 39.04 nA | at most 300 nA | +261 nA | +87.0 | met |
+| ff_hot_res_high_1v62 | standby_fast_hot | 39.04 nA | at most 40000 nA | +39961 nA | +99.9 | met |
+| ff_hot_res_high_1v62 | hbm_pos_stretch | 1.923 V | at most 4 V | +2.077 V | +51.9 | met (stretch) |
+| ff_hot_res_high_1v62 | standby_driver_headroom | 183.6 mV | at least 150 mV | +33.59 mV | +22.4 | met |
+| ff_hot_res_high_1v62 | standby_tt_bleed_stretch | 39.04 nA | at most 20 nA | -19.04 nA | -95.2 | missed (stretch) |
+| ff_hot_res_high_1v62 | standby_ff_hot_bleed | 39.04 nA | at most 100 nA | +60.96 nA | +61.0 | met |
+| ff_hot_res_high_1v62 | pad_ps_peak | 4.584 V | at most 4.5 V | -0.08425 V | -1.9 | missed |
+| ff_hot_res_high_1v62 | pad_nd_peak | 4.601 V | at most 4.5 V | -0.1006 V | -2.2 | missed |
 | ff_hot_res_high_1v62 | pad_leakage | 0.6793 nA | at most 100 nA | +99.32 nA | +99.3 | met |
 | ff_cold_res_high_1v62 | clamp_typical | 2.064 V | at most 4.5 V | +2.436 V | +54.1 | met |
 | ff_cold_res_high_1v62 | hbm_pos_peak | 2.064 V | at most 4.5 V | +2.436 V | +54.1 | met |
 | ff_cold_res_high_1v62 | hbm_neg_peak | 1.098 V | at most 3 V | +1.902 V | +63.4 | met |
-| ff_cold_res_high_1v62 | ramp_on_time | 1047 ns | at least 500 ns | +546.8 ns | +109.4 | met |
+| ff_cold_res_high_1v62 | ramp_on_time | 1047 ns | at least 500 ns | +546.6 ns | +109.3 | met |
 | ff_cold_res_high_1v62 | ramp_release | 1.347 us | at most 5 us | +3.653 us | +73.1 | met |
-| ff_cold_res_high_1v62 | step_gate_lift | 88.25 mV | at most 300 mV | +211.8 mV | +70.6 | met |
-| ff_cold_res_high_1v62 | step_recovery | 0.01121 us | at most 2 us | +1.989 us | +99.4 | met |
-| ff_cold_res_high_1v62 | standby_typical | 80.12 nA | at most 300 nA | +219.9 nA | +73.3 | met |
-| ff_cold_res_high_1v62 | standby_fast_hot | 80.12 nA | at most 40000 nA | +39920 nA | +99.8 | met |
+| ff_cold_res_high_1v62 | step_gate_lift | 88.27 mV | at most 300 mV | +211.7 mV | +70.6 | met |
+| ff_cold_res_high_1v62 | step_recovery | 0.01167 us | at most 2 us | +1.988 us | +99.4 | met |
+| ff_cold_res_high_1v62 | standby_typical | 19.05 nA | at most 300 nA | +281 nA | +93.7 | met |
+| ff_cold_res_high_1v62 | standby_fast_hot | 19.05 nA | at most 40000 nA | +39981 nA | +100.0 | met |
 | ff_cold_res_high_1v62 | hbm_pos_stretch | 2.064 V | at most 4 V | +1.936 V | +48.4 | met (stretch) |
-| ff_cold_res_high_1v62 | standby_driver_headroom | 542.5 mV | at least 150 mV | +392.5 mV | +261.7 | met |
-| ff_cold_res_high_1v62 | pad_ps_peak | 4.242 V | at most 4.5 V | +0.2577 V | +5.7 | met |
-| ff_cold_res_high_1v62 | pad_nd_peak | 4.308 V | at most 4.5 V | +0.1919 V | +4.3 | met |
+| ff_cold_res_high_1v62 | standby_driver_headroom | 500.9 mV | at least 150 mV | +350.9 mV | +233.9 | met |
+| ff_cold_res_high_1v62 | standby_tt_bleed_stretch | 19.05 nA | at most 20 nA | +0.9523 nA | +4.8 | met (stretch) |
+| ff_cold_res_high_1v62 | standby_ff_hot_bleed | 19.05 nA | at most 100 nA | +80.95 nA | +81.0 | met |
+| ff_cold_res_high_1v62 | pad_ps_peak | 4.242 V | at most 4.5 V | +0.2576 V | +5.7 | met |
+| ff_cold_res_high_1v62 | pad_nd_peak | 4.308 V | at most 4.5 V | +0.1918 V | +4.3 | met |
 | ff_cold_res_high_1v62 | pad_leakage | 0.00486 nA | at most 100 nA | +100 nA | +100.0 | met |
 | ff_cold_res_high_1v98 | clamp_typical | 2.064 V | at most 4.5 V | +2.436 V | +54.1 | met |
 | ff_cold_res_high_1v98 | hbm_pos_peak | 2.064 V | at most 4.5 V | +2.436 V | +54.1 | met |
 | ff_cold_res_high_1v98 | hbm_neg_peak | 1.098 V | at most 3 V | +1.902 V | +63.4 | met |
-| ff_cold_res_high_1v98 | ramp_on_time | 1794 ns | at least 500 ns | +1294 ns | +258.8 | met |
-| ff_cold_res_high_1v98 | ramp_release | 2.079 us | at most 5 us | +2.921 us | +58.4 | met |
-| ff_cold_res_high_1v98 | step_gate_lift | 88.25 mV | at most 300 mV | +211.8 mV | +70.6 | met |
-| ff_cold_res_high_1v98 | step_recovery | 0.01122 us | at most 2 us | +1.989 us | +99.4 | met |
-| ff_cold_res_high_1v98 | standby_typical | 106.2 nA | at most 300 nA | +193.8 nA | +64.6 | met |
-| ff_cold_res_high_1v98 | standby_fast_hot | 106.2 nA | at most 40000 nA | +39894 nA | +99.7 | met |
+| ff_cold_res_high_1v98 | ramp_on_time | 1794 ns | at least 500 ns | +1294 ns | +258.7 | met |
+| ff_cold_res_high_1v98 | ramp_release | 2.078 us | at most 5 us | +2.922 us | +58.4 | met |
+| ff_cold_res_high_1v98 | step_gate_lift | 88.28 mV | at most 300 mV | +211.7 mV | +70.6 | met |
+| ff_cold_res_high_1v98 | step_recovery | 0.01202 us | at most 2 us | +1.988 us | +99.4 | met |
+| ff_cold_res_high_1v98 | standby_typical | 47.39 nA | at most 300 nA | +252.6 nA | +84.2 | met |
+| ff_cold_res_high_1v98 | standby_fast_hot | 47.39 nA | at most 40000 nA | +39953 nA | +99.9 | met |
 | ff_cold_res_high_1v98 | hbm_pos_stretch | 2.064 V | at most 4 V | +1.936 V | +48.4 | met (stretch) |
-| ff_cold_res_high_1v98 | standby_driver_headroom | 551.4 mV | at least 150 mV | +401.4 mV | +267.6 | met |
-| ff_cold_res_high_1v98 | pad_ps_peak | 4.242 V | at most 4.5 V | +0.2577 V | +5.7 | met |
-| ff_cold_res_high_1v98 | pad_nd_peak | 4.308 V | at most 4.5 V | +0.1919 V | +4.3 | met |
+| ff_cold_res_high_1v98 | standby_driver_headroom | 526.7 mV | at least 150 mV | +376.7 mV | +251.1 | met |
+| ff_cold_res_high_1v98 | standby_tt_bleed_stretch | 47.39 nA | at most 20 nA | -27.39 nA | -136.9 | missed (stretch) |
+| ff_cold_res_high_1v98 | standby_ff_hot_bleed | 47.39 nA | at most 100 nA | +52.61 nA | +52.6 | met |
+| ff_cold_res_high_1v98 | pad_ps_peak | 4.242 V | at most 4.5 V | +0.2576 V | +5.7 | met |
+| ff_cold_res_high_1v98 | pad_nd_peak | 4.308 V | at most 4.5 V | +0.1918 V | +4.3 | met |
 | ff_cold_res_high_1v98 | pad_leakage | 0.00594 nA | at most 100 nA | +99.99 nA | +100.0 | met |
-| tt_cold_1v80 | clamp_typical | 2.186 V | at most 4.5 V | +2.314 V | +51.4 | met |
-| tt_cold_1v80 | hbm_pos_peak | 2.186 V | at most 4.5 V | +2.314 V | +51.4 | met |
+| tt_cold_1v80 | clamp_typical | 2.187 V | at most 4.5 V | +2.313 V | +51.4 | met |
+| tt_cold_1v80 | hbm_pos_peak | 2.187 V | at most 4.5 V | +2.313 V | +51.4 | met |
 | tt_cold_1v80 | hbm_neg_peak | 1.093 V | at most 3 V | +1.907 V | +63.6 | met |
-| tt_cold_1v80 | ramp_on_time | 1180 ns | at least 500 ns | +680.3 ns | +136.1 | met |
+| tt_cold_1v80 | ramp_on_time | 1180 ns | at least 500 ns | +680.1 ns | +136.0 | met |
 | tt_cold_1v80 | ramp_release | 1.428 us | at most 5 us | +3.572 us | +71.4 | met |
-| tt_cold_1v80 | step_gate_lift | 86.87 mV | at most 300 mV | +213.1 mV | +71.0 | met |
-| tt_cold_1v80 | step_recovery | 0.01147 us | at most 2 us | +1.989 us | +99.4 | met |
-| tt_cold_1v80 | standby_typical | 106.7 nA | at most 300 nA | +193.3 nA | +64.4 | met |
-| tt_cold_1v80 | standby_fast_hot | 106.7 nA | at most 40000 nA | +39893 nA | +99.7 | met |
-| tt_cold_1v80 | hbm_pos_stretch | 2.186 V | at most 4 V | +1.814 V | +45.4 | met (stretch) |
-| tt_cold_1v80 | standby_driver_headroom | 550.7 mV | at least 150 mV | +400.7 mV | +267.1 | met |
+| tt_cold_1v80 | step_gate_lift | 86.89 mV | at most 300 mV | +213.1 mV | +71.0 | met |
+| tt_cold_1v80 | step_recovery | 0.01192 us | at most 2 us | +1.988 us | +99.4 | met |
+| tt_cold_1v80 | standby_typical | 28.56 nA | at most 300 nA | +271.4 nA | +90.5 | met |
+| tt_cold_1v80 | standby_fast_hot | 28.56 nA | at most 40000 nA | +39971 nA | +99.9 | met |
+| tt_cold_1v80 | hbm_pos_stretch | 2.187 V | at most 4 V | +1.813 V | +45.3 | met (stretch) |
+| tt_cold_1v80 | standby_driver_headroom | 512 mV | at least 150 mV | +362 mV | +241.3 | met |
+| tt_cold_1v80 | standby_tt_bleed_stretch | 28.56 nA | at most 20 nA | -8.56 nA | -42.8 | missed (stretch) |
+| tt_cold_1v80 | standby_ff_hot_bleed | 28.56 nA | at most 100 nA | +71.44 nA | +71.4 | met |
 | tt_cold_1v80 | pad_ps_peak | 4.205 V | at most 4.5 V | +0.295 V | +6.6 | met |
-| tt_cold_1v80 | pad_nd_peak | 4.267 V | at most 4.5 V | +0.2329 V | +5.2 | met |
+| tt_cold_1v80 | pad_nd_peak | 4.267 V | at most 4.5 V | +0.2328 V | +5.2 | met |
 | tt_cold_1v80 | pad_leakage | 0.0054 nA | at most 100 nA | +99.99 nA | +100.0 | met |
-| tt_hot_1v80 | clamp_typical | 2.035 V | at most 4.5 V | +2.465 V | +54.8 | met |
-| tt_hot_1v80 | hbm_pos_peak | 2.035 V | at most 4.5 V | +2.465 V | +54.8 | met |
+| tt_hot_1v80 | clamp_typical | 2.038 V | at most 4.5 V | +2.462 V | +54.7 | met |
+| tt_hot_1v80 | hbm_pos_peak | 2.038 V | at most 4.5 V | +2.462 V | +54.7 | met |
 | tt_hot_1v80 | hbm_neg_peak | 0.9768 V | at most 3 V | +2.023 V | +67.4 | met |
-| tt_hot_1v80 | ramp_on_time | 2582 ns | at least 500 ns | +2082 ns | +416.3 | met |
-| tt_hot_1v80 | ramp_release | 2.982 us | at most 5 us | +2.018 us | +40.4 | met |
-| tt_hot_1v80 | step_gate_lift | 87.23 mV | at most 300 mV | +212.8 mV | +70.9 | met |
-| tt_hot_1v80 | step_recovery | 0.01239 us | at most 2 us | +1.988 us | +99.4 | met |
-| tt_hot_1v80 | standby_typical | 164 nA | at most 300 nA | +136 nA | +45.3 | met |
-| tt_hot_1v80 | standby_fast_hot | 164 nA | at most 40000 nA | +39836 nA | +99.6 | met |
-| tt_hot_1v80 | hbm_pos_stretch | 2.035 V | at most 4 V | +1.965 V | +49.1 | met (stretch) |
-| tt_hot_1v80 | standby_driver_headroom | 263.2 mV | at least 150 mV | +113.2 mV | +75.5 | met |
-| tt_hot_1v80 | pad_ps_peak | 4.419 V | at most 4.5 V | +0.08073 V | +1.8 | met |
-| tt_hot_1v80 | pad_nd_peak | 4.43 V | at most 4.5 V | +0.07 V | +1.6 | met |
+| tt_hot_1v80 | ramp_on_time | 2580 ns | at least 500 ns | +2080 ns | +416.1 | met |
+| tt_hot_1v80 | ramp_release | 2.979 us | at most 5 us | +2.021 us | +40.4 | met |
+| tt_hot_1v80 | step_gate_lift | 87.27 mV | at most 300 mV | +212.7 mV | +70.9 | met |
+| tt_hot_1v80 | step_recovery | 0.03967 us | at most 2 us | +1.96 us | +98.0 | met |
+| tt_hot_1v80 | standby_typical | 56.86 nA | at most 300 nA | +243.1 nA | +81.0 | met |
+| tt_hot_1v80 | standby_fast_hot | 56.86 nA | at most 40000 nA | +39943 nA | +99.9 | met |
+| tt_hot_1v80 | hbm_pos_stretch | 2.038 V | at most 4 V | +1.962 V | +49.0 | met (stretch) |
+| tt_hot_1v80 | standby_driver_headroom | 195.4 mV | at least 150 mV | +45.43 mV | +30.3 | met |
+| tt_hot_1v80 | standby_tt_bleed_stretch | 56.86 nA | at most 20 nA | -36.86 nA | -184.3 | missed (stretch) |
+| tt_hot_1v80 | standby_ff_hot_bleed | 56.86 nA | at most 100 nA | +43.14 nA | +43.1 | met |
+| tt_hot_1v80 | pad_ps_peak | 4.419 V | at most 4.5 V | +0.08064 V | +1.8 | met |
+| tt_hot_1v80 | pad_nd_peak | 4.43 V | at most 4.5 V | +0.06993 V | +1.6 | met |
 | tt_hot_1v80 | pad_leakage | 0.6798 nA | at most 100 nA | +99.32 nA | +99.3 | met |
 
 ## Smallest margin of each row
 
 | row | limit | figure | crossing | margin | margin (%) |
 |---|---|---|---|---|---|
-| clamp_typical | at most 4.5 V | 2.286 V | ss_cold_res_high_1v62 | +2.214 V | +49.2 |
-| hbm_pos_peak | at most 4.5 V | 2.286 V | ss_cold_res_high_1v62 | +2.214 V | +49.2 |
+| clamp_typical | at most 4.5 V | 2.287 V | ss_cold_res_high_1v62 | +2.213 V | +49.2 |
+| hbm_pos_peak | at most 4.5 V | 2.287 V | ss_cold_res_high_1v62 | +2.213 V | +49.2 |
 | hbm_neg_peak | at most 3 V | 1.108 V | ss_cold_res_high_1v62 | +1.892 V | +63.1 |
-| ramp_on_time | at least 500 ns | 950.7 ns | ss_cold_res_high_1v62 | +450.7 ns | +90.1 |
-| ramp_release | at most 5 us | 3.894 us | ss_hot_res_high_1v98 | +1.106 us | +22.1 |
-| step_gate_lift | at most 300 mV | 88.76 mV | ff_hot_res_high_1v62 | +211.2 mV | +70.4 |
-| step_recovery | at most 2 us | 0.0438 us | ff_hot_res_low_1v98 | +1.956 us | +97.8 |
-| standby_typical | at most 300 nA | 199.1 nA | ff_hot_res_low_1v98 | +100.9 nA | +33.6 |
-| standby_fast_hot | at most 40000 nA | 199.1 nA | ff_hot_res_low_1v98 | +39801 nA | +99.5 |
-| hbm_pos_stretch | at most 4 V | 2.286 V | ss_cold_res_high_1v62 | +1.714 V | +42.8 |
-| standby_driver_headroom | at least 150 mV | 252.2 mV | ss_hot_res_high_1v62 | +102.2 mV | +68.2 |
-| pad_ps_peak | at most 4.5 V | 4.727 V | ss_hot_res_high_1v62 | -0.2266 V | -5.0 |
-| pad_nd_peak | at most 4.5 V | 4.743 V | ss_hot_res_high_1v62 | -0.2429 V | -5.4 |
-| pad_leakage | at most 100 nA | 0.6804 nA | ff_hot_res_low_1v98 | +99.32 nA | +99.3 |
+| ramp_on_time | at least 500 ns | 950.5 ns | ss_cold_res_high_1v62 | +450.5 ns | +90.1 |
+| ramp_release | at most 5 us | 3.891 us | ss_hot_res_high_1v98 | +1.109 us | +22.2 |
+| step_gate_lift | at most 300 mV | 88.8 mV | ff_hot_res_high_1v62 | +211.2 mV | +70.4 |
+| step_recovery | at most 2 us | 0.07065 us | ff_hot_res_low_1v98 | +1.929 us | +96.5 |
+| standby_typical | at most 300 nA | 72.25 nA | ss_hot_res_high_1v98 | +227.8 nA | +75.9 |
+| standby_fast_hot | at most 40000 nA | 72.25 nA | ss_hot_res_high_1v98 | +39928 nA | +99.8 |
+| hbm_pos_stretch | at most 4 V | 2.287 V | ss_cold_res_high_1v62 | +1.713 V | +42.8 |
+| standby_driver_headroom | at least 150 mV | 174 mV | ss_hot_res_high_1v62 | +24 mV | +16.0 |
+| standby_tt_bleed_stretch | at most 20 nA | 72.25 nA | ss_hot_res_high_1v98 | -52.25 nA | -261.2 |
+| standby_ff_hot_bleed | at most 100 nA | 72.25 nA | ss_hot_res_high_1v98 | +27.75 nA | +27.8 |
+| pad_ps_peak | at most 4.5 V | 4.727 V | ss_hot_res_high_1v62 | -0.2267 V | -5.0 |
+| pad_nd_peak | at most 4.5 V | 4.743 V | ss_hot_res_high_1v62 | -0.243 V | -5.4 |
+| pad_leakage | at most 100 nA | 0.6803 nA | ff_hot_res_low_1v98 | +99.32 nA | +99.3 |

@@ -10,14 +10,14 @@ The benches connect the kit clamp in the same way, with drn_lvc on VDD, src_bdy_
 
 | figure | Papwell | kit clamp | specification's limit |
 |---|---|---|---|
-| +2 kV HBM peak | 2.109 V | 2.806 V | at most 4.5 V |
+| +2 kV HBM peak | 2.11 V | 2.806 V | at most 4.5 V |
 | -2 kV HBM peak | 1.033 V | 1.163 V | at most 3 V |
-| on-time of the 10 ns ramp | 1827 ns | 1183 ns | at least 500 ns |
-| release after the 10 ns ramp | 2.145 us | 1.286 us | at most 5 us |
-| power-up peak current | 0.9415 uA | 0.3965 uA | at most 100 uA |
-| gate lift under the 300 mV step | 87.26 mV | 7.571 mV | at most 300 mV |
-| recovery after the 300 mV step | 0.01155 us | 0.1967 us | at most 2 us |
-| standby current | 120.5 nA | 1.063 nA | at most 300 nA |
+| on-time of the 10 ns ramp | 1826 ns | 1183 ns | at least 500 ns |
+| release after the 10 ns ramp | 2.144 us | 1.286 us | at most 5 us |
+| power-up peak current | 0.964 uA | 0.3965 uA | at most 100 uA |
+| gate lift under the 300 mV step | 87.28 mV | 7.571 mV | at most 300 mV |
+| recovery after the 300 mV step | 0.01189 us | 0.1967 us | at most 2 us |
+| standby current | 28.51 nA | 1.063 nA | at most 300 nA |
 
 ## ss_cold (ss, 1.62 V, -40 C, res and cap low)
 
@@ -25,39 +25,39 @@ The benches connect the kit clamp in the same way, with drn_lvc on VDD, src_bdy_
 |---|---|---|---|
 | +2 kV HBM peak | 2.285 V | 2.677 V | at most 4.5 V |
 | -2 kV HBM peak | 1.09 V | 0.9606 V | at most 3 V |
-| on-time of the 10 ns ramp | 668.2 ns | 769.9 ns | at least 500 ns |
-| release after the 10 ns ramp | 0.8863 us | 0.839 us | at most 5 us |
-| power-up peak current | 0.8975 uA | 0.3856 uA | at most 100 uA |
-| gate lift under the 300 mV step | 85.46 mV | 6.839 mV | at most 300 mV |
-| recovery after the 300 mV step | 0.01174 us | 0.01273 us | at most 2 us |
-| standby current | 107.4 nA | 0.3681 nA | none at this corner |
+| on-time of the 10 ns ramp | 668 ns | 769.9 ns | at least 500 ns |
+| release after the 10 ns ramp | 0.8861 us | 0.839 us | at most 5 us |
+| power-up peak current | 0.9182 uA | 0.3856 uA | at most 100 uA |
+| gate lift under the 300 mV step | 85.47 mV | 6.839 mV | at most 300 mV |
+| recovery after the 300 mV step | 0.01332 us | 0.01273 us | at most 2 us |
+| standby current | 15.67 nA | 0.3681 nA | none at this corner |
 
 ## ss_hot (ss, 1.62 V, 85 C, res and cap low)
 
 | figure | Papwell | kit clamp | specification's limit |
 |---|---|---|---|
-| +2 kV HBM peak | 2.155 V | 3.096 V | at most 4.5 V |
+| +2 kV HBM peak | 2.152 V | 3.096 V | at most 4.5 V |
 | -2 kV HBM peak | 0.9693 V | 1.338 V | at most 3 V |
 | on-time of the 10 ns ramp | 1667 ns | 1196 ns | at least 500 ns |
-| release after the 10 ns ramp | 2.012 us | 1.3 us | at most 5 us |
-| power-up peak current | 0.9325 uA | 0.396 uA | at most 100 uA |
-| gate lift under the 300 mV step | 85.74 mV | 10.63 mV | at most 300 mV |
-| recovery after the 300 mV step | 0.0123 us | 0.4862 us | at most 2 us |
-| standby current | 165.9 nA | 8.054 nA | none at this corner |
+| release after the 10 ns ramp | 2.011 us | 1.3 us | at most 5 us |
+| power-up peak current | 0.9495 uA | 0.396 uA | at most 100 uA |
+| gate lift under the 300 mV step | 85.73 mV | 10.63 mV | at most 300 mV |
+| recovery after the 300 mV step | 0.03978 us | 0.4862 us | at most 2 us |
+| standby current | 43.36 nA | 8.054 nA | none at this corner |
 
 ## ff_hot (ff, 1.98 V, 85 C, res and cap high)
 
 | figure | Papwell | kit clamp | specification's limit |
 |---|---|---|---|
-| +2 kV HBM peak | 1.922 V | 2.914 V | at most 4.5 V |
-| -2 kV HBM peak | 0.9851 V | 1.337 V | at most 3 V |
-| on-time of the 10 ns ramp | 3690 ns | 1967 ns | at least 500 ns |
-| release after the 10 ns ramp | 4.152 us | 2.357 us | at most 5 us |
-| power-up peak current | 0.9692 uA | 2.946 uA | at most 100 uA |
-| gate lift under the 300 mV step | 88.74 mV | 8.552 mV | at most 300 mV |
-| recovery after the 300 mV step | 0.01242 us | 2.129 us | at most 2 us |
-| standby current | 155.6 nA | 279.4 nA | at most 40000 nA |
+| +2 kV HBM peak | 1.923 V | 2.914 V | at most 4.5 V |
+| -2 kV HBM peak | 0.9852 V | 1.337 V | at most 3 V |
+| on-time of the 10 ns ramp | 3688 ns | 1967 ns | at least 500 ns |
+| release after the 10 ns ramp | 4.147 us | 2.357 us | at most 5 us |
+| power-up peak current | 0.9906 uA | 2.946 uA | at most 100 uA |
+| gate lift under the 300 mV step | 88.77 mV | 8.552 mV | at most 300 mV |
+| recovery after the 300 mV step | 0.04067 us | 2.129 us | at most 2 us |
+| standby current | 67.43 nA | 279.4 nA | at most 40000 nA |
 
 ## Reading
 
-Papwell meets every limit that applies at the corners run. The kit clamp misses the specification's limit on the recovery after the 300 mV step at ff_hot (2.129 us). The kit clamp's standby current is between 0.003428 and 1.795 times Papwell's over these corners.
+Papwell meets every limit that applies at the corners run. The kit clamp misses the specification's limit on the recovery after the 300 mV step at ff_hot (2.129 us). The kit clamp's standby current is between 0.02349 and 4.143 times Papwell's over these corners.
