@@ -190,3 +190,7 @@ Two `signoff sim` runs of papwell.toml started together interfered: one run's fo
 ## Reverse fit of the pad diodes
 
 The first reverse fit of D_UP and D_DN used only the points at least 0.2 V reversed and left out the exponential tail, which is still about 0.9 % of the current there at 85 C, so a synthetic curve's saturation current came back 0.33 % off. The reverse law is now Is (exp(V / n Ut) - 1) + G V, with n Ut from the forward law, and recovers the known curve exactly.
+
+## Bleed stack with no diffusion resistance
+
+The first schematic of B_P set nrd and nrs to 0 on the fifty pfets. The standby power-up then stopped with "Timestep too small" on an inner node of the stack or on the supply branch in 56 of 124 runs (most mismatch samples at ss_hot and ff_hot, nine at tt). Two runs that failed passed with a tighter reltol, so the setting, not the circuit, was at fault. With nrd and nrs set to the 0.25 squares that each device holds of its uncontacted shared diffusion, and the perimeter counted with the gate edge as the kit's models expect, every run converged. Magic's netlist of the drawn stack carries no nrd or nrs, so it takes ngspice's default of one square and converges too.
