@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Papwell was reviewed before design work began, by working concrete cases through it at the worst corner. R1 to R8 are the findings of that review. R9 and R10 came from a second reading of the plan and the specification, and both were shown by simulation before the circuit was changed. R11 to R15 came from a review of the first circuit, by simulation of copies of its schematics at tt. R16 to R25 came from a review of the release, by reading the layout scripts, the model and the benches and by rerunning copies of the extracted cells. P1 to P5 came from a review of the revised current-path, model and pad-mode plan, and X5 from rerunning the pad sizes on the extracted clamp. Each figure names the run that made it.
+The plan of Papwell was reviewed before design work began, by working concrete cases through it at the worst corner. R1 to R8 are the findings of that review. R9 and R10 came from a second reading of the plan and the specification, and both were shown by simulation before the circuit was changed. R11 to R15 came from a review of the first circuit, by simulation of copies of its schematics at tt. R16 to R25 came from a review of the release, by reading the layout scripts, the model and the benches and by rerunning copies of the extracted cells. P1 to P5 came from a review of the revised current-path, model, bleed and pad-mode plan, and X5 from rerunning the pad sizes on the extracted clamp. Q1 and Q2 came from a review of the revised bleed, with ngspice runs on copies of the schematics. B1 records the bleed that was built. Each figure names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,23 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - The pad sizes came from the schematic clamp. On the extracted clamp with its counted straps at ss_cold and 0.25 ohm buses, PS is 4.37 V with 1200 um2 and ND 4.32 V with 1600 um2, 3 to 4 % inside 4.5 V before the pad cell's own cuts, and larger diodes miss pad_capacitance.
      - D_UP is 1400 um2, which the capacitance row leaves room for, and the cell's cuts are kept to 0.07 to 0.08 ohm a net. The clamp's voltage at 1.3 A and the bus are the shared levers: a doubled BigFET was tried and fails detector_gate_drive, and the bus rule is stated for the integrator.
      - pad_ps_peak, pad_nd_peak and pad_capacitance in CI (P1, P2). ``make pad-bus`` gives the largest bus per rail that holds 4.5 V at ss_cold and ff_hot (``doc/pad_bus.md``).
+   * - P4
+     - moderate
+     - A 30 nA standby with R_B needs R_B at least 4.3 times longer, about 2500 um2 more than the detector's budget at the densest fold. A single off transistor as the bleed holds only 117 to 139 mV at ss, 85 C, because its current falls at ss while D_P's saturation current does not.
+     - R_B is replaced by B_P, a stack of long pfets with their gates on VSS (B1).
+     - standby_tt_bleed on 30 mismatch samples at tt, standby_ff_hot_bleed at ff_hot, standby_driver_headroom at every locked corner and standby_driver_headroom_mismatch on 30 samples at ss_hot, all in CI. ``make crossings`` holds the headroom at every crossing (B1).
+   * - Q1
+     - serious
+     - A 15 nA bleed (94 pfets in series) with D_P at 500 um2 holds DRIVE at 142.8 mV in the standby bench at ss, 85 C, 1.62 V, below standby_driver_headroom's 150 mV. A smaller D_P buys headroom with gate drive on the ramp (GATE 0.7019 against 0.7058 V at ss_cold with 100 um2), and detector_gate_drive has only 12 mV of margin.
+     - The stack is fifty devices, aimed at 30 nA, and D_P stays at 500 um2.
+     - standby_driver_headroom at every corner and crossing, and detector_gate_drive and ramp_on_time at ss_cold, in CI and ``make crossings`` (B1).
+   * - Q2
+     - moderate
+     - The model fitted the bleed as one conductance beside M_P from a 3.3 V grid and scaled it with res_xhigh_po's temperature coefficient. For the fifty-pfet stack any such conductance predicts 85 to 261 nA in standby against 27 nA.
+     - The bleed has its own law, fitted at each corner from a supply sweep of the detector with TIMER at the supply and DRIVE held near its standby value, with no resistor coefficient.
+     - pytest on a known curve (``tests/test_model_laws.py``, ``tests/test_model_fit.py``), and the model's standby against the transistors (Behavioural model in the README).
+   * - B1
+     - decision
+     - The bleed that replaces R_B must bring standby to 30 nA or less at tt inside the detector's 6000 um2 while M_P stays at least 150 mV off the rail at every corner, crossing and mismatch sample.
+     - B_P is fifty pfet_01v8 of W 0.42 um and L 7.9 um in series, every gate on VSS and every body on VDD, drawn as ten strips under five shared gates in about 8 x 42 um. L stays below the kit's W 0.42 um bin for L 8 to 20 um, whose parameters fail at ss. The detector shrinks from 5496 to 4297 um2. The 20 nA stretch row is left missed, because ninety-four devices reach 15 nA but fail the headroom.
+     - ``signoff sim`` of the standby bench on the extracted detector (2026-12-24): 28.4 to 28.6 nA at tt over the 30 samples, 67.4 nA at ff_hot, headroom 173.8 mV at ss_hot (173.6 to 173.9 mV over 30 samples there). ``make crossings`` (2026-12-24): smallest headroom 174.0 mV at ss, 85 C, 1.62 V, res high. On-time at ss_cold 668.0 ns and release at ff_hot 4.147 us, against 668 ns and 4.15 us with R_B.

@@ -2,11 +2,11 @@
 
 Papwell is a 1.8 V power-rail ESD clamp for the always-on domain of a SKY130 microcontroller. A wide nfet_01v8 (the BigFET) sits between VDD and VSS, and a diode-inserted RC detector turns it on for about a microsecond when VDD rises in nanoseconds, as under human-body-model stress, while it stays off through a normal power-up. A kit diode from VSS to VDD carries negative stress. The detector follows the diode-inserted ESD detection circuit of C.-T. Yeh and M.-D. Ker, "Power-Rail ESD Clamp Circuit With Ultralow Standby Leakage Current and High Area Efficiency in Nanometer CMOS Technology" (IEEE Transactions on Electron Devices, 2012), Section III.
 
-In standby the timer node TIMER sits at VDD, so the trigger driver M_P has no gate drive. A series diode D_P between M_P's drain (DRIVE) and the BigFET gate (GATE) takes a few hundred millivolts, so that no detector transistor sees the full rail. A bleed resistor R_B sets that drop, and R_G holds GATE at VSS. When VDD steps up faster than the timer can follow, M_P conducts and charges GATE through D_P until TIMER has recovered to within M_P's threshold of VDD.
+In standby the timer node TIMER sits at VDD, so the trigger driver M_P has no gate drive. A series diode D_P between M_P's drain (DRIVE) and the BigFET gate (GATE) takes a few hundred millivolts, so that no detector transistor sees the full rail. A bleed B_P, a stack of fifty long pfets held on by VSS, feeds DRIVE about 28 nA and sets that drop, and R_G holds GATE at VSS. When VDD steps up faster than the timer can follow, M_P conducts and charges GATE through D_P until TIMER has recovered to within M_P's threshold of VDD.
 
 ```
 VDD ──┬───────────┬──────────────┬──────────────────┬───────────┬──
-      R_T         M_P (S, body)  R_B                │ drain     │ cathode
+      R_T         M_P (S, body)  B_P                │ drain     │ cathode
       │           │              │                  │           │
 TIMER ├───────────┤ gate         │        BigFET ───┤ gate      D_R
       D_C         │ drain = DRIVE├──┐               │ source    │ anode
@@ -36,7 +36,7 @@ VSS ──┴──────/\/\/──────────┴───�
 
 | cell | views | ports | contents |
 |---|---|---|---|
-| papwell_detector | xschem schematic, Magic layout | VDD GATE VSS | R_T, D_C, M_P, D_P, R_G, R_B |
+| papwell_detector | xschem schematic, Magic layout | VDD GATE VSS | R_T, D_C, M_P, D_P, R_G, B_P |
 | papwell_bigfet | xschem schematic, Magic layout | VDD GATE VSS | eight nfet_01v8 of 1000 um at L 0.15 um |
 | papwell_rdiode | xschem schematic, Magic layout | VDD VSS | eight diode_pw2nd_05v5 stripes |
 | papwell_clamp | hand-written SPICE | VDD VSS | the three cells, the counted strap resistance of the BigFET and the reverse diode, and the GATE route |
@@ -50,7 +50,7 @@ VSS ──┴──────/\/\/──────────┴───�
 | M_P | pfet_01v8 | W 60 um in six fingers, L 0.25 um |
 | D_P | diode_pw2nd_05v5 in an isolated p-well, deep n-well on DRIVE | 500 um2 (25 x 20 um) |
 | R_G | res_xhigh_po_0p35 | 7 um, about 50 kohm |
-| R_B | res_xhigh_po_0p35 | eight segments of 200 um, each folded in four legs, about 12 Mohm |
+| B_P | pfet_01v8, gates on VSS, bodies on VDD | fifty in series, W 0.42 um, L 7.9 um |
 | BigFET | nfet_01v8 | 8 x 1000 um, 20 um fingers, L 0.15 um |
 | D_R | diode_pw2nd_05v5 | eight stripes of 2.65 x 58 um, 1230 um2 |
 | D_UP | diode_pd2nw_05v5, anode on PAD, n-well on VDD | three stripes of 15.82 x 29.5 um, 1400 um2 |
@@ -64,7 +64,7 @@ All four cells are drawn by the Magic scripts `layout/papwell_detector.tcl`, `la
 
 | block | size | area | limit |
 |---|---|---|---|
-| papwell_detector | 71.0 x 77.4 um | 5496 um2 | 6000 um2 |
+| papwell_detector | 55.6 x 77.4 um | 4297 um2 | 6000 um2 |
 | papwell_bigfet | 29.8 x 182.3 um | 5441 um2 | 15000 um2 |
 | papwell_rdiode | 33.2 x 59.3 um | 1967 um2 | 2000 um2 |
 | papwell_paddiodes | 68.2 x 73.0 um | 4981 um2 | 5000 um2 |
@@ -75,7 +75,7 @@ The reverse diode is eight generator stripes of 2.65 x 58 um with hand-drawn p+ 
 
 The pad diodes sit one above the other, D_UP in its n-well on the north side and D_DN on the south, with the n-well's n+ ring on VDD and D_DN's p+ ring on VSS side by side across the middle as a double ring. Each diode is three generator stripes running north to south, with hand-drawn tap columns between them (12 licon rows along each of D_UP's n+ columns, 19 along each of D_DN's p+ columns). Three metal 4 straps cross the whole width: PAD over the double ring, where the fingers of both diodes meet it, and VDD and VSS across the middle of their own diode, so that no column carries its current more than half the diode's length. PAD's metal stays in the middle of its stripes and the rail stacks stay 1 um inside their columns, because PAD's capacitance to the rails is what limits the pad row most: PAD carries 74.8 fF of wiring in Magic's extraction of the CI run's build (53.6 fF to VDD, 21.3 fF to VSS), and the three wide stripes of each diode keep the drawn sidewalls to 272 and 318 um of perimeter. The kit's diode model has no lateral well resistance, so it does not see that D_UP's 15.8 um stripes crowd their current toward the n+ columns.
 
-In the detector, D_C takes the north-west corner and R_B the east side. D_P sits in its deep n-well ring in the south-west corner, with M_P, R_G and R_T between it and R_B, so TIMER and GATE stay short. The deep n-well's ring carries metal 1 and lands through 152 via1 cuts on a DRIVE plate of metal 2 that reaches M_P's drains. GATE leaves on metal 2 at the west edge and VDD at the east edge.
+In the detector, D_C takes the north-west corner and B_P the east side. D_P sits in its deep n-well ring in the south-west corner, with M_P, R_G and R_T beside it, so TIMER and GATE stay short. B_P is painted rather than generated, because the kit's generator contacts every finger: ten p+ strips of W 0.42 um in one n-well on VDD run under five poly gates of L 7.9 um that cross all ten, so each strip holds five devices in series on one diffusion with no contact between them. The strips are joined at alternate ends by li, the gates by a poly spine on the west side that goes up to the ground ring, and the stack covers about 8 x 42 um where R_B took about 27 x 52 um. The deep n-well's ring carries metal 1 and lands through 152 via1 cuts on a DRIVE plate of metal 2 that reaches M_P's drains. GATE leaves on metal 2 at the west edge and VDD at the east edge.
 
 ![papwell_detector](doc/img/papwell_detector.png) ![papwell_bigfet](doc/img/papwell_bigfet.png) ![papwell_rdiode](doc/img/papwell_rdiode.png) ![papwell_paddiodes](doc/img/papwell_paddiodes.png)
 
@@ -153,7 +153,7 @@ The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwel
 
 | row | limit | worst | at |
 |---|---|---|---|
-| detector_area | at most 6000 um2 | 5496 um2 | |
+| detector_area | at most 6000 um2 | 4297 um2 | |
 | detector_gate_drive, GATE 500 ns into the 10 ns ramp, BigFET as the load | at least 0.70 V | 0.712 V | ss_cold (its only corner) |
 | detector_gate_sink, BigFET current at the same instant | at least 10 mA | 18.6 mA | ss_cold |
 | bigfet_area | at most 15000 um2 | 5441 um2 | |

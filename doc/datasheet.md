@@ -181,7 +181,7 @@ The three cells are drawn by short Magic scripts with the PDK's device generator
 
 | block | size | area | area limit |
 |---|---|---|---|
-| papwell_detector | 71.0 x 77.4 um | 5496 um2 | 6000 um2 |
+| papwell_detector | 55.6 x 77.4 um | 4297 um2 | 6000 um2 |
 | papwell_bigfet | 29.8 x 182.3 um | 5441 um2 | 15000 um2 |
 | papwell_rdiode | 33.2 x 59.3 um | 1967 um2 | 2000 um2 |
 | papwell_paddiodes | 68.2 x 73.0 um | 4981 um2 | 5000 um2 |
