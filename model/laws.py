@@ -70,6 +70,21 @@ def _mos_scalar(vgs, vds, p, celsius):
     return -current if reverse else current
 
 
+def bleed_current(vdd, vdrive, p, celsius):
+    """Current from VDD into DRIVE through the bleed B_P, the stack of pMOS with their gates on
+    VSS, taken as one long pMOS with its source on VDD, its gate on VSS and its drain on DRIVE:
+    I = mos_current(VDD, VDD - DRIVE) - Is (exp((DRIVE - VDD) / (n Ut)) - 1).
+
+    p holds the channel's parameters of mos_current and the junction's isat and n. The junction
+    is DRIVE's p+ drains in the VDD well, which conduct once DRIVE rises above VDD."""
+    junction = p["junction"]
+    nut = junction["n"] * thermal_voltage(celsius)
+    # the junction has no series resistance, and the network's root search can bracket DRIVE tens
+    # of volts above VDD, so the exponent is capped where it would overflow
+    exponent = np.minimum((vdrive - vdd) / nut, 700.0)
+    return mos_current(vdd, vdd - vdrive, p["channel"], celsius) - junction["isat"] * np.expm1(exponent)
+
+
 def diode_current(v, p, celsius):
     """Current of a junction diode with series resistance, I = Is (exp((V - I Rs) / (n Ut)) - 1).
 

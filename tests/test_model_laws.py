@@ -240,6 +240,46 @@ def test_bilinear_holds_the_edge():
     assert laws.bilinear(5.0, 2.0, GRID_X, GRID_Y, GRID) == pytest.approx(4.0, rel=1e-12, abs=0)
 
 
+# bleed_current
+
+# a long channel that is saturated in standby, and DRIVE's junction
+BLEED = {"channel": mos(vth=0.8, n=1.0, beta=28e-9, alpha=0.1), "junction": {"isat": 2e-15, "n": 1.4}}
+
+
+def test_bleed_square_law_in_standby():
+    # beta (VDD - vth)^2, with tanh(1.46 / 0.1517) within 1e-8 of 1, at 1.8 V and at 1.98 V
+    assert laws.bleed_current(1.8, 0.34, BLEED, 27.0) == pytest.approx(28.0e-9, rel=1e-6, abs=0)
+    assert laws.bleed_current(1.98, 0.34, BLEED, 27.0) == pytest.approx(38.9872e-9, rel=1e-6, abs=0)
+    # the drain end moves nothing while the channel is saturated
+    assert laws.bleed_current(1.8, 0.1, BLEED, 27.0) == pytest.approx(
+        laws.bleed_current(1.8, 0.6, BLEED, 27.0), rel=1e-6, abs=0)
+
+
+def test_bleed_is_the_pmos_from_vdd():
+    # the gate on VSS puts VDD across source and gate, and VDD - DRIVE across source and drain
+    vdd = np.array([0.3, 1.2, 1.8, 2.5, 4.5])
+    vdrive = np.array([0.1, 0.4, 0.3, 2.4, 0.6])
+    channel = laws.mos_current(vdd, vdd - vdrive, BLEED["channel"], 85.0)
+    junction = -2e-15 * np.expm1((vdrive - vdd) / (1.4 * laws.thermal_voltage(85.0)))
+    assert laws.bleed_current(vdd, vdrive, BLEED, 85.0) == pytest.approx(channel + junction, rel=1e-12, abs=0)
+
+
+def test_bleed_junction_above_vdd():
+    # under -2 kV the channel is off and DRIVE's junction conducts into VDD:
+    # 2e-15 x (exp(0.6 / (1.4 x 25.8649 mV)) - 1)
+    assert laws.bleed_current(-1.2, -0.6, BLEED, 27.0) == pytest.approx(-3.14134e-8, rel=1e-5, abs=0)
+    # and reversed it leaks its saturation current
+    assert laws.bleed_current(-1.2, -1.8, BLEED, 27.0) == pytest.approx(2e-15, rel=1e-6, abs=1e-21)
+
+
+def test_bleed_one_state_matches_the_array_law():
+    vdd = np.linspace(-1.6, 5.0, 67)
+    vdrive = np.linspace(-1.0, 0.6, 67)
+    array = laws.bleed_current(vdd, vdrive, BLEED, 27.0)
+    single = [laws.bleed_current(float(a), float(b), BLEED, 27.0) for a, b in zip(vdd, vdrive)]
+    assert single == pytest.approx(array, rel=1e-12, abs=1e-300)
+
+
 # res_xhigh_po temperature factor
 
 @pytest.mark.parametrize("celsius, sheet, expected", [
