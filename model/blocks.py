@@ -14,12 +14,21 @@ BIGFET_DRAIN_HIGH = 5.0
 BIGFET_GATE_GRID = [-1.2, -0.9, -0.6, -0.4, -0.2, 0, 0.4, 0.8, 1.4, 2.0, 3.3]
 BIGFET_DRAIN_GRID = [-1.6, -1.3, -1.0, -0.8, -0.6, -0.4, -0.2, 0, 1.0, 5.0]
 
-# under -2 kV the supply falls below TIMER and GATE, and D_P stands reversed
+# under -2 kV the supply falls below TIMER and GATE, and D_P stands reversed. DRIVE then rises above
+# the supply, about 0.2 V in the model at tt and 0.64 V in the transistors, which carry it with GATE.
 TIMER_ABOVE = 1.5
-DRIVE_ABOVE = 0.1
+DRIVE_ABOVE = 0.6
 DIODE_LOW = -2.0
 GATE_LOW = -1.5
 TIMER_BIAS = [-0.4, -0.2, 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.6, 3.0, 3.3]
+
+# the bleed B_P from the rail's lowest under -2 kV to the BigFET drain's highest, with DRIVE near
+# its standby value above 0 V and held about the supply below it
+BLEED_DRIVE = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6]
+BLEED_SUPPLY = [round(0.1 * step, 1) for step in range(21)] + [2.2, 2.4, 2.6, 2.8, 3.0, 3.3, 3.6, 4.0, 4.5, 5.0]
+BLEED_NEGATIVE = [-1.6, -1.2, -0.8, -0.4]
+BLEED_OFFSET = [-0.6, -0.4, -0.2, 0.2, 0.3, 0.4, 0.5, 0.6]
+BLEED_POINTS = len(BLEED_DRIVE) * len(BLEED_SUPPLY) + len(BLEED_OFFSET) * len(BLEED_NEGATIVE)
 
 # D_R is swept until it carries the 1.3 A of the -2 kV pulse at every corner
 RDIODE_LOW = -3.0
@@ -130,6 +139,38 @@ alter vdrive ac = 1
 ac lin 1 {AC_HZ:g} {AC_HZ:g}
 let cgate = -imag(i(vgate) + i(vdrive)) / (2 * pi * {AC_HZ:g})
 echo capacitance detector_gate $&cgate
+* the bleed alone: TIMER at the higher of VDD and DRIVE keeps M_P off either way, and GATE at
+* DRIVE keeps D_P off. A loop of operating points, since TIMER must follow the supply.
+foreach drive {words(BLEED_DRIVE)}
+  alter vdrive dc = $drive
+  alter vgate dc = $drive
+  foreach supply {words(BLEED_SUPPLY)}
+    let timer = ($supply + $drive + abs($supply - $drive)) / 2
+    alter vsupply dc = $supply
+    alter vtimer dc = $&timer
+    op
+    let rail = v(vdd)
+    let held = v(xdetector.drive)
+    let current = i(vdrive)
+    echo bleed $&rail $&held $&current
+  end
+end
+* below 0 V DRIVE is held about the supply, as under -2 kV
+foreach offset {words(BLEED_OFFSET)}
+  foreach supply {words(BLEED_NEGATIVE)}
+    let level = $supply + $offset
+    let timer = ($supply + level + abs($supply - level)) / 2
+    alter vsupply dc = $supply
+    alter vdrive dc = $&level
+    alter vgate dc = $&level
+    alter vtimer dc = $&timer
+    op
+    let rail = v(vdd)
+    let held = v(xdetector.drive)
+    let current = i(vdrive)
+    echo bleed $&rail $&held $&current
+  end
+end
 .endc
 """
 
@@ -254,6 +295,26 @@ def capacitances(log_text):
     return found
 
 
+def bleed_points(log_text):
+    """The bleed's 'bleed VDD DRIVE CURRENT' lines, one for each operating point of the deck."""
+    rows = []
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "bleed":
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise BlockError(f"unparsed bleed line: {line!r}") from error
+        if len(values) != 3 or not all(np.isfinite(values)):
+            raise BlockError(f"bleed line without three finite values: {line!r}")
+        rows.append(values)
+    if len(rows) != BLEED_POINTS:
+        raise BlockError(f"bleed: {len(rows)} points in the log, {BLEED_POINTS} expected")
+    rows = np.array(rows)
+    return {"vdd": rows[:, 0], "drive": rows[:, 1], "i": rows[:, 2]}
+
+
 def grid(rows):
     """The BigFET's capacitance grid, rows of drain, gate, cgg and cgd, as two axes and two
     tables indexed [gate][drain]. Every pair of the two axes must be there exactly once."""
@@ -342,8 +403,9 @@ def collect(folder, straps):
         "bigfet_reverse": {"vgs": reverse_gate, "vds": reverse_drain, "id": -reverse_current},
         "bigfet_grid": bigfet_grid,
         "bigfet_drain_c": {"cdd": drain_c[0], "cgd": drain_c[1]},
-        "driver_dc": {"vsg": VMAX - timer, "vsd": VMAX - drive,
+        "driver_dc": {"vdd": np.full_like(timer, VMAX), "vsg": VMAX - timer, "vsd": VMAX - drive,
                       "i": i_drive, "i_timer": i_timer},
+        "bleed_dc": bleed_points(logs["detector"]),
         "diode_dc": {"v": diode_v, "i": diode_i},
         "gate_dc": {"v": gate_v, "i": -gate_i},
         "timer_c": {"v": timer_c[:, 0], "c": timer_c[:, 1]},

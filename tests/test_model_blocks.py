@@ -95,6 +95,8 @@ def block_data():
     diode_v = np.array([0.0, 0.01, 0.02, 0.03, 0.04])
     gate_v = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
     rdiode_v = np.array([-1.2, -1.19, -1.18, 0.0, 1.8])
+    bleed_vdd = np.round(np.linspace(-1.6, 5.0, blocks.BLEED_POINTS), 4)
+    bleed_drive = np.round(np.linspace(0.6, -1.0, blocks.BLEED_POINTS), 4)
     return {
         "bigfet_dc": {"vgs": bigfet_vgs, "vds": np.full(6, 0.1),
                       "id": np.array([2.57e-9, 7.64e-9, 2.99e-8, 1.13e-7, 4.10e-7, 1.42e-6])},
@@ -104,9 +106,10 @@ def block_data():
                         "cgg": [[10.4e-12, 11.6e-12], [11.7e-12, 7.4e-12], [12.2e-12, 11.3e-12]],
                         "cgd": [[7.5e-12, 2.1e-12], [8.6e-12, 2.2e-12], [8.6e-12, 2.3e-12]]},
         "bigfet_drain_c": {"cdd": 5.4643e-12, "cgd": 2.20967e-12},
-        "driver_dc": {"vsg": driver_vsg, "vsd": np.array([3.3, 3.3, 3.2, 3.2, 3.1]),
+        "driver_dc": {"vdd": np.full(5, blocks.VMAX), "vsg": driver_vsg, "vsd": np.array([3.3, 3.3, 3.2, 3.2, 3.1]),
                       "i": np.array([2.23e-2, 2.17e-2, 2.09e-2, 2.01e-2, 1.93e-2]),
                       "i_timer": driver_vsg / 2.03e6},
+        "bleed_dc": {"vdd": bleed_vdd, "drive": bleed_drive, "i": 1e-9 * np.round((bleed_vdd - bleed_drive) ** 3, 3)},
         "diode_dc": {"v": diode_v, "i": np.array([0.0, 6.0e-11, 1.37e-10, 2.4e-10, 3.9e-10])},
         "gate_dc": {"v": gate_v, "i": gate_v / 58.9e3},
         "timer_c": {"v": np.array([0.0, 0.2, 0.4, 0.6, 0.8]),
@@ -161,6 +164,9 @@ def write_folder(folder, data):
     detector_log = [capacitance_line("timer", v, c) for v, c in zip(timer_c["v"], timer_c["c"])]
     detector_log.append(capacitance_line("supply", supply_c["self"], supply_c["timer"], supply_c["gate"]))
     detector_log.append(capacitance_line("detector_gate", data["detector_gate_c"]))
+    bleed = data["bleed_dc"]
+    detector_log += [f"bleed {vdd:.6G} {drive:.6G} {current:.6G}"
+                     for vdd, drive, current in zip(bleed["vdd"], bleed["drive"], bleed["i"])]
     names = {strap["role"]: strap["name"] for strap in STRAPS}
     logs = {
         "bigfet": bigfet_log,
@@ -249,6 +255,28 @@ def test_collect_capacitance_refused(folder, name, change):
     edit_log(folder, name, change)
     with pytest.raises(BlockError):
         blocks.collect(str(folder), STRAPS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (without("bleed ", keep=blocks.BLEED_POINTS - 1), "217 points in the log, 218 expected"),
+    (lambda lines: lines + ["bleed 1.8 0.3 2.7E-08"], "219 points in the log"),
+    (replaced("bleed 5 ", "bleed 5 -0.6"), "without three finite values"),
+    (replaced("bleed 5 ", "bleed 5 -0.6 nan"), "without three finite values"),
+    (replaced("bleed 5 ", "bleed 5 -0.6 1.2E-0X"), "unparsed bleed line"),
+], ids=["one short", "one over", "no current", "nan", "garbled"])
+def test_collect_bleed_refused(folder, change, message):
+    edit_log(folder, "detector", change)
+    with pytest.raises(BlockError, match=message):
+        blocks.collect(str(folder), STRAPS)
+
+
+def test_detector_deck_holds_the_bleed_alone():
+    deck = blocks.DETECTOR
+    # M_P off in either direction and D_P at zero, at each operating point of both loops
+    assert deck.count("let timer = ($supply + ") == 2
+    assert deck.count("alter vgate dc = $drive") == 1 and deck.count("alter vgate dc = $&level") == 1
+    assert deck.count("echo bleed $&rail $&held $&current") == 2
+    assert blocks.BLEED_POINTS == 6 * 31 + 8 * 4
 
 
 @pytest.mark.parametrize("name", ["bigfet_dc.txt", "bigfet_reverse.txt", "detector_driver.txt", "rdiode_dc.txt"])
