@@ -19,11 +19,11 @@ class Clamp:
     g_bigfet_leak: float
     bigfet_capacitance: dict
     driver: dict
+    bleed: dict
     diode: dict
     reverse_diode: dict
     timer_capacitance: dict
     r_timer: float
-    r_bleed: float
     r_gate: float
     c_timer_supply: float
     c_gate_supply: float
@@ -70,6 +70,9 @@ class Clamp:
     def driver_current(self, vsg, vsd):
         return laws.mos_current(vsg, vsd, self.driver, self.celsius)
 
+    def bleed_current(self, vdd, vdrive):
+        return laws.bleed_current(vdd, vdrive, self.bleed, self.celsius)
+
     def diode_current(self, v):
         return laws.diode_current(v, self.diode, self.celsius)
 
@@ -79,15 +82,14 @@ class Clamp:
         return -laws.diode_current(-vdd, law, self.celsius)
 
     def drive(self, vdd, vtimer, vgate):
-        """DRIVE, where M_P and the bleed R_B feed exactly what D_P passes to GATE.
+        """DRIVE, where M_P and the bleed B_P feed exactly what D_P passes to GATE.
 
         DRIVE is solved at every instant rather than integrated: it rides on GATE through D_P,
         and the fit lumps its capacitances onto GATE."""
-        r_bleed = self.resistance(self.r_bleed)
         vsg = vdd - vtimer
 
         def balance(vdrive):
-            source = self.driver_current(vsg, vdd - vdrive) + (vdd - vdrive) / r_bleed
+            source = self.driver_current(vsg, vdd - vdrive) + self.bleed_current(vdd, vdrive)
             return source - self.diode_current(vdrive - vgate)
 
         low = min(vdd, vgate) - 1.0
@@ -98,7 +100,7 @@ class Clamp:
         """Static branch currents at one state of the three nodes, with the voltages that each law sees."""
         vdrive = self.drive(vdd, vtimer, vgate)
         driver = self.driver_current(vdd - vtimer, vdd - vdrive)
-        bleed = (vdd - vdrive) / self.resistance(self.r_bleed)
+        bleed = float(self.bleed_current(vdd, vdrive))
         bigfet, bigfet_gate, bigfet_drain = self.bigfet_current(vgate, vdd)
         reverse_diode = float(self.reverse_diode_current(vdd))
         branch = {
@@ -130,6 +132,8 @@ class Clamp:
             "BigFET drain over its source pin": branch["bigfet_drain"],
             "M_P source-gate voltage": vdd - vtimer,
             "M_P source-drain voltage": vdd - branch["drive"],
+            "B_P supply voltage": vdd,
+            "B_P source-drain voltage": vdd - branch["drive"],
             "R_T voltage": vdd - vtimer,
             "D_P voltage": branch["drive"] - vgate,
             "GATE": vgate,

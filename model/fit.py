@@ -6,6 +6,11 @@ from model.clamp import Clamp
 from model.pad import Pad
 
 FLOOR = 1e-12
+# the bleed's points under 10 pA carry as much of M_P's off current and of the junctions' reverse
+# leakage, which its law leaves out, as of the bleed itself
+BLEED_FLOOR = 1e-11
+# the standby current is read from 1.62 V of supply up, so the bleed's points above 1.4 V count three times
+BLEED_WEIGHT_ABOVE = 1.4
 # peak current of the 2 kV pulse into 1.5 kohm, which the sweeps of the stress path must reach
 STRESS_CURRENT = 1.3
 MOS_NAMES = ["vth", "n", "beta", "theta", "alpha", "lam", "sigma"]
@@ -44,10 +49,10 @@ def resistor(v, i):
     return 1.0 / conductance
 
 
-def _mos_unpack(x, multiplication):
+def _mos_unpack(x, multiplication, body=False):
     params = dict(zip(MOS_NAMES, [x[0], x[1], np.exp(x[2]), x[3], x[4], x[5], x[6]]))
-    params["body"] = 0.0
     params["mult"], params["vmult"] = (x[7], x[8]) if multiplication else (0.0, 1.0)
+    params["body"] = x[9 if multiplication else 7] if body else 0.0
     return params
 
 
@@ -56,17 +61,20 @@ def _signed_log(model, current):
     return np.log(np.maximum(np.sign(current) * model, 1e-30)) - np.log(np.abs(current))
 
 
-def mos(vgs, vds, current, celsius, parallel=None, weight_above=None, multiplication=False):
+def mos(vgs, vds, current, celsius, parallel=None, weight_above=None, multiplication=False, beside=None,
+        body=False):
     """Fits mos_current, in log current so that the subthreshold tail counts as much as the
     strong inversion. With parallel, a conductance from drain to source is fitted alongside
-    (the bleed beside M_P, the junctions' leakage beside the BigFET). With multiplication, the
-    drain's avalanche term is fitted too. Points with the drain below the source are fitted with
-    the body coefficient held at zero."""
-    vgs, vds, current = _finite("mos", vgs, vds, current)
+    (the junctions' leakage beside the BigFET). beside is a known current at each point that
+    flows alongside the law (the bleed beside M_P). With multiplication, the drain's avalanche
+    term is fitted too. Points with the drain below the source are fitted with the body
+    coefficient held at zero, unless body is set."""
+    known = np.zeros_like(np.asarray(current, float)) if beside is None else beside
+    vgs, vds, current, known = _finite("mos", vgs, vds, current, known)
     use = (np.abs(current) > FLOOR) & (np.abs(vds) > 0.04)
     if use.sum() < 20:
         raise FitError("mos: fewer than 20 usable points")
-    vgs, vds, current = vgs[use], vds[use], current[use]
+    vgs, vds, current, known = vgs[use], vds[use], current[use], known[use]
     weight = np.ones_like(current)
     if weight_above is not None:
         weight[vgs > weight_above] = 3.0
@@ -80,13 +88,17 @@ def mos(vgs, vds, current, celsius, parallel=None, weight_above=None, multiplica
         x0 += [1.0, 10.0]
         lower += [0.0, 0.1]
         upper += [1e4, 100.0]
+    if body:
+        x0.append(0.2)
+        lower.append(-0.5)
+        upper.append(1.5)
     if parallel:
         x0.append(1e-7)
         lower.append(0.0)
         upper.append(1e-3)
 
     def model(x):
-        law = laws.mos_current(vgs, vds, _mos_unpack(x, multiplication), celsius)
+        law = laws.mos_current(vgs, vds, _mos_unpack(x, multiplication, body), celsius) + known
         if parallel:
             law = law + x[-1] * vds
         return law
@@ -96,9 +108,34 @@ def mos(vgs, vds, current, celsius, parallel=None, weight_above=None, multiplica
 
     result = least_squares(residual, x0, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
     rms = _checked("mos", result, residual(result.x) / weight, 0.5)
-    params = _mos_unpack(result.x, multiplication)
+    params = _mos_unpack(result.x, multiplication, body)
     conductance = float(result.x[-1]) if parallel else None
     return params, conductance, rms
+
+
+def bleed(vdd, vdrive, current, celsius):
+    """Fits bleed_current, the channel and DRIVE's junction together, in log current."""
+    vdd, vdrive, current = _finite("bleed", vdd, vdrive, current)
+    use = (np.abs(current) > BLEED_FLOOR) & (np.abs(vdd - vdrive) > 0.04)
+    if use.sum() < 20:
+        raise FitError("bleed: fewer than 20 usable points")
+    vdd, vdrive, current = vdd[use], vdrive[use], current[use]
+    weight = np.where(vdd > BLEED_WEIGHT_ABOVE, 3.0, 1.0)
+
+    def unpack(x):
+        return {"channel": _mos_unpack(x[:7], False), "junction": {"isat": np.exp(x[7]), "n": x[8]}}
+
+    def residual(x):
+        return weight * _signed_log(laws.bleed_current(vdd, vdrive, unpack(x), celsius), current)
+
+    strong = np.abs(current[vdd == vdd.max()]).max()
+    beta0 = strong / max(vdd.max() - 0.5, 0.3) ** 2
+    x0 = [0.8, 2.0, np.log(beta0), 0.3, 0.8, 0.02, 0.02, np.log(1e-15), 1.3]
+    lower = [-0.2, 1.0, np.log(beta0) - 6, 0.0, 0.05, -0.2, -0.2, np.log(1e-22), 0.8]
+    upper = [1.5, 4.0, np.log(beta0) + 6, 20.0, 5.0, 1.0, 0.3, np.log(1e-9), 3.0]
+    result = least_squares(residual, x0, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
+    rms = _checked("bleed", result, residual(result.x) / weight, 0.5)
+    return unpack(result.x), rms
 
 
 def bigfet_reverse(vgs, vds, current, channel, conductance, celsius):
@@ -300,16 +337,21 @@ def clamp(data, celsius, sheet_ohm, wire_gate, wire_supply, resistor_tc=True):
     reverse = data["bigfet_reverse"]
     bigfet_p, g_leak, junction_p, residuals["bigfet"], residuals["bigfet_reverse"] = bigfet(forward, reverse, celsius)
 
+    bleed_data = data["bleed_dc"]
+    bleed_p, residuals["bleed"] = bleed(bleed_data["vdd"], bleed_data["drive"], bleed_data["i"], celsius)
+
+    # M_P is fitted to what the bleed's law leaves of the driver sweep, and with its gate at its
+    # source that law must carry the whole current
     driver_data = data["driver_dc"]
-    driver, g_bleed, residuals["driver"] = mos(driver_data["vsg"], driver_data["vsd"], driver_data["i"],
-                                               celsius, parallel=True)
-    # with M_P's gate at its source the bleed must carry most of the current
+    beside = laws.bleed_current(driver_data["vdd"], driver_data["vdd"] - driver_data["vsd"], bleed_p, celsius)
     off = (np.abs(driver_data["vsg"]) < 1e-6) & (driver_data["vsd"] > 0.5)
     if not off.any():
         raise FitError("bleed: no point with M_P off")
-    share = np.mean(g_bleed * driver_data["vsd"][off] / driver_data["i"][off])
-    if not share > 0.5:
-        raise FitError(f"bleed: the conductance beside M_P carries {share:.0%} of its off current")
+    share = np.mean(beside[off] / driver_data["i"][off])
+    if not 0.8 <= share <= 1.25:
+        raise FitError(f"bleed: its law gives {share:.0%} of the driver sweep's current with M_P off")
+    driver, _, residuals["driver"] = mos(driver_data["vsg"], driver_data["vsd"], driver_data["i"], celsius,
+                                         beside=beside, body=True)
 
     r_timer = resistor(driver_data["vsg"], driver_data["i_timer"])
 
@@ -345,6 +387,8 @@ def clamp(data, celsius, sheet_ohm, wire_gate, wire_supply, resistor_tc=True):
                                              min(np.max(forward["vds"]), grid["drain"][-1])),
         "M_P source-gate voltage": span(driver_data["vsg"]),
         "M_P source-drain voltage": span(driver_data["vsd"]),
+        "B_P supply voltage": span(bleed_data["vdd"]),
+        "B_P source-drain voltage": span(bleed_data["vdd"] - bleed_data["drive"]),
         "R_T voltage": span(driver_data["vsg"]),
         "D_P voltage": span(diode_data["v"]),
         "GATE": span(gate_data["v"]),
@@ -360,11 +404,11 @@ def clamp(data, celsius, sheet_ohm, wire_gate, wire_supply, resistor_tc=True):
         g_bigfet_leak=g_leak,
         bigfet_capacitance=grid,
         driver=driver,
+        bleed=bleed_p,
         diode=diode_p,
         reverse_diode=reverse_p,
         timer_capacitance=timer_cap,
         r_timer=r_timer,
-        r_bleed=1.0 / g_bleed,
         r_gate=r_gate,
         c_timer_supply=c_tp,
         c_gate_supply=supply_c["gate"],

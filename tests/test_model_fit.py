@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import fit, laws  # noqa: E402
+from model import blocks, fit, laws  # noqa: E402
 from model.clamp import Clamp  # noqa: E402
 from model.fit import FitError  # noqa: E402
 
@@ -18,7 +18,11 @@ BIGFET = {"vth": 0.68, "n": 1.21, "beta": 52.0, "theta": 2.5, "alpha": 0.26, "la
 JUNCTION = {"isat": 2.4e-12, "n": 1.28, "rs": 0.095}
 LEAK = 4e-10
 DRIVER = {"vth": 0.82, "n": 1.87, "beta": 0.0124, "theta": 1.0, "alpha": 0.51, "lam": 0.026, "sigma": 0.0257,
-          "body": 0.0, "mult": 0.0, "vmult": 1.0}
+          "body": 0.33, "mult": 0.0, "vmult": 1.0}
+# the stack B_P as one long pMOS, and DRIVE's junction into the VDD well
+BLEED = {"channel": {"vth": 0.95, "n": 2.57, "beta": 4.27e-8, "theta": 0.12, "alpha": 0.68, "lam": 0.045,
+                     "sigma": 0.011, "body": 0.0, "mult": 0.0, "vmult": 1.0},
+         "junction": {"isat": 4.4e-15, "n": 1.49}}
 DIODE = {"isat": 2.1e-10, "n": 1.29, "rs": 1.96}
 REVERSE_DIODE = {"isat": 4.0e-10, "n": 1.31, "rs": 1.02}
 TIMER = {"cfixed": 0.345e-12, "cj0": 0.985e-12, "phi": 1.18, "m": 0.69}
@@ -29,6 +33,22 @@ TIMER_BIAS = -0.4 + np.arange(19) * 0.2
 def grid(first, second):
     a, b = np.meshgrid(first, second)
     return a.ravel(), b.ravel()
+
+
+def bleed_sweep(law=BLEED):
+    """The bleed's operating points as the detector deck holds them: DRIVE near its standby value
+    above 0 V, and about the supply below it."""
+    vdd, vdrive = grid(blocks.BLEED_SUPPLY, blocks.BLEED_DRIVE)
+    low, offset = grid(blocks.BLEED_NEGATIVE, blocks.BLEED_OFFSET)
+    vdd, vdrive = np.concatenate([vdd, low]), np.concatenate([vdrive, low + offset])
+    return {"vdd": vdd, "drive": vdrive, "i": laws.bleed_current(vdd, vdrive, law, CELSIUS)}
+
+
+def driver_sweep(device=DRIVER, law=BLEED):
+    """The driver sweep at 3.3 V of supply, DRIVE from 0 V to 0.6 V above it, and M_P beside the bleed."""
+    vsg, vsd = grid(VMAX - (np.arange(49) * 0.1), VMAX - np.arange(40) * 0.1)
+    current = laws.mos_current(vsg, vsd, device, CELSIUS) + laws.bleed_current(VMAX, VMAX - vsd, law, CELSIUS)
+    return vsg, vsd, current
 
 
 def bigfet_law(vgs, vds, device=BIGFET, leak=LEAK, junction=JUNCTION):
@@ -97,21 +117,72 @@ def test_bigfet_reverse_short_of_the_stress_current():
 
 
 def test_mos_recovers_driver_beside_bleed():
-    # the driver sweep takes DRIVE 0.1 V above the supply, where the channel and the bleed reverse
-    vsg, vsd = grid(-1.5 + np.arange(49) * 0.1, -0.1 + np.arange(35) * 0.1)
-    current = laws.mos_current(vsg, vsd, DRIVER, CELSIUS) + vsd / 14.3e6
-    assert (current < 0).sum() > 40
-    params, conductance, _ = fit.mos(vsg, vsd, current, CELSIUS, parallel=True)
+    # the driver sweep takes DRIVE 0.6 V above the supply, where the channel and the bleed reverse
+    vsg, vsd, current = driver_sweep()
+    assert (current < 0).sum() > 200
+    beside = laws.bleed_current(VMAX, VMAX - vsd, BLEED, CELSIUS)
+    params, conductance, rms = fit.mos(vsg, vsd, current, CELSIUS, beside=beside, body=True)
     assert params == pytest.approx(DRIVER, rel=1e-4, abs=0)
-    assert 1 / conductance == pytest.approx(14.3e6, rel=1e-4, abs=0)
+    assert conductance is None
+    assert rms < 1e-4
 
 
 def test_mos_sign_counts():
     # the same magnitudes with the reverse points' sign flipped cannot be fitted
-    vsg, vsd = grid(-1.5 + np.arange(49) * 0.1, -0.1 + np.arange(35) * 0.1)
-    current = np.abs(laws.mos_current(vsg, vsd, DRIVER, CELSIUS) + vsd / 14.3e6)
+    vsg, vsd, current = driver_sweep()
+    beside = laws.bleed_current(VMAX, VMAX - vsd, BLEED, CELSIUS)
     with pytest.raises(FitError, match="rms residual"):
-        fit.mos(vsg, vsd, current, CELSIUS, parallel=True)
+        fit.mos(vsg, vsd, np.abs(current), CELSIUS, beside=np.abs(beside), body=True)
+
+
+# the bleed
+
+def test_bleed_recovers_parameters():
+    sweep = bleed_sweep()
+    params, rms = fit.bleed(sweep["vdd"], sweep["drive"], sweep["i"], CELSIUS)
+    assert params["channel"] == pytest.approx(BLEED["channel"], rel=1e-3, abs=1e-9)
+    assert params["junction"] == pytest.approx(BLEED["junction"], rel=1e-3, abs=0)
+    assert rms < 1e-4
+
+
+def test_bleed_recovers_the_standby_current():
+    # a theta twice as large moves the current at the rail, and the fit must follow it
+    law = {**BLEED, "channel": {**BLEED["channel"], "theta": 0.24}}
+    sweep = bleed_sweep(law)
+    params, _ = fit.bleed(sweep["vdd"], sweep["drive"], sweep["i"], CELSIUS)
+    vdd = np.array([1.62, 1.8, 1.98])
+    expected = laws.bleed_current(vdd, 0.34, law, CELSIUS)
+    assert laws.bleed_current(vdd, 0.34, params, CELSIUS) == pytest.approx(expected, rel=1e-4, abs=0)
+    assert expected != pytest.approx(laws.bleed_current(vdd, 0.34, BLEED, CELSIUS), rel=0.02, abs=0)
+
+
+def test_bleed_leaves_out_the_points_under_10_pa():
+    # a floor of 5 pA where the law gives less does not move the fit
+    sweep = bleed_sweep()
+    floored = np.where(np.abs(sweep["i"]) < 1e-11, 5e-12, sweep["i"])
+    assert (floored != sweep["i"]).sum() > 20
+    params, rms = fit.bleed(sweep["vdd"], sweep["drive"], floored, CELSIUS)
+    assert params["channel"] == pytest.approx(BLEED["channel"], rel=1e-3, abs=1e-9)
+    assert rms < 1e-4
+
+
+def test_bleed_too_few():
+    sweep = bleed_sweep()
+    keep = slice(0, 19)
+    with pytest.raises(FitError, match="bleed: fewer than 20"):
+        fit.bleed(sweep["vdd"][keep], sweep["drive"][keep], sweep["i"][keep], CELSIUS)
+    # points under 10 pA or within 40 mV of DRIVE are not usable
+    with pytest.raises(FitError, match="bleed: fewer than 20"):
+        fit.bleed(sweep["vdd"], sweep["drive"], np.full_like(sweep["i"], 1e-11), CELSIUS)
+    with pytest.raises(FitError, match="bleed: fewer than 20"):
+        fit.bleed(sweep["vdd"], sweep["vdd"] - 0.03, sweep["i"], CELSIUS)
+
+
+def test_bleed_is_no_resistor():
+    # a 12 Mohm resistor in place of the stack cannot pass for the law
+    sweep = bleed_sweep()
+    with pytest.raises(FitError, match="bleed: rms residual"):
+        fit.bleed(sweep["vdd"], sweep["drive"], (sweep["vdd"] - sweep["drive"]) / 12e6, CELSIUS)
 
 
 @pytest.mark.parametrize("diode", [DIODE, {"isat": 3e-13, "n": 1.07, "rs": 850.0}])
@@ -148,7 +219,7 @@ def test_resistor():
 # the whole clamp from block data
 
 BLOCK = {
-    "r_timer": 2.03e6, "r_bleed": 14.3e6, "r_gate": 58.9e3,
+    "r_timer": 2.03e6, "r_gate": 58.9e3,
     "cdd": 5.46e-12, "cgd": 2.21e-12, "supply_self": 0.2e-12, "supply_timer": 50e-15,
     "supply_gate": 30e-15, "detector_gate": 0.78e-12, "rdiode": 0.616e-12,
 }
@@ -170,8 +241,7 @@ SHEET = 2300.0
 def block_data():
     """What blocks.collect would return for the parameters above, with resistors at 25 C as in ngspice."""
     forward, reverse = bigfet_curves()
-    vsg, vsd = grid(VMAX - (np.arange(49) * 0.1), VMAX - np.arange(35) * 0.1)
-    driver = laws.mos_current(vsg, vsd, DRIVER, CELSIUS) + vsd / BLOCK["r_bleed"]
+    vsg, vsd, driver = driver_sweep()
     diode_v = -2.0 + np.arange(331) * 0.01
     gate_v = -1.5 + np.arange(49) * 0.1
     rdiode_v = -3.0 + np.arange(630) * 0.01
@@ -180,7 +250,9 @@ def block_data():
         "bigfet_reverse": reverse,
         "bigfet_grid": CAPACITANCE_GRID,
         "bigfet_drain_c": {"cdd": BLOCK["cdd"], "cgd": BLOCK["cgd"]},
-        "driver_dc": {"vsg": vsg, "vsd": vsd, "i": driver, "i_timer": vsg / BLOCK["r_timer"]},
+        "driver_dc": {"vdd": np.full_like(vsg, VMAX), "vsg": vsg, "vsd": vsd, "i": driver,
+                      "i_timer": vsg / BLOCK["r_timer"]},
+        "bleed_dc": bleed_sweep(),
         "diode_dc": {"v": diode_v, "i": laws.diode_current(diode_v, DIODE, CELSIUS)},
         "gate_dc": {"v": gate_v, "i": gate_v / BLOCK["r_gate"]},
         "timer_c": {"v": TIMER_BIAS, "c": laws.junction_capacitance(TIMER_BIAS, TIMER) + BLOCK["supply_timer"]},
@@ -200,11 +272,11 @@ def expected_clamp():
         g_bigfet_leak=LEAK,
         bigfet_capacitance=CAPACITANCE_GRID,
         driver=DRIVER,
+        bleed=BLEED,
         diode=DIODE,
         reverse_diode=REVERSE_DIODE,
         timer_capacitance=TIMER,
         r_timer=BLOCK["r_timer"],
-        r_bleed=BLOCK["r_bleed"],
         r_gate=BLOCK["r_gate"],
         c_timer_supply=50e-15,
         # the detector's 0.03 pF from GATE and DRIVE to VDD
@@ -229,7 +301,6 @@ def test_clamp_resistances(fitted):
     clamp, _ = fitted
     assert clamp.r_timer == pytest.approx(2.03e6, rel=1e-9, abs=0)
     assert clamp.r_gate == pytest.approx(58.9e3, rel=1e-9, abs=0)
-    assert clamp.r_bleed == pytest.approx(14.3e6, rel=1e-4, abs=0)
     assert clamp.g_bigfet_leak == pytest.approx(LEAK, rel=1e-3, abs=0)
     # fitted at 25 C, and 0.85252 of that at 85 C on the 2300 ohm sheet
     assert clamp.resistor_tc and clamp.sheet_ohm == SHEET and clamp.celsius == CELSIUS
@@ -260,9 +331,11 @@ def test_clamp_devices(fitted):
     assert clamp.bigfet == pytest.approx(BIGFET, rel=1e-3, abs=0)
     assert clamp.bigfet_junction == pytest.approx(JUNCTION, rel=1e-3, abs=0)
     assert clamp.driver == pytest.approx(DRIVER, rel=1e-4, abs=0)
+    assert clamp.bleed["channel"] == pytest.approx(BLEED["channel"], rel=1e-3, abs=1e-9)
+    assert clamp.bleed["junction"] == pytest.approx(BLEED["junction"], rel=1e-3, abs=0)
     assert clamp.diode == pytest.approx(DIODE, rel=1e-4, abs=0)
     assert clamp.reverse_diode == pytest.approx(REVERSE_DIODE, rel=1e-4, abs=0)
-    assert set(residuals) == {"bigfet", "bigfet_reverse", "driver", "diode", "reverse_diode", "timer_c"}
+    assert set(residuals) == {"bigfet", "bigfet_reverse", "bleed", "driver", "diode", "reverse_diode", "timer_c"}
     assert all(value < 1e-4 for value in residuals.values())
 
 
@@ -272,7 +345,9 @@ def test_clamp_ranges(fitted):
         "BigFET gate over its source pin": (-1.2, 3.3),
         "BigFET drain over its source pin": (-1.6, 5.0),
         "M_P source-gate voltage": (-1.5, 3.3),
-        "M_P source-drain voltage": (-0.1, 3.3),
+        "M_P source-drain voltage": (-0.6, 3.3),
+        "B_P supply voltage": (-1.6, 5.0),
+        "B_P source-drain voltage": (-0.6, 4.9),
         "R_T voltage": (-1.5, 3.3),
         "D_P voltage": (-2.0, 1.3),
         "GATE": (-1.5, 3.3),
@@ -312,11 +387,31 @@ def test_clamp_standby(fitted):
 
 
 def test_clamp_without_bleed():
+    # a driver sweep with no bleed beside M_P leaves the bleed's law with nothing to carry
     data = block_data()
     driver = data["driver_dc"]
     driver["i"] = laws.mos_current(driver["vsg"], driver["vsd"], DRIVER, CELSIUS)
-    with pytest.raises(FitError, match="bleed"):
+    with pytest.raises(FitError, match="bleed: its law gives .* of the driver sweep's current with M_P off"):
         fit.clamp(data, CELSIUS, SHEET, WIRE_GATE, WIRE_SUPPLY)
+
+
+def test_clamp_bleed_sweep_of_another_stack():
+    # the bleed's block run at twice the stack's current no longer matches the driver sweep
+    data = block_data()
+    data["bleed_dc"]["i"] = 2 * data["bleed_dc"]["i"]
+    with pytest.raises(FitError, match="bleed: its law gives 200%"):
+        fit.clamp(data, CELSIUS, SHEET, WIRE_GATE, WIRE_SUPPLY)
+
+
+def test_clamp_bleed_without_resistor_coefficient(fitted):
+    # the stack carries no res_xhigh_po coefficient, so only R_T and R_G move with it
+    clamp, _ = fitted
+    plain = clamp.at(resistor_tc=False)
+    with_tc = clamp.currents(1.98, 1.98, 0.002)
+    without = plain.currents(1.98, 1.98, 0.002)
+    assert with_tc["drive"] == pytest.approx(without["drive"], rel=1e-9, abs=0)
+    assert with_tc["bleed"] == pytest.approx(without["bleed"], rel=1e-9, abs=0)
+    assert with_tc["gate"] == pytest.approx(without["gate"] / 0.85252, rel=1e-9, abs=0)
 
 
 def test_clamp_reverse_diode_short_of_the_stress_current():
@@ -398,6 +493,7 @@ def curve_cases():
     diode_i = laws.diode_current(diode_v, DIODE, CELSIUS)
     junction_c = laws.junction_capacitance(TIMER_BIAS, TIMER)
     resistor_v = np.arange(34) * 0.1
+    sweep = bleed_sweep()
 
     def reverse_sweep(*curves):
         return fit.bigfet(forward, dict(zip(["vgs", "vds", "id"], curves)), CELSIUS)
@@ -405,6 +501,7 @@ def curve_cases():
     return {
         "resistor": (fit.resistor, [resistor_v, resistor_v / 58.9e3]),
         "mos": (lambda *curves: fit.mos(*curves, CELSIUS, parallel=True), [vgs, vds, drain]),
+        "bleed": (lambda *curves: fit.bleed(*curves, CELSIUS), [sweep["vdd"], sweep["drive"], sweep["i"]]),
         "bigfet": (reverse_sweep, [reverse["vgs"], reverse["vds"], reverse["id"]]),
         "diode": (lambda *curves: fit.diode(*curves, CELSIUS), [diode_v, diode_i]),
         "junction": (fit.junction, [TIMER_BIAS, junction_c]),
@@ -423,6 +520,9 @@ def non_finite(name, argument, value):
     non_finite("mos", 1, np.nan),
     non_finite("mos", 2, np.nan),
     non_finite("mos", 2, np.inf),
+    non_finite("bleed", 0, np.nan),
+    non_finite("bleed", 1, np.inf),
+    non_finite("bleed", 2, np.nan),
     non_finite("diode", 0, np.nan),
     non_finite("diode", 1, np.nan),
     non_finite("diode", 1, np.inf),

@@ -13,6 +13,7 @@ from model.pad import Pad  # noqa: E402
 OFF_MOS = {"vth": 0.5, "n": 1.3, "beta": 1e-30, "theta": 0.0, "alpha": 0.5, "lam": 0.0, "sigma": 0.0, "body": 0.0,
            "mult": 0.0, "vmult": 1.0}
 OFF_DIODE = {"isat": 1e-60, "n": 1.0, "rs": 1.0}
+OFF_BLEED = {"channel": OFF_MOS, "junction": {"isat": 1e-60, "n": 1.0}}
 OPEN = 1e20
 
 
@@ -31,11 +32,11 @@ def inert(**changes):
         # 2 pF of the BigFET's 8 pF to its drain
         bigfet_capacitance=flat_grid(8e-12, 2e-12),
         driver=OFF_MOS,
+        bleed=OFF_BLEED,
         diode=OFF_DIODE,
         reverse_diode=OFF_DIODE,
         timer_capacitance={"cfixed": 1e-12, "cj0": 0.0, "phi": 0.7, "m": 0.5},
         r_timer=OPEN,
-        r_bleed=OPEN,
         r_gate=OPEN,
         c_timer_supply=1e-12,
         c_gate_supply=0.0,
@@ -120,12 +121,17 @@ RANGES = {
     "GATE": (-1.5, 3.3),
     "TIMER": (-0.4, 3.3),
     "D_R cathode over anode": (-3.0, 3.3),
+    "B_P supply voltage": (-1.6, 5.0),
+    "B_P source-drain voltage": (-0.6, 4.9),
 }
+# a channel 20 V past its threshold at every supply, some 50 ohm near zero drain voltage
+HOLDING_BLEED = {"channel": {**OFF_MOS, "vth": -20.0, "n": 1.0, "beta": 1e-3, "alpha": 1.0},
+                 "junction": {"isat": 1e-60, "n": 1.0}}
 
 
 def ranged(ranges=None, **changes):
-    # R_B of 1 kohm holds DRIVE at VDD, so M_P's and D_P's voltages follow the three nodes
-    return inert(ranges={**RANGES, **(ranges or {})}, r_bleed=1e3, **changes)
+    # the holding bleed keeps DRIVE at VDD, so M_P's and D_P's voltages follow the three nodes
+    return inert(ranges={**RANGES, **(ranges or {})}, bleed=HOLDING_BLEED, **changes)
 
 
 def test_check_passes_inside():
@@ -150,12 +156,23 @@ def test_check_refuses_outside(vdd, vtimer, vgate, quantity):
         clamp.check(vdd, vtimer, vgate, clamp.currents(vdd, vtimer, vgate))
 
 
+def test_check_refuses_the_bleed_outside():
+    clamp = ranged(ranges={"B_P supply voltage": (0.0, 5.0)})
+    assert clamp.currents(-0.5, -0.2, -0.3)["drive"] == pytest.approx(-0.5, abs=1e-9)
+    with pytest.raises(RangeError, match="B_P supply voltage of -0.5 V lies outside the swept 0 to 5 V"):
+        clamp.check(-0.5, -0.2, -0.3, clamp.currents(-0.5, -0.2, -0.3))
+    clamp = ranged(ranges={"B_P source-drain voltage": (0.1, 4.9)})
+    with pytest.raises(RangeError, match="B_P source-drain voltage of 0 V lies outside"):
+        clamp.check(1.8, 1.8, 0.0, clamp.currents(1.8, 1.8, 0.0))
+
+
 def test_check_sees_the_cells_behind_their_straps():
     # 1 S in the BigFET with 1 ohm of straps: 6 V at VDD puts 3 V on the cell, inside its 5 V
     clamp = ranged(g_bigfet_leak=1.0, r_bigfet_drain=0.5, r_bigfet_source=0.5,
                    ranges={"M_P source-gate voltage": (-10.0, 10.0), "M_P source-drain voltage": (-10.0, 10.0),
                            "R_T voltage": (-10.0, 10.0), "D_P voltage": (-10.0, 10.0),
-                           "D_R cathode over anode": (-10.0, 10.0), "TIMER": (-1.0, 10.0)})
+                           "D_R cathode over anode": (-10.0, 10.0), "TIMER": (-1.0, 10.0),
+                           "B_P supply voltage": (-10.0, 10.0), "B_P source-drain voltage": (-10.0, 10.0)})
     branch = clamp.currents(6.0, 6.0, 1.5)
     assert branch["bigfet_drain"] == pytest.approx(3.0, rel=1e-9, abs=0)
     clamp.check(6.0, 6.0, 1.5, branch)
@@ -227,6 +244,11 @@ def test_step_gate_lift_scales_with_amplitude():
 
 # standby with a known bleed and D_P
 
+# a saturated square law, beta (VDD - vth)^2, with tanh and the subthreshold tail within 1e-7 of it
+STANDBY_BLEED = {"channel": {**OFF_MOS, "vth": 0.8, "n": 1.0, "beta": 28e-9, "alpha": 0.1},
+                 "junction": {"isat": 1e-18, "n": 1.0}}
+
+
 def standby_clamp(celsius, resistor_tc=True):
     return inert(
         celsius=celsius,
@@ -234,18 +256,19 @@ def standby_clamp(celsius, resistor_tc=True):
         g_bigfet_leak=2e-9,
         diode={"isat": 1e-12, "n": 1.1, "rs": 10.0},
         reverse_diode={"isat": 2e-10, "n": 1.3, "rs": 1.0},
-        r_bleed=12e6,
+        bleed=STANDBY_BLEED,
         r_gate=50e3,
     )
 
 
-# I = (VDD - V_DP) / (R_B + R_G) with V_DP = n Ut ln(1 + I / Is) + I Rs, iterated by hand; the
-# supply current adds the BigFET's 2 nS leak and D_R's 0.2 nA saturation current
+# the bleed's current flows through D_P and R_G, so GATE is I R_G and DRIVE lies V_DP above it,
+# V_DP = n Ut ln(1 + I / Is) + I Rs; the supply current adds the BigFET's 2 nS leak and D_R's
+# 0.2 nA saturation current
 @pytest.mark.parametrize("celsius, vdd, resistor_tc, bleed_na, gate_mv, drive_mv, current_na", [
-    (25.0, 1.8, True, 121.911, 6.0955, 337.07, 125.711),
-    # R_B and R_G at 0.86152 of their 25 C value
-    (85.0, 1.98, True, 151.714, 6.5352, 411.54, 155.874),
-    (85.0, 1.98, False, 131.116, 6.5558, 406.61, 135.276),
+    (25.0, 1.8, True, 28.0, 1.4, 290.801, 31.8),
+    # R_G at 0.86152 of its 25 C value; the bleed has no resistor coefficient
+    (85.0, 1.98, True, 38.9872, 1.67941, 360.558, 43.1472),
+    (85.0, 1.98, False, 38.9872, 1.94936, 360.828, 43.1472),
 ])
 def test_standby(celsius, vdd, resistor_tc, bleed_na, gate_mv, drive_mv, current_na):
     rest = standby_clamp(celsius, resistor_tc).standby(vdd)
@@ -258,7 +281,7 @@ def test_standby(celsius, vdd, resistor_tc, bleed_na, gate_mv, drive_mv, current
 
 def test_standby_bench():
     figures, _ = stimuli.standby(standby_clamp(25.0), 1.8)
-    assert figures == pytest.approx({"istandby_na": 125.711, "gate_mv": 6.0955}, rel=1e-4, abs=0)
+    assert figures == pytest.approx({"istandby_na": 31.8, "gate_mv": 1.4}, rel=1e-4, abs=0)
 
 
 def test_standby_currents_balance():
