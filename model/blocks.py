@@ -140,7 +140,9 @@ ac lin 1 {AC_HZ:g} {AC_HZ:g}
 let cgate = -imag(i(vgate) + i(vdrive)) / (2 * pi * {AC_HZ:g})
 echo capacitance detector_gate $&cgate
 * the bleed alone: TIMER at the higher of VDD and DRIVE keeps M_P off either way, and GATE at
-* DRIVE keeps D_P off. A loop of operating points, since TIMER must follow the supply.
+* DRIVE keeps D_P off. A loop of operating points, since TIMER must follow the supply. Its lines
+* go to a file of their own, because ngspice's notes on stderr can split a line of the log.
+echo vdd drive current > detector_bleed.txt
 foreach drive {words(BLEED_DRIVE)}
   alter vdrive dc = $drive
   alter vgate dc = $drive
@@ -152,7 +154,7 @@ foreach drive {words(BLEED_DRIVE)}
     let rail = v(vdd)
     let held = v(xdetector.drive)
     let current = i(vdrive)
-    echo bleed $&rail $&held $&current
+    echo $&rail $&held $&current >> detector_bleed.txt
   end
 end
 * below 0 V DRIVE is held about the supply, as under -2 kV
@@ -168,7 +170,7 @@ foreach offset {words(BLEED_OFFSET)}
     let rail = v(vdd)
     let held = v(xdetector.drive)
     let current = i(vdrive)
-    echo bleed $&rail $&held $&current
+    echo $&rail $&held $&current >> detector_bleed.txt
   end
 end
 .endc
@@ -295,22 +297,25 @@ def capacitances(log_text):
     return found
 
 
-def bleed_points(log_text):
-    """The bleed's 'bleed VDD DRIVE CURRENT' lines, one for each operating point of the deck."""
+def bleed_points(path):
+    """The bleed's operating points, a line of VDD, DRIVE and the current into DRIVE's source for
+    each, under a header line."""
+    if not os.path.exists(path):
+        raise BlockError(f"{path}: missing")
+    lines = open(path).read().splitlines()
+    if not lines or lines[0].split() != ["vdd", "drive", "current"]:
+        raise BlockError(f"{path}: no header line")
     rows = []
-    for line in log_text.splitlines():
-        words = line.split()
-        if not words or words[0] != "bleed":
-            continue
+    for line in lines[1:]:
         try:
-            values = [float(word) for word in words[1:]]
+            values = [float(word) for word in line.split()]
         except ValueError as error:
-            raise BlockError(f"unparsed bleed line: {line!r}") from error
+            raise BlockError(f"{path}: unparsed line {line!r}") from error
         if len(values) != 3 or not all(np.isfinite(values)):
-            raise BlockError(f"bleed line without three finite values: {line!r}")
+            raise BlockError(f"{path}: line without three finite values: {line!r}")
         rows.append(values)
     if len(rows) != BLEED_POINTS:
-        raise BlockError(f"bleed: {len(rows)} points in the log, {BLEED_POINTS} expected")
+        raise BlockError(f"{path}: {len(rows)} points, {BLEED_POINTS} expected")
     rows = np.array(rows)
     return {"vdd": rows[:, 0], "drive": rows[:, 1], "i": rows[:, 2]}
 
@@ -405,7 +410,7 @@ def collect(folder, straps):
         "bigfet_drain_c": {"cdd": drain_c[0], "cgd": drain_c[1]},
         "driver_dc": {"vdd": np.full_like(timer, VMAX), "vsg": VMAX - timer, "vsd": VMAX - drive,
                       "i": i_drive, "i_timer": i_timer},
-        "bleed_dc": bleed_points(logs["detector"]),
+        "bleed_dc": bleed_points(os.path.join(folder, "detector_bleed.txt")),
         "diode_dc": {"v": diode_v, "i": diode_i},
         "gate_dc": {"v": gate_v, "i": -gate_i},
         "timer_c": {"v": timer_c[:, 0], "c": timer_c[:, 1]},

@@ -154,6 +154,10 @@ def write_folder(folder, data):
     write_table(folder / "detector_diode.txt", data["diode_dc"]["v"], data["diode_dc"]["i"])
     write_table(folder / "detector_gate.txt", data["gate_dc"]["v"], -data["gate_dc"]["i"])
     write_table(folder / "rdiode_dc.txt", data["rdiode_dc"]["v"], -data["rdiode_dc"]["i"])
+    bleed = data["bleed_dc"]
+    lines = [f"{vdd:.6G} {drive:.6G} {current:.6G}"
+             for vdd, drive, current in zip(bleed["vdd"], bleed["drive"], bleed["i"])]
+    (folder / "detector_bleed.txt").write_text("\n".join(["vdd drive current"] + lines) + "\n")
 
     grid, drain_c = data["bigfet_grid"], data["bigfet_drain_c"]
     # the deck loops over the drain outside and the gate inside
@@ -164,9 +168,6 @@ def write_folder(folder, data):
     detector_log = [capacitance_line("timer", v, c) for v, c in zip(timer_c["v"], timer_c["c"])]
     detector_log.append(capacitance_line("supply", supply_c["self"], supply_c["timer"], supply_c["gate"]))
     detector_log.append(capacitance_line("detector_gate", data["detector_gate_c"]))
-    bleed = data["bleed_dc"]
-    detector_log += [f"bleed {vdd:.6G} {drive:.6G} {current:.6G}"
-                     for vdd, drive, current in zip(bleed["vdd"], bleed["drive"], bleed["i"])]
     names = {strap["role"]: strap["name"] for strap in STRAPS}
     logs = {
         "bigfet": bigfet_log,
@@ -200,7 +201,7 @@ def test_collect(folder):
 
 
 FILES = ["bigfet.log", "detector.log", "rdiode.log", "straps.log", "bigfet_dc.txt", "bigfet_reverse.txt",
-         "detector_driver.txt", "detector_diode.txt", "detector_gate.txt", "rdiode_dc.txt"]
+         "detector_driver.txt", "detector_diode.txt", "detector_gate.txt", "detector_bleed.txt", "rdiode_dc.txt"]
 
 
 @pytest.mark.parametrize("name", FILES)
@@ -258,14 +259,18 @@ def test_collect_capacitance_refused(folder, name, change):
 
 
 @pytest.mark.parametrize("change, message", [
-    (without("bleed ", keep=blocks.BLEED_POINTS - 1), "217 points in the log, 218 expected"),
-    (lambda lines: lines + ["bleed 1.8 0.3 2.7E-08"], "219 points in the log"),
-    (replaced("bleed 5 ", "bleed 5 -0.6"), "without three finite values"),
-    (replaced("bleed 5 ", "bleed 5 -0.6 nan"), "without three finite values"),
-    (replaced("bleed 5 ", "bleed 5 -0.6 1.2E-0X"), "unparsed bleed line"),
-], ids=["one short", "one over", "no current", "nan", "garbled"])
+    (lambda lines: lines[:-1], "217 points, 218 expected"),
+    (lambda lines: lines + ["1.8 0.3 2.7E-08"], "219 points"),
+    (lambda lines: lines[1:], "no header line"),
+    (replaced("5 ", "5 -0.6"), "without three finite values"),
+    (replaced("5 ", "5 -0.6 nan"), "without three finite values"),
+    (replaced("5 ", "5 -0.6 1.2E-0X"), "unparsed line"),
+    # a note of ngspice's inside a line, as it lands in a log
+    (replaced("5 ", "5 -0.6Note: Starting dynamic gmin stepping"), "unparsed line"),
+], ids=["one short", "one over", "no header", "no current", "nan", "garbled", "split"])
 def test_collect_bleed_refused(folder, change, message):
-    edit_log(folder, "detector", change)
+    path = folder / "detector_bleed.txt"
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
     with pytest.raises(BlockError, match=message):
         blocks.collect(str(folder), STRAPS)
 
@@ -275,7 +280,8 @@ def test_detector_deck_holds_the_bleed_alone():
     # M_P off in either direction and D_P at zero, at each operating point of both loops
     assert deck.count("let timer = ($supply + ") == 2
     assert deck.count("alter vgate dc = $drive") == 1 and deck.count("alter vgate dc = $&level") == 1
-    assert deck.count("echo bleed $&rail $&held $&current") == 2
+    assert deck.count("echo vdd drive current > detector_bleed.txt") == 1
+    assert deck.count("echo $&rail $&held $&current >> detector_bleed.txt") == 2
     assert blocks.BLEED_POINTS == 6 * 31 + 8 * 4
 
 
