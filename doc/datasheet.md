@@ -101,7 +101,8 @@ The behavioural model in `model/` writes the clamp as its device laws and integr
 | element | law | fitted to |
 |---|---|---|
 | BigFET | drain current with a smooth subthreshold tail (EKV interpolation), symmetric in drain and source, with mobility and saturation terms, drain-induced threshold lowering, body and avalanche terms, and the drain junction | DC sweeps of papwell_bigfet, gate 0 to 3.3 V, drain forward out to 5 V and reversed |
-| M_P and the bleed R_B | the same law for the pMOS, with the bleed as a conductance beside it | DC sweep of papwell_detector with TIMER and DRIVE held |
+| M_P | the same law for the pMOS, with its body coefficient, beside the bleed's law | DC sweep of papwell_detector with TIMER and DRIVE held, DRIVE up to 0.6 V above the supply |
+| bleed B_P | the same law for the stack as one long pMOS from VDD (gate on VSS, drain on DRIVE), with DRIVE's junction into the VDD well and no resistor coefficient | operating points of papwell_detector with M_P and D_P held off, the supply from -1.6 to 5 V and DRIVE at 0.1 to 0.6 V, or about the supply below 0 V |
 | R_T, R_G | linear, with the res_xhigh_po temperature factor in the curves only | the same sweep (R_T), and GATE swept with DRIVE at 0 V (R_G) |
 | D_P, D_R | junction with series resistance | forward sweeps of the detector and of papwell_rdiode, D_R out to the 1.3 A it carries |
 | C_T(V) | junction capacitance of D_C plus a fixed part (its n-well and wiring) | AC at TIMER |

@@ -190,3 +190,9 @@ Two `signoff sim` runs of papwell.toml started together interfered: one run's fo
 ## Reverse fit of the pad diodes
 
 The first reverse fit of D_UP and D_DN used only the points at least 0.2 V reversed and left out the exponential tail, which is still about 0.9 % of the current there at 85 C, so a synthetic curve's saturation current came back 0.33 % off. The reverse law is now Is (exp(V / n Ut) - 1) + G V, with n Ut from the forward law, and recovers the known curve exactly.
+
+## Bleed stack taken as a conductance in the model
+
+When R_B became the pfet stack B_P, the model still fitted the bleed as a conductance beside M_P in the driver sweep at 3.3 V and gave it res_xhigh_po's temperature coefficient. The stack's current rises with about the square of the supply, so the model's standby current on the schematic was 150.5 nA at tt against the transistors' 27.8 nA, and 155.7 nA at ss_cold against 15.0 nA. The bleed now has its own law, the stack taken as one long pMOS from VDD with its gate on VSS, fitted at each corner to operating points of the detector with M_P and D_P held off. M_P is fitted to what that law leaves of the driver sweep, and its residual at tt fell from 0.24 to 0.11. The model's standby at tt is 28.1 nA.
+
+Without the linear bleed the model no longer held DRIVE at VDD under -2 kV, and DRIVE rose past the 0.1 V above the supply to which M_P had been swept, so the -2 kV record left the fitted range. The transistors carry DRIVE up to 0.64 V above VDD there with GATE, with either bleed. The bleed's law now includes DRIVE's p+ junction in the VDD well, which holds DRIVE about 0.2 V above VDD in the model, and M_P is swept with DRIVE up to 0.6 V above the supply, with its body coefficient fitted.
