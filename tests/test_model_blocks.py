@@ -95,6 +95,8 @@ def block_data():
     diode_v = np.array([0.0, 0.01, 0.02, 0.03, 0.04])
     gate_v = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
     rdiode_v = np.array([-1.2, -1.19, -1.18, 0.0, 1.8])
+    bleed_vdd = np.round(np.linspace(-1.6, 5.0, blocks.BLEED_POINTS), 4)
+    bleed_drive = np.round(np.linspace(0.6, -1.0, blocks.BLEED_POINTS), 4)
     return {
         "bigfet_dc": {"vgs": bigfet_vgs, "vds": np.full(6, 0.1),
                       "id": np.array([2.57e-9, 7.64e-9, 2.99e-8, 1.13e-7, 4.10e-7, 1.42e-6])},
@@ -104,9 +106,10 @@ def block_data():
                         "cgg": [[10.4e-12, 11.6e-12], [11.7e-12, 7.4e-12], [12.2e-12, 11.3e-12]],
                         "cgd": [[7.5e-12, 2.1e-12], [8.6e-12, 2.2e-12], [8.6e-12, 2.3e-12]]},
         "bigfet_drain_c": {"cdd": 5.4643e-12, "cgd": 2.20967e-12},
-        "driver_dc": {"vsg": driver_vsg, "vsd": np.array([3.3, 3.3, 3.2, 3.2, 3.1]),
+        "driver_dc": {"vdd": np.full(5, blocks.VMAX), "vsg": driver_vsg, "vsd": np.array([3.3, 3.3, 3.2, 3.2, 3.1]),
                       "i": np.array([2.23e-2, 2.17e-2, 2.09e-2, 2.01e-2, 1.93e-2]),
                       "i_timer": driver_vsg / 2.03e6},
+        "bleed_dc": {"vdd": bleed_vdd, "drive": bleed_drive, "i": 1e-9 * np.round((bleed_vdd - bleed_drive) ** 3, 3)},
         "diode_dc": {"v": diode_v, "i": np.array([0.0, 6.0e-11, 1.37e-10, 2.4e-10, 3.9e-10])},
         "gate_dc": {"v": gate_v, "i": gate_v / 58.9e3},
         "timer_c": {"v": np.array([0.0, 0.2, 0.4, 0.6, 0.8]),
@@ -151,6 +154,10 @@ def write_folder(folder, data):
     write_table(folder / "detector_diode.txt", data["diode_dc"]["v"], data["diode_dc"]["i"])
     write_table(folder / "detector_gate.txt", data["gate_dc"]["v"], -data["gate_dc"]["i"])
     write_table(folder / "rdiode_dc.txt", data["rdiode_dc"]["v"], -data["rdiode_dc"]["i"])
+    bleed = data["bleed_dc"]
+    lines = [f"{vdd:.6G} {drive:.6G} {current:.6G}"
+             for vdd, drive, current in zip(bleed["vdd"], bleed["drive"], bleed["i"])]
+    (folder / "detector_bleed.txt").write_text("\n".join(["vdd drive current"] + lines) + "\n")
 
     grid, drain_c = data["bigfet_grid"], data["bigfet_drain_c"]
     # the deck loops over the drain outside and the gate inside
@@ -194,7 +201,7 @@ def test_collect(folder):
 
 
 FILES = ["bigfet.log", "detector.log", "rdiode.log", "straps.log", "bigfet_dc.txt", "bigfet_reverse.txt",
-         "detector_driver.txt", "detector_diode.txt", "detector_gate.txt", "rdiode_dc.txt"]
+         "detector_driver.txt", "detector_diode.txt", "detector_gate.txt", "detector_bleed.txt", "rdiode_dc.txt"]
 
 
 @pytest.mark.parametrize("name", FILES)
@@ -249,6 +256,33 @@ def test_collect_capacitance_refused(folder, name, change):
     edit_log(folder, name, change)
     with pytest.raises(BlockError):
         blocks.collect(str(folder), STRAPS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:-1], "217 points, 218 expected"),
+    (lambda lines: lines + ["1.8 0.3 2.7E-08"], "219 points"),
+    (lambda lines: lines[1:], "no header line"),
+    (replaced("5 ", "5 -0.6"), "without three finite values"),
+    (replaced("5 ", "5 -0.6 nan"), "without three finite values"),
+    (replaced("5 ", "5 -0.6 1.2E-0X"), "unparsed line"),
+    # a note of ngspice's inside a line, as it lands in a log
+    (replaced("5 ", "5 -0.6Note: Starting dynamic gmin stepping"), "unparsed line"),
+], ids=["one short", "one over", "no header", "no current", "nan", "garbled", "split"])
+def test_collect_bleed_refused(folder, change, message):
+    path = folder / "detector_bleed.txt"
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    with pytest.raises(BlockError, match=message):
+        blocks.collect(str(folder), STRAPS)
+
+
+def test_detector_deck_holds_the_bleed_alone():
+    deck = blocks.DETECTOR
+    # M_P off in either direction and D_P at zero, at each operating point of both loops
+    assert deck.count("let timer = ($supply + ") == 2
+    assert deck.count("alter vgate dc = $drive") == 1 and deck.count("alter vgate dc = $&level") == 1
+    assert deck.count("echo vdd drive current > detector_bleed.txt") == 1
+    assert deck.count("echo $&rail $&held $&current >> detector_bleed.txt") == 2
+    assert blocks.BLEED_POINTS == 6 * 31 + 8 * 4
 
 
 @pytest.mark.parametrize("name", ["bigfet_dc.txt", "bigfet_reverse.txt", "detector_driver.txt", "rdiode_dc.txt"])
