@@ -274,7 +274,10 @@ def main():
             own["t_on_ns"] = measured("t_on_ns", lambda: stimuli.on_time_ns(ramp), unmeasured)
             own["t_release_us"] = measured("t_release_us", lambda: stimuli.release_us(ramp), unmeasured)
         own["gate_lift_mv"] = measured("gate_lift_mv", lambda: stimuli.step(clamp, vdd)[0]["gate_lift_mv"], unmeasured)
-        own["istandby_na"] = measured("istandby_na", lambda: stimuli.standby(clamp, vdd)[0]["istandby_na"], unmeasured)
+        standby = measured("istandby_na", lambda: stimuli.standby(clamp, vdd)[0], unmeasured)
+        if standby is not None:
+            own.update({name: standby[name] for name in ("istandby_na", "istandby_bleed_na", "istandby_bigfet_na",
+                                                         "istandby_driver_na", "istandby_reverse_diode_na")})
         own["vclamp_1a_v"] = measured("vclamp_1a_v", lambda: stimuli.tlp(clamp, 1.0)[0]["vclamp_v"], unmeasured)
         for name in DECKS:
             folder = transistor_deck(env, name)

@@ -184,6 +184,8 @@ class Clamp:
             "current": branch["supply"],
             "bleed": branch["bleed"],
             "bigfet": branch["bigfet"],
+            "driver": branch["driver"],
+            "reverse_diode": branch["reverse_diode"],
         }
 
 

@@ -83,7 +83,8 @@ def step(clamp, vdd, amplitude=0.3):
 
 def standby(clamp, vdd):
     rest = clamp.standby(vdd)
-    return {"istandby_na": rest["current"] * 1e9, "gate_mv": rest["gate"] * 1e3}, rest
+    split = {f"istandby_{name}_na": rest[name] * 1e9 for name in ("bleed", "bigfet", "driver", "reverse_diode")}
+    return {"istandby_na": rest["current"] * 1e9, "gate_mv": rest["gate"] * 1e3, **split}, rest
 
 
 def tlp(clamp, amplitude, width=100e-9, edge=2e-9):

@@ -281,7 +281,12 @@ def test_standby(celsius, vdd, resistor_tc, bleed_na, gate_mv, drive_mv, current
 
 def test_standby_bench():
     figures, _ = stimuli.standby(standby_clamp(25.0), 1.8)
-    assert figures == pytest.approx({"istandby_na": 31.8, "gate_mv": 1.4}, rel=1e-4, abs=0)
+    assert figures["istandby_na"] == pytest.approx(31.8, rel=1e-4, abs=0)
+    assert figures["gate_mv"] == pytest.approx(1.4, rel=1e-4, abs=0)
+    assert figures["istandby_bleed_na"] == pytest.approx(28.0, rel=1e-4, abs=0)
+    assert figures["istandby_bigfet_na"] == pytest.approx(3.6, rel=1e-4, abs=0)
+    split = sum(figures[f"istandby_{name}_na"] for name in ("bleed", "bigfet", "driver", "reverse_diode"))
+    assert split == pytest.approx(figures["istandby_na"], rel=1e-9, abs=0)
 
 
 def test_standby_currents_balance():
