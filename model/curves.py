@@ -15,6 +15,7 @@ from model.clamp import RangeError
 CURRENTS = [0.1, 0.2, 0.5, 1.0, 1.5, 2.0]
 STEPS = [0.1, 0.2, 0.3, 0.5, 0.75, 1.0]
 TYPICAL = 27.0
+SPLIT = ["bleed", "bigfet", "driver", "reverse_diode"]
 
 
 def figures_at_corner(clamp, vdd, celsius):
@@ -31,6 +32,8 @@ def figures_at_corner(clamp, vdd, celsius):
             "t_on_ns": timing["t_on_ns"],
             "t_release_us": timing["t_release_us"],
         }
+    rest, _ = stimuli.standby(plain, vdd)
+    result["standby_split"] = {name: rest[f"istandby_{name}_na"] for name in SPLIT}
     if celsius == TYPICAL:
         result["clamp_voltage"] = [[current, stimuli.tlp(plain, current)[0]["vclamp_v"]] for current in CURRENTS]
         result["gate_lift"] = [[step, stimuli.step(plain, vdd, step)[0]["gate_lift_mv"]] for step in STEPS]
@@ -205,6 +208,12 @@ def write_table(runs, points, path, command):
                   "|---|---|---|---|"]
         lines += [f"| {celsius:g} C | {model:.0f} | {transistors:.0f} | {percent:+.1f} % |"
                   for celsius, model, transistors, percent in bias]
+    lines += ["", "The model's standby current without the coefficient, split by branch.", "",
+              "| temperature | bleed B_P (nA) | BigFET, channel and drain junction (nA) | M_P (nA) | D_R (nA) |",
+              "|---|---|---|---|---|"]
+    for item in runs:
+        split = item["standby_split"]
+        lines.append(f"| {item['celsius']:g} C | " + " | ".join(f"{split[name]:.3g}" for name in SPLIT) + " |")
     lines += ["", "| discharge current (A) | clamp voltage, model without tc (V) |", "|---|---|"]
     lines += [f"| {current:g} | {voltage:.3f} |" for current, voltage in typical["clamp_voltage"]]
     lines += ["", "| rail step (V) | gate lift, model without tc (mV) |", "|---|---|"]

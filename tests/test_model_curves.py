@@ -38,7 +38,8 @@ def test_on_time_bias_without_a_matching_run():
 def test_table_states_the_bias(tmp_path):
     points = {"on_time": [(-40.0, 1181.1, "extracted core")]}
     runs = [{**item, "tc": {**item["tc"], "istandby_na": 100.0, "t_release_us": 1.0},
-             "no_tc": {**item["no_tc"], "istandby_na": 100.0, "t_release_us": 1.0}} for item in RUNS]
+             "no_tc": {**item["no_tc"], "istandby_na": 100.0, "t_release_us": 1.0},
+             "standby_split": {"bleed": 90.0, "bigfet": 9.0, "driver": 0.5, "reverse_diode": 0.5}} for item in RUNS]
     runs[1]["clamp_voltage"] = [[1.0, 1.61]]
     runs[1]["gate_lift"] = [[0.3, 86.5]]
     path = tmp_path / "curves.md"
@@ -46,11 +47,13 @@ def test_table_states_the_bias(tmp_path):
     text = path.read_text()
     assert "| -40 C | 1503 | 1181 | +27.2 % |" in text
     assert "on-time, model estimate with resistor tc (ns)" in text
+    assert "| -40 C | 90 | 9 | 0.5 | 0.5 |" in text
 
 
 def test_table_without_transistor_on_time_has_no_bias(tmp_path):
     runs = [{**item, "tc": {**item["tc"], "istandby_na": 100.0, "t_release_us": 1.0},
-             "no_tc": {**item["no_tc"], "istandby_na": 100.0, "t_release_us": 1.0}} for item in RUNS]
+             "no_tc": {**item["no_tc"], "istandby_na": 100.0, "t_release_us": 1.0},
+             "standby_split": {"bleed": 90.0, "bigfet": 9.0, "driver": 0.5, "reverse_diode": 0.5}} for item in RUNS]
     runs[1]["clamp_voltage"] = [[1.0, 1.61]]
     runs[1]["gate_lift"] = [[0.3, 86.5]]
     path = tmp_path / "curves.md"

@@ -16,6 +16,16 @@ The model's on-time without the coefficient is set against the transistors' belo
 | 27 C | 1854 | 1826 | +1.5 % |
 | 85 C | 2604 | 2580 | +0.9 % |
 
+The model's standby current without the coefficient, split by branch.
+
+| temperature | bleed B_P (nA) | BigFET, channel and drain junction (nA) | M_P (nA) | D_R (nA) |
+|---|---|---|---|---|
+| -40 C | 28.3 | 0.718 | 7.65e-06 | 2.1e-07 |
+| 0 C | 27.7 | 0.795 | 0.000722 | 9.7e-05 |
+| 27 C | 27.5 | 1.34 | 0.00473 | 0.00246 |
+| 55 C | 27.4 | 5.25 | 0.0241 | 0.0409 |
+| 85 C | 27.4 | 25.4 | 0.107 | 0.518 |
+
 | discharge current (A) | clamp voltage, model without tc (V) |
 |---|---|
 | 0.1 | 1.296 |
