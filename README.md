@@ -199,7 +199,7 @@ In PS mode (+2 kV on PAD, VSS grounded, VDD floating on its 200 pF) the model pu
 
 These figures are from the CI run above, with every cell extracted. The bus resistances are the kit metal resistor read at each corner by a block run of the model bench on 2026-12-24 while the model was fitted. The bus is kit metal 4 drawn for 0.25 ohm, so it follows the corner's sheet resistance and temperature, and the transistors' PS peak at ff_hot is over pad_ps_peak's 4.5 V. The diodes' capacitance hardly matters to the peak: doubling either diode's, or taking D_UP's to a hundredth, moved the model's peak at tt by less than 0.01 % (model runs made while the model was built, with the pad diodes still from their schematic).
 
-Standby current is almost all bleed through R_B (118.5 of the model's 120.0 nA at tt, from the model fitted to the block simulations of the CI run's tt corner, rerun on its files). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
+Standby current at tt is almost all the bleed B_P: 27.5 of the model's 28.8 nA, with 1.3 nA through the BigFET and under 0.01 nA through M_P and D_R (the model bench of the CI run at tt, which prints the split). The model's standby is within 1.2 % of the transistors' at tt, ss_cold and ss_hot and 5.9 % under them at ff_hot (63.5 against 67.4 nA). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
 
 The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to the substrate that the schematic does not have, so the drawn timer is slower (D_C was shrunk from 1800 to 1440 um2 for it, `doc/failures.md`). `make side-runs` bounds that capacitor at the kit's lowest n-well corner: the on-time at ss_cold falls from 668 to 646 ns (`doc/side_runs.md`). The -2 kV peak falls because the kit's transistor model gives each of the 400 extracted fingers the body resistance that the schematic gives each of its eight instances, and the reverse diode's own row holds the diode alone to 2.7 V at 1.3 A for that reason. The table below compares the schematic and the extraction at the outer corners, both with the counted straps in the clamp's netlist: the schematic from `signoff sim --schematic --samples 0` of every clamp bench on 2026-12-24, and the extraction from the CI run.
 

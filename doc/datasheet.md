@@ -26,7 +26,18 @@ The specification's power-up row ramps the supply in 20 us. Faster ramps start t
 
 ## Operation
 
-In standby, TIMER sits at VDD through R_T, so the trigger driver M_P has no gate drive. The bleed R_B from VDD to DRIVE keeps the series diode D_P a few hundred millivolts forward, so M_P never sees the full rail, and R_G holds GATE within a few millivolts of VSS (6.1 mV at tt in the model fitted to the CI run's tt blocks). The standby current is almost all the bleed (118.5 of 120.0 nA at tt in the model fitted to the CI run's tt blocks).
+In standby, TIMER sits at VDD through R_T, so the trigger driver M_P has no gate drive. The bleed B_P, fifty long pfets in series with their gates on VSS, feeds DRIVE from VDD and keeps the series diode D_P a few hundred millivolts forward (343 mV at tt, 174 mV at ss, 85 C, 1.62 V), so M_P never sees the full rail. R_G holds GATE within 1.4 mV of VSS at tt. The stack's current hardly moves with temperature at a fixed supply, so at 27 C and below the standby current is almost all the bleed, and at 85 C the BigFET's leakage grows to about as much again.
+
+| branch | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| bleed B_P | 28.27 nA | 27.49 nA | 27.39 nA |
+| BigFET, channel and drain junction | 0.72 nA | 1.34 nA | 25.42 nA |
+| M_P, off | 0.000 nA | 0.005 nA | 0.107 nA |
+| D_R, reversed | 0.000 nA | 0.002 nA | 0.518 nA |
+| total, model | 28.99 nA | 28.84 nA | 53.43 nA |
+| total, transistors | 28.56 nA | 28.51 nA | 56.86 nA |
+
+The split is the model's at tt and 1.8 V, fitted to the blocks of the extracted cells in the `make curves` run of 2026-12-24 (`doc/curves.md`), and the transistor totals are the standby points of the same run. The model has no branch for the junctions of D_C and D_P or for the wells, and it runs 3.4 nA under the transistors at 85 C.
 
 When VDD rises faster than the timer (R_T with D_C, about 2 us at tt in the model's fit of the CI run) can follow, TIMER lags VDD by more than M_P's threshold. M_P then charges GATE through D_P and the BigFET sinks the stress current. Under a +2 kV pulse the gate first follows VDD through the BigFET's gate-drain capacitance, and the rail peaks during that turn-on, 2 to 3 ns into the pulse (extracted layout and model, `make plots` of 2026-12-24, plot under Behavioural model). The BigFET stays on until TIMER has recovered to within M_P's threshold of VDD and R_G has discharged GATE. Under negative stress the reverse diode D_R and the BigFET's drain junction and reverse channel conduct, the BigFET carrying about 1.05 of the 1.29 A at the -2 kV peak at tt (a transistor run made while the model was fitted).
 
@@ -71,7 +82,7 @@ The clamp voltage is read as a TLP system reads it: the mean VDD-to-VSS voltage 
 
 ![standby current against temperature](img/standby_temperature.png)
 
-Standby current at 1.8 V rises from about 92 nA at -40 C to 180 nA at 85 C in the model's estimate with the resistor coefficient. Most of it is the bleed through R_B, whose resistance falls by 14 % from 25 to 85 C. The transistor points lack that coefficient and rise only through the devices (107 to 164 nA).
+Standby current at 1.8 V stays between 28.5 and 29.0 nA in the model from -40 to 27 C and rises to 53.4 nA at 85 C, where the BigFET's leakage joins the bleed. The bleed is a transistor stack with no resistor coefficient, so the model's two curves lie within 0.1 nA of each other. The transistor points run from 28.1 to 28.6 nA up to 27 C and reach 56.9 nA at 85 C.
 
 ![on-time and release against temperature](img/timing_temperature.png)
 
@@ -135,13 +146,13 @@ The PDK's own 1.8 V rail clamp, `sky130_fd_io__top_lvclamp`, is an RC-triggered 
 |---|---|---|---|---|---|
 | +2 kV peak | 2.11 V | 2.81 V | 2.29 V (ss_cold) | 3.10 V (ss_hot) | 4.5 V |
 | -2 kV peak | 1.03 V | 1.16 V | 1.09 V (ss_cold) | 1.34 V (ss_hot) | 3 V |
-| on-time of the 10 ns ramp | 1827 ns | 1183 ns | 668 ns (ss_cold) | 770 ns (ss_cold) | 500 ns min |
-| release | 2.15 us | 1.29 us | 4.15 us (ff_hot) | 2.36 us (ff_hot) | 5 us |
+| on-time of the 10 ns ramp | 1826 ns | 1183 ns | 668 ns (ss_cold) | 770 ns (ss_cold) | 500 ns min |
+| release | 2.14 us | 1.29 us | 4.15 us (ff_hot) | 2.36 us (ff_hot) | 5 us |
 | gate lift, 300 mV step | 87 mV | 7.6 mV | 89 mV (ff_hot) | 10.6 mV (ss_hot) | 300 mV |
-| recovery after the step | 0.012 us | 0.20 us | 0.012 us (ff_hot) | 2.13 us (ff_hot) | 2 us |
-| standby current | 120.5 nA | 1.06 nA | 165.9 nA (ss_hot) | 279 nA (ff_hot) | 300 nA at tt, 40 uA at ff_hot |
+| recovery after the step | 0.012 us | 0.20 us | 0.041 us (ff_hot) | 2.13 us (ff_hot) | 2 us |
+| standby current | 28.5 nA | 1.06 nA | 67.4 nA (ff_hot) | 279 nA (ff_hot) | 300 nA at tt, 40 uA at ff_hot |
 
-Papwell holds the rail 0.4 to 1.0 V lower under +2 kV, depending on the corner, and meets every row at every corner. The kit clamp misses the step recovery at ff_hot. Its inverter holds the BigFET gate much harder after a step, while Papwell's gate is held only by R_G, so Papwell's gate lift is ten times larger, though well within its limit. At typical the kit clamp draws a hundredth of Papwell's standby current, because almost all of Papwell's is the bleed that keeps D_P forward. At ff_hot the kit clamp's off-state leakage overtakes it.
+Papwell holds the rail 0.4 to 1.0 V lower under +2 kV, depending on the corner, and meets every row at every corner. The kit clamp misses the step recovery at ff_hot. Its inverter holds the BigFET gate much harder after a step, while Papwell's gate is held only by R_G, so Papwell's gate lift is ten times larger, though well within its limit. At typical the kit clamp draws about a twenty-seventh of Papwell's standby current (1.06 against 28.5 nA), because almost all of Papwell's is the bleed that keeps D_P forward. At ff_hot the kit clamp's off-state leakage is about four times Papwell's (279 against 67 nA).
 
 ## I/O pad
 
