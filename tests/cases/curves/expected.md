@@ -12,6 +12,14 @@ The model's on-time without the coefficient is set against the transistors' belo
 |---|---|---|---|
 | -40 C | 1503 | 1181 | +27.2 % |
 
+The model's standby current without the coefficient, split by branch.
+
+| temperature | bleed B_P (nA) | BigFET, channel and drain junction (nA) | M_P (nA) | D_R (nA) |
+|---|---|---|---|---|
+| -40 C | 28.3 | 0.718 | 7.65e-06 | 2.1e-07 |
+| 27 C | 27.5 | 1.34 | 0.00473 | 0.00246 |
+| 85 C | 27.4 | 25.4 | 0.107 | 0.518 |
+
 | discharge current (A) | clamp voltage, model without tc (V) |
 |---|---|
 | 0.1 | 1.285 |
