@@ -185,7 +185,7 @@ foreach x {5 9 13 17 21 25} {
 via1_at $rg_x 11.1
 rect li [expr {$rg_x - 0.175}] 0.2 [expr {$rg_x + 0.175}] 1.5
 
-# VDD from the sources of M_P, R_T and R_B, out on the east side
+# VDD from the sources of M_P, R_T and B_P, out on the east side
 rect m2 [expr {$mp_x - 1.8}] 11.75 $width 12.25
 foreach offset {-1.62 -0.54 0.54 1.62} {
     via1_at [expr {$mp_x + $offset}] 12.0
@@ -201,7 +201,7 @@ rect m2 [expr {$bp_vdd - 0.25}] 11.75 [expr {$bp_vdd + 0.25}] [expr {$bp_y + 0.4
 rect li [expr {$mp_x - 1.705}] [expr {$mp_y + 4.9}] [expr {$mp_x - 1.535}] [expr {$mp_y + 5.8}]
 rect li [expr {$mp_x + 1.535}] [expr {$mp_y - 5.8}] [expr {$mp_x + 1.705}] [expr {$mp_y - 4.9}]
 
-# DRIVE from the drains of M_P to the wells of D_P and the end of R_B.
+# DRIVE from the drains of M_P to the wells of D_P and the end of B_P.
 # the plate takes D_N's 100 mA at 15 mA/um. via1 is 152 cuts on the ring (0.03 ohm, 0.7 mA a
 # cut) and 57 on the three drain stripes (0.08 ohm, 1.8 mA a cut), and the drain stripes' 87 p+
 # licons are 6.7 ohm at 1.2 mA a cut
