@@ -56,7 +56,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - serious
      - Standby at ff, 1.98 V, 85 C. M_P's off-state current alone leaves D_P about 10 mV forward, so M_P sees 1.970 V of the 1.98 V rail and the diode insertion does nothing. No row measured it.
      - R_B, about 12 Mohm of res_xhigh_po from VDD to DRIVE, holds D_P 255 mV forward at ff_hot for about 115 nA of standby current.
-     - Project row standby_driver_headroom (at least 150 mV off the rail for both of M_P's voltages) at every corner. Without R_B the headroom at ff_hot is 10 mV, with it 263 mV (standby bench, 2026-12-23).
+     - Project row standby_driver_headroom (at least 150 mV off the rail for both of M_P's voltages) at every corner. Without R_B the headroom at ff_hot is 10 mV, with it 263 mV (standby bench, 2026-12-23). With B_P in its place (B1) the smallest headroom is 173.8 mV at ss_hot (``.ci/run`` of 1773737, 2026-12-24).
    * - R10
      - serious
      - With D_P's deep n-well on VDD the parasitic npn feeds GATE from VDD with gain, so the release is longer in silicon than the diode model shows, and the release row has a maximum.
@@ -81,7 +81,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - moderate
      - Standby current is almost all bleed through R_B, and ngspice drops res_xhigh_po's temperature coefficient, so the simulated leakage against temperature is flat where silicon's is not.
      - The behavioural model carries the coefficient, and the datasheet says which curve is the model's.
-     - ``make curves`` (2026-12-24, tt, 1.8 V): the model with the coefficient gives 91 nA at -40 C and 177 nA at 85 C, without it 106 and 157 nA, and the transistors 107 and 164 nA (``doc/curves.md``).
+     - With R_B, ``make curves`` (2026-12-24, tt, 1.8 V) gave 91 nA at -40 C and 177 nA at 85 C in the model with the coefficient, 106 and 157 nA without it, and 107 and 164 nA on the transistors. B_P (B1) has no resistor coefficient, and the rerun of ``make curves`` on 2026-12-24 gives 29.0 and 53.4 nA in the model with or without it and 28.6 and 56.9 nA on the transistors (``doc/curves.md``).
    * - R15
      - minor
      - The HBM stand-in target repeated what the sign-off judges. The HBM rows were pending only because their locked rows gave no reason for a deck without a supply.
@@ -111,7 +111,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - moderate
      - model_on_time was judged with res_xhigh_po's temperature coefficient, which no simulation applies (828 ns at ss_cold against 669 ns on the transistors).
      - The row and every figure of the model bench are computed without the coefficient, as model_agreement is. The coefficient stays in the datasheet's model curves, labelled as the model's estimate.
-     - model_on_time in CI: 684 ns at ss_cold against 668 ns on the transistors, and the model runs 1.9 to 2.4 % long at every corner (``.ci/run``, 2026-12-24). The fault rt_tenth_model fails it: 84 ns at ss_cold up to 495 ns at ff_hot, so every corner fails.
+     - model_on_time in CI: 671 ns at ss_cold against 668 ns on the transistors, and the model runs 0.4 to 1.5 % long at every corner (``.ci/run`` of 1773737, 2026-12-24). The fault rt_tenth_model fails it: 83 ns at ss_cold up to 492 ns at ff_hot, so every corner fails.
    * - R21
      - moderate
      - 125 ns of the 169 ns on-time margin at ss_cold came from one extracted capacitor, D_C's n-well to the substrate (0.21 pF), which Magic computes with a fixed coefficient. Without it the on-time is 540.5 ns.
@@ -181,4 +181,4 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - decision
      - The bleed that replaces R_B must bring standby to 30 nA or less at tt inside the detector's 6000 um2 while M_P stays at least 150 mV off the rail at every corner, crossing and mismatch sample.
      - B_P is fifty pfet_01v8 of W 0.42 um and L 7.9 um in series, every gate on VSS and every body on VDD, drawn as ten strips under five shared gates in about 8 x 42 um. L stays below the kit's W 0.42 um bin for L 8 to 20 um, whose parameters fail at ss. The detector shrinks from 5496 to 4297 um2. The 20 nA stretch row is left missed, because ninety-four devices reach 15 nA but fail the headroom.
-     - ``signoff sim`` of the standby bench on the extracted detector (2026-12-24): 28.4 to 28.6 nA at tt over the 30 samples, 67.4 nA at ff_hot, headroom 173.8 mV at ss_hot (173.6 to 173.9 mV over 30 samples there). ``make crossings`` (2026-12-24): smallest headroom 174.0 mV at ss, 85 C, 1.62 V, res high. On-time at ss_cold 668.0 ns and release at ff_hot 4.147 us, against 668 ns and 4.15 us with R_B.
+     - ``.ci/run`` of 1773737 (2026-12-24), on the extracted clamp: 28.4 to 28.6 nA at tt over the 30 samples, 67.4 nA at ff_hot, headroom 173.8 mV at ss_hot (173.6 to 173.9 mV over 30 samples there). ``make crossings`` (2026-12-24): smallest headroom 174.0 mV at ss, 85 C, 1.62 V, res high. On-time at ss_cold 668.0 ns and release at ff_hot 4.148 us in the same run, against 668.2 ns and 4.152 us with R_B. detector_gate_drive 0.712 V and detector_gate_sink 18.5 mA at ss_cold.

@@ -112,7 +112,7 @@ The metal 4 straps are where the rails must land. The BigFET's run north to sout
 
 ## Results
 
-Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone of bf8742f with an empty HOME on 2026-12-24 (`make test`: pytest, then `signoff run` on every configuration), which took 762 s. The clamp's figures are the same as in the run before the pad diodes were added, to every printed digit. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
+Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone of 1773737 with an empty HOME on 2026-12-24 (`make test`: pytest, then `signoff run` on every configuration), which took 985 s. Against the CI run of bf8742f, which still had R_B, the on-time at ss_cold is 668.0 against 668.2 ns and the release at ff_hot 4.148 against 4.152 us. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
@@ -121,18 +121,22 @@ Every figure is untrimmed and comes from ngspice with the kit's models. The rows
 | hbm_neg_peak, -2 kV peak | at most 3 V | 1.09 V | ss_cold | extracted layout, CI run |
 | ramp_on_time, 10 mA window on a 10 ns ramp | at least 500 ns | 668 ns | ss_cold | extracted layout, CI run |
 | ramp_release, below 1 mA after the ramp | at most 5 us | 4.15 us | ff_hot | extracted layout, CI run |
-| powerup_current, 20 us power-up | at most 100 uA | 0.97 uA | ff_hot | extracted layout, CI run |
-| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88.7 mV | ff_hot | extracted layout, CI run |
-| step_recovery, within 1 uA of standby | at most 2 us | 0.012 us | ff_hot | extracted layout, CI run |
-| standby_typical | at most 300 nA | 120.5 nA | tt | extracted layout, CI run |
-| standby_mismatch, 30 fixed-seed samples | at most 300 nA | 121.1 nA | tt, sample 15 | extracted layout, CI run |
-| standby_fast_hot | at most 40 uA | 155.6 nA | ff_hot | extracted layout, CI run |
-| model_agreement, model against transistors under +2 kV | at most 10 % | 0.49 % | ff_hot | model and extracted layout, CI run |
+| powerup_current, 20 us power-up | at most 100 uA | 0.99 uA | ff_hot | extracted layout, CI run |
+| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88.8 mV | ff_hot | extracted layout, CI run |
+| step_recovery, within 1 uA of standby | at most 2 us | 0.041 us | ff_hot | extracted layout, CI run |
+| standby_typical | at most 300 nA | 28.5 nA | tt | extracted layout, CI run |
+| standby_mismatch, 30 fixed-seed samples | at most 300 nA | 28.6 nA | tt, sample 6 | extracted layout, CI run |
+| standby_fast_hot | at most 40 uA | 67.4 nA | ff_hot | extracted layout, CI run |
+| model_agreement, model against transistors under +2 kV | at most 10 % | 0.52 % | ff_hot | model and extracted layout, CI run |
 | hbm_pos_stretch, +2 kV peak at tt (stretch) | at most 4.0 V | 2.11 V | tt | extracted layout, CI run |
-| standby_driver_headroom (project row), M_P's voltages below the rail | at least 150 mV | 263 mV | ff_hot | extracted layout, CI run |
-| model_on_time (project row), the model's 10 mA window without R_T's temperature coefficient | at least 500 ns | 684 ns | ss_cold | model, CI run |
+| standby_driver_headroom (project row), M_P's voltages below the rail | at least 150 mV | 173.8 mV | ss_hot | extracted layout, CI run |
+| standby_driver_headroom_mismatch (project row), the same on 30 fixed-seed samples | at least 150 mV | 173.6 mV | ss_hot, sample 24 | extracted layout, CI run |
+| standby_tt_bleed (project row), standby on 30 fixed-seed samples | at most 40 nA | 28.6 nA | tt, sample 6 | extracted layout, CI run |
+| standby_tt_bleed_stretch (project row, stretch) | at most 20 nA | 28.5 nA, missed | tt | extracted layout, CI run |
+| standby_ff_hot_bleed (project row) | at most 100 nA | 67.4 nA | ff_hot | extracted layout, CI run |
+| model_on_time (project row), the model's 10 mA window without R_T's temperature coefficient | at least 500 ns | 671 ns | ss_cold | model, CI run |
 | model_neg_agreement (project row), model against transistors under -2 kV | at most 10 % | 0.89 % | ff_hot | model and extracted layout, CI run |
-| model_pad_agreement (project row), model against transistors in PS mode | at most 10 % | 0.76 % | ff_hot | model and extracted layout, CI run |
+| model_pad_agreement (project row), model against transistors in PS mode | at most 10 % | 0.75 % | ff_hot | model and extracted layout, CI run |
 
 The pad rows are judged on papwell_pad, the clamp and the pad diodes extracted, with the 0.25 ohm buses and the counted straps of both cells, in the same run.
 
@@ -147,7 +151,7 @@ The pad rows are judged on papwell_pad, the clamp and the pad diodes extracted, 
 
 PS and ND miss at ff_hot. There the buses, kit metal 4 at the high resistor corner and 85 C, read 0.379 ohm a rail and take 0.98 V of the peak, against 0.40 V at ss_cold. Both rows stand in the pending list with three recorded attempts (`doc/failures.md`, Pad zap modes worst at ff_hot), and `make pad-bus` states the bus that holds them (`doc/pad_bus.md`, 0.1 ohm a rail).
 
-The step bench also prints the settle time to within 0.1 uA of the settled current, which has no row: 1.12 us at ss_cold to 1.25 us at ff_hot in the same run.
+The step bench also prints the settle time to within 0.1 uA of the settled current, which has no row: 1.32 us at ss_cold to 1.41 us at ff_hot in the same run. With R_B these were 1.12 to 1.25 us, and the recovery 0.012 us. B_P is the only change, and its inner nodes settle through the stack's own high resistance.
 
 The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml` and `signoff/papwell_rdiode.toml`), on their extracted layouts at tt, ss_cold and ff_hot. The BigFET's and the reverse diode's benches carry their counted strap resistance.
 
@@ -155,7 +159,7 @@ The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwel
 |---|---|---|---|
 | detector_area | at most 6000 um2 | 4297 um2 | |
 | detector_gate_drive, GATE 500 ns into the 10 ns ramp, BigFET as the load | at least 0.70 V | 0.712 V | ss_cold (its only corner) |
-| detector_gate_sink, BigFET current at the same instant | at least 10 mA | 18.6 mA | ss_cold |
+| detector_gate_sink, BigFET current at the same instant | at least 10 mA | 18.5 mA | ss_cold |
 | bigfet_area | at most 15000 um2 | 5441 um2 | |
 | bigfet_sink_drain, drain voltage at 1 A with the gate at the supply | at most 1.0 V | 0.186 V | ff_hot |
 | rdiode_area | at most 2000 um2 | 1967 um2 | |
@@ -165,7 +169,7 @@ The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwel
 
 detector_gate_drive reads GATE at an instant when VDD is set by the 10 ohm source, so a stronger BigFET pulls GATE lower while it sinks more current. detector_gate_sink is the figure that carries the meaning. The reverse diode's worst corner is ff_hot because the kit's metal resistor there reads about 1.5 times its typical value.
 
-Every configuration but papwell gave SIGNOFF PASS in that run. papwell gave SIGNOFF OPEN, because pad_ps_peak and pad_nd_peak miss at ff_hot and stand in the pending list. Every planted fault was caught. D_P reversed left at most 124 ns of on-time, R_T at a tenth gave 87 ns of on-time at ss_cold and a model on-time of 84 to 495 ns over the four corners, the BigFET finger without drain contacts failed lvs, and D_UP reversed drew 1.16 mA from PAD at ff_hot against pad_leakage's 100 nA. `signoff run --release` was not run on this change.
+Every configuration but papwell gave SIGNOFF PASS in that run. papwell gave SIGNOFF OPEN, because pad_ps_peak and pad_nd_peak miss at ff_hot and stand in the pending list. Every planted fault was caught. D_P reversed left at most 124 ns of on-time, R_T at a tenth gave 87 ns of on-time at ss_cold and a model on-time of 83 to 492 ns over the four corners, the BigFET finger without drain contacts failed lvs, and D_UP reversed drew 1.16 mA from PAD at ff_hot against pad_leakage's 100 nA. `signoff run --release` was not run on this change.
 
 | configuration | signoff run |
 |---|---|
@@ -181,10 +185,10 @@ Every configuration but papwell gave SIGNOFF PASS in that run. papwell gave SIGN
 
 | corner | +2 kV, transistors | +2 kV, model | error | -2 kV, transistors | -2 kV, model | error |
 |---|---|---|---|---|---|---|
-| tt | 2.110 V | 2.111 V | +0.08 % | 1.033 V | 1.035 V | +0.17 % |
-| ss_cold | 2.285 V | 2.287 V | +0.10 % | 1.090 V | 1.086 V | -0.32 % |
-| ss_hot | 2.155 V | 2.153 V | -0.12 % | 0.969 V | 0.972 V | +0.29 % |
-| ff_hot | 1.922 V | 1.931 V | +0.49 % | 0.985 V | 0.994 V | +0.89 % |
+| tt | 2.110 V | 2.112 V | +0.12 % | 1.033 V | 1.035 V | +0.17 % |
+| ss_cold | 2.285 V | 2.290 V | +0.22 % | 1.090 V | 1.086 V | -0.31 % |
+| ss_hot | 2.152 V | 2.155 V | +0.13 % | 0.969 V | 0.972 V | +0.29 % |
+| ff_hot | 1.923 V | 1.933 V | +0.52 % | 0.985 V | 0.994 V | +0.89 % |
 
 The figures are from the CI run above. Under -2 kV the BigFET's drain junction and reverse channel carry most of the current (about 1.05 of 1.29 A at the peak at tt, in a transistor run made while the model was fitted), so the model's BigFET law is fitted to a reverse drain sweep as well as to a forward one out to 5 V.
 
@@ -192,27 +196,27 @@ In PS mode (+2 kV on PAD, VSS grounded, VDD floating on its 200 pF) the model pu
 
 | corner | PS, transistors | PS, model | error | bus per rail |
 |---|---|---|---|---|
-| tt | 4.330 V | 4.356 V | +0.59 % | 0.256 ohm |
-| ss_cold | 4.146 V | 4.160 V | +0.34 % | 0.156 ohm |
-| ss_hot | 4.271 V | 4.282 V | +0.27 % | 0.244 ohm |
-| ff_hot | 4.584 V | 4.619 V | +0.76 % | 0.379 ohm |
+| tt | 4.330 V | 4.355 V | +0.59 % | 0.256 ohm |
+| ss_cold | 4.146 V | 4.160 V | +0.35 % | 0.156 ohm |
+| ss_hot | 4.271 V | 4.283 V | +0.27 % | 0.244 ohm |
+| ff_hot | 4.584 V | 4.619 V | +0.75 % | 0.379 ohm |
 
 These figures are from the CI run above, with every cell extracted. The bus resistances are the kit metal resistor read at each corner by a block run of the model bench on 2026-12-24 while the model was fitted. The bus is kit metal 4 drawn for 0.25 ohm, so it follows the corner's sheet resistance and temperature, and the transistors' PS peak at ff_hot is over pad_ps_peak's 4.5 V. The diodes' capacitance hardly matters to the peak: doubling either diode's, or taking D_UP's to a hundredth, moved the model's peak at tt by less than 0.01 % (model runs made while the model was built, with the pad diodes still from their schematic).
 
 Standby current at tt is almost all the bleed B_P: 27.5 of the model's 28.8 nA, with 1.3 nA through the BigFET and under 0.01 nA through M_P and D_R (the model bench of the CI run at tt, which prints the split). The model's standby is within 1.2 % of the transistors' at tt, ss_cold and ss_hot and 5.9 % under them at ff_hot (63.5 against 67.4 nA). The 10 ns ramp is the binding row. At ss_cold the window is set by how fast the timer recovers to within M_P's threshold of VDD, and at ff_hot the release is set by the slowest timer with the strongest M_P.
 
-The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to the substrate that the schematic does not have, so the drawn timer is slower (D_C was shrunk from 1800 to 1440 um2 for it, `doc/failures.md`). `make side-runs` bounds that capacitor at the kit's lowest n-well corner: the on-time at ss_cold falls from 668 to 646 ns (`doc/side_runs.md`). The -2 kV peak falls because the kit's transistor model gives each of the 400 extracted fingers the body resistance that the schematic gives each of its eight instances, and the reverse diode's own row holds the diode alone to 2.7 V at 1.3 A for that reason. The table below compares the schematic and the extraction at the outer corners, both with the counted straps in the clamp's netlist: the schematic from `signoff sim --schematic --samples 0` of every clamp bench on 2026-12-24, and the extraction from the CI run.
+The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to the substrate that the schematic does not have, so the drawn timer is slower (D_C was shrunk from 1800 to 1440 um2 for it, `doc/failures.md`). `make side-runs` bounds that capacitor at the kit's lowest n-well corner: the on-time at ss_cold falls from 668 to 646 ns (`doc/side_runs.md`). The -2 kV peak falls because the kit's transistor model gives each of the 400 extracted fingers the body resistance that the schematic gives each of its eight instances, and the reverse diode's own row holds the diode alone to 2.7 V at 1.3 A for that reason. The table below compares the schematic and the extraction at the outer corners, both with the counted straps in the clamp's netlist. The schematic figures are from `signoff sim --schematic --samples 0` on 2026-12-24: the ramp, power-up, step and standby benches were rerun with B_P, and the two HBM rows are from the run before B_P, which the bleed's nanoamperes do not move. The extraction is from the CI run.
 
 | figure | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
 |---|---|---|---|---|
 | +2 kV peak | 2.29 V | 2.28 V | 1.92 V | 1.92 V |
 | -2 kV peak | 1.71 V | 1.09 V | 1.57 V | 0.99 V |
-| on-time | 544 ns | 668 ns | 2940 ns | 3690 ns |
+| on-time | 543 ns | 668 ns | 2937 ns | 3688 ns |
 | release | 0.73 us | 0.89 us | 3.31 us | 4.15 us |
-| power-up peak | 0.65 uA | 0.90 uA | 0.67 uA | 0.97 uA |
-| gate lift | 84.4 mV | 85.5 mV | 88.2 mV | 88.7 mV |
-| step recovery | 0.012 us | 0.012 us | 0.013 us | 0.012 us |
-| driver headroom | 550 mV | 550 mV | 263 mV | 263 mV |
+| power-up peak | 0.67 uA | 0.92 uA | 0.69 uA | 0.99 uA |
+| gate lift | 84.3 mV | 85.5 mV | 88.2 mV | 88.8 mV |
+| step recovery | 0.016 us | 0.013 us | 0.034 us | 0.041 us |
+| driver headroom | 495 mV | 495 mV | 214 mV | 214 mV |
 
 ![10 ns ramp at ss_cold](doc/img/ramp_ss_cold.png)
 
@@ -222,11 +226,13 @@ The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to t
 
 The plots are made by `make plots` (`doc/plots.py` and `doc/layout_plots.py`) from one `signoff sim` run of each bench shown, on 2026-12-24 with the whole clamp extracted, and from the built GDS.
 
-The corners are closed by `make crossings`, which runs the ramp, standby, step, HBM, PS, ND and pad leakage benches once at each of the ten crossings of process, supply, temperature and passives that the locked corners leave out, with every cell extracted (`doc/crossings.md`, generated by that run on 2026-12-24). Every row of the clamp is met at each of them. The smallest margins there are the release at ss, 85 C, 1.98 V, res high (3.89 us against 5 us) and the driver headroom at ss, 85 C, 1.62 V, res high (252 mV against 150 mV). The shortest on-time among them is 951 ns, so ss_cold stays the binding corner. The pad rows PS and ND miss where high metal resistance meets a weak clamp: 4.727 and 4.743 V at ss, 85 C with res high, the worst of all, and 4.504 V for ND at ss, -40 C with res high.
+The corners are closed by `make crossings`, which runs the ramp, standby, step, HBM, PS, ND and pad leakage benches once at each of the ten crossings of process, supply, temperature and passives that the locked corners leave out, with every cell extracted (`doc/crossings.md`, generated by that run on 2026-12-24). Every row of the clamp is met at each of them. The smallest margins there are the release at ss, 85 C, 1.98 V, res high (3.89 us against 5 us) and the driver headroom at ss, 85 C, 1.62 V, res high (174 mV against 150 mV). The bleed's stretch row (20 nA) is missed wherever it is judged, and standby_ff_hot_bleed is met at every crossing (72.3 nA at most, at ss, 85 C, 1.98 V, res high). The shortest on-time among them is 951 ns, so ss_cold stays the binding corner. The pad rows PS and ND miss where high metal resistance meets a weak clamp: 4.727 and 4.743 V at ss, 85 C with res high, the worst of all, and 4.504 V for ND at ss, -40 C with res high.
 
 ## Open items
 
 `signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. Every row of the specification is met at every locked corner on the extracted layout. Two project rows are not: pad_ps_peak and pad_nd_peak miss 4.5 V at ff_hot by 0.08 and 0.10 V with the 0.25 ohm buses, after three recorded attempts (see Results). At the crossings of `make crossings` they also miss where slow transistors meet high metal resistance, worst at ss, 85 C with res high (4.727 and 4.743 V, `doc/crossings.md`).
+
+Two stretch rows are missed, which gate nothing: pad_capacitance_stretch (2.393 against 2 pF) and standby_tt_bleed_stretch (28.5 against 20 nA). A bleed that meets 20 nA at tt, such as ninety-four devices in the stack (15.4 nA), leaves under 150 mV of headroom at ss, 85 C, 1.62 V (Q1 in `doc/design_review.rst`).
 
 Two effects of the pad diodes are outside every row. D_UP is also the kit's vertical pnp (pnp_05v5) to the substrate, which the diode model leaves out. `make parasitics` puts it in PS mode, where it carries most of the stress straight to VSS and lowers the peak, so the diode model is the pessimistic side (`benches/parasitics/README.md`). In normal operation the same pnp injects into the substrate whenever PAD overshoots VDD. The kit's `rs_int` also scales with area alone, so the lateral well resistance of D_UP's 15.8 um stripes is not simulated.
 

@@ -43,7 +43,7 @@ When VDD rises faster than the timer (R_T with D_C, about 2 us at tt in the mode
 
 ## Electrical characteristics
 
-Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts, or the pad level with the pad diodes extracted too, (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone of bf8742f on 2026-12-24. Every configuration gave SIGNOFF PASS there except papwell, which gave SIGNOFF OPEN because PS and ND, listed as pending, miss at ff_hot (see I/O pad).
+Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts, or the pad level with the pad diodes extracted too, (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone of 1773737 on 2026-12-24. Every configuration gave SIGNOFF PASS there except papwell, which gave SIGNOFF OPEN because PS and ND, listed as pending, miss at ff_hot (see I/O pad).
 
 | figure | condition | limit | value | at | source |
 |---|---|---|---|---|---|
@@ -52,29 +52,30 @@ Every figure below is the worst over the locked corners unless a corner is named
 | peak VSS to VDD, -2 kV HBM | every corner | at most 3 V | 1.09 V | ss_cold | extracted layout |
 | on-time at 10 mA or more | VDD ramped from 0 in 10 ns through 10 ohm | at least 500 ns | 668 ns | ss_cold | extracted layout |
 | release below 1 mA, from the ramp's start | the same ramp | at most 5 us | 4.15 us | ff_hot | extracted layout |
-| peak clamp current in power-up | 20 us ramp through 10 ohm, 200 pF rail | at most 100 uA | 0.97 uA | ff_hot | extracted layout |
-| BigFET gate lift | 300 mV rail step in 1 ns | at most 300 mV | 88.7 mV | ff_hot | extracted layout |
-| recovery to within 1 uA of standby | the same step | at most 2 us | 0.012 us | ff_hot | extracted layout |
-| settle to within 0.1 uA of standby | the same step | none | 1.25 us | ff_hot | extracted layout |
-| standby current | 1.8 V, 27 C | at most 300 nA | 120.5 nA | tt | extracted layout |
-| standby current, 30 fixed-seed mismatch samples | 1.8 V, 27 C | at most 300 nA | 121.1 nA | tt, sample 15 | extracted layout |
-| standby current | ff, 1.98 V, 85 C | at most 40 uA | 155.6 nA | ff_hot | extracted layout |
-| model against transistors, +2 kV peak | every corner | at most 10 % | 0.49 % | ff_hot | model and extracted layout |
+| peak clamp current in power-up | 20 us ramp through 10 ohm, 200 pF rail | at most 100 uA | 0.99 uA | ff_hot | extracted layout |
+| BigFET gate lift | 300 mV rail step in 1 ns | at most 300 mV | 88.8 mV | ff_hot | extracted layout |
+| recovery to within 1 uA of standby | the same step | at most 2 us | 0.041 us | ff_hot | extracted layout |
+| settle to within 0.1 uA of standby | the same step | none | 1.41 us | ff_hot | extracted layout |
+| standby current | 1.8 V, 27 C | at most 300 nA (project row 40 nA, stretch 20 nA) | 28.5 nA | tt | extracted layout |
+| standby current, 30 fixed-seed mismatch samples | 1.8 V, 27 C | at most 300 nA (project row 40 nA) | 28.6 nA | tt, sample 6 | extracted layout |
+| standby current | ff, 1.98 V, 85 C | at most 40 uA (project row 100 nA) | 67.4 nA | ff_hot | extracted layout |
+| model against transistors, +2 kV peak | every corner | at most 10 % | 0.52 % | ff_hot | model and extracted layout |
 | model against transistors, -2 kV peak | every corner | at most 10 % | 0.89 % | ff_hot | model and extracted layout |
-| M_P's headroom below the rail in standby | every corner | at least 150 mV | 263 mV | ff_hot | extracted layout |
-| model on-time, without R_T's temperature coefficient | every corner | at least 500 ns | 684 ns | ss_cold | model |
+| M_P's headroom below the rail in standby | every corner | at least 150 mV | 173.8 mV | ss_hot | extracted layout |
+| M_P's headroom, 30 fixed-seed mismatch samples | ss, 1.62 V, 85 C | at least 150 mV | 173.6 mV | ss_hot, sample 24 | extracted layout |
+| model on-time, without R_T's temperature coefficient | every corner | at least 500 ns | 671 ns | ss_cold | model |
 | GATE 500 ns into the 10 ns ramp, BigFET as load | detector alone | at least 0.70 V | 0.712 V | ss_cold | extracted detector |
-| BigFET current at that instant | detector alone | at least 10 mA | 18.6 mA | ss_cold | extracted detector |
+| BigFET current at that instant | detector alone | at least 10 mA | 18.5 mA | ss_cold | extracted detector |
 | BigFET drain at 1 A, gate at the supply | BigFET alone, with its straps | at most 1.0 V | 0.186 V | ff_hot | extracted BigFET |
 | reverse diode drop at 1.3 A | reverse diode alone, with its straps | at most 2.7 V | 2.39 V | ff_hot | extracted reverse diode |
 | clamp voltage at 1 A, TLP | 100 ns pulse, 70 to 90 % window | none | 1.65 V (1.80 V at ss_cold) | tt | model |
 | shortest power-up ramp within 100 uA | 0 V to VDD through 10 ohm | none | 6.63 us | ff_hot | extracted layout, `make powerup-ramp` of 2026-12-24 |
 
-The 30 mismatch samples spread from 120.1 to 121.1 nA. The settle time to 0.1 uA runs from 1.12 us at ss_cold to 1.25 us at ff_hot, while the current first enters the 1 uA band of step_recovery after about 12 ns. The rows on the detector, the BigFET and the reverse diode alone come from their own configurations, run at tt, ss_cold and ff_hot in the same CI run. The reverse diode's 2.7 V is its share of the 3 V limit with no help from the BigFET's drain junction. GATE 500 ns into the ramp is VDD less M_P's and D_P's drops, and VDD is set there by the 10 ohm source, so the BigFET current at that instant is the figure that carries the meaning.
+The 30 mismatch samples spread from 28.42 to 28.59 nA at tt, and the headroom's 30 samples at ss_hot from 173.6 to 173.9 mV. The settle time to 0.1 uA runs from 1.32 us at ss_cold to 1.41 us at ff_hot, while the current first enters the 1 uA band of step_recovery after 12 to 41 ns. The rows on the detector, the BigFET and the reverse diode alone come from their own configurations, run at tt, ss_cold and ff_hot in the same CI run. The reverse diode's 2.7 V is its share of the 3 V limit with no help from the BigFET's drain junction. GATE 500 ns into the ramp is VDD less M_P's and D_P's drops, and VDD is set there by the 10 ohm source, so the BigFET current at that instant is the figure that carries the meaning.
 
 ## Typical curves
 
-The curves below are made by `make curves` on 2026-12-24: the model is fitted at each temperature to the block simulations of the extracted cells at process tt and 1.8 V, and the points are transistor runs of the whole extracted clamp in the same run (`doc/curves.md` holds the numbers). The model's solid curves carry res_xhigh_po's temperature coefficient, which ngspice drops. They are the model's estimate of silicon, and no simulation checks them. Its dashed curves leave the coefficient out, as the transistors do, and show the agreement. Without the coefficient the model's on-time runs 1.7 to 2.5 % longer than the transistors' in that run.
+The curves below are made by `make curves` on 2026-12-24: the model is fitted at each temperature to the block simulations of the extracted cells at process tt and 1.8 V, and the points are transistor runs of the whole extracted clamp in the same run (`doc/curves.md` holds the numbers). The model's solid curves carry res_xhigh_po's temperature coefficient, which ngspice drops. They are the model's estimate of silicon, and no simulation checks them. Its dashed curves leave the coefficient out, as the transistors do, and show the agreement. Without the coefficient the model's on-time runs 0.9 to 1.5 % longer than the transistors' in that run.
 
 ![clamp voltage against discharge current](img/clamp_voltage.png)
 
@@ -86,7 +87,7 @@ Standby current at 1.8 V stays between 28.5 and 29.0 nA in the model from -40 to
 
 ![on-time and release against temperature](img/timing_temperature.png)
 
-On the 10 ns ramp at tt, the on-time grows with temperature because the driver threshold falls, and the coefficient of R_T works against it. In the model's estimate with the coefficient the on-time runs from 1.45 us at -40 C to 2.21 us at 85 C, and the release from 1.73 to 2.55 us. The transistors, with R_T fixed, give 1.18 to 2.58 us of on-time and 1.43 to 2.98 us of release. If the PDK's coefficient holds in silicon, ngspice's on-time is the shorter one when cold and its release the longer one when hot, so the transistor figures lie on the pessimistic side of both limits. That conclusion rests on the PDK's coefficient alone.
+On the 10 ns ramp at tt, the on-time grows with temperature because the driver threshold falls, and the coefficient of R_T works against it. In the model's estimate with the coefficient the on-time runs from 1.43 us at -40 C to 2.20 us at 85 C, and the release from 1.71 to 2.53 us. The transistors, with R_T fixed, give 1.18 to 2.58 us of on-time and 1.43 to 2.98 us of release. If the PDK's coefficient holds in silicon, ngspice's on-time is the shorter one when cold and its release the longer one when hot, so the transistor figures lie on the pessimistic side of both limits. That conclusion rests on the PDK's coefficient alone.
 
 ![gate lift against step amplitude](img/gate_lift.png)
 
@@ -127,12 +128,12 @@ The command bench `model` in `signoff/papwell.toml` runs the block simulations, 
 
 | corner | +2 kV, transistors | +2 kV, model | error | -2 kV, transistors | -2 kV, model | error | model on-time | model release | model gate lift | model standby | model clamp voltage at 1 A |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.110 V | 2.111 V | +0.08 % | 1.033 V | 1.035 V | +0.17 % | 1869 ns | 2.18 us | 85.4 mV | 120.0 nA | 1.65 V |
-| ss_cold | 2.285 V | 2.287 V | +0.10 % | 1.090 V | 1.086 V | -0.32 % | 684 ns | 0.90 us | 83.9 mV | 107.6 nA | 1.80 V |
-| ss_hot | 2.155 V | 2.153 V | -0.12 % | 0.969 V | 0.972 V | +0.29 % | 1699 ns | 2.03 us | 83.6 mV | 165.2 nA | 1.60 V |
-| ff_hot | 1.922 V | 1.931 V | +0.49 % | 0.985 V | 0.994 V | +0.89 % | 3760 ns | 4.20 us | 86.6 mV | 150.0 nA | 1.49 V |
+| tt | 2.110 V | 2.112 V | +0.12 % | 1.033 V | 1.035 V | +0.17 % | 1854 ns | 2.16 us | 85.5 mV | 28.8 nA | 1.65 V |
+| ss_cold | 2.285 V | 2.290 V | +0.22 % | 1.090 V | 1.086 V | -0.31 % | 671 ns | 0.89 us | 84.0 mV | 15.7 nA | 1.80 V |
+| ss_hot | 2.152 V | 2.155 V | +0.13 % | 0.969 V | 0.972 V | +0.29 % | 1682 ns | 2.02 us | 83.8 mV | 43.3 nA | 1.60 V |
+| ff_hot | 1.923 V | 1.933 V | +0.52 % | 0.985 V | 0.994 V | +0.89 % | 3733 ns | 4.18 us | 86.7 mV | 63.5 nA | 1.49 V |
 
-The figures are from the same CI run. The model's on-time runs 1.9 to 2.4 % longer than the transistors' at every corner. The bench takes about two minutes a corner, most of it the block simulations and the two transistor HBM runs.
+The figures are from the same CI run. The model's on-time runs 0.4 to 1.5 % longer than the transistors' at every corner. The bench takes about two minutes a corner, most of it the block simulations and the two transistor HBM runs.
 
 ![+2 kV pulse at tt, model against the extracted clamp](img/model_hbm_pos_tt.png)
 
@@ -179,7 +180,7 @@ The four zap modes put the 2 kV pulse (100 pF, 1.5 kohm, 10 ns edge) on PAD with
 | PAD leakage, the larger of PAD at 0 V and at VDD | both rails powered | at most 100 nA | 0.68 nA | ff_hot | extracted layout |
 | larger forward drop of D_UP and D_DN at 1.3 A | pad cell alone, with its straps | at most 2.2 V | 1.94 V | ff_hot | extracted pad cell |
 | pad cell area | | at most 5000 um2 | 4981 um2 | | layout |
-| model against transistors, PS peak | every corner | at most 10 % | 0.76 % | ff_hot | model and extracted layout |
+| model against transistors, PS peak | every corner | at most 10 % | 0.75 % | ff_hot | model and extracted layout |
 
 Every figure above comes from the sign-off run of `.ci/run` named under Electrical characteristics. The extracted netlist carries the diodes' areas with no perimeter, so the capacitance bench hangs the drawn sidewalls beside it as PDK diodes of the drawn perimeter (272 um of pd2nw and 318 um of pw2nd) and no area, which the PDK's own sidewall coefficients turn into 0.033 pF at the bench's bias. The rest is 2.29 pF of junction area and 74.8 fF of wiring on PAD.
 
