@@ -95,6 +95,23 @@ echo capacitance drain $&cdd $&cgd
 .endc
 """
 
+def bleed_point(level):
+    """One operating point of the bleed sweep, with DRIVE and GATE at level."""
+    return "\n".join("    " + line for line in [
+        f"let level = {level}",
+        "let timer = ($supply + level + abs($supply - level)) / 2",
+        "alter vsupply dc = $supply",
+        "alter vdrive dc = $&level",
+        "alter vgate dc = $&level",
+        "alter vtimer dc = $&timer",
+        "op",
+        "let rail = v(vdd)",
+        "let held = v(xdetector.drive)",
+        "let current = i(vdrive)",
+        "echo $&rail $&held $&current >> detector_bleed.txt",
+    ])
+
+
 # TIMER and DRIVE are held through the detector's own net names
 DETECTOR = f"""
 vsupply vdd 0 {VMAX}
@@ -144,33 +161,14 @@ echo capacitance detector_gate $&cgate
 * go to a file of their own, because ngspice's notes on stderr can split a line of the log.
 echo vdd drive current > detector_bleed.txt
 foreach drive {words(BLEED_DRIVE)}
-  alter vdrive dc = $drive
-  alter vgate dc = $drive
   foreach supply {words(BLEED_SUPPLY)}
-    let timer = ($supply + $drive + abs($supply - $drive)) / 2
-    alter vsupply dc = $supply
-    alter vtimer dc = $&timer
-    op
-    let rail = v(vdd)
-    let held = v(xdetector.drive)
-    let current = i(vdrive)
-    echo $&rail $&held $&current >> detector_bleed.txt
+{bleed_point("$drive")}
   end
 end
 * below 0 V DRIVE is held about the supply, as under -2 kV
 foreach offset {words(BLEED_OFFSET)}
   foreach supply {words(BLEED_NEGATIVE)}
-    let level = $supply + $offset
-    let timer = ($supply + level + abs($supply - level)) / 2
-    alter vsupply dc = $supply
-    alter vdrive dc = $&level
-    alter vgate dc = $&level
-    alter vtimer dc = $&timer
-    op
-    let rail = v(vdd)
-    let held = v(xdetector.drive)
-    let current = i(vdrive)
-    echo $&rail $&held $&current >> detector_bleed.txt
+{bleed_point("$supply + $offset")}
   end
 end
 .endc

@@ -279,7 +279,8 @@ def test_detector_deck_holds_the_bleed_alone():
     deck = blocks.DETECTOR
     # M_P off in either direction and D_P at zero, at each operating point of both loops
     assert deck.count("let timer = ($supply + ") == 2
-    assert deck.count("alter vgate dc = $drive") == 1 and deck.count("alter vgate dc = $&level") == 1
+    assert deck.count("let level = $drive") == 1 and deck.count("let level = $supply + $offset") == 1
+    assert deck.count("alter vdrive dc = $&level") == 2 and deck.count("alter vgate dc = $&level") == 2
     assert deck.count("echo vdd drive current > detector_bleed.txt") == 1
     assert deck.count("echo $&rail $&held $&current >> detector_bleed.txt") == 2
     assert blocks.BLEED_POINTS == 6 * 31 + 8 * 4
