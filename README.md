@@ -2,7 +2,7 @@
 
 Papwell is a 1.8 V power-rail ESD clamp for the always-on domain of a SKY130 microcontroller. A wide nfet_01v8 (the BigFET) sits between VDD and VSS, and a diode-inserted RC detector turns it on for about a microsecond when VDD rises in nanoseconds, as under human-body-model stress, while it stays off through a normal power-up. A kit diode from VSS to VDD carries negative stress. The detector follows the diode-inserted ESD detection circuit of C.-T. Yeh and M.-D. Ker, "Power-Rail ESD Clamp Circuit With Ultralow Standby Leakage Current and High Area Efficiency in Nanometer CMOS Technology" (IEEE Transactions on Electron Devices, 2012), Section III.
 
-In standby the timer node TIMER sits at VDD, so the trigger driver M_P has no gate drive. A series diode D_P between M_P's drain (DRIVE) and the BigFET gate (GATE) takes a few hundred millivolts, so that no detector transistor sees the full rail. A bleed B_P, a stack of fifty long pfets held on by VSS, feeds DRIVE about 28 nA and sets that drop, and R_G holds GATE at VSS. When VDD steps up faster than the timer can follow, M_P conducts and charges GATE through D_P until TIMER has recovered to within M_P's threshold of VDD.
+In standby the timer node TIMER sits at VDD, so the trigger driver M_P has no gate drive. A series diode D_P between M_P's drain (DRIVE) and the BigFET gate (GATE) takes a few hundred millivolts, so that no detector transistor sees the full rail. A bleed B_P, a stack of fifty long pfets held on by VSS, feeds DRIVE about 28 nA (28.5 nA of standby at tt on the extracted layout in the CI run of Results) and sets that drop, and R_G holds GATE at VSS. When VDD steps up faster than the timer can follow, M_P conducts and charges GATE through D_P until TIMER has recovered to within M_P's threshold of VDD.
 
 ```
 VDD ──┬───────────┬──────────────┬──────────────────┬───────────┬──
