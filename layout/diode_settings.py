@@ -1,4 +1,4 @@
-"""Copy Magic's netlist, giving each kit diode the schematic's perim and rs_int for its model.
+"""Copy Magic's netlist, giving each kit diode the perim and rs_int that the schematics give its model.
 
 Magic writes a drawn diode with its drawn perimeter and no series resistance, on which ngspice
 stalls at the sidewall knee. This is a simulator workaround: areas, nodes and every other line
@@ -53,20 +53,24 @@ def parse_diode(statement):
     return tokens[0], positional, parameters
 
 
-def schematic_settings(text):
-    settings = {}
-    for statement, _ in statements(text):
-        if not is_diode(statement):
-            continue
-        _, positional, parameters = parse_diode(statement)
-        model = positional[2].lower()
-        values = {key.lower(): value for key, value in parameters}
-        missing = [key for key in SETTINGS if key not in values]
-        if missing:
-            raise NetlistError(f"the schematic gives no {' or '.join(missing)}: {statement}")
-        found = {key: values[key] for key in SETTINGS}
-        if settings.setdefault(model, found) != found:
-            raise NetlistError(f"schematic instances of {model} disagree: {settings[model]} and {found}")
+def schematic_settings(schematics):
+    """Settings of each kit diode model over every schematic, given as (name, text) pairs."""
+    settings, sources = {}, {}
+    for source, text in schematics:
+        for statement, _ in statements(text):
+            if not is_diode(statement):
+                continue
+            _, positional, parameters = parse_diode(statement)
+            model = positional[2].lower()
+            values = {key.lower(): value for key, value in parameters}
+            missing = [key for key in SETTINGS if key not in values]
+            if missing:
+                raise NetlistError(f"{source} gives no {' or '.join(missing)}: {statement}")
+            found = {key: values[key] for key in SETTINGS}
+            sources.setdefault(model, source)
+            if settings.setdefault(model, found) != found:
+                raise NetlistError(f"schematic instances of {model} disagree: {settings[model]} in {sources[model]} "
+                                   f"and {found} in {source}")
     return settings
 
 
@@ -79,7 +83,7 @@ def apply_settings(text, settings):
         name, positional, parameters = parse_diode(statement)
         model = positional[2].lower()
         if model not in settings:
-            raise NetlistError(f"{positional[2]} is not in the schematic: {statement}")
+            raise NetlistError(f"{positional[2]} is in no schematic: {statement}")
         wanted = dict(settings[model])
         for parameter in parameters:
             if parameter[0].lower() in wanted:
@@ -130,23 +134,21 @@ def sidewalls(text):
 
 
 def main(argv):
-    usage = "usage: diode_settings.py SCHEMATIC EXTRACTED > NETLIST\n       diode_settings.py --sidewalls EXTRACTED > NETLIST"
-    if len(argv) == 3 and argv[1] == "--sidewalls":
-        files = argv[2:]
-    elif len(argv) == 3 and not argv[1].startswith("-"):
-        files = argv[1:]
-    else:
+    usage = ("usage: diode_settings.py SCHEMATIC [SCHEMATIC ...] EXTRACTED > NETLIST\n"
+             "       diode_settings.py --sidewalls EXTRACTED > NETLIST")
+    sidewall_run = len(argv) == 3 and argv[1] == "--sidewalls"
+    if not sidewall_run and (len(argv) < 3 or any(word.startswith("-") for word in argv[1:])):
         sys.exit(usage)
     try:
         texts = []
-        for path in files:
+        for path in argv[2:] if sidewall_run else argv[1:]:
             with open(path) as stream:
-                texts.append(stream.read())
-        if argv[1] == "--sidewalls":
-            sys.stdout.write(sidewalls(texts[0]))
+                texts.append((path, stream.read()))
+        if sidewall_run:
+            sys.stdout.write(sidewalls(texts[0][1]))
         else:
-            sys.stdout.write(apply_settings(texts[1], schematic_settings(texts[0])))
-    except NetlistError as error:
+            sys.stdout.write(apply_settings(texts[-1][1], schematic_settings(texts[:-1])))
+    except (NetlistError, OSError) as error:
         sys.exit(f"diode_settings.py: {error}")
 
 
