@@ -2,19 +2,21 @@ export PDK ?= sky130A
 CELLS := papwell_detector papwell_bigfet papwell_rdiode papwell_paddiodes
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/home
-DRAWN := papwell_detector papwell_bigfet papwell_rdiode papwell_paddiodes
+LEAVES := papwell_detector papwell_bigfet papwell_rdiode
+DRAWN := $(LEAVES) papwell_paddiodes papwell_clamp
 SIMULATED := papwell_detector papwell_rdiode papwell_paddiodes
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell_paddiodes papwell
+CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell_paddiodes papwell_clamp papwell
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout signoff test pytest parasitics crossings kitclamp powerup-ramp pad-bus points curves plots side-runs clean
+.PHONY: all netlists layout signoff test pytest gate-load parasitics crossings kitclamp powerup-ramp pad-bus points curves plots side-runs clean
 
 all: netlists layout
 
 netlists: $(NETLISTS)
 
-layout: $(DRAWN:%=build/gds/%.gds) $(SIMULATED:%=build/sim/%.spice) build/sim/papwell_paddiodes_sidewalls.spice
+layout: $(DRAWN:%=build/gds/%.gds) $(SIMULATED:%=build/sim/%.spice) build/sim/papwell_clamp.spice \
+  build/sim/papwell_paddiodes_sidewalls.spice
 
 # xschem needs its own folder under HOME, and keeps undo in memory so parallel runs never collide
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -29,15 +31,30 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@
 
+# the assembled cell reads the leaves' GDS from the same folder
+build/gds/papwell_clamp.gds: $(LEAVES:%=build/gds/%.gds)
+
 # the drawn detector, reverse diode and pad diodes are simulated from Magic's netlist with the
 # schematic's diode settings, because Magic's own diode lines stall ngspice. The extraction runs
 # with sim empty, since signoff refuses a configuration whose own netlist does not exist yet.
 $(SIMULATED:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract -D sim= signoff/$*.toml $*
 
+build/extracted/papwell_bigfet.spice: build/gds/papwell_bigfet.gds build/xschem/papwell_bigfet.spice signoff/papwell_bigfet.toml
+	signoff extract signoff/papwell_bigfet.toml papwell_bigfet
+
+build/extracted/papwell_clamp.spice: build/gds/papwell_clamp.gds spice/papwell_clamp.spice $(LEAVES:%=build/xschem/%.spice) signoff/papwell_clamp.toml
+	signoff extract -D sim= signoff/papwell_clamp.toml papwell_clamp
+
 $(SIMULATED:%=build/sim/%.spice): build/sim/%.spice: build/extracted/%.spice build/xschem/%.spice layout/diode_settings.py
 	@mkdir -p build/sim
 	python3 layout/diode_settings.py build/xschem/$*.spice $< > $@.tmp
+	mv $@.tmp $@
+
+# the assembled cell's flat netlist holds the diodes of every leaf
+build/sim/papwell_clamp.spice: build/extracted/papwell_clamp.spice $(LEAVES:%=build/xschem/%.spice) layout/diode_settings.py
+	@mkdir -p build/sim
+	python3 layout/diode_settings.py $(LEAVES:%=build/xschem/%.spice) $< > $@.tmp
 	mv $@.tmp $@
 
 # the pad diodes' drawn perimeters, which the simulated netlist leaves out, for the capacitance bench
@@ -53,7 +70,11 @@ signoff: netlists layout
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-test: pytest signoff
+# the leaf-level decks carry the GATE route's load from the assembled extraction, which must stay true of it
+gate-load: build/sim/papwell_clamp.spice build/extracted/papwell_bigfet.spice build/sim/papwell_detector.spice
+	python3 layout/gate_load.py --check benches/papwell_clamp_leaves.spice $^
+
+test: pytest gate-load signoff
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * pad_cap: PAD capacitance at half the supply, both rails powered
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 .include spice/papwell_pad.spice
 .include build/sim/papwell_paddiodes_sidewalls.spice
 vsupply vdd 0 {vdd}

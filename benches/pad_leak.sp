@@ -1,5 +1,5 @@
 * pad_leak: PAD current with PAD held at 0 V and then at the supply
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 .include spice/papwell_pad.spice
 vsupply src 0 pwl(0 0 20u {vdd})
 rsupply src vdd 10

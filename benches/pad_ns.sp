@@ -1,5 +1,5 @@
 * pad_ns: -2 kV human-body-model pulse on PAD, VSS grounded, VDD floating on its rail
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 .include spice/papwell_pad.spice
 * the 100 pF charged to -2 kV is its equivalent, an uncharged 100 pF behind a -2 kV step
 vhbm src 0 pwl(0 0 10n -2k)

@@ -1,9 +1,9 @@
 * ramp: supply switched on in 10 ns through 10 ohm
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 vsupply src 0 pwl(0 0 10n {vdd})
 rsupply src vdd 10
 vsense vdd vclamp 0
-xdut vclamp 0 papwell_clamp
+xdut vclamp 0 papwell_clamp_leaves
 
 .option num_threads=1
 .control

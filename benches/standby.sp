@@ -1,10 +1,10 @@
 * standby: supply current after a 20 us power-up
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 vsupply src 0 pwl(0 0 20u {vdd})
 rsupply src vdd 10
 crail vdd 0 200p
 vsense vdd vclamp 0
-xdut vclamp 0 papwell_clamp
+xdut vclamp 0 papwell_clamp_leaves
 
 * standby comes from a transient, because a failed operating point would pass silently as one
 .option num_threads=1

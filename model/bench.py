@@ -10,10 +10,12 @@ from model import blocks, fit, stimuli
 from model.clamp import RangeError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CLAMP_NETLIST = os.path.join(ROOT, "spice", "papwell_clamp.spice")
-PAD_NETLIST = os.path.join(ROOT, "spice", "papwell_pad.spice")
+CLAMP = "benches/papwell_clamp_leaves.spice"
+PAD = "spice/papwell_pad.spice"
+CLAMP_NETLIST = os.path.join(ROOT, CLAMP)
+PAD_NETLIST = os.path.join(ROOT, PAD)
 # the transistor decks that the bench runs beside the model, with the levels each includes
-DECKS = {"hbm_pos": ["papwell_clamp"], "hbm_neg": ["papwell_clamp"], "pad_ps": ["papwell_clamp", "papwell_pad"]}
+DECKS = {"hbm_pos": [CLAMP], "hbm_neg": [CLAMP], "pad_ps": [CLAMP, PAD]}
 SHEET_OHM = {"typ": 2000.0, "low": 1700.0, "high": 2300.0}
 
 
@@ -47,7 +49,7 @@ def environment():
 
 
 def wire_loads(path=CLAMP_NETLIST):
-    """The GATE route and rail strap capacitors that papwell_clamp adds around its cells."""
+    """The GATE route and rail strap capacitors that papwell_clamp_leaves adds around its cells."""
     found = {}
     pattern = re.compile(r"^(c\w+)\s+(\w+)\s+(\w+)\s+([0-9.eE+-]+)([fpn]?)\s*$", re.IGNORECASE)
     scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
@@ -103,8 +105,8 @@ def subckt_lines(path, name, count):
 
 
 def clamp_lines(path):
-    """papwell_clamp's ports and element lines."""
-    return subckt_lines(path, "papwell_clamp", 2)
+    """papwell_clamp_leaves' ports and element lines."""
+    return subckt_lines(path, "papwell_clamp_leaves", 2)
 
 
 def strap_lines(path, ports, lines, roles, owner, others=False):
@@ -149,7 +151,7 @@ def strap_lines(path, ports, lines, roles, owner, others=False):
 
 
 def straps(path=CLAMP_NETLIST):
-    """The kit metal resistors that papwell_clamp puts between its rails and the BigFET's and the
+    """The kit metal resistors that papwell_clamp_leaves puts between its rails and the BigFET's and the
     reverse diode's pins. Its wire load capacitors are read by wire_loads."""
     ports, lines = clamp_lines(path)
     return strap_lines(path, ports, lines, STRAP_ROLES, "the BigFET or the reverse diode", others=True)
@@ -158,8 +160,8 @@ def straps(path=CLAMP_NETLIST):
 # the pad-ring bus from each rail to a clamp pin, and the pad cell's straps from each port to a
 # diode pin: (port, cell, pin)
 PAD_STRAP_ROLES = {
-    "bus_vdd": (1, "papwell_clamp", 0),
-    "bus_vss": (2, "papwell_clamp", 1),
+    "bus_vdd": (1, "papwell_clamp_leaves", 0),
+    "bus_vss": (2, "papwell_clamp_leaves", 1),
     "diodes_pad": (0, "papwell_paddiodes", 0),
     "diodes_vdd": (1, "papwell_paddiodes", 1),
     "diodes_vss": (2, "papwell_paddiodes", 2),
@@ -195,10 +197,10 @@ def transistor_text(name, header, netlist):
     lines = open(source).read().splitlines()
     body = "\n".join(lines[1:])
     for level in DECKS[name]:
-        include = f".include spice/{level}.spice"
+        include = f".include {level}"
         if include not in body:
             raise BenchError(f"{source}: {level} include not found")
-        body = body.replace(include, f".include {os.path.join(ROOT, 'spice', level + '.spice')}")
+        body = body.replace(include, f".include {os.path.join(ROOT, level)}")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, ""])
 
 

@@ -231,7 +231,7 @@ end
 
 
 def straps_body(straps):
-    """Each strap line of papwell_clamp on its own node at 1 V, so the kit's metal resistor is
+    """Each strap line of papwell_clamp_leaves on its own node at 1 V, so the kit's metal resistor is
     read at the corner's process and temperature."""
     lines = []
     for number, strap in enumerate(straps):

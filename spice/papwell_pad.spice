@@ -1,6 +1,6 @@
 * papwell_pad
 .subckt papwell_pad PAD VDD VSS
-xclamp clamp_vdd clamp_vss papwell_clamp
+xclamp clamp_vdd clamp_vss papwell_clamp_leaves
 xdiodes diodes_pad diodes_vdd diodes_vss papwell_paddiodes
 
 * pad-ring bus, the estimate for a clamp every few pads: 0.25 ohm a rail as kit metal 4 of 0.046 ohm/sq

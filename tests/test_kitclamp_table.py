@@ -239,8 +239,8 @@ def test_kit_figures_broken_record_fails(tmp_path, monkeypatch, capsys):
 
 def test_kit_decks_differ_only_in_the_device(tmp_path):
     swaps = [
-        (".include spice/papwell_clamp.spice", ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"),
-        ("xdut vclamp 0 papwell_clamp", "xdut vclamp ogc 0 sky130_fd_io__top_lvclamp"),
+        (".include benches/papwell_clamp_leaves.spice", ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"),
+        ("xdut vclamp 0 papwell_clamp_leaves", "xdut vclamp ogc 0 sky130_fd_io__top_lvclamp"),
         ("v(xdut.gate)", "v(xdut.g_nclamp_lvc1)"),
         (" v(xdut.xdetector.timer) v(xdut.xdetector.drive)", " v(xdut.g_pdpre_lvc1)"),
     ]

@@ -705,8 +705,8 @@ def test_pad_straps_case_order_and_continuation():
     ("pad_strap_capacitor.spice", "unparsed line: 'cpad PAD VSS 1p'"),
     ("pad_strap_stray.spice", "resistor rleak is no strap of the bus or the pad cell"),
     ("pad_strap_on_rail.spice", "papwell_paddiodes pin 2 sits on VDD with no strap"),
-    ("pad_strap_doubled.spice", "2 strap lines between VSS and papwell_clamp pin CLAMP_VSS"),
-    ("pad_clamp_twice.spice", "papwell_clamp placed twice"),
+    ("pad_strap_doubled.spice", "2 strap lines between VSS and papwell_clamp_leaves pin CLAMP_VSS"),
+    ("pad_clamp_twice.spice", "papwell_clamp_leaves placed twice"),
     ("pad_two_ports.spice", "no papwell_pad subcircuit with 3 ports"),
     ("clamp_straps.spice", "no papwell_pad subcircuit"),
     ("pad_absent.spice", "missing"),
@@ -730,7 +730,7 @@ def test_transistor_text_of_the_pad():
     assert lines[1:5] == [
         ".include /corner/header.spice",
         ".include /corner/cells.spice",
-        f".include {ROOT / 'spice' / 'papwell_clamp.spice'}",
+        f".include {ROOT / 'benches' / 'papwell_clamp_leaves.spice'}",
         f".include {ROOT / 'spice' / 'papwell_pad.spice'}",
     ]
     assert "xdut pad vdd 0 papwell_pad" in lines and lines[-1] == ".end"
@@ -742,7 +742,7 @@ def test_transistor_text_without_its_level(monkeypatch, tmp_path):
     deck = (ROOT / "benches" / "pad_ps.sp").read_text().replace(".include spice/papwell_pad.spice\n", "")
     (benches / "pad_ps.sp").write_text(deck)
     monkeypatch.setattr(bench, "ROOT", str(tmp_path))
-    with pytest.raises(BenchError, match="papwell_pad include not found"):
+    with pytest.raises(BenchError, match="spice/papwell_pad.spice include not found"):
         transistor_text("pad_ps", "/corner/header.spice", "/corner/cells.spice")
     (benches / "pad_ps.sp").unlink()
     with pytest.raises(BenchError, match="missing"):

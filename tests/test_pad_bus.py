@@ -9,14 +9,14 @@ from sweep import SweepError  # noqa: E402
 
 PAD = """* papwell_pad
 .subckt papwell_pad PAD VDD VSS
-xclamp clamp_vdd clamp_vss papwell_clamp
+xclamp clamp_vdd clamp_vss papwell_clamp_leaves
 rbus_vdd VDD clamp_vdd sky130_fd_pr__res_generic_m4 w=1 l=5.435
 rbus_vss VSS clamp_vss sky130_fd_pr__res_generic_m4 w=1 l=5.435
 rdiodes_pad PAD diodes_pad sky130_fd_pr__res_generic_m4 w=1 l=1.739
 .ends
 """
 DECK = """* pad_ps: test deck
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 .include spice/papwell_pad.spice
 xdut pad vdd 0 papwell_pad
 .end

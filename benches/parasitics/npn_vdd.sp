@@ -3,7 +3,7 @@ papwell parasitics: D_P as the parasitic npn, deep n-well on VDD
 
 .include build/xschem/papwell_bigfet.spice
 .include build/xschem/papwell_rdiode.spice
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 .include papwell_detector_cut.spice
 
 * substrate pin tied to the collector, because the netlist's own ps2dn diode already models the
@@ -16,7 +16,7 @@ vtie dnw vdd 0
 vsupply src 0 pwl(0 0 10n {vdd})
 rsupply src vdd 10
 vsense vdd vclamp 0
-xdut vclamp 0 papwell_clamp
+xdut vclamp 0 papwell_clamp_leaves
 
 .option num_threads=1
 .control

@@ -4,7 +4,7 @@ papwell parasitics: PS mode with D_UP as drawn, a pd2nw diode
 .include build/xschem/papwell_bigfet.spice
 .include build/xschem/papwell_rdiode.spice
 .include build/xschem/papwell_detector.spice
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 .include spice/papwell_pad.spice
 .include papwell_paddiodes_cut.spice
 

@@ -3,7 +3,7 @@ papwell parasitics: D_P drawn as p+ in an n-well, the kit's vertical pnp
 
 .include build/xschem/papwell_bigfet.spice
 .include build/xschem/papwell_rdiode.spice
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 .include papwell_detector_cut.spice
 
 * no deep n-well in this construction, so its diode is shorted out
@@ -15,7 +15,7 @@ vnone dnw vss 0
 vsupply src 0 pwl(0 0 10n {vdd})
 rsupply src vdd 10
 vsense vdd vclamp 0
-xdut vclamp 0 papwell_clamp
+xdut vclamp 0 papwell_clamp_leaves
 
 .option num_threads=1
 .control

@@ -1,11 +1,11 @@
 * powerup_ramp: supply ramp of adjustable length through 10 ohm
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 .param ramp_time=20u
 vsupply src 0 pwl(0 0 {ramp_time} {vdd})
 rsupply src vdd 10
 crail vdd 0 200p
 vsense vdd vclamp 0
-xdut vclamp 0 papwell_clamp
+xdut vclamp 0 papwell_clamp_leaves
 
 * 40 us past the ramp covers the slowest release, so the peak lies inside the record
 .option num_threads=1

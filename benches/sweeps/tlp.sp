@@ -1,11 +1,11 @@
 * tlp: 100 ns rectangular current pulse into the unpowered rail
-.include spice/papwell_clamp.spice
+.include benches/papwell_clamp_leaves.spice
 .param pulse_current=1
 * 2 ns edges, flat top from 12 ns to 112 ns
 itlp 0 vdd pulse(0 {pulse_current} 10n 2n 2n 100n 1)
 crail vdd 0 200p
 vsense vdd vclamp 0
-xdut vclamp 0 papwell_clamp
+xdut vclamp 0 papwell_clamp_leaves
 
 .option num_threads=1
 .control

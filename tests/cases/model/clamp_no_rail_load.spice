@@ -1,5 +1,5 @@
-* papwell_clamp without its rail straps
-.subckt papwell_clamp VDD VSS
+* papwell_clamp_leaves without its rail straps
+.subckt papwell_clamp_leaves VDD VSS
 xdetector VDD GATE VSS papwell_detector
 xbigfet VDD GATE VSS papwell_bigfet
 xrdiode VDD VSS papwell_rdiode

@@ -1,5 +1,5 @@
-* papwell_clamp without the strap on the reverse diode's anode
-.subckt papwell_clamp VDD VSS
+* papwell_clamp_leaves without the strap on the reverse diode's anode
+.subckt papwell_clamp_leaves VDD VSS
 xdetector VDD GATE VSS papwell_detector
 xbigfet drain_pin GATE source_pin papwell_bigfet
 xrdiode cathode_pin anode_pin papwell_rdiode

@@ -1,5 +1,5 @@
-* papwell_clamp with a strap that has no width
-.subckt papwell_clamp VDD VSS
+* papwell_clamp_leaves with a strap that has no width
+.subckt papwell_clamp_leaves VDD VSS
 xdetector VDD GATE VSS papwell_detector
 xbigfet bigfet_vdd GATE bigfet_vss papwell_bigfet
 xrdiode rdiode_vdd rdiode_vss papwell_rdiode

@@ -1,5 +1,5 @@
-* papwell_clamp with the BigFET's drain on VDD and no strap
-.subckt papwell_clamp VDD VSS
+* papwell_clamp_leaves with the BigFET's drain on VDD and no strap
+.subckt papwell_clamp_leaves VDD VSS
 xdetector VDD GATE VSS papwell_detector
 xbigfet VDD GATE bigfet_vss papwell_bigfet
 xrdiode rdiode_vdd rdiode_vss papwell_rdiode

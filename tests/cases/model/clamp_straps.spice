@@ -1,5 +1,5 @@
-* papwell_clamp with its straps in other case, order and layout
-.subckt papwell_clamp VDD VSS
+* papwell_clamp_leaves with its straps in other case, order and layout
+.subckt papwell_clamp_leaves VDD VSS
 xdetector VDD GATE VSS papwell_detector
 xbigfet drain_pin GATE source_pin papwell_bigfet
 xrdiode cathode_pin anode_pin papwell_rdiode

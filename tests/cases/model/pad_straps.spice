@@ -1,6 +1,6 @@
 * papwell_pad with its bus and straps in other case, order and layout
 .subckt papwell_pad PAD VDD VSS
-xclamp CLAMP_VDD clamp_vss papwell_clamp
+xclamp CLAMP_VDD clamp_vss papwell_clamp_leaves
 xdiodes diodes_pad diodes_vdd diodes_vss papwell_paddiodes
 
 * pad cell straps
