@@ -35,8 +35,8 @@ place papwell_bigfet xbigfet 0 $middle $bigfet_y
 place papwell_rdiode xrdiode 90 $middle [expr {$rdiode_y + 16.59}]
 
 # GATE route, from the detector's pin on its west side up the channel beside it to the BigFET's pin
-# at the foot of the array. metal 3 of 1.2 um, about 87 um, which only the detector's small gate
-# current and the BigFET's gate charge ever use
+# at the foot of the array: 5 um of metal 2, 4 via2 and 84 um of metal 3, 1.2 um wide. it carries
+# the BigFET's gate charge only
 set route_x0 1.0
 set route_x1 2.2
 set pin_y0 [expr {$det_y + 10.6}]
@@ -59,9 +59,9 @@ set strap_east [expr {$middle + 0.5}]
 rect m4 0 0 $strap_west $height
 rect m4 $strap_east 0 $width $height
 
-# detector VDD, from its metal 2 line on the east side to the VDD strap: 37 via2 and 37 via3
-# stacked on a metal 3 strip over the line, 0.18 ohm. only D_N's current under -2 kV flows here,
-# at most 100 mA, 2.7 mA a cut
+# detector VDD, from its metal 2 line on the east side to the VDD strap: 46 via2 and 46 via3
+# stacked on a metal 3 strip over the line, 0.15 ohm. only D_N's current under -2 kV flows here,
+# at most 100 mA, 2.2 mA a cut
 set vdd_y0 [expr {$det_y + 11.75}]
 set vdd_y1 [expr {$det_y + 12.25}]
 rect m3 40.0 $vdd_y0 58.7 $vdd_y1
@@ -69,8 +69,8 @@ rect via2 40.1 [expr {$vdd_y0 + 0.05}] 58.6 [expr {$vdd_y1 - 0.05}]
 rect via3 40.1 [expr {$vdd_y0 + 0.05}] 58.6 [expr {$vdd_y1 - 0.05}]
 
 # detector VSS, from the metal 1 plate that joins D_C's anode to the ground ring, to the VSS
-# strap: 8 x 21 cuts of via1, via2 and via3 through metal 2 and 3 plates, 0.06 ohm in all and
-# 0.6 mA a cut at D_N's 100 mA
+# strap through metal 2 and 3 plates of 8 x 21 um: 1560 via1, 988 via2 and 988 via3, 0.01 ohm
+# in all and 0.1 mA a cut at D_N's 100 mA
 set plate_x0 [expr {$det_x + 1.2}]
 set plate_y0 [expr {$det_y + 41.9}]
 set plate_x1 [expr {$plate_x0 + 8.0}]
