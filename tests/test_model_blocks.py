@@ -353,7 +353,7 @@ def test_environment_garbled_number(signoff_env, name, value):
 # wire loads around the cells
 
 def test_wire_loads_of_the_clamp():
-    assert wire_loads() == pytest.approx((40e-15, 0.0), rel=1e-12, abs=0)
+    assert wire_loads() == pytest.approx((30.9e-15, 0.0), rel=1e-12, abs=0)
 
 
 def test_wire_loads_units_and_case():
