@@ -1,16 +1,14 @@
 """Table of Papwell beside the kit's 1.8 V rail clamp, from the post logs that signoff sim leaves in each run folder."""
 
-import argparse
-import datetime
-import math
 import os
-import re
 import sys
-import tomllib
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import record  # noqa: E402
+from record import NOT_MEASURED, RecordError, listed, number  # noqa: E402
 
 CLAMPS = ("papwell", "kit")
 KIT_PREFIX = "kit_"
-NOT_MEASURED = "not measured"
 
 # figures of the specification on the shared benches, in the order printed
 FIGURES = [
@@ -24,33 +22,29 @@ FIGURES = [
     ("standby.istandby_na", "standby current"),
 ]
 
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-REASON_LINE = re.compile(rf"^{NOT_MEASURED}: (\w+): (.+)$")
 PAPWELL_CELLS = ("papwell_bigfet", "papwell_detector", "papwell_rdiode")
-EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by (.+)$")
-
-
-class TableError(Exception):
-    pass
 
 
 # limits
 
-def load_limits(path):
-    try:
-        with open(path, "rb") as stream:
-            limits = tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{path}: {error}") from error
-    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
-    rows = [row for row in limits.get("spec", []) if not row.get("stretch") and not row.get("samples")]
-    return corners, rows
+def load(args):
+    """Corners by name and the specification's rows without stretch or mismatch rows, each corner checked."""
+    config = record.load_config(args.limits)
+    definitions = {corner["name"]: corner for _, corner in config["corner"]}
+    rows = [record.Row(entry) for entry in config["spec"] if not entry.get("stretch") and not entry.get("samples")]
+    corners = args.corners.split(",")
+    for corner in corners:
+        if corner not in definitions:
+            raise RecordError(f"{args.limits}: no corner {corner}")
+    for figure, _ in FIGURES:
+        unit_of(figure, rows)
+    return corners, definitions, rows
 
 
 def unit_of(figure, rows):
-    units = {row.get("unit", "") for row in rows if row.get("figure") == figure}
+    units = {row.unit for row in rows if row.figure == figure}
     if len(units) != 1:
-        raise TableError(f"figure {figure} has {len(units)} units among the specification's rows")
+        raise RecordError(f"figure {figure} has {len(units)} units among the specification's rows")
     return units.pop()
 
 
@@ -58,17 +52,13 @@ def bounds_at(figure, corner, rows):
     """Tightest lower and upper limit that the specification's rows set on figure at corner."""
     minimum = maximum = None
     for row in rows:
-        if row.get("figure") != figure or (row.get("corners") and corner not in row["corners"]):
+        if row.figure != figure or (row.corners and corner not in row.corners):
             continue
-        if "min" in row:
-            minimum = row["min"] if minimum is None else max(minimum, row["min"])
-        if "max" in row:
-            maximum = row["max"] if maximum is None else min(maximum, row["max"])
+        if row.minimum is not None:
+            minimum = row.minimum if minimum is None else max(minimum, row.minimum)
+        if row.maximum is not None:
+            maximum = row.maximum if maximum is None else min(maximum, row.maximum)
     return minimum, maximum
-
-
-def meets(value, minimum, maximum):
-    return (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
 
 
 # run folders
@@ -78,54 +68,16 @@ def bench_folder(runs, clamp, corner, bench):
     return os.path.join(runs, clamp, corner, "spec", name, corner)
 
 
-def read_post(path, names):
-    """Figures a post printed: a number, or the reason it gave for printing none."""
-    try:
-        with open(path) as stream:
-            lines = [line.rstrip("\n") for line in stream if line.strip()]
-    except OSError as error:
-        raise TableError(f"{path}: {error}") from error
-    found = {}
-    for number, line in enumerate(lines, start=1):
-        if match := FIGURE_LINE.match(line):
-            name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise TableError(f"{path}:{number}: {name} is not a number ({text!r})") from None
-            if not math.isfinite(value):
-                raise TableError(f"{path}:{number}: {name} is not finite ({text!r})")
-        elif match := REASON_LINE.match(line):
-            name, value = match.groups()
-        else:
-            raise TableError(f"{path}:{number}: not a figure or a reason: {line.strip()!r}")
-        if name in found:
-            raise TableError(f"{path}:{number}: {name} is given twice")
-        found[name] = value
-    for name in names:
-        if name not in found:
-            raise TableError(f"{path}: no figure or reason for {name}")
-    return found
-
-
 def read_header(path):
     """The lines that signoff puts ahead of the cells: models, corner, options, temperature and supply."""
     try:
         with open(path) as stream:
             lines = stream.read().splitlines()
     except OSError as error:
-        raise TableError(f"{path}: {error}") from error
+        raise RecordError(f"{path}: {error}") from error
     if ".include cells.spice" not in lines:
-        raise TableError(f"{path}: no '.include cells.spice' line ends the corner header")
+        raise RecordError(f"{path}: no '.include cells.spice' line ends the corner header")
     return lines[:lines.index(".include cells.spice")]
-
-
-def read_extracted(path):
-    try:
-        with open(path) as stream:
-            return sorted(match.groups() for line in stream if (match := EXTRACTED_LINE.match(line.strip())))
-    except OSError as error:
-        raise TableError(f"{path}: {error}") from error
 
 
 def read_corner(runs, corner, definition):
@@ -140,41 +92,31 @@ def read_corner(runs, corner, definition):
     for clamp in CLAMPS:
         for bench, names in benches.items():
             folder = bench_folder(runs, clamp, corner, bench)
-            found = read_post(os.path.join(folder, "post.log"), names)
+            found = record.read_post(os.path.join(folder, "post.log"), names)
             for name in names:
                 results[clamp][f"{bench}.{name}"] = found[name]
             lines = read_header(os.path.join(folder, "run.sp"))
             if not lines or not (lines[0] == expected_first or lines[0].startswith(expected_first + ",")):
-                raise TableError(f"{folder}: the run is not at {corner} ({expected_first!r} expected)")
+                raise RecordError(f"{folder}: the run is not at {corner} ({expected_first!r} expected)")
             if header is None:
                 header = lines
             elif lines != header:
-                raise TableError(f"{folder}: its corner header differs from that of the other runs at {corner}")
+                raise RecordError(f"{folder}: its corner header differs from that of the other runs at {corner}")
             if clamp == "papwell":
-                cells = read_extracted(os.path.join(folder, "cells.spice"))
+                cells = record.extracted_cells(os.path.join(folder, "cells.spice"))
                 if extracted is None:
                     extracted = cells
                 elif cells != extracted:
-                    raise TableError(f"{folder}: cells extracted differently from the other Papwell runs at {corner}")
+                    raise RecordError(f"{folder}: cells extracted differently from the other Papwell runs at {corner}")
     return results, extracted
 
 
 # document
 
-def number(value):
-    text = f"{value:.4g}"
-    return f"{value:.0f}" if "e+" in text else text
-
-
 def cell(value, unit):
     if isinstance(value, str):
         return f"{NOT_MEASURED} ({value})"
-    return f"{number(value)} {unit}".strip()
-
-
-def limit_text(minimum, maximum, unit):
-    words = [f"{word} {number(bar)} {unit}".strip() for word, bar in (("at least", minimum), ("at most", maximum)) if bar is not None]
-    return " and ".join(words) or "none at this corner"
+    return record.quantity(value, unit)
 
 
 def corner_title(name, corner):
@@ -187,16 +129,6 @@ def corner_title(name, corner):
     return f"{name} ({', '.join(words)})"
 
 
-def table(header, lines):
-    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    out += ["| " + " | ".join(text.replace("|", r"\|") for text in line) + " |" for line in lines]
-    return out
-
-
-def listed(words):
-    return " and ".join([", ".join(words[:-1]), words[-1]] if len(words) > 1 else words)
-
-
 def reading(corners, results, rows):
     names = {"papwell": "Papwell", "kit": "The kit clamp"}
     sentences = []
@@ -207,7 +139,7 @@ def reading(corners, results, rows):
                 value = results[corner][clamp][figure]
                 if isinstance(value, str):
                     unmeasured.append(f"the {label} at {corner}")
-                elif not meets(value, *bounds_at(figure, corner, rows)):
+                elif record.margin(value, *bounds_at(figure, corner, rows))[0] < 0:
                     misses.append(f"the {label} at {corner} ({cell(value, unit_of(figure, rows))})")
         if misses:
             sentences.append(f"{names[clamp]} misses the specification's limit on {listed(misses)}.")
@@ -238,12 +170,20 @@ def describe_extracted(extracted):
     return f"Papwell's {listed(parts)} {verb} and its other cells from their schematics"
 
 
+def read(runs, corners, definitions):
+    """Figures of both clamps at each corner, and the cells of Papwell taken from their layouts."""
+    results, extracted = {}, None
+    for corner in corners:
+        results[corner], cells = read_corner(runs, corner, definitions[corner])
+        if extracted is not None and cells != extracted:
+            raise RecordError(f"{corner}: Papwell's cells were extracted differently from the other corners")
+        extracted = cells
+    return results, extracted
+
+
 def render(corners, definitions, results, extracted, rows, command, date):
-    lines = [
-        f"Generated by `{command}` from the run of {date}, with benches/kitclamp/table.py. Edit the script, not this file.",
-        "",
-        "# Papwell beside the kit's 1.8 V rail clamp",
-        "",
+    document = record.Document("kitclamp", "benches/kitclamp/table.py", "Papwell beside the kit's 1.8 V rail clamp")
+    document.paragraph(
         "The kit's own 1.8 V rail clamp, `sky130_fd_io__top_lvclamp`, is an RC-triggered clamp with no reverse diode. "
         "A generic poly resistor (1950 um at w 0.33 um) from drn_lvc and 476 um2 of nfet_01v8 gate capacitance to "
         "src_bdy_lvc form its timer. A CMOS inverter (pfet_01v8 of 20 x 7 um and nfet_01v8 of 2 x 7 um, L 0.18 um) "
@@ -253,60 +193,42 @@ def render(corners, definitions, results, extracted, rows, command, date):
         "netlist or in a Magic extraction of its layout. No kit cell instantiates the clamp. The kit's clamped power and "
         "ground pads carry two clamps of the same form inside `sky130_fd_io__top_power_lvc_wpad` and "
         "`sky130_fd_io__top_ground_lvc_wpad`. In `sky130_ef_io__vccd_lvc_clamped_pad`, for example, both drains are "
-        "connected to VCCD, the sources and bodies to VSSIO and VSSD, and OGC_LVC is left unconnected.",
-        "",
+        "connected to VCCD, the sources and bodies to VSSIO and VSSD, and OGC_LVC is left unconnected.")
+    document.paragraph(
         "The benches connect the kit clamp in the same way, with drn_lvc on VDD, src_bdy_lvc on VSS and ogc_lvc open, "
         "and include it from the kit's SPICE netlist at run time. Its decks are Papwell's with only the device under "
         "test changed, and its gate lift is taken on g_nclamp_lvc1. Both clamps run under `signoff sim` with the same "
-        f"corner header, and {describe_extracted(extracted)}. The kit's netlist gives its transistors no drain or source "
-        "areas and perimeters, so the kit clamp's junction leakage and capacitance are left out of its figures. "
-        "A figure that could not be measured is given with its reason.",
-        "",
-    ]
+        "corner header. The kit's netlist gives its transistors no drain or source areas and perimeters, so the kit "
+        "clamp's junction leakage and capacitance are left out of its figures. A figure that could not be measured is "
+        "given with its reason.")
+    document.run(date, command, [["netlists", describe_extracted(extracted)]])
+
     for corner in corners:
         body = []
         for figure, label in FIGURES:
             unit = unit_of(figure, rows)
             body.append([label, cell(results[corner]["papwell"][figure], unit), cell(results[corner]["kit"][figure], unit),
-                         limit_text(*bounds_at(figure, corner, rows), unit)])
-        lines += [f"## {corner_title(corner, definitions[corner])}", "",
-                  *table(["figure", "Papwell", "kit clamp", "specification's limit"], body), ""]
-    lines += ["## Reading", "", reading(corners, results, rows), ""]
-    return "\n".join(lines)
+                         record.limit_text(*bounds_at(figure, corner, rows), unit) or "none at this corner"])
+        document.heading(corner_title(corner, definitions[corner]))
+        document.table(["figure", "Papwell", "kit clamp", "specification's limit"], body)
+
+    document.heading("Reading")
+    document.paragraph(reading(corners, results, rows))
+    return document.text()
+
+
+def build(args):
+    corners, definitions, rows = load(args)
+    results, extracted = read(args.runs, corners, definitions)
+    return render(corners, definitions, results, extracted, rows, args.command, args.date)
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = record.parser(__doc__)
     parser.add_argument("--runs", required=True, help="folder with papwell/CORNER and kit/CORNER run folders")
     parser.add_argument("--corners", required=True, help="corners run, with commas between them")
     parser.add_argument("--limits", required=True, help="the specification's limits file, for its corners and rows")
-    parser.add_argument("--command", required=True, help="command that made the runs, for the document")
-    parser.add_argument("--output", required=True)
-    parser.add_argument("--date", default=datetime.date.today().isoformat())
-    args = parser.parse_args(argv)
-
-    try:
-        definitions, rows = load_limits(args.limits)
-        corners = args.corners.split(",")
-        for corner in corners:
-            if corner not in definitions:
-                raise TableError(f"{args.limits}: no corner {corner}")
-        for figure, _ in FIGURES:
-            unit_of(figure, rows)
-        results, extracted = {}, None
-        for corner in corners:
-            results[corner], cells = read_corner(args.runs, corner, definitions[corner])
-            if extracted is not None and cells != extracted:
-                raise TableError(f"{corner}: Papwell's cells were extracted differently from the other corners")
-            extracted = cells
-    except TableError as error:
-        print(f"kitclamp: {error}", file=sys.stderr)
-        return 1
-
-    text = render(corners, definitions, results, extracted, rows, args.command, args.date)
-    with open(args.output, "w") as stream:
-        stream.write(text)
-    return 0
+    return record.main("kitclamp", parser.parse_args(argv), build)
 
 
 if __name__ == "__main__":
