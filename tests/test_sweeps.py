@@ -1,5 +1,4 @@
 import csv
-import datetime
 import math
 import shutil
 import subprocess
@@ -77,10 +76,7 @@ def install(monkeypatch):
     return use
 
 
-class FixedDate(datetime.date):
-    @classmethod
-    def today(cls):
-        return cls(2026, 12, 23)
+DATE = "2026-12-23"
 
 
 # made-up peak current of a power-up ramp, above 100 uA exactly for ramps shorter than the threshold
@@ -354,10 +350,8 @@ def test_search_limit_is_met_at_exactly_100_ua(tmp_path, install, monkeypatch, c
     assert runs[5][0] == 100.0
     assert (low, high) == (4.859, 5)
 
-    monkeypatch.setattr(powerup_ramp, "datetime", types.SimpleNamespace(date=FixedDate))
-    path = tmp_path / "powerup_ramp.md"
-    powerup_ramp.write(str(path), COMMAND, {"tt": (runs, low, high)}, corners)
-    assert "| 4.859 | 105.89 | no | extracted core |\n| 5 | 100 | yes | extracted core |" in path.read_text()
+    text = powerup_ramp.render(COMMAND, DATE, {"tt": (runs, low, high)}, corners)
+    assert "| 4.859 | 105.89 | no | extracted core |\n| 5 | 100 | yes | extracted core |" in text
 
 
 def test_search_limit_is_met_at_exactly_100_ua_on_a_middle(tmp_path, install):
@@ -447,14 +441,11 @@ def table_rows(text):
 @pytest.mark.parametrize("order", [["tt", "ff_hot"], ["ff_hot", "tt"]])
 def test_write_binding_corner_in_either_order(tmp_path, monkeypatch, corners, order):
     # tt has the longer passing ramp but the shorter failing one, so only the passing edge names it
-    monkeypatch.setattr(powerup_ramp, "datetime", types.SimpleNamespace(date=FixedDate))
     results = {
         "tt": ({4.0: (150.0, "extracted core"), 6.0: (60.0, "extracted core")}, 4.0, 6.0),
         "ff_hot": ({5.0: (120.0, "extracted core"), 5.5: (90.0, "extracted core")}, 5.0, 5.5),
     }
-    path = tmp_path / "powerup_ramp.md"
-    powerup_ramp.write(str(path), COMMAND, {name: results[name] for name in order}, corners)
-    text = path.read_text()
+    text = powerup_ramp.render(COMMAND, DATE, {name: results[name] for name in order}, corners)
     assert "Over the locked corners, a power-up ramp must take at least 6 us, which tt sets." in text
     rows = table_rows(text)
     assert rows["tt"] == ["tt", "tt", "1.8", "27", "nominal", "6", "4", "2.000 (33.3 %)"]
@@ -462,13 +453,10 @@ def test_write_binding_corner_in_either_order(tmp_path, monkeypatch, corners, or
 
 
 def test_write_mixed_sources_and_passing_note(tmp_path, monkeypatch, corners):
-    monkeypatch.setattr(powerup_ramp, "datetime", types.SimpleNamespace(date=FixedDate))
     runs = {0.5: (400.0, "schematic"), 1: (80.0, "schematic"), 2: (120.0, "extracted core"),
             2.5: (99.5, "extracted core"), 5: (30.0, "extracted core")}
-    path = tmp_path / "powerup_ramp.md"
-    powerup_ramp.write(str(path), COMMAND, {"ss_cold": (runs, 2, 2.5)}, corners)
-    text = path.read_text()
-    assert "The last column of each table names the netlist of each run." in text
+    text = powerup_ramp.render(COMMAND, DATE, {"ss_cold": (runs, 2, 2.5)}, corners)
+    assert "| netlists | the last column of each table names the netlist of each run |" in text
     assert "extracted from their layouts" not in text
     assert "| 1 | 80 | yes | schematic |\n| 2 | 120 | no | extracted core |\n| 2.5 | 99.5 | yes | extracted core |" in text
     assert ("Ramps of 1 us passed although a longer one failed, so the shortest passing ramp is taken above the "
@@ -481,9 +469,8 @@ def test_write_mixed_sources_and_passing_note(tmp_path, monkeypatch, corners):
 def run_powerup(monkeypatch, tmp_path):
     output = tmp_path / "powerup_ramp.md"
     monkeypatch.setattr(powerup_ramp, "LIMITS", str(CASES / "limits.toml"))
-    monkeypatch.setattr(powerup_ramp, "datetime", types.SimpleNamespace(date=FixedDate))
     monkeypatch.setattr(sys, "argv", ["powerup_ramp.py", "--out", str(tmp_path / "runs"), "--command", COMMAND,
-                                      "--output", str(output)])
+                                      "--date", DATE, "--output", str(output)])
     return powerup_ramp.main(), output
 
 
@@ -519,7 +506,7 @@ def test_powerup_mixed_sources(tmp_path, monkeypatch, install):
     code, output = run_powerup(monkeypatch, tmp_path)
     assert code == 0
     text = output.read_text()
-    assert "The last column of each table names the netlist of each run." in text
+    assert "| netlists | the last column of each table names the netlist of each run |" in text
     ff_hot = text.split("## ff_hot")[1]
     others = text.split("## ff_hot")[0].split("## tt")[1]
     assert ff_hot.count("| schematic |") == 11 and "extracted core" not in ff_hot

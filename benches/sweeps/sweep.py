@@ -1,17 +1,21 @@
 """Runs of one bench under signoff sim over the values of one setting, read back run by run."""
 
+import concurrent.futures
 import math
 import os
 import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from record import RecordError  # noqa: E402
+
 CONFIG = "benches/sweeps/sweeps.toml"
 CORE = ("papwell_detector", "papwell_bigfet", "papwell_rdiode")
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-class SweepError(Exception):
+class SweepError(RecordError):
     pass
 
 
@@ -65,27 +69,47 @@ def figures_of(text, where):
     return figures
 
 
-def simulate(bench, corner, setting, values, out, jobs=1, cells=CORE):
-    """Figures and netlist source of each run, keyed by the setting's value as a float.
-
-    signoff sim empties out first, so its output goes to out.log beside the folder.
-    """
+def run(command, out, where):
+    """What signoff sim printed; its output also goes to out.log beside the folder, since it empties out first."""
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(jobs),
-               "--at", f"{setting}={','.join(values)}", "--out", out]
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(f"{out}.log", "w") as log:
         log.write(" ".join(command) + "\n" + result.stdout)
     # a locked row missed at a swept setting still leaves every figure of the sweep
     if result.returncode == 1 and missed(out):
-        print(f"{bench} at {corner}: a locked row is missed at a swept setting, see {out}.log", file=sys.stderr)
+        print(f"{where}: a locked row is missed at a swept setting, see {out}.log", file=sys.stderr)
     elif result.returncode != 0:
-        raise SweepError(f"{bench} at {corner}, {setting}={','.join(values)}: signoff sim exit {result.returncode}, "
-                         f"see {out}.log")
+        raise SweepError(f"{where}: signoff sim exit {result.returncode}, see {out}.log")
+    return result.stdout
+
+
+def reread(command, out, where):
+    """What signoff sim printed in an earlier run of the same command, from the log beside its folder."""
+    path = f"{out}.log"
+    try:
+        with open(path) as stream:
+            first, _, printed = stream.read().partition("\n")
+    except OSError as error:
+        raise SweepError(f"{where}: {error}") from error
+    # the folder may have moved since, so --out is left out of the comparison
+    if first.split()[:-1] != command[:-1]:
+        raise SweepError(f"{where}: {path} is the log of another run ({first})")
+    return printed
+
+
+def simulate(bench, corner, setting, values, out, jobs=1, cells=CORE, reuse=False):
+    """Figures and netlist source of each run, keyed by the setting's value as a float.
+
+    With reuse set, nothing runs and the figures come from the runs that an earlier call left in out.
+    """
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(jobs),
+               "--at", f"{setting}={','.join(values)}", "--out", out]
+    where = f"{bench} at {corner}, {setting}={','.join(values)}"
+    output = (reread if reuse else run)(command, out, where)
 
     pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)} {re.escape(setting)}=(\S+): (.*)")
     printed = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = pattern.fullmatch(line.strip())
         if match:
             printed[number(match[1])] = figures_of(match[2], f"{bench} at {corner}, {setting}={match[1]}")
@@ -106,3 +130,18 @@ def simulate(bench, corner, setting, values, out, jobs=1, cells=CORE):
             raise SweepError(f"{bench} at {corner}, {setting}={text}: no figures or no run folder, see {out}.log")
         found[value] = (figures[0], source(folder[0], cells))
     return found
+
+
+def parallel(tasks):
+    """Result of each task by its key, two tasks at a time; every failure is raised at the end, a line each."""
+    results, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {key: pool.submit(task) for key, task in tasks.items()}
+        for key, job in jobs.items():
+            try:
+                results[key] = job.result()
+            except SweepError as error:
+                failures.append(str(error))
+    if failures:
+        raise SweepError("\n".join(failures))
+    return results
