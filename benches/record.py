@@ -16,6 +16,7 @@ NOT_MEASURED = "not measured"
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 REASON_LINE = re.compile(rf"^{NOT_MEASURED}: (\w+): (.+)$")
 EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by (.+)$")
+PAPWELL_CELLS = ("papwell_bigfet", "papwell_detector", "papwell_rdiode")
 
 
 class RecordError(Exception):
@@ -217,6 +218,17 @@ def extracted_cells(path):
             return sorted(match.groups() for line in stream if (match := EXTRACTED_LINE.match(line.strip())))
     except OSError as error:
         raise RecordError(f"{path}: {error}") from error
+
+
+def describe_extracted(extracted):
+    """What the cells of Papwell were simulated from, given the pairs of extracted_cells."""
+    if not extracted:
+        return "every cell of Papwell is simulated from its schematic"
+    parts = [f"{name} (extracted by {source})" for name, source in extracted]
+    if {name for name, _ in extracted} >= set(PAPWELL_CELLS):
+        return f"every cell of Papwell is simulated from its layout: {listed(parts)}"
+    verb = "is simulated from its layout" if len(parts) == 1 else "are simulated from their layouts"
+    return f"Papwell's {listed(parts)} {verb} and its other cells from their schematics"
 
 
 def finite(text, where):

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import record  # noqa: E402
-from record import NOT_MEASURED, RecordError, listed, number  # noqa: E402
+from record import NOT_MEASURED, RecordError, describe_extracted, listed, number  # noqa: E402
 
 CLAMPS = ("papwell", "kit")
 KIT_PREFIX = "kit_"
@@ -21,8 +21,6 @@ FIGURES = [
     ("step.t_recover_us", "recovery after the 300 mV step"),
     ("standby.istandby_na", "standby current"),
 ]
-
-PAPWELL_CELLS = ("papwell_bigfet", "papwell_detector", "papwell_rdiode")
 
 
 # limits
@@ -158,16 +156,6 @@ def reading(corners, results, rows):
         sentences.append(f"The kit clamp's standby current is between {number(min(ratios))} and "
                          f"{number(max(ratios))} times Papwell's over these corners.")
     return " ".join(sentences)
-
-
-def describe_extracted(extracted):
-    if not extracted:
-        return "every cell of Papwell is simulated from its schematic"
-    parts = [f"{name} (extracted by {source})" for name, source in extracted]
-    if {name for name, _ in extracted} >= set(PAPWELL_CELLS):
-        return f"every cell of Papwell is simulated from its layout: {listed(parts)}"
-    verb = "is simulated from its layout" if len(parts) == 1 else "are simulated from their layouts"
-    return f"Papwell's {listed(parts)} {verb} and its other cells from their schematics"
 
 
 def read(runs, corners, definitions):
