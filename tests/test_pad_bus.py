@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -5,7 +6,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "sweeps"))
 import pad_bus  # noqa: E402
+import powerup_ramp  # noqa: E402
+import sweep  # noqa: E402
 from sweep import SweepError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+COMMAND = "bash benches/sweeps/pad_bus.sh build/sweeps/pad_bus/runs"
 
 PAD = """* papwell_pad
 .subckt papwell_pad PAD VDD VSS
@@ -89,3 +95,77 @@ def test_largest_holding_none():
 
 def test_largest_holding_limit_is_inclusive():
     assert pad_bus.largest_holding(results(LOW, [3.6, 4.5, 4.51, 4.6, 4.7], LOW, LOW)) == 0.1
+
+
+# document from earlier runs
+
+@pytest.fixture
+def runs(tmp_path, monkeypatch):
+    """The four sweeps' logs with a run folder for each bus, as signoff sim leaves them."""
+    monkeypatch.setattr(powerup_ramp, "LIMITS", str(CASES / "sweeps" / "limits.toml"))
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES / "pad_bus" / "runs", folder)
+    for mode in pad_bus.MODES:
+        bench = f"pad_bus_{mode.removeprefix('pad_')}"
+        for corner in pad_bus.CORNERS:
+            for value in ("0.0", "0.1", "0.25", "0.5", "1.0"):
+                run = folder / mode / corner / "spec" / bench / f"{corner}_pad_bus_ohm_{value}"
+                run.mkdir(parents=True)
+                shutil.copy(CASES / "sweeps" / "cells_pad_extracted.spice", run / "cells.spice")
+    return folder
+
+
+def reuse(runs, output, capsys=None):
+    code = pad_bus.main(["--out", str(runs), "--reuse", "--command", COMMAND, "--date", "2026-12-24",
+                         "--output", str(output)])
+    return code, capsys.readouterr() if capsys else None
+
+
+def fail_to_run(command, **options):
+    raise AssertionError(f"ran {command}")
+
+
+def test_reuse_known_document(runs, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sweep.subprocess, "run", fail_to_run)
+    output = tmp_path / "pad_bus.md"
+    code, printed = reuse(runs, output, capsys)
+    assert code == 0 and printed.out == "pad_bus: largest bus holding 4.5 V: 0.1 ohm\n"
+    assert output.read_text() == (CASES / "pad_bus" / "expected.md").read_text()
+    assert not (tmp_path / "build").exists()
+
+
+def test_reuse_names_mixed_netlists(runs, tmp_path):
+    run = runs / "pad_nd" / "ff_hot" / "spec" / "pad_bus_nd" / "ff_hot_pad_bus_ohm_0.5"
+    shutil.copy(CASES / "sweeps" / "cells_pad_schematic.spice", run / "cells.spice")
+    output = tmp_path / "pad_bus.md"
+    assert reuse(runs, output)[0] == 0
+    text = output.read_text()
+    assert "| netlists | the last column of each table names the netlist of each run |" in text
+    assert "| 0.5 | 5.55 | no | schematic |" in text
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda runs: (runs / "pad_ps" / "ff_hot.log").unlink(), "pad_bus_ps at ff_hot, pad_bus_ohm=0,0.1,0.25,0.5,1:"),
+    (lambda runs: shutil.copy(runs / "pad_ps" / "ss_cold.log", runs / "pad_ps" / "ff_hot.log"), "log of another run"),
+    (lambda runs: shutil.rmtree(runs / "pad_nd" / "ss_cold" / "spec" / "pad_bus_nd" / "ss_cold_pad_bus_ohm_0.25"),
+     "pad_bus_ohm=0.25: no figures or no run folder"),
+    (lambda runs: (runs / "pad_nd" / "ff_hot.log").write_text(
+        (runs / "pad_nd" / "ff_hot.log").read_text().replace("pad_bus_ohm=1.0: vpeak_v=7.44", "pad_bus_ohm=1.0: vpeak_v=")),
+     "pad_bus_ohm=1.0"),
+    (lambda runs: (runs / "pad_ps" / "ss_cold.log").write_text(
+        (runs / "pad_ps" / "ss_cold.log").read_text().replace("vpeak_v=4.1", "ipeak_ua=4.1")), "no vpeak_v"),
+])
+def test_reuse_garbled_runs_write_nothing(runs, tmp_path, capsys, change, words):
+    change(runs)
+    output = tmp_path / "pad_bus.md"
+    code, printed = reuse(runs, output, capsys)
+    assert code == 1 and words in printed.err and printed.err.startswith("pad_bus: ")
+    assert not output.exists()
+
+
+def test_reuse_reports_every_failed_sweep(runs, tmp_path, capsys):
+    for mode in pad_bus.MODES:
+        (runs / mode / "ss_cold.log").unlink()
+    code, printed = reuse(runs, tmp_path / "pad_bus.md", capsys)
+    lines = printed.err.splitlines()
+    assert code == 1 and len(lines) == 2 and all(line.startswith("pad_bus: pad_bus_") for line in lines)

@@ -531,6 +531,27 @@ def test_powerup_failed_signoff_writes_nothing(tmp_path, monkeypatch, install, c
     assert not output.exists()
 
 
+def test_powerup_reuse_gives_the_same_document(tmp_path, monkeypatch, install):
+    install(Signoff(ramp_figures(THRESHOLDS)))
+    code, output = run_powerup(monkeypatch, tmp_path)
+    first = output.read_text()
+    output.unlink()
+    fake = install(Signoff(ramp_figures(THRESHOLDS)))
+    monkeypatch.setattr(sys, "argv", [*sys.argv, "--reuse"])
+    assert powerup_ramp.main() == 0
+    assert fake.calls == [] and output.read_text() == first
+
+
+def test_powerup_reuse_without_runs_writes_nothing(tmp_path, monkeypatch, install, capsys):
+    fake = install(Signoff(ramp_figures(THRESHOLDS)))
+    output = tmp_path / "powerup_ramp.md"
+    monkeypatch.setattr(powerup_ramp, "LIMITS", str(CASES / "limits.toml"))
+    code = powerup_ramp.main(["--out", str(tmp_path / "runs"), "--reuse", "--command", COMMAND, "--output", str(output)])
+    error = capsys.readouterr().err.splitlines()
+    assert code == 1 and fake.calls == [] and not output.exists()
+    assert len(error) == 4 and all("grid.log" in line and line.startswith("powerup_ramp: ") for line in error)
+
+
 # transistor points
 
 POINTS = {

@@ -1,0 +1,4 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| on-time \| of the 10 ns ramp | at least 500 | 560.5 | ns | ss_hot | 560.5 | 710 | met
+| release | at most 5 | 1.25 | us | ss_hot | 1.25 | 1.25 | met |
