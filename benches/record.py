@@ -244,7 +244,7 @@ def finite(text, where):
 # text
 
 def number(value, sign="", digits=4):
-    """Significant digits without an exponent for large values, since a table of ns and nA reads better so."""
+    """Significant digits, with large values written out in full rather than with an exponent."""
     text = f"{value:{sign}.{digits}g}"
     return f"{value:{sign}.0f}" if "e+" in text else text
 

@@ -184,15 +184,6 @@ def test_read_values(run, rows):
     ("unknown_netlist.csv", "unknown netlist 'extracted'"),
     ("extra_row.csv", "rows gain are in only one of values.csv and table.md"),
     ("no_on_time.csv", "ss_hot: no value for row on_time"),
-])
-def test_garbled_values_fail(run, rows, case, words):
-    shutil.copy(CASES / "garbled" / case, run / "spec" / "values.csv")
-    with pytest.raises(RecordError) as error:
-        record.read_spec(str(run), "ss_hot", rows, ["on_time", "release"])
-    assert words in str(error.value)
-
-
-@pytest.mark.parametrize("case, words", [
     ("other_header.md", "header is not Row | Limit"),
     ("unknown_label.md", "row 'on-time of the 10 ns ramp' matches 0 [[spec]] rows"),
     ("not_measured.md", "row release was not measured"),
@@ -200,8 +191,9 @@ def test_garbled_values_fail(run, rows, case, words):
     ("open_line.md", "table line does not end with '|'"),
     ("short_row.md", "expected 8 columns"),
 ])
-def test_garbled_status_fails(run, rows, case, words):
-    shutil.copy(CASES / "garbled" / case, run / "spec" / "table.md")
+def test_garbled_spec_fails(run, rows, case, words):
+    target = "values.csv" if case.endswith(".csv") else "table.md"
+    shutil.copy(CASES / "garbled" / case, run / "spec" / target)
     with pytest.raises(RecordError) as error:
         record.read_spec(str(run), "ss_hot", rows, ["on_time", "release"])
     assert words in str(error.value)

@@ -9,7 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [HERE, os.path.dirname(HERE)]
 import record  # noqa: E402
 from powerup_ramp import corner_settings, passives  # noqa: E402
-from sweep import CORE, SweepError, parallel, simulate  # noqa: E402
+from sweep import CORE, SweepError, parallel, parser, simulate  # noqa: E402
 
 CORNERS = ["ss_cold", "ff_hot"]
 MODES = {"pad_ps": "PS, +2 kV on PAD, VSS grounded", "pad_nd": "ND, -2 kV on PAD, VDD grounded"}
@@ -128,11 +128,7 @@ def build(args):
 
 
 def main(argv=None):
-    parser = record.parser(__doc__)
-    parser.add_argument("--out", required=True, help="folder of the runs, one for each mode and corner")
-    parser.add_argument("--reuse", action="store_true",
-                        help="run nothing and write the document from the runs that an earlier sweep left in --out")
-    return record.main("pad_bus", parser.parse_args(argv), build)
+    return record.main("pad_bus", parser(__doc__).parse_args(argv), build)
 
 
 if __name__ == "__main__":

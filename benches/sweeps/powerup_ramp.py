@@ -9,7 +9,7 @@ import tomllib
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [HERE, os.path.dirname(HERE)]
 import record  # noqa: E402
-from sweep import SweepError, parallel, simulate  # noqa: E402
+from sweep import SweepError, parallel, parser, simulate  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 GRID_US = [0.5, 1, 2, 5, 10, 20]
@@ -115,11 +115,7 @@ def build(args):
 
 
 def main(argv=None):
-    parser = record.parser(__doc__)
-    parser.add_argument("--out", required=True, help="folder of the runs, one for each corner")
-    parser.add_argument("--reuse", action="store_true",
-                        help="run nothing and write the document from the runs that an earlier search left in --out")
-    return record.main("powerup_ramp", parser.parse_args(argv), build)
+    return record.main("powerup_ramp", parser(__doc__).parse_args(argv), build)
 
 
 if __name__ == "__main__":

@@ -8,14 +8,14 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from record import RecordError  # noqa: E402
+import record  # noqa: E402
 
 CONFIG = "benches/sweeps/sweeps.toml"
 CORE = ("papwell_detector", "papwell_bigfet", "papwell_rdiode")
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-class SweepError(RecordError):
+class SweepError(record.RecordError):
     pass
 
 
@@ -145,3 +145,11 @@ def parallel(tasks):
     if failures:
         raise SweepError("\n".join(failures))
     return results
+
+
+def parser(description):
+    parser = record.parser(description)
+    parser.add_argument("--out", required=True, help="folder of the runs")
+    parser.add_argument("--reuse", action="store_true",
+                        help="run nothing and write the document from the runs that an earlier call left in --out")
+    return parser
