@@ -302,12 +302,18 @@ rect m4 $left $vss_low $right $vss_high
 box values [format %.3fum $left] [format %.3fum $pad_low] [format %.3fum $right] [format %.3fum $pad_high]
 label PAD c metal4
 port make 1
+port class inout
+port use signal
 box values [format %.3fum $left] [format %.3fum $vdd_low] [format %.3fum $right] [format %.3fum $vdd_high]
 label VDD c metal4
 port make 2
+port class inout
+port use power
 box values [format %.3fum $left] [format %.3fum $vss_low] [format %.3fum $right] [format %.3fum $vss_high]
 label VSS c metal4
 port make 3
+port class inout
+port use ground
 
 select top cell
 gds write papwell_paddiodes.gds
