@@ -317,4 +317,17 @@ port use ground
 
 select top cell
 gds write papwell_paddiodes.gds
+
+# abstract for place and route
+# magic writes into the current folder when the named one is missing, and only prints its help on a
+# bad option, so the folder is made first and the file checked after
+file mkdir ../lef
+property FIXED_BBOX [format {%.3fum %.3fum %.3fum %.3fum} $left $floor $right $well_top]
+property LEFsymmetry "X Y R90"
+file delete -force ../lef/papwell_paddiodes.lef
+lef write ../lef/papwell_paddiodes.lef -hide -nomaster
+if {![file exists ../lef/papwell_paddiodes.lef] || ![file size ../lef/papwell_paddiodes.lef]} {
+    puts stderr "no LEF written for papwell_paddiodes"
+    exit 1
+}
 quit -noprompt
