@@ -319,11 +319,16 @@ select top cell
 gds write papwell_paddiodes.gds
 
 # abstract for place and route
-# magic writes into the current folder when the named one is missing, and only prints its help on a
-# bad option, so the folder is made first and the file checked after
-file mkdir ../lef
+# the outline is set to the GDS extent, because magic's own ends at the metal, 0.075 um inside the p+
+# implant below the VSS ring. it is set after gds write so that the GDS gains no boundary layer, and in
+# um because the property reads lambda where box values returns internal units
 property FIXED_BBOX [format {%.3fum %.3fum %.3fum %.3fum} $left $floor $right $well_top]
 property LEFsymmetry "X Y R90"
+
+# -nomaster drops the n-well obstruction, which -hide would stretch over D_DN's p-well as well.
+# magic writes into the current folder when the named one is missing, and only prints its help on a
+# bad option, so the folder is made first and the file is checked
+file mkdir ../lef
 file delete -force ../lef/papwell_paddiodes.lef
 lef write ../lef/papwell_paddiodes.lef -hide -nomaster
 if {![file exists ../lef/papwell_paddiodes.lef] || ![file size ../lef/papwell_paddiodes.lef]} {
