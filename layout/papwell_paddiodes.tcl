@@ -315,6 +315,14 @@ port make 3
 port class inout
 port use ground
 
+# lower-left corner to the origin
+# the cell is moved so that its LEF has ORIGIN 0 0, because KLayout places the GDS named by FOREIGN at the
+# DEF placement point and leaves out the LEF's ORIGIN offset (34.11 and 41.39 um before the move)
+box values [format %.3fum $left] [format %.3fum $floor] [format %.3fum $right] [format %.3fum $well_top]
+select area
+move to 0 0
+select clear
+
 select top cell
 gds write papwell_paddiodes.gds
 
@@ -322,7 +330,7 @@ gds write papwell_paddiodes.gds
 # the outline is set to the GDS extent, because magic's own ends at the metal, 0.075 um inside the p+
 # implant below the VSS ring. it is set after gds write so that the GDS gains no boundary layer, and in
 # um because the property reads lambda where box values returns internal units
-property FIXED_BBOX [format {%.3fum %.3fum %.3fum %.3fum} $left $floor $right $well_top]
+property FIXED_BBOX [format {0um 0um %.3fum %.3fum} [expr {$right - $left}] [expr {$well_top - $floor}]]
 property LEFsymmetry "X Y R90"
 
 # -nomaster drops the n-well obstruction, which -hide would stretch over D_DN's p-well as well.
