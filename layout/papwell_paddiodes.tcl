@@ -334,8 +334,9 @@ property FIXED_BBOX [format {0um 0um %.3fum %.3fum} [expr {$right - $left}] [exp
 property LEFsymmetry "X Y R90"
 
 # -nomaster drops the n-well obstruction, which -hide would stretch over D_DN's p-well as well.
-# magic writes into the current folder when the named one is missing, and only prints its help on a
-# bad option, so the folder is made first and the file is checked
+# when ../lef is missing, magic looks for it along its cell search path and can write into the PDK's
+# libs.ref, or else writes into the current folder. it also only prints its help on a bad option. so
+# the folder is made first and the file is checked
 file mkdir ../lef
 file delete -force ../lef/papwell_paddiodes.lef
 lef write ../lef/papwell_paddiodes.lef -hide -nomaster
