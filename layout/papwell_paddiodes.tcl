@@ -302,13 +302,46 @@ rect m4 $left $vss_low $right $vss_high
 box values [format %.3fum $left] [format %.3fum $pad_low] [format %.3fum $right] [format %.3fum $pad_high]
 label PAD c metal4
 port make 1
+port class inout
+port use signal
 box values [format %.3fum $left] [format %.3fum $vdd_low] [format %.3fum $right] [format %.3fum $vdd_high]
 label VDD c metal4
 port make 2
+port class inout
+port use power
 box values [format %.3fum $left] [format %.3fum $vss_low] [format %.3fum $right] [format %.3fum $vss_high]
 label VSS c metal4
 port make 3
+port class inout
+port use ground
+
+# lower-left corner to the origin
+# the cell is moved so that its LEF has ORIGIN 0 0, because KLayout places the GDS named by FOREIGN at the
+# DEF placement point and leaves out the LEF's ORIGIN offset (34.11 and 41.39 um before the move)
+box values [format %.3fum $left] [format %.3fum $floor] [format %.3fum $right] [format %.3fum $well_top]
+select area
+move to 0 0
+select clear
 
 select top cell
 gds write papwell_paddiodes.gds
+
+# abstract for place and route
+# the outline is set to the GDS extent, because magic's own ends at the metal, 0.075 um inside the p+
+# implant below the VSS ring. it is set after gds write so that the GDS gains no boundary layer, and in
+# um because the property reads lambda where box values returns internal units
+property FIXED_BBOX [format {0um 0um %.3fum %.3fum} [expr {$right - $left}] [expr {$well_top - $floor}]]
+property LEFsymmetry "X Y R90"
+
+# -nomaster drops the n-well obstruction, which -hide would stretch over D_DN's p-well as well.
+# when ../lef is missing, magic looks for it along its cell search path and can write into the PDK's
+# libs.ref, or else writes into the current folder. it also only prints its help on a bad option. so
+# the folder is made first and the file is checked
+file mkdir ../lef
+file delete -force ../lef/papwell_paddiodes.lef
+lef write ../lef/papwell_paddiodes.lef -hide -nomaster
+if {![file exists ../lef/papwell_paddiodes.lef] || ![file size ../lef/papwell_paddiodes.lef]} {
+    puts stderr "no LEF written for papwell_paddiodes"
+    exit 1
+}
 quit -noprompt
