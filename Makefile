@@ -4,18 +4,19 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/home
 LEAVES := papwell_detector papwell_bigfet papwell_rdiode
 DRAWN := $(LEAVES) papwell_paddiodes papwell_clamp
+HARD := papwell_clamp papwell_paddiodes
 SIMULATED := papwell_detector papwell_rdiode papwell_paddiodes
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := papwell_bigfet papwell_detector papwell_rdiode papwell_paddiodes papwell_clamp papwell
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout signoff test pytest gate-load parasitics crossings kitclamp powerup-ramp pad-bus points curves plots side-runs clean
+.PHONY: all netlists layout signoff test pytest gate-load parasitics crossings kitclamp clamp-ramp powerup-ramp pad-bus points curves plots side-runs clean
 
 all: netlists layout
 
 netlists: $(NETLISTS)
 
-layout: $(DRAWN:%=build/gds/%.gds) $(SIMULATED:%=build/sim/%.spice) build/sim/papwell_clamp.spice \
+layout: $(DRAWN:%=build/gds/%.gds) $(HARD:%=build/lef/%.lef) $(SIMULATED:%=build/sim/%.spice) build/sim/papwell_clamp.spice \
   build/sim/papwell_paddiodes_sidewalls.spice
 
 # xschem needs its own folder under HOME, and keeps undo in memory so parallel runs never collide
@@ -25,11 +26,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(abspath build/xschem)' $<
 	@test -s $@
 
-# each layout script writes its GDS into the folder it runs in
-build/gds/%.gds: layout/%.tcl
+# each layout script writes its GDS into the folder it runs in, and a hard cell its LEF into build/lef
+build/gds/%.gds: layout/%.tcl layout/abstract.tcl
 	@mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@
+
+$(HARD:%=build/lef/%.lef): build/lef/%.lef: build/gds/%.gds
+	@test -s $@ || { echo "$@ missing: rerun make -B $<" >&2; exit 1; }
 
 # the assembled cell reads the leaves' GDS from the same folder
 build/gds/papwell_clamp.gds: $(LEAVES:%=build/gds/%.gds)
@@ -91,6 +95,10 @@ crossings: netlists layout
 side-runs: netlists layout
 	bash benches/sideruns/run.sh build/sideruns
 	cp build/sideruns/side_runs.md doc/side_runs.md
+
+# the 10 ns ramp on the assembled cell beside its leaves, outside CI
+clamp-ramp: netlists layout
+	bash benches/sideruns/clamp.sh build/clamp_ramp
 
 # the kit's own 1.8 V rail clamp on Papwell's benches, outside CI
 kitclamp: netlists layout

@@ -1,4 +1,5 @@
 drc off
+source [file join [file dirname [info script]] abstract.tcl]
 foreach leaf {papwell_detector papwell_bigfet papwell_rdiode} {
     gds read $leaf.gds
 }
@@ -85,10 +86,15 @@ foreach via {via1 via2 via3} {
 box values 0um 0um [format %.3fum $strap_west] [format %.3fum $height]
 label VSS c metal4
 port make 2
+port class inout
+port use ground
 box values [format %.3fum $strap_east] 0um [format %.3fum $width] [format %.3fum $height]
 label VDD c metal4
 port make 1
+port class inout
+port use power
 
 select top cell
 gds write papwell_clamp.gds
+write_abstract papwell_clamp $width $height
 quit -noprompt

@@ -1,4 +1,5 @@
 drc off
+source [file join [file dirname [info script]] abstract.tcl]
 file delete -force papwell_paddiodes.mag
 load papwell_paddiodes
 
@@ -326,22 +327,5 @@ select clear
 select top cell
 gds write papwell_paddiodes.gds
 
-# abstract for place and route
-# the outline is set to the GDS extent, because magic's own ends at the metal, 0.075 um inside the p+
-# implant below the VSS ring. it is set after gds write so that the GDS gains no boundary layer, and in
-# um because the property reads lambda where box values returns internal units
-property FIXED_BBOX [format {0um 0um %.3fum %.3fum} [expr {$right - $left}] [expr {$well_top - $floor}]]
-property LEFsymmetry "X Y R90"
-
-# -nomaster drops the n-well obstruction, which -hide would stretch over D_DN's p-well as well.
-# when ../lef is missing, magic looks for it along its cell search path and can write into the PDK's
-# libs.ref, or else writes into the current folder. it also only prints its help on a bad option. so
-# the folder is made first and the file is checked
-file mkdir ../lef
-file delete -force ../lef/papwell_paddiodes.lef
-lef write ../lef/papwell_paddiodes.lef -hide -nomaster
-if {![file exists ../lef/papwell_paddiodes.lef] || ![file size ../lef/papwell_paddiodes.lef]} {
-    puts stderr "no LEF written for papwell_paddiodes"
-    exit 1
-}
+write_abstract papwell_paddiodes [expr {$right - $left}] [expr {$well_top - $floor}]
 quit -noprompt

@@ -1,0 +1,2 @@
+* written for tests/test_clamp_ramp_table.py
+* papwell_clamp, extracted by the project
