@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Papwell was reviewed before design work began, by working concrete cases through it at the worst corner. R1 to R8 are the findings of that review. R9 and R10 came from a second reading of the plan and the specification, and both were shown by simulation before the circuit was changed. R11 to R15 came from a review of the first circuit, by simulation of copies of its schematics at tt. R16 to R25 came from a review of the release, by reading the layout scripts, the model and the benches and by rerunning copies of the extracted cells. P1 to P5 came from a review of the revised current-path, model, bleed and pad-mode plan, and X5 from rerunning the pad sizes on the extracted clamp. Q1 and Q2 came from a review of the revised bleed, with ngspice runs on copies of the schematics. B1 records the bleed that was built. Each figure names the run that made it.
+The plan of Papwell was reviewed before design work began, by working concrete cases through it at the worst corner. R1 to R8 are the findings of that review. R9 and R10 came from a second reading of the plan and the specification, and both were shown by simulation before the circuit was changed. R11 to R15 came from a review of the first circuit, by simulation of copies of its schematics at tt. R16 to R25 came from a review of the release, by reading the layout scripts, the model and the benches and by rerunning copies of the extracted cells. P1 to P5 came from a review of the revised current-path, model, bleed and pad-mode plan, and X5 from rerunning the pad sizes on the extracted clamp. Q1 to Q4 came from a review of the revised bleed and of the plan for the assembled cell, with ngspice runs on copies of the schematics. B1 records the bleed that was built and A1 the assembled cell. Each figure names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,18 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - The bleed that replaces R_B must bring standby to 30 nA or less at tt inside the detector's 6000 um2 while M_P stays at least 150 mV off the rail at every corner, crossing and mismatch sample.
      - B_P is fifty pfet_01v8 of W 0.42 um and L 7.9 um in series, every gate on VSS and every body on VDD, drawn as ten strips under five shared gates in about 8 x 42 um. L stays below the kit's W 0.42 um bin for L 8 to 20 um, whose parameters fail at ss. The detector shrinks from 5496 to 4297 um2. The 20 nA stretch row is left missed, because ninety-four devices reach 15 nA but fail the headroom.
      - ``.ci/run`` of 1773737 (2026-12-24), on the extracted clamp: 28.4 to 28.6 nA at tt over the 30 samples, 67.4 nA at ff_hot, headroom 173.8 mV at ss_hot (173.6 to 173.9 mV over 30 samples there). ``make crossings`` (2026-12-24): smallest headroom 174.0 mV at ss, 85 C, 1.62 V, res high. On-time at ss_cold 668.0 ns and release at ff_hot 4.148 us in the same run, against 668.2 ns and 4.152 us with R_B. detector_gate_drive 0.712 V and detector_gate_sink 18.5 mA at ss_cold.
+   * - Q3
+     - serious
+     - The assembled cell's LVS would compare against ``spice/papwell_clamp.spice``, whose estimated GATE load is an ideal capacitor, which signoff's lvs refuses. Its strap resistors have no drawn counterpart either.
+     - ``spice/papwell_clamp.spice`` holds the three instances only. The leaf-level decks include ``benches/papwell_clamp_leaves.spice``, which adds the counted straps and the GATE route's load to the same three instances.
+     - lvs of papwell_clamp in ``signoff/papwell_clamp.toml`` (74 devices and 2 ports match, ``signoff run`` of 5729ea1 on 2026-12-24). ``tests/test_symbols.py`` netlists the clamp's xschem symbol in a chip schematic and compares it with ``spice/papwell_clamp.spice``.
+   * - Q4
+     - serious
+     - The diode-settings script reads one schematic and stops when a diode's model is not in it, so it cannot make the assembled cell's netlist, and Magic's own diode lines stall the +2 kV run once D_P conducts.
+     - The script reads every leaf's schematic netlist and keeps its check that every instance of one kit diode carries the same settings, across the leaves as well.
+     - pytest of the script with several schematics (``tests/test_diode_settings.py``: the assembled netlist, leaves in either order, leaves that disagree, a model in no leaf, a missing file). clamp_hbm_pos_peak on the assembled extraction at every locked corner (A1).
+   * - A1
+     - decision
+     - papwell_clamp must be one hard cell with its rails on metal 4 across every leaf, within the leaves' budgets plus 10 % (25000 um2), with the GATE route drawn and extracted.
+     - The leaves stand in one column, the detector at the foot with D_P's deep n-well at the far end from the BigFET, then the BigFET and the reverse diode turned by 90 degrees, so that every leaf's VSS lies under one strap on the west and its VDD under one on the east (29.1 um each). GATE runs 84 um on metal 3 in a channel west of the detector. The detector's rails come up through via stacks. The cell is 59.3 x 296.9 um, 17595 um2.
+     - ``signoff run signoff/papwell_clamp.toml`` on 5729ea1 (2026-12-24): DRC, LVS and LEF clean, clamp_hbm_pos_peak 2.286 V at ss_cold. The route adds 30.9 fF to GATE (``make gate-load``). ``make clamp-ramp`` (``doc/clamp_ramp.md``, 2026-12-24): the whole cell's on-time at ss_cold is 666.2 ns against 668.0 ns on the leaves, and its release at ff_hot 4.153 against 4.147 us.

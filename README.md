@@ -34,14 +34,36 @@ VSS ──┴──────/\/\/──────────┴───�
          rail bus (0.25 ohm)
 ```
 
+papwell_clamp is the hard cell that an integrator places, one for each group of pads on a rail pair. Its leaves stand in one column under two metal 4 straps that run its whole height, VSS on the west and VDD on the east, and GATE runs up a channel beside the detector.
+
+```
+ x = 0          29.1   30.1          59.3 um
+   ┌─────────────┬─┬─────────────┐  296.9
+   │ VSS strap   │ │ VDD strap   │
+   │ papwell_rdiode, turned 90   │  reverse diode
+   ├─────────────┴─┴─────────────┤  263.7
+   │      ┌──────────────┐       │
+   │      │ papwell_     │       │  BigFET, its own VSS and
+   │      │ bigfet       │       │  VDD straps under the cell's
+   │      │              │       │
+   │      └┬─────────────┘       │  79.4
+   │ ┌─────┘ GATE, metal 3       │
+   │ │ ┌─────────────────────────┤  77.4
+   │ │ │ papwell_detector        │  detector, D_P's deep
+   │ │ │                         │  n-well at the south end
+   │ └─┤ GATE pin                │
+   └───┴─────────────────────────┘  0
+```
+
 | cell | views | ports | contents |
 |---|---|---|---|
 | papwell_detector | xschem schematic, Magic layout | VDD GATE VSS | R_T, D_C, M_P, D_P, R_G, B_P |
 | papwell_bigfet | xschem schematic, Magic layout | VDD GATE VSS | eight nfet_01v8 of 1000 um at L 0.15 um |
 | papwell_rdiode | xschem schematic, Magic layout | VDD VSS | eight diode_pw2nd_05v5 stripes |
-| papwell_clamp | hand-written SPICE | VDD VSS | the three cells, the counted strap resistance of the BigFET and the reverse diode, and the GATE route |
-| papwell_paddiodes | xschem schematic, Magic layout | PAD VDD VSS | D_UP and D_DN, three stripes each |
-| papwell_pad | hand-written SPICE | PAD VDD VSS | papwell_clamp, papwell_paddiodes with its counted straps, and the rail buses as kit metal 4 |
+| papwell_clamp | hand-written SPICE, xschem symbol and schematic, Magic layout, LEF | VDD VSS | the three cells with the GATE route, under two metal 4 rail straps |
+| papwell_clamp_leaves | hand-written SPICE beside the benches | VDD VSS | the three cells with the counted strap resistance of the BigFET and the reverse diode and the GATE route's extracted load, for the leaf-level decks |
+| papwell_paddiodes | xschem schematic and symbol, Magic layout, LEF | PAD VDD VSS | D_UP and D_DN, three stripes each |
+| papwell_pad | hand-written SPICE | PAD VDD VSS | papwell_clamp_leaves, papwell_paddiodes with its counted straps, and the rail buses as kit metal 4 |
 
 | device | kit device | size |
 |---|---|---|
@@ -60,14 +82,17 @@ The deep n-well's junction to the substrate (D_N) is not in the netlist, because
 
 ## Layout
 
-All four cells are drawn by the Magic scripts `layout/papwell_detector.tcl`, `layout/papwell_bigfet.tcl`, `layout/papwell_rdiode.tcl` and `layout/papwell_paddiodes.tcl` with the kit's device generators, placed and strapped by hand. `make layout` builds their GDS into `build/gds`. Each has a configuration of its own (`signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml`, `signoff/papwell_rdiode.toml`, `signoff/papwell_paddiodes.toml`), in which it is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its schematic in LVS.
+The leaves and the pad diodes are drawn by the Magic scripts `layout/papwell_detector.tcl`, `layout/papwell_bigfet.tcl`, `layout/papwell_rdiode.tcl` and `layout/papwell_paddiodes.tcl` with the kit's device generators, placed and strapped by hand, and `layout/papwell_clamp.tcl` places the three leaves from their GDS as one cell. `make layout` builds every GDS into `build/gds` and the LEF abstracts of the two hard cells, papwell_clamp and papwell_paddiodes, into `build/lef` (`layout/abstract.tcl`, Magic's `lef write`). Each cell has a configuration of its own (`signoff/papwell_clamp.toml`, `signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml`, `signoff/papwell_rdiode.toml`, `signoff/papwell_paddiodes.toml`), in which it is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches its netlist in LVS, and the hard cells' LEF passes the lef check.
 
-| block | size | area | limit |
+| cell | size | area | limit |
 |---|---|---|---|
+| papwell_clamp | 59.3 x 296.9 um | 17595 um2 | 25000 um2 |
 | papwell_detector | 55.6 x 77.4 um | 4297 um2 | 6000 um2 |
 | papwell_bigfet | 29.8 x 182.3 um | 5441 um2 | 15000 um2 |
 | papwell_rdiode | 33.2 x 59.3 um | 1967 um2 | 2000 um2 |
 | papwell_paddiodes | 68.2 x 73.0 um | 4981 um2 | 5000 um2 |
+
+papwell_clamp stands the detector at the foot of one column, with D_P's deep n-well at the end away from the BigFET, then the BigFET, then the reverse diode turned by 90 degrees so that its VSS half lies on the west. Two metal 4 straps of 29.1 um run the whole height, VSS on the west and VDD on the east, and take in the BigFET's and the reverse diode's own straps, so the counted figures of both leaves start where the rail lands. The detector's VDD line comes up through 46 via2 and 46 via3, and its ground ring through a plate of about 1000 cuts of each via, both sized for D_N's 100 mA under -2 kV. GATE leaves the detector's west edge on metal 2 and runs 84 um up a metal 3 channel beside it to the BigFET's gate pin. The extraction of the whole cell gives that route 30.9 fF, which the leaf-level decks carry (`benches/papwell_clamp_leaves.spice`, checked against the build by `make gate-load`). `spice/papwell_clamp.spice` holds the three instances alone and is what the cell's LVS compares. The whole cell is simulated from `build/sim/papwell_clamp.spice`, Magic's flat netlist with the diode settings of all three leaves' schematics.
 
 The BigFET stacks eight rows of 50 fingers in one column. Each row is two generator instances of 26 and 24 fingers with a p+ tap column on VSS between them, so no finger is more than 7.7 um from a tap, and a p+ guard ring on VSS surrounds the array. Every source and drain stripe carries 55 stacked licon and mcon pairs and goes up through via1 to metal 2 bands, which are doubled on metal 3. VSS and VDD come out as two metal 4 straps along the whole column, VSS on the west (15.2 um wide) and VDD on the east (13.1 um), and GATE as a metal 3 pin at the south-west corner. Every finger's gate is contacted at both ends.
 
@@ -77,13 +102,13 @@ The pad diodes sit one above the other, D_UP in its n-well on the north side and
 
 In the detector, D_C takes the north-west corner and B_P the east side. D_P sits in its deep n-well ring in the south-west corner, with M_P, R_G and R_T beside it, so TIMER and GATE stay short. B_P is painted rather than generated, because the kit's generator contacts every finger: ten p+ strips of W 0.42 um in one n-well on VDD run under five poly gates of L 7.9 um that cross all ten, so each strip holds five devices in series on one diffusion with no contact between them. The strips are joined at alternate ends by li, the gates by a poly spine on the west side that goes up to the ground ring, and the stack covers about 8 x 42 um where R_B took about 27 x 52 um. The deep n-well's ring carries metal 1 and lands through 152 via1 cuts on a DRIVE plate of metal 2 that reaches M_P's drains. GATE leaves on metal 2 at the west edge and VDD at the east edge.
 
-![papwell_detector](doc/img/papwell_detector.png) ![papwell_bigfet](doc/img/papwell_bigfet.png) ![papwell_rdiode](doc/img/papwell_rdiode.png) ![papwell_paddiodes](doc/img/papwell_paddiodes.png)
+![papwell_clamp](doc/img/papwell_clamp.png) ![papwell_detector](doc/img/papwell_detector.png) ![papwell_bigfet](doc/img/papwell_bigfet.png) ![papwell_rdiode](doc/img/papwell_rdiode.png) ![papwell_paddiodes](doc/img/papwell_paddiodes.png)
 
 Magic's netlist of a drawn kit diode does not simulate in ngspice (tool notes on drawn kit diodes). The detector, the reverse diode and the pad diodes are therefore simulated from `build/sim/papwell_detector.spice`, `build/sim/papwell_rdiode.spice` and `build/sim/papwell_paddiodes.spice`, which `layout/diode_settings.py` makes in the build from Magic's netlists by giving each kit diode the schematic's zero perimeter and series resistance (`doc/failures.md`). The same script writes the pad diodes' drawn perimeters alone as `build/sim/papwell_paddiodes_sidewalls.spice` (kit diodes of a thousandth of a square micrometre and the drawn perimeter), which the capacitance bench hangs beside the simulated cell.
 
 ### Current path
 
-The extraction carries capacitance only, so the resistance of the stress path is counted by hand, cut by cut at the kit's per-cut values and by squares, from each cell's metal 4 port straps to the contacts of its farthest finger or stripe. Each figure is written beside its straps in the layout script. The block benches (bigfet_sink, rdiode_forward, paddiodes_forward), `spice/papwell_clamp.spice`, which every clamp bench includes, and `spice/papwell_pad.spice`, which every pad bench includes, carry it in series as kit metal 4 resistors, which follow the kit's resistor corners and temperature (about 0.6 times the typical figure at ss_cold and 1.5 times at ff_hot).
+The extraction carries capacitance only, so the resistance of the stress path is counted by hand, cut by cut at the kit's per-cut values and by squares, from each cell's metal 4 port straps to the contacts of its farthest finger or stripe. Each figure is written beside its straps in the layout script. The block benches (bigfet_sink, rdiode_forward, paddiodes_forward), `benches/papwell_clamp_leaves.spice`, which every leaf-level clamp bench includes, and `spice/papwell_pad.spice`, which every pad bench includes, carry it in series as kit metal 4 resistors, which follow the kit's resistor corners and temperature (about 0.6 times the typical figure at ss_cold and 1.5 times at ff_hot).
 
 | net | counted before | counted now | of which cuts | largest share |
 |---|---|---|---|---|
@@ -108,7 +133,7 @@ Metal is held to a quarter of the adiabatic melting density of the 1.3 A pulse, 
 | metal 4 | 120 mA/um | 99 mA/um, fed from one end | 44 mA/um, fed from one end | 19 mA/um, fed along its length |
 | any cut | 10 mA | 0.23 mA (via3) | 0.56 mA (via3) | 2.1 mA (via3) |
 
-The metal 4 straps are where the rails must land. The BigFET's run north to south and the reverse diode's east to west, so a rail that crosses a cell must meet each strap of its own net alone. The pad diodes' straps are 6 um tall and would carry 217 mA/um if fed from one end, so PAD, VDD and VSS must each land on their strap along its length, and a pad-ring rail that feeds the cell from one side must bring at least 11 um of metal 4 (1.3 A at 120 mA/um).
+The metal 4 straps of papwell_clamp are where the rails must land, along the BigFET's length (79.4 to 261.7 um above the cell's south edge), because a strap fed from one end of the cell adds about 0.15 ohm along the BigFET. The datasheet's Integration section gives the widths at 1.3 A and the number of pads one clamp serves. The pad diodes' straps are 6 um tall and would carry 217 mA/um if fed from one end, so PAD, VDD and VSS must each land on their strap along its length, and a pad-ring rail that feeds the cell from one side must bring at least 11 um of metal 4 (1.3 A at 120 mA/um).
 
 ## Results
 
@@ -244,15 +269,16 @@ On a fresh machine, `bash .ci/run` installs what the tests use and runs `make te
 
 ```
 make signoff     # netlists and layouts from source, then signoff run on every configuration
-make test        # unit tests, then make signoff
+make test        # unit tests, the GATE load check, then make signoff
 ```
 
 | target | what it does |
 |---|---|
-| `make netlists` | netlists the four xschem cells into `build/xschem` |
-| `make layout` | the GDS of the four drawn blocks in `build/gds`, and the simulation netlists of the detector, the reverse diode and the pad diodes, with the pad diodes' drawn sidewalls, in `build/sim` |
-| `make signoff` | `signoff run` on papwell_bigfet, papwell_detector, papwell_rdiode, papwell_paddiodes and papwell: DRC, LVS and block rows of the drawn blocks, every bench and the model at every locked corner, the mismatch run and the planted faults |
-| `make test` | pytest, then `make signoff` |
+| `make netlists` | netlists the four xschem leaves into `build/xschem` |
+| `make layout` | the GDS of the five drawn cells in `build/gds`, the LEF of papwell_clamp and papwell_paddiodes in `build/lef`, and the simulation netlists of the detector, the reverse diode, the pad diodes and the whole clamp, with the pad diodes' drawn sidewalls, in `build/sim` |
+| `make signoff` | `signoff run` on papwell_bigfet, papwell_detector, papwell_rdiode, papwell_paddiodes, papwell_clamp and papwell: DRC, LVS, LEF and block rows of the drawn cells, every bench and the model at every locked corner, the mismatch run and the planted faults |
+| `make gate-load` | the GATE route's load from the whole cell's extraction, which fails when the leaf-level decks' figure has drifted from it by more than 5 % |
+| `make test` | pytest, `make gate-load`, then `make signoff` |
 | `make crossings` | the ramp, standby, step, HBM, PS, ND and pad leakage benches at the ten crossings that the locked corners leave out, written to `doc/crossings.md` (outside CI) |
 | `make parasitics` | the side bench in which the kit's bipolars stand in for D_P at ss, -40 C, and for D_UP in PS mode at ss_cold and ff_hot (`benches/parasitics/README.md`, outside CI) |
 | `make pad-bus` | PS and ND over 0 to 1 ohm of bus per rail at ss_cold and ff_hot, and the largest bus that holds 4.5 V, written to `doc/pad_bus.md` (outside CI) |
@@ -261,16 +287,18 @@ make test        # unit tests, then make signoff
 | `make powerup-ramp` | the shortest power-up ramp within 100 uA at each locked corner, written to `doc/powerup_ramp.md` (outside CI) |
 | `make points` | the transistor points of the datasheet curves alone (outside CI) |
 | `make kitclamp` | the kit's own 1.8 V rail clamp on Papwell's benches, written to `doc/kit_clamp.md` (outside CI) |
+| `make clamp-ramp` | the 10 ns ramp on papwell_clamp extracted whole beside its leaves at ss_cold and ff_hot, written to `doc/clamp_ramp.md` (outside CI) |
 | `make side-runs` | the timer well at the kit's lowest n-well capacitance and D_N put back under -2 kV, written to `doc/side_runs.md` (outside CI) |
 
 ## Benches
 
-Each bench of the clamp is a plain ngspice deck in `benches/`. It includes `spice/papwell_clamp.spice` and reads the clamp current through a 0 V source at the clamp's VDD port, so rail capacitors are never counted. `benches/figures.py` computes the figures from the waveforms each deck writes. A measurement that cannot be made (a missing or cut record, a current still above its level at the end, a record that has not settled) exits with an error and prints no figure.
+Each bench of the clamp is a plain ngspice deck in `benches/`. It includes `benches/papwell_clamp_leaves.spice`, the leaves with their counted straps and the GATE load, and reads the clamp current through a 0 V source at the clamp's VDD port, so rail capacitors are never counted. `benches/figures.py` computes the figures from the waveforms each deck writes. A measurement that cannot be made (a missing or cut record, a current still above its level at the end, a record that has not settled) exits with an error and prints no figure.
 
 | bench | stimulus | figures |
 |---|---|---|
 | hbm_pos | 0 to +2 kV in 10 ns, 100 pF, 1.5 kohm, 200 pF rail, 1 us | vpeak_v |
 | hbm_neg | the same at -2 kV | vpeak_v (VSS above VDD) |
+| clamp_hbm_pos | the +2 kV pulse on papwell_clamp extracted whole, with the BigFET's counted straps at its ports (`signoff/papwell_clamp.toml`) | vpeak_v |
 | ramp | 0 to the corner's supply in 10 ns through 10 ohm, 20 us | t_on_ns, t_release_us |
 | powerup | 0 to the supply in 20 us through 10 ohm, 200 pF rail, 60 us | ipeak_ua |
 | step | supply through 1 ohm with 200 pF, settled, then +300 mV in 1 ns at 60 us, 20 us after | gate_lift_mv, t_recover_us, t_settle_us (within 0.1 uA) |

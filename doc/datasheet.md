@@ -6,12 +6,12 @@ Every figure in this datasheet is untrimmed. Each comes from ngspice with the PD
 
 ## Pins
 
-| pin | type | function |
-|---|---|---|
-| VDD | supply | clamped rail: BigFET drain, detector supply, reverse diode cathode |
-| VSS | ground | ground and substrate: BigFET source and body, reverse diode anode |
+| pin | type | layer | function |
+|---|---|---|---|
+| VDD | supply | metal 4 strap along the east half of papwell_clamp | clamped rail: BigFET drain, detector supply, reverse diode cathode |
+| VSS | ground | metal 4 strap along the west half of papwell_clamp | ground and substrate: BigFET source and body, reverse diode anode |
 
-The clamp has no other pin. GATE, TIMER and DRIVE are internal nets. The pad diode pair, papwell_paddiodes, is a cell of its own with the pins PAD, VDD and VSS (see I/O pad).
+The clamp has no other pin. GATE, TIMER and DRIVE are internal nets. Where the rails must land and how wide they must be is given under Integration. The pad diode pair, papwell_paddiodes, is a cell of its own with the pins PAD, VDD and VSS (see I/O pad).
 
 ## Operating conditions
 
@@ -108,7 +108,7 @@ A supply must therefore ramp in 6.7 us or more to stay within 100 uA at every lo
 
 ## Behavioural model
 
-The behavioural model in `model/` writes the clamp as its device laws and integrates them. Its parameters are fitted at each corner to simulations of the three cells, each on its own with its inner nets held by sources, made through the corner's PDK models and the sign-off netlists of the extracted cells. No device parameter is typed in. The strap resistances are read from papwell_clamp's netlist and simulated at the corner, and the GATE route's capacitance is read from the same netlist. The only numbers taken from elsewhere are res_xhigh_po's temperature coefficient, which ngspice drops, with the sheet resistance of each resistor corner that it depends on (both from the PDK's model files).
+The behavioural model in `model/` writes the clamp as its device laws and integrates them. Its parameters are fitted at each corner to simulations of the three cells, each on its own with its inner nets held by sources, made through the corner's PDK models and the sign-off netlists of the extracted cells. No device parameter is typed in. The strap resistances are read from the leaf-level clamp's netlist (`benches/papwell_clamp_leaves.spice`) and simulated at the corner, and the GATE route's capacitance is read from the same netlist. The only numbers taken from elsewhere are res_xhigh_po's temperature coefficient, which ngspice drops, with the sheet resistance of each resistor corner that it depends on (both from the PDK's model files).
 
 | element | law | fitted to |
 |---|---|---|
@@ -119,7 +119,7 @@ The behavioural model in `model/` writes the clamp as its device laws and integr
 | D_P, D_R | junction with series resistance | forward sweeps of the detector and of papwell_rdiode, D_R out to the 1.3 A it carries |
 | C_T(V) | junction capacitance of D_C plus a fixed part (its n-well and wiring) | AC at TIMER |
 | C_G, C_GD | BigFET gate and gate-drain capacitance over gate and drain bias, with DRIVE's coupling to VDD | AC on papwell_bigfet and on the detector with DRIVE and GATE driven together |
-| straps | series resistance in the BigFET's drain and source and in D_R | the PDK metal resistors of papwell_clamp, at the corner |
+| straps | series resistance in the BigFET's drain and source and in D_R | the PDK metal resistors of the leaf-level clamp, at the corner |
 | rail | capacitance of the three cells from VDD to VSS | AC on each cell |
 
 DRIVE is solved at each instant rather than integrated. It rides on GATE through D_P, so its capacitance is lumped onto GATE. The same network, with the bench's own source and rail, gives both HBM pulses, the 10 ns ramp, the 300 mV step, the standby operating point and the TLP pulse. The model refuses any state outside the ranges of its block sweeps, and a figure whose record leaves them is not printed.
@@ -190,30 +190,27 @@ The pad's rails must land on the cell's metal 4 straps along their length. The s
 
 ## Layout
 
-The three cells are drawn by short Magic scripts with the PDK's device generators and placed next to each other by the user, with GATE routed from the detector to the BigFET (about 200 um of metal 2 is assumed, 40 fF). Each is clean in DRC (the PDK's KLayout deck and Magic's full rules) and matches its schematic in LVS in its own sign-off configuration.
+The clamp ships as one hard cell, papwell_clamp, and each pad as papwell_paddiodes. papwell_clamp places the three leaves, which are drawn by short Magic scripts with the PDK's device generators, in one column: the detector at the foot, with D_P's deep n-well at the end away from the BigFET, then the BigFET, then the reverse diode turned by 90 degrees. Two metal 4 straps run the whole height of the cell, VSS on the west and VDD on the east, and every leaf's own rail straps lie under them. GATE runs 84 um on metal 3 in a channel west of the detector to the BigFET's gate pin at the foot of the array, and the detector's VDD and VSS come up to the straps through via stacks. Each cell is clean in DRC (the PDK's KLayout deck and Magic's full rules) and matches its netlist in LVS in its own sign-off configuration, and the two hard cells' LEF abstracts pass the lef check there.
 
-| block | size | area | area limit |
+| cell | size | area | area limit |
 |---|---|---|---|
+| papwell_clamp | 59.3 x 296.9 um | 17595 um2 | 25000 um2 |
 | papwell_detector | 55.6 x 77.4 um | 4297 um2 | 6000 um2 |
 | papwell_bigfet | 29.8 x 182.3 um | 5441 um2 | 15000 um2 |
 | papwell_rdiode | 33.2 x 59.3 um | 1967 um2 | 2000 um2 |
 | papwell_paddiodes | 68.2 x 73.0 um | 4981 um2 | 5000 um2 |
 
-The area limits are the architecture's budgets, held by a row in each block's configuration. The three blocks of the clamp come to 12904 um2, and each pad adds its own papwell_paddiodes.
+The area limits are the architecture's budgets, held by a row in each cell's configuration. The leaves come to 11705 um2, and the rest of papwell_clamp is the spare width beside the BigFET, the GATE channel and the 2 um between leaves.
 
-| cell | pin | layer | shape |
-|---|---|---|---|
-| papwell_bigfet | VSS | metal 4 | strap along the west side, 15.2 x 182.3 um |
-| papwell_bigfet | VDD | metal 4 | strap along the east side, 13.1 x 182.3 um |
-| papwell_bigfet | GATE | metal 3 | pin at the south-west corner |
-| papwell_rdiode | VDD | metal 4 | strap across the north half |
-| papwell_rdiode | VSS | metal 4 | strap across the south half |
-| papwell_detector | VDD, GATE | metal 2 | VDD at the east edge, GATE at the west edge |
-| papwell_detector | VSS | metal 1 | ground ring |
+The extraction of the whole cell gives the GATE route 30.9 fF (29.5 fF to VSS, most of it under the VSS strap), which the leaf-level decks carry as one capacitor to VSS (`make gate-load`, on the build of the CI run). The +2 kV row is judged once more on that extraction, with the BigFET's counted straps at the cell's ports, and the 10 ns ramp was run on it beside the leaves (`make clamp-ramp` of 2026-12-24, `doc/clamp_ramp.md`).
 
-The rails must land on the BigFET's and the reverse diode's metal 4 straps along their length, since the counted resistances below start there. The straps of the two cells run at right angles, so a rail that crosses a cell must meet each strap of its own net alone.
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| +2 kV peak, whole cell extracted (clamp_hbm_pos_peak) | at most 4.5 V | 2.112 V | 2.286 V | 2.154 V | 1.927 V |
+| on-time, whole cell against leaves | at least 500 ns | | 666.2 against 668.0 ns | | 3691 against 3688 ns |
+| release, whole cell against leaves | at most 5 us | | 0.885 against 0.886 us | | 4.153 against 4.147 us |
 
-The resistance of the stress path is counted by hand, because the extraction carries capacitance only. It runs from each metal 4 strap to the contacts of the farthest finger or stripe, counted cut by cut at the PDK's per-cut values (licon 585 ohm to p+ and 185 ohm to n+) and by squares. The block benches and the clamp's netlist carry each figure as a PDK metal 4 resistor, which follows the resistor corner and temperature.
+The resistance of the stress path is counted by hand, because the extraction carries capacitance only. It runs from each metal 4 strap to the contacts of the farthest finger or stripe, counted cut by cut at the PDK's per-cut values (licon 585 ohm to p+ and 185 ohm to n+) and by squares. The block benches and the leaf-level clamp carry each figure as a PDK metal 4 resistor, which follows the resistor corner and temperature. The assembled cell's bench carries the BigFET's figure at its ports, so the detector sees the rail behind it as well, at most 31 mV low at 1.3 A.
 
 | net | resistance | of which cuts | drop at 1.3 A |
 |---|---|---|---|
@@ -226,9 +223,48 @@ The resistance of the stress path is counted by hand, because the extraction car
 | pad diodes VDD | 0.0677 ohm | 0.0549 ohm | 88 mV |
 | pad diodes VSS | 0.0830 ohm | 0.0738 ohm | 108 mV |
 
-Every strap of the stress path is held to a quarter of the adiabatic melting density of aluminium under the 1.3 A pulse (50 mA/um on metal 1 and 2, 120 mA/um on metal 3 and 4) and every cut to 10 mA. The largest are 99 mA/um on the BigFET's metal 4 if fed from one end and 0.56 mA a cut.
+Every strap of the stress path is held to a quarter of the adiabatic melting density of aluminium under the 1.3 A pulse (50 mA/um on metal 1 and 2, 120 mA/um on metal 3 and 4) and every cut to 10 mA. The largest are 99 mA/um on the BigFET's metal 4 if fed from one end and 0.56 mA a cut. The detector's rail stacks carry only D_N's current under -2 kV, at most 100 mA: 46 via2 and 46 via3 on VDD (0.15 ohm, 2.2 mA a cut) and about 1000 of each cut on VSS (0.01 ohm).
 
-![papwell_detector](img/papwell_detector.png) ![papwell_bigfet](img/papwell_bigfet.png) ![papwell_rdiode](img/papwell_rdiode.png) ![papwell_paddiodes](img/papwell_paddiodes.png)
+![papwell_clamp](img/papwell_clamp.png) ![papwell_paddiodes](img/papwell_paddiodes.png)
+
+![papwell_detector](img/papwell_detector.png) ![papwell_bigfet](img/papwell_bigfet.png) ![papwell_rdiode](img/papwell_rdiode.png)
+
+## Integration
+
+An integrator places one papwell_clamp for each group of pads on a rail pair and one papwell_paddiodes at each pad. `make layout` builds every view below from source.
+
+| view | papwell_clamp | papwell_paddiodes |
+|---|---|---|
+| GDS | `build/gds/papwell_clamp.gds`, with the three leaves as subcells | `build/gds/papwell_paddiodes.gds` |
+| LEF abstract | `build/lef/papwell_clamp.lef` | `build/lef/papwell_paddiodes.lef` |
+| SPICE for LVS | `spice/papwell_clamp.spice` with the leaves' netlists from `build/xschem` | `build/xschem/papwell_paddiodes.spice` |
+| SPICE for simulation | `build/sim/papwell_clamp.spice`, the extraction with the schematics' diode settings | `build/sim/papwell_paddiodes.spice` |
+| xschem symbol | `xschem/papwell_clamp.sym` (its schematic `xschem/papwell_clamp.sch` places the leaves) | `xschem/papwell_paddiodes.sym` |
+| model | `model/`, fitted to the extracted leaves at the corner by the `model` bench | the same model's D_UP and D_DN laws |
+
+Both LEF abstracts are CLASS BLOCK with ORIGIN 0 0 and SYMMETRY X Y R90, and every pin is inout. The rest of the metal is covered by one obstruction rectangle on each layer from li to metal 3, and in papwell_clamp by a 0.2 um sliver of metal 4 between the straps over the reverse diode. Metal 5 is free over both cells.
+
+| cell | pin | use | layer | shape (x by y, from the south-west corner) |
+|---|---|---|---|---|
+| papwell_clamp | VSS | ground | metal 4 | 29.135 x 296.865 um at x 0 to 29.135 |
+| papwell_clamp | VDD | power | metal 4 | 29.135 x 296.865 um at x 30.135 to 59.270 |
+| papwell_paddiodes | VSS | ground | metal 4 | 68.22 x 6.0 um at y 18.065 to 24.065 |
+| papwell_paddiodes | PAD | signal | metal 4 | 68.22 x 7.33 um at y 37.815 to 45.145 |
+| papwell_paddiodes | VDD | power | metal 4 | 68.22 x 6.0 um at y 53.895 to 59.895 |
+
+Each rail must land on its clamp strap along the BigFET's length, from 79.4 to 261.7 um above the cell's south edge, for example as metal 5 over the strap with via4 along it, because the counted 0.024 ohm a net starts there. A rail fed into the strap at one end of the cell instead adds about 0.15 ohm along the BigFET. At 1.3 A the current-density rule asks for at least 10.8 um of metal 4 or 7.2 um of metal 5 for each rail up to the cell, and at least 130 via4 cuts where metal 5 lands (10 mA a cut, 2.9 mohm). The pad cell's straps are 6 um tall and would carry 217 mA/um fed from one end, so each of PAD, VDD and VSS must land along the strap's length, and a rail that feeds the cell from one side must bring at least 11 um of metal 4.
+
+A clamp serves every pad within 0.1 ohm of rail bus on each rail, the bus rule of the pad section, at the typical sheet resistance. That is 2.1 bus widths of metal 4 (0.047 ohm/sq) or 5.6 bus widths of metal 4 and metal 5 in parallel (0.018 ohm/sq). With the clamp among the pads, at the 80 um width of the PDK's GPIO pad cell (sky130_ef_io__gpiov2_pad_wrapped):
+
+| bus per rail | reach on each side of the clamp | pads served, clamp in the middle |
+|---|---|---|
+| metal 4, 20 um wide | 43 um | 1 |
+| metal 4, 40 um wide | 85 um | 3 |
+| metal 4 and metal 5, 20 um wide | 112 um | 3 |
+| metal 4 and metal 5, 40 um wide | 223 um | 5 |
+| metal 4 and metal 5, 80 um wide | 446 um | 11 |
+
+The count takes the pads whose centres lie within the reach, one pad pitch apart, and the bus as the only resistance between a pad cell's straps and the clamp's.
 
 ## Not in the simulation
 
