@@ -137,7 +137,7 @@ The metal 4 straps of papwell_clamp are where the rails must land, along the Big
 
 ## Results
 
-Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone of 1773737 with an empty HOME on 2026-12-24 (`make test`: pytest, then `signoff run` on every configuration), which took 985 s. Against the CI run of bf8742f, which still had R_B, the on-time at ss_cold is 668.0 against 668.2 ns and the release at ff_hot 4.148 against 4.152 us. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
+Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone of 5729ea1 with an empty HOME on 2026-12-24 (`make test`: pytest, the GATE load check, then `signoff run` on every configuration), which took 1124 s while two other jobs shared the machine. The leaf-level decks carry the GATE route's 30.9 fF from the assembled extraction there, in place of the 40 fF estimated before, and against the CI run of 1773737, which still had the estimate, no figure of the tables moved by more than one unit of its last printed digit. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
@@ -147,7 +147,7 @@ Every figure is untrimmed and comes from ngspice with the kit's models. The rows
 | ramp_on_time, 10 mA window on a 10 ns ramp | at least 500 ns | 668 ns | ss_cold | extracted layout, CI run |
 | ramp_release, below 1 mA after the ramp | at most 5 us | 4.15 us | ff_hot | extracted layout, CI run |
 | powerup_current, 20 us power-up | at most 100 uA | 0.99 uA | ff_hot | extracted layout, CI run |
-| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88.8 mV | ff_hot | extracted layout, CI run |
+| step_gate_lift, 300 mV step in 1 ns | at most 300 mV | 88.9 mV | ff_hot | extracted layout, CI run |
 | step_recovery, within 1 uA of standby | at most 2 us | 0.041 us | ff_hot | extracted layout, CI run |
 | standby_typical | at most 300 nA | 28.5 nA | tt | extracted layout, CI run |
 | standby_mismatch, 30 fixed-seed samples | at most 300 nA | 28.6 nA | tt, sample 6 | extracted layout, CI run |
@@ -168,7 +168,7 @@ The pad rows are judged on papwell_pad, the clamp and the pad diodes extracted, 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | pad_ps_peak, PAD to VSS under +2 kV on PAD | at most 4.5 V | 4.330 V | 4.146 V | 4.271 V | 4.584 V, missed |
-| pad_nd_peak, VDD to PAD under -2 kV on PAD | at most 4.5 V | 4.363 V | 4.205 V | 4.277 V | 4.600 V, missed |
+| pad_nd_peak, VDD to PAD under -2 kV on PAD | at most 4.5 V | 4.363 V | 4.205 V | 4.277 V | 4.601 V, missed |
 | pad_pd_peak, PAD to VDD under +2 kV on PAD | at most 3 V | 1.857 V | 1.796 V | 1.833 V | 1.931 V |
 | pad_ns_peak, VSS to PAD under -2 kV on PAD | at most 3 V | 1.891 V | 1.855 V | 1.840 V | 1.948 V |
 | pad_capacitance, PAD at VDD/2 with the drawn sidewalls (stretch 2 pF) | at most 2.5 pF | 2.393 pF | | | |
@@ -178,7 +178,7 @@ PS and ND miss at ff_hot. There the buses, kit metal 4 at the high resistor corn
 
 The step bench also prints the settle time to within 0.1 uA of the settled current, which has no row: 1.32 us at ss_cold to 1.41 us at ff_hot in the same run. With R_B these were 1.12 to 1.25 us, and the recovery 0.012 us. B_P is the only change, and its inner nodes settle through the stack's own high resistance.
 
-The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml` and `signoff/papwell_rdiode.toml`), on their extracted layouts at tt, ss_cold and ff_hot. The BigFET's and the reverse diode's benches carry their counted strap resistance.
+The drawn cells' own rows are from the same CI run (the runs of `signoff/papwell_detector.toml`, `signoff/papwell_bigfet.toml`, `signoff/papwell_rdiode.toml`, `signoff/papwell_paddiodes.toml` and `signoff/papwell_clamp.toml`), on their extracted layouts at tt, ss_cold and ff_hot, and papwell_clamp's at all four locked corners. The BigFET's and the reverse diode's benches carry their counted strap resistance.
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -191,10 +191,12 @@ The drawn blocks' own rows are from the same CI run (the runs of `signoff/papwel
 | rdiode_forward_drop, the reverse diode alone at 1.3 A | at most 2.7 V | 2.39 V | ff_hot |
 | paddiodes_area | at most 5000 um2 | 4981 um2 | |
 | paddiodes_forward_drop, the larger of D_UP's and D_DN's drops at 1.3 A | at most 2.2 V | 1.94 V | ff_hot |
+| clamp_area | at most 25000 um2 | 17595 um2 | |
+| clamp_hbm_pos_peak, +2 kV peak on papwell_clamp extracted whole | at most 4.5 V | 2.286 V | ss_cold (tt 2.112, ss_hot 2.154, ff_hot 1.927 V) |
 
 detector_gate_drive reads GATE at an instant when VDD is set by the 10 ohm source, so a stronger BigFET pulls GATE lower while it sinks more current. detector_gate_sink is the figure that carries the meaning. The reverse diode's worst corner is ff_hot because the kit's metal resistor there reads about 1.5 times its typical value.
 
-Every configuration but papwell gave SIGNOFF PASS in that run. papwell gave SIGNOFF OPEN, because pad_ps_peak and pad_nd_peak miss at ff_hot and stand in the pending list. Every planted fault was caught. D_P reversed left at most 124 ns of on-time, R_T at a tenth gave 87 ns of on-time at ss_cold and a model on-time of 83 to 492 ns over the four corners, the BigFET finger without drain contacts failed lvs, and D_UP reversed drew 1.16 mA from PAD at ff_hot against pad_leakage's 100 nA. `signoff run --release` was not run on this change.
+Every configuration but papwell gave SIGNOFF PASS in that run. papwell gave SIGNOFF OPEN, because pad_ps_peak and pad_nd_peak miss at ff_hot and stand in the pending list. Every planted fault was caught. D_P reversed left at most 125 ns of on-time, R_T at a tenth gave 87 ns of on-time at ss_cold and a model on-time of 83 to 492 ns over the four corners, the BigFET finger without drain contacts failed lvs, and D_UP reversed drew 1.16 mA from PAD at ff_hot against pad_leakage's 100 nA. `signoff run --release` was not run on this change.
 
 | configuration | signoff run |
 |---|---|
@@ -202,6 +204,7 @@ Every configuration but papwell gave SIGNOFF PASS in that run. papwell gave SIGN
 | papwell_detector | SIGNOFF PASS |
 | papwell_rdiode | SIGNOFF PASS |
 | papwell_paddiodes | SIGNOFF PASS |
+| papwell_clamp | SIGNOFF PASS |
 | papwell | SIGNOFF OPEN (pad_ps_peak and pad_nd_peak pending) |
 
 ## Behavioural model
@@ -210,10 +213,10 @@ Every configuration but papwell gave SIGNOFF PASS in that run. papwell gave SIGN
 
 | corner | +2 kV, transistors | +2 kV, model | error | -2 kV, transistors | -2 kV, model | error |
 |---|---|---|---|---|---|---|
-| tt | 2.110 V | 2.112 V | +0.12 % | 1.033 V | 1.035 V | +0.17 % |
-| ss_cold | 2.285 V | 2.290 V | +0.22 % | 1.090 V | 1.086 V | -0.31 % |
-| ss_hot | 2.152 V | 2.155 V | +0.13 % | 0.969 V | 0.972 V | +0.29 % |
-| ff_hot | 1.923 V | 1.933 V | +0.52 % | 0.985 V | 0.994 V | +0.89 % |
+| tt | 2.109 V | 2.111 V | +0.12 % | 1.033 V | 1.035 V | +0.17 % |
+| ss_cold | 2.284 V | 2.289 V | +0.23 % | 1.090 V | 1.087 V | -0.31 % |
+| ss_hot | 2.151 V | 2.154 V | +0.12 % | 0.969 V | 0.972 V | +0.29 % |
+| ff_hot | 1.922 V | 1.932 V | +0.52 % | 0.985 V | 0.994 V | +0.89 % |
 
 The figures are from the CI run above. Under -2 kV the BigFET's drain junction and reverse channel carry most of the current (about 1.05 of 1.29 A at the peak at tt, in a transistor run made while the model was fitted), so the model's BigFET law is fitted to a reverse drain sweep as well as to a forward one out to 5 V.
 
@@ -239,7 +242,7 @@ The extraction moves two figures. D_C's n-well adds about 0.2 pF from TIMER to t
 | on-time | 543 ns | 668 ns | 2937 ns | 3688 ns |
 | release | 0.73 us | 0.89 us | 3.31 us | 4.15 us |
 | power-up peak | 0.67 uA | 0.92 uA | 0.69 uA | 0.99 uA |
-| gate lift | 84.3 mV | 85.5 mV | 88.2 mV | 88.8 mV |
+| gate lift | 84.3 mV | 85.6 mV | 88.2 mV | 88.9 mV |
 | step recovery | 0.016 us | 0.013 us | 0.034 us | 0.041 us |
 | driver headroom | 495 mV | 495 mV | 214 mV | 214 mV |
 

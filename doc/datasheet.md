@@ -43,7 +43,7 @@ When VDD rises faster than the timer (R_T with D_C, about 2 us at tt in the mode
 
 ## Electrical characteristics
 
-Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts, or the pad level with the pad diodes extracted too, (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone of 1773737 on 2026-12-24. Every configuration gave SIGNOFF PASS there except papwell, which gave SIGNOFF OPEN because PS and ND, listed as pending, miss at ff_hot (see I/O pad).
+Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts, or the pad level with the pad diodes extracted too, (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone of 5729ea1 on 2026-12-24. Every configuration gave SIGNOFF PASS there except papwell, which gave SIGNOFF OPEN because PS and ND, listed as pending, miss at ff_hot (see I/O pad).
 
 | figure | condition | limit | value | at | source |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Every figure below is the worst over the locked corners unless a corner is named
 | on-time at 10 mA or more | VDD ramped from 0 in 10 ns through 10 ohm | at least 500 ns | 668 ns | ss_cold | extracted layout |
 | release below 1 mA, from the ramp's start | the same ramp | at most 5 us | 4.15 us | ff_hot | extracted layout |
 | peak clamp current in power-up | 20 us ramp through 10 ohm, 200 pF rail | at most 100 uA | 0.99 uA | ff_hot | extracted layout |
-| BigFET gate lift | 300 mV rail step in 1 ns | at most 300 mV | 88.8 mV | ff_hot | extracted layout |
+| BigFET gate lift | 300 mV rail step in 1 ns | at most 300 mV | 88.9 mV | ff_hot | extracted layout |
 | recovery to within 1 uA of standby | the same step | at most 2 us | 0.041 us | ff_hot | extracted layout |
 | settle to within 0.1 uA of standby | the same step | none | 1.41 us | ff_hot | extracted layout |
 | standby current | 1.8 V, 27 C | at most 300 nA (project row 40 nA, stretch 20 nA) | 28.5 nA | tt | extracted layout |
@@ -128,10 +128,10 @@ The command bench `model` in `signoff/papwell.toml` runs the block simulations, 
 
 | corner | +2 kV, transistors | +2 kV, model | error | -2 kV, transistors | -2 kV, model | error | model on-time | model release | model gate lift | model standby | model clamp voltage at 1 A |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.110 V | 2.112 V | +0.12 % | 1.033 V | 1.035 V | +0.17 % | 1854 ns | 2.16 us | 85.5 mV | 28.8 nA | 1.65 V |
-| ss_cold | 2.285 V | 2.290 V | +0.22 % | 1.090 V | 1.086 V | -0.31 % | 671 ns | 0.89 us | 84.0 mV | 15.7 nA | 1.80 V |
-| ss_hot | 2.152 V | 2.155 V | +0.13 % | 0.969 V | 0.972 V | +0.29 % | 1682 ns | 2.02 us | 83.8 mV | 43.3 nA | 1.60 V |
-| ff_hot | 1.923 V | 1.933 V | +0.52 % | 0.985 V | 0.994 V | +0.89 % | 3733 ns | 4.18 us | 86.7 mV | 63.5 nA | 1.49 V |
+| tt | 2.109 V | 2.111 V | +0.12 % | 1.033 V | 1.035 V | +0.17 % | 1854 ns | 2.16 us | 85.6 mV | 28.8 nA | 1.65 V |
+| ss_cold | 2.284 V | 2.289 V | +0.23 % | 1.090 V | 1.087 V | -0.31 % | 671 ns | 0.89 us | 84.1 mV | 15.7 nA | 1.80 V |
+| ss_hot | 2.151 V | 2.154 V | +0.12 % | 0.969 V | 0.972 V | +0.29 % | 1682 ns | 2.02 us | 83.9 mV | 43.3 nA | 1.60 V |
+| ff_hot | 1.922 V | 1.932 V | +0.52 % | 0.985 V | 0.994 V | +0.89 % | 3733 ns | 4.18 us | 86.8 mV | 63.5 nA | 1.49 V |
 
 The figures are from the same CI run. The model's on-time runs 0.4 to 1.5 % longer than the transistors' at every corner. The bench takes about two minutes a corner, most of it the block simulations and the two transistor HBM runs.
 
@@ -170,7 +170,7 @@ The four zap modes put the 2 kV pulse (100 pF, 1.5 kohm, 10 ns edge) on PAD with
 | mode | stress | grounded | path | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | PS, PAD to VSS | +2 kV | VSS | D_UP, VDD bus, clamp, VSS bus | 4.5 V | 4.330 V | 4.146 V | 4.271 V | 4.584 V, missed |
-| ND, VDD to PAD | -2 kV | VDD | VDD bus, clamp, VSS bus, D_DN | 4.5 V | 4.363 V | 4.205 V | 4.277 V | 4.600 V, missed |
+| ND, VDD to PAD | -2 kV | VDD | VDD bus, clamp, VSS bus, D_DN | 4.5 V | 4.363 V | 4.205 V | 4.277 V | 4.601 V, missed |
 | PD, PAD to VDD | +2 kV | VDD | D_UP | 3 V | 1.857 V | 1.796 V | 1.833 V | 1.931 V |
 | NS, VSS to PAD | -2 kV | VSS | D_DN | 3 V | 1.891 V | 1.855 V | 1.840 V | 1.948 V |
 
@@ -202,11 +202,11 @@ The clamp ships as one hard cell, papwell_clamp, and each pad as papwell_paddiod
 
 The area limits are the architecture's budgets, held by a row in each cell's configuration. The leaves come to 11705 um2, and the rest of papwell_clamp is the spare width beside the BigFET, the GATE channel and the 2 um between leaves.
 
-The extraction of the whole cell gives the GATE route 30.9 fF (29.5 fF to VSS, most of it under the VSS strap), which the leaf-level decks carry as one capacitor to VSS (`make gate-load`, on the build of the CI run). The +2 kV row is judged once more on that extraction, with the BigFET's counted straps at the cell's ports, and the 10 ns ramp was run on it beside the leaves (`make clamp-ramp` of 2026-12-24, `doc/clamp_ramp.md`).
+The extraction of the whole cell gives the GATE route 30.9 fF (29.5 fF to VSS, most of it under the VSS strap), which the leaf-level decks carry as one capacitor to VSS (`make gate-load`, on the build of the CI run of 5729ea1). The +2 kV row is judged once more on that extraction, with the BigFET's counted straps at the cell's ports, and the 10 ns ramp was run on it beside the leaves (`make clamp-ramp` of 2026-12-24, `doc/clamp_ramp.md`).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| +2 kV peak, whole cell extracted (clamp_hbm_pos_peak) | at most 4.5 V | 2.112 V | 2.286 V | 2.154 V | 1.927 V |
+| +2 kV peak, whole cell extracted (clamp_hbm_pos_peak, CI run of 5729ea1) | at most 4.5 V | 2.112 V | 2.286 V | 2.154 V | 1.927 V |
 | on-time, whole cell against leaves | at least 500 ns | | 666.2 against 668.0 ns | | 3691 against 3688 ns |
 | release, whole cell against leaves | at most 5 us | | 0.885 against 0.886 us | | 4.153 against 4.147 us |
 
