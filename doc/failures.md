@@ -200,3 +200,19 @@ The first schematic of B_P set nrd and nrs to 0 on the fifty pfets. The standby 
 When R_B became the pfet stack B_P, the model still fitted the bleed as a conductance beside M_P in the driver sweep at 3.3 V and gave it res_xhigh_po's temperature coefficient. The stack's current rises with about the square of the supply, so the model's standby current on the schematic was 150.5 nA at tt against the transistors' 27.8 nA, and 155.7 nA at ss_cold against 15.0 nA. The bleed now has its own law, the stack taken as one long pMOS from VDD with its gate on VSS, fitted at each corner to operating points of the detector with M_P and D_P held off. M_P is fitted to what that law leaves of the driver sweep, and its residual at tt fell from 0.24 to 0.11. The model's standby at tt is 28.1 nA.
 
 Without the linear bleed the model no longer held DRIVE at VDD under -2 kV, and DRIVE rose past the 0.1 V above the supply to which M_P had been swept, so the -2 kV record left the fitted range. The transistors carry DRIVE up to 0.64 V above VDD there with GATE, with either bleed. The bleed's law now includes DRIVE's p+ junction in the VDD well, which holds DRIVE about 0.2 V above VDD in the model, and M_P is swept with DRIVE up to 0.6 V above the supply, with its body coefficient fitted.
+
+## Clamp rail stacks drawn as single cuts
+
+The first drawing of papwell_clamp painted the detector's rail stacks as rows of 0.2 um via2 and via3 squares. Magic's DRC gave 422 errors (via2.1a and via3.1 plus their enclosures), because in Magic's SKY130 technology a via is painted as the whole contact area and the cuts are generated when the GDS is written. The stacks are now painted as one via rectangle a layer, and the cut counts in the layout script were taken from the written GDS (46 via2 and 46 via3 on VDD, 1560 via1 and 988 via2 and via3 on VSS).
+
+## GATE load estimated at 40 fF
+
+Before papwell_clamp was drawn, the leaf-level clamp carried an estimated 40 fF for about 200 um of metal 2 between the detector and the BigFET. The drawn route is 5 um of metal 2 and 84 um of metal 3, and the assembled extraction gives it 30.9 fF beyond the leaves' own GATE capacitance. The leaf-level decks now carry that figure, and `make gate-load` fails when it drifts by more than 5 % from the build. The change moved no figure of the CI run by more than one unit of its last printed digit.
+
+## LEF written into the PDK
+
+A trial `lef write` to `../lef/papwell_paddiodes.lef` from a folder with no `../lef` found a folder of that name along Magic's cell search path and wrote the abstract into the PDK's `libs.ref` tree, where it was deleted again. Magic also writes nothing, and still exits 0, when an option is misspelt. `layout/abstract.tcl` therefore makes the folder first, and exits 1 when no file was written.
+
+## LEF of the pad cell offset from its GDS
+
+The first LEF of papwell_paddiodes had ORIGIN 34.11 41.39, because the cell was drawn about its centre. A place-and-route run that merged the GDS by FOREIGN put the drawn metal 34.11 and 41.39 um off the LEF's pins. The cell is now moved so that its lower-left corner is at the origin before the GDS and the LEF are written, and papwell_clamp is drawn from the origin.
