@@ -15,8 +15,9 @@ rrdiode_vdd VDD rdiode_vdd sky130_fd_pr__res_generic_m4 w=1 l=1.254
 rrdiode_vss VSS rdiode_vss sky130_fd_pr__res_generic_m4 w=1 l=4.153
 
 * wire loads
-* the GATE route of the assembled cell, 87 um of metal 3 under the VSS strap: its extraction's GATE
-* capacitance less the leaves' own, 29.5 fF to VSS, 1.3 to VDD and 0.15 to the detector, all put on VSS.
-* make gate-load prints it and fails when this line drifts from it by more than 5 %
+* the GATE route of the assembled cell, 84 um of metal 3 under the VSS strap: its extraction's GATE
+* capacitance less the leaves' own, 29.5 fF to VSS, 1.3 to VDD and 0.15 to the detector, all put on VSS
+* (make gate-load on the build of 5729ea1, 2026-12-24). make gate-load fails when this line drifts from
+* the build by more than 5 %
 cgate GATE VSS 30.9f
 .ends

@@ -254,7 +254,7 @@ Both LEF abstracts are CLASS BLOCK with ORIGIN 0 0 and SYMMETRY X Y R90, and eve
 
 Each rail must land on its clamp strap along the BigFET's length, from 79.4 to 261.7 um above the cell's south edge, for example as metal 5 over the strap with via4 along it, because the counted 0.024 ohm a net starts there. A rail fed into the strap at one end of the cell instead adds about 0.15 ohm along the BigFET. At 1.3 A the current-density rule asks for at least 10.8 um of metal 4 or 7.2 um of metal 5 for each rail up to the cell, and at least 130 via4 cuts where metal 5 lands (10 mA a cut, 2.9 mohm). The pad cell's straps are 6 um tall and would carry 217 mA/um fed from one end, so each of PAD, VDD and VSS must land along the strap's length, and a rail that feeds the cell from one side must bring at least 11 um of metal 4.
 
-A clamp serves every pad within 0.1 ohm of rail bus on each rail, the bus rule of the pad section, at the typical sheet resistance. That is 2.1 bus widths of metal 4 (0.047 ohm/sq) or 5.6 bus widths of metal 4 and metal 5 in parallel (0.018 ohm/sq). With the clamp among the pads, at the 80 um width of the PDK's GPIO pad cell (sky130_ef_io__gpiov2_pad_wrapped):
+A clamp serves every pad within 0.1 ohm of rail bus on each rail, the bus rule of the pad section (`make pad-bus`, `doc/pad_bus.md`), at the typical sheet resistance. That is 2.1 bus widths of metal 4 (0.047 ohm/sq) or 5.6 bus widths of metal 4 and metal 5 in parallel (0.018 ohm/sq). With the clamp among the pads, at the 80 um width of the PDK's GPIO pad cell (sky130_ef_io__gpiov2_pad_wrapped):
 
 | bus per rail | reach on each side of the clamp | pads served, clamp in the middle |
 |---|---|---|
