@@ -195,5 +195,5 @@ The plan of Papwell was reviewed before design work began, by working concrete c
    * - A1
      - decision
      - papwell_clamp must be one hard cell with its rails on metal 4 across every leaf, within the leaves' budgets plus 10 % (25000 um2), with the GATE route drawn and extracted.
-     - The leaves stand in one column, the detector at the foot with D_P's deep n-well at the far end from the BigFET, then the BigFET and the reverse diode turned by 90 degrees, so that every leaf's VSS lies under one strap on the west and its VDD under one on the east (29.1 um each). GATE runs 84 um on metal 3 in a channel west of the detector. The detector's rails come up through via stacks. The cell is 59.3 x 296.9 um, 17595 um2.
+     - The leaves stand in one column, the detector at the foot with D_P's deep n-well at the far end from the BigFET, then the BigFET and the reverse diode turned by 90 degrees, so that every leaf's VSS lies under one strap on the west and its VDD under one on the east (29.1 um each). GATE runs 84 um on metal 3 in a channel west of the detector. The detector's rails come up through via stacks sized for D_N's 100 mA. The cell is 59.3 x 296.9 um, 17595 um2.
      - ``.ci/run`` of 5729ea1 (2026-12-24): DRC, LVS and LEF clean, clamp_hbm_pos_peak 2.286 V at ss_cold. The route adds 30.9 fF to GATE (``make gate-load``). ``make clamp-ramp`` (``doc/clamp_ramp.md``, 2026-12-24): the whole cell's on-time at ss_cold is 666.2 ns against 668.0 ns on the leaves, and its release at ff_hot 4.153 against 4.147 us.

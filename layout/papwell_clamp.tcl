@@ -60,14 +60,17 @@ set strap_east [expr {$middle + 0.5}]
 rect m4 0 0 $strap_west $height
 rect m4 $strap_east 0 $width $height
 
-# detector VDD, from its metal 2 line on the east side to the VDD strap: 46 via2 and 46 via3
-# stacked on a metal 3 strip over the line, 0.15 ohm. only D_N's current under -2 kV flows here,
-# at most 100 mA, 2.2 mA a cut
+# detector VDD, from its metal 2 line on the east side to the VDD strap. only D_N's current under
+# -2 kV flows here, at most 100 mA, and it enters the line from below through M_P's four source
+# via1 at its west end, 25 mA each. the row of 48 via2 runs over the whole line from there, so each
+# entry spreads along about 2 um of line on either side (25 mA/um of metal 2) into some 19 via2 in
+# all, about 5 mA a cut and 0.18 ohm. the metal 3 plate of 3.3 um carries it sideways at 30 mA/um
+# at most to 336 via3, under 1 mA a cut and 0.01 ohm
 set vdd_y0 [expr {$det_y + 11.75}]
 set vdd_y1 [expr {$det_y + 12.25}]
-rect m3 40.0 $vdd_y0 58.7 $vdd_y1
-rect via2 40.1 [expr {$vdd_y0 + 0.05}] 58.6 [expr {$vdd_y1 - 0.05}]
-rect via3 40.1 [expr {$vdd_y0 + 0.05}] 58.6 [expr {$vdd_y1 - 0.05}]
+rect m3 39.1 [expr {$vdd_y0 - 1.4}] 58.7 [expr {$vdd_y1 + 1.4}]
+rect via2 39.2 [expr {$vdd_y0 + 0.05}] 58.6 [expr {$vdd_y1 - 0.05}]
+rect via3 39.2 [expr {$vdd_y0 - 1.3}] 58.6 [expr {$vdd_y1 + 1.3}]
 
 # detector VSS, from the metal 1 plate that joins D_C's anode to the ground ring, to the VSS
 # strap through metal 2 and 3 plates of 8 x 21 um: 1560 via1, 988 via2 and 988 via3, 0.01 ohm

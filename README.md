@@ -92,7 +92,7 @@ The leaves and the pad diodes are drawn by the Magic scripts `layout/papwell_det
 | papwell_rdiode | 33.2 x 59.3 um | 1967 um2 | 2000 um2 |
 | papwell_paddiodes | 68.2 x 73.0 um | 4981 um2 | 5000 um2 |
 
-papwell_clamp stands the detector at the foot of one column, with D_P's deep n-well at the end away from the BigFET, then the BigFET, then the reverse diode turned by 90 degrees so that its VSS half lies on the west. Two metal 4 straps of 29.1 um run the whole height, VSS on the west and VDD on the east, and take in the BigFET's and the reverse diode's own straps, so the counted figures of both leaves start where the rail lands. The detector's VDD line comes up through 46 via2 and 46 via3, and its ground ring through a plate of about 1000 cuts of each via, both sized for D_N's 100 mA under -2 kV. GATE leaves the detector's west edge on metal 2 and runs 84 um up a metal 3 channel beside it to the BigFET's gate pin. The extraction of the whole cell gives that route 30.9 fF, which the leaf-level decks carry (`benches/papwell_clamp_leaves.spice`, checked against the build by `make gate-load`). `spice/papwell_clamp.spice` holds the three instances alone and is what the cell's LVS compares. The whole cell is simulated from `build/sim/papwell_clamp.spice`, Magic's flat netlist with the diode settings of all three leaves' schematics.
+papwell_clamp stands the detector at the foot of one column, with D_P's deep n-well at the end away from the BigFET, then the BigFET, then the reverse diode turned by 90 degrees so that its VSS half lies on the west. Two metal 4 straps of 29.1 um run the whole height, VSS on the west and VDD on the east, and take in the BigFET's and the reverse diode's own straps, so the counted figures of both leaves start where the rail lands. The detector's VDD line comes up through 48 via2 and a metal 3 plate with 336 via3, and its ground through a plate of about 1000 cuts of each via, both sized for D_N's 100 mA under -2 kV. GATE leaves the detector's west edge on metal 2 and runs 84 um up a metal 3 channel beside it to the BigFET's gate pin. The extraction of the whole cell gives that route 30.9 fF, which the leaf-level decks carry (`benches/papwell_clamp_leaves.spice`, checked against the build by `make gate-load`). `spice/papwell_clamp.spice` holds the three instances alone and is what the cell's LVS compares. The whole cell is simulated from `build/sim/papwell_clamp.spice`, Magic's flat netlist with the diode settings of all three leaves' schematics.
 
 The BigFET stacks eight rows of 50 fingers in one column. Each row is two generator instances of 26 and 24 fingers with a p+ tap column on VSS between them, so no finger is more than 7.7 um from a tap, and a p+ guard ring on VSS surrounds the array. Every source and drain stripe carries 55 stacked licon and mcon pairs and goes up through via1 to metal 2 bands, which are doubled on metal 3. VSS and VDD come out as two metal 4 straps along the whole column, VSS on the west (15.2 um wide) and VDD on the east (13.1 um), and GATE as a metal 3 pin at the south-west corner. Every finger's gate is contacted at both ends.
 
@@ -261,6 +261,8 @@ The corners are closed by `make crossings`, which runs the ramp, standby, step, 
 `signoff/pending` lists every row or part not met or not built, with its reason, and CI prints it. Every row of the specification is met at every locked corner on the extracted layout. Two project rows are not: pad_ps_peak and pad_nd_peak miss 4.5 V at ff_hot by 0.08 and 0.10 V with the 0.25 ohm buses, after three recorded attempts (see Results). At the crossings of `make crossings` they also miss where slow transistors meet high metal resistance, worst at ss, 85 C with res high (4.727 and 4.743 V, `doc/crossings.md`).
 
 Two stretch rows are missed, which gate nothing: pad_capacitance_stretch (2.393 against 2 pF) and standby_tt_bleed_stretch (28.5 against 20 nA). A bleed that meets 20 nA at tt, such as ninety-four devices in the stack (15.4 nA), leaves under 150 mV of headroom at ss, 85 C, 1.62 V (Q1 in `doc/design_review.rst`).
+
+Inside the detector, D_N's 100 mA under -2 kV (with VSS at the reverse diode's 2.7 V above VDD, `make side-runs`) leaves M_P's n-well for VDD through M_P's four source via1, 25 mA a cut against the 10 mA rule. The drawn detector was not changed for it here, and no row or run covers that cut current.
 
 Two effects of the pad diodes are outside every row. D_UP is also the kit's vertical pnp (pnp_05v5) to the substrate, which the diode model leaves out. `make parasitics` puts it in PS mode, where it carries most of the stress straight to VSS and lowers the peak, so the diode model is the pessimistic side (`benches/parasitics/README.md`). In normal operation the same pnp injects into the substrate whenever PAD overshoots VDD. The kit's `rs_int` also scales with area alone, so the lateral well resistance of D_UP's 15.8 um stripes is not simulated.
 

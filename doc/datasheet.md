@@ -207,8 +207,8 @@ The extraction of the whole cell gives the GATE route 30.9 fF (29.5 fF to VSS, m
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | +2 kV peak, whole cell extracted (clamp_hbm_pos_peak, CI run of 5729ea1) | at most 4.5 V | 2.112 V | 2.286 V | 2.154 V | 1.927 V |
-| on-time, whole cell against leaves | at least 500 ns | | 666.2 against 668.0 ns | | 3691 against 3688 ns |
-| release, whole cell against leaves | at most 5 us | | 0.885 against 0.886 us | | 4.153 against 4.147 us |
+| on-time, whole cell against leaves (extracted layout, `make clamp-ramp`) | at least 500 ns | | 666.2 against 668.0 ns | | 3691 against 3688 ns |
+| release, whole cell against leaves (extracted layout, `make clamp-ramp`) | at most 5 us | | 0.885 against 0.886 us | | 4.153 against 4.147 us |
 
 The resistance of the stress path is counted by hand, because the extraction carries capacitance only. It runs from each metal 4 strap to the contacts of the farthest finger or stripe, counted cut by cut at the PDK's per-cut values (licon 585 ohm to p+ and 185 ohm to n+) and by squares. The block benches and the leaf-level clamp carry each figure as a PDK metal 4 resistor, which follows the resistor corner and temperature. The assembled cell's bench carries the BigFET's figure at its ports, so the detector sees the rail behind it as well, at most 31 mV low at 1.3 A.
 
@@ -223,7 +223,7 @@ The resistance of the stress path is counted by hand, because the extraction car
 | pad diodes VDD | 0.0677 ohm | 0.0549 ohm | 88 mV |
 | pad diodes VSS | 0.0830 ohm | 0.0738 ohm | 108 mV |
 
-Every strap of the stress path is held to a quarter of the adiabatic melting density of aluminium under the 1.3 A pulse (50 mA/um on metal 1 and 2, 120 mA/um on metal 3 and 4) and every cut to 10 mA. The largest are 99 mA/um on the BigFET's metal 4 if fed from one end and 0.56 mA a cut. The detector's rail stacks carry only D_N's current under -2 kV, at most 100 mA: 46 via2 and 46 via3 on VDD (0.15 ohm, 2.2 mA a cut) and about 1000 of each cut on VSS (0.01 ohm).
+Every strap of the stress path is held to a quarter of the adiabatic melting density of aluminium under the 1.3 A pulse (50 mA/um on metal 1 and 2, 120 mA/um on metal 3 and 4) and every cut to 10 mA. The largest are 99 mA/um on the BigFET's metal 4 if fed from one end and 0.56 mA a cut. The detector's rail stacks carry only D_N's current under -2 kV, at most 100 mA: on VDD 48 via2 over the detector's metal 2 line, about 19 of them sharing the current near M_P's source via1 (about 5 mA a cut, 0.18 ohm), and 336 via3 above a metal 3 plate of 3.3 um (30 mA/um at most), and on VSS about 1000 of each cut (0.01 ohm). Inside the detector the same current reaches that line through M_P's four source via1, 25 mA a cut, over the 10 mA rule (see Open items in the README).
 
 ![papwell_clamp](img/papwell_clamp.png) ![papwell_paddiodes](img/papwell_paddiodes.png)
 

@@ -203,7 +203,9 @@ Without the linear bleed the model no longer held DRIVE at VDD under -2 kV, and 
 
 ## Clamp rail stacks drawn as single cuts
 
-The first drawing of papwell_clamp painted the detector's rail stacks as rows of 0.2 um via2 and via3 squares. Magic's DRC gave 422 errors (via2.1a and via3.1 plus their enclosures), because in Magic's SKY130 technology a via is painted as the whole contact area and the cuts are generated when the GDS is written. The stacks are now painted as one via rectangle a layer, and the cut counts in the layout script were taken from the written GDS (46 via2 and 46 via3 on VDD, 1560 via1 and 988 via2 and via3 on VSS).
+The first drawing of papwell_clamp painted the detector's rail stacks as rows of 0.2 um via2 and via3 squares. Magic's DRC gave 422 errors (via2.1a and via3.1 plus their enclosures), because in Magic's SKY130 technology a via is painted as the whole contact area and the cuts are generated when the GDS is written. The stacks are now painted as one via rectangle a layer, and the cut counts in the layout script were taken from the written GDS (1560 via1 and 988 via2 and via3 on VSS).
+
+The VDD stack then stood on the east part of the detector's 0.5 um metal 2 line, 1 um short of M_P's source via1, where D_N's current under -2 kV enters the line. That current would have run along the line at up to 200 mA/um, over the 50 mA/um rule for metal 2, and into the first few via2. The via2 row now starts over those via1, and a metal 3 plate of 3.3 um carries the current sideways to 336 via3.
 
 ## GATE load estimated at 40 fF
 
