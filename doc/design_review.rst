@@ -186,7 +186,7 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - serious
      - The assembled cell's LVS would compare against ``spice/papwell_clamp.spice``, whose estimated GATE load is an ideal capacitor, which signoff's lvs refuses. Its strap resistors have no drawn counterpart either.
      - ``spice/papwell_clamp.spice`` holds the three instances only. The leaf-level decks include ``benches/papwell_clamp_leaves.spice``, which adds the counted straps and the GATE route's load to the same three instances.
-     - lvs of papwell_clamp in ``signoff/papwell_clamp.toml`` (74 devices and 2 ports match, ``.ci/run`` of 5729ea1 on 2026-12-24). ``tests/test_symbols.py`` netlists the clamp's xschem symbol in a chip schematic and compares it with ``spice/papwell_clamp.spice``.
+     - lvs of papwell_clamp in ``signoff/papwell_clamp.toml`` (74 devices and 2 ports match, ``.ci/run`` of 41a9091 on 2026-12-24). ``tests/test_symbols.py`` netlists the clamp's xschem symbol in a chip schematic and compares it with ``spice/papwell_clamp.spice``.
    * - Q4
      - serious
      - The diode-settings script reads one schematic and stops when a diode's model is not in it, so it cannot make the assembled cell's netlist, and Magic's own diode lines stall the +2 kV run once D_P conducts.
@@ -196,4 +196,4 @@ The plan of Papwell was reviewed before design work began, by working concrete c
      - decision
      - papwell_clamp must be one hard cell with its rails on metal 4 across every leaf, within the leaves' budgets plus 10 % (25000 um2), with the GATE route drawn and extracted.
      - The leaves stand in one column, the detector at the foot with D_P's deep n-well at the far end from the BigFET, then the BigFET and the reverse diode turned by 90 degrees, so that every leaf's VSS lies under one strap on the west and its VDD under one on the east (29.1 um each). GATE runs 84 um on metal 3 in a channel west of the detector. The detector's rails come up through via stacks sized for D_N's 100 mA. The cell is 59.3 x 296.9 um, 17595 um2.
-     - ``.ci/run`` of 5729ea1 (2026-12-24): DRC, LVS and LEF clean, clamp_hbm_pos_peak 2.286 V at ss_cold. The route adds 30.9 fF to GATE (``make gate-load``). ``make clamp-ramp`` (``doc/clamp_ramp.md``, 2026-12-24): the whole cell's on-time at ss_cold is 666.2 ns against 668.0 ns on the leaves, and its release at ff_hot 4.153 against 4.147 us.
+     - ``.ci/run`` of 41a9091 (2026-12-24): DRC, LVS and LEF clean, clamp_hbm_pos_peak 2.285 V at ss_cold. The route adds 30.9 fF to GATE (``make gate-load``). ``make clamp-ramp`` (``doc/clamp_ramp.md``, 2026-12-24): the whole cell's on-time at ss_cold is 666.2 ns against 668.0 ns on the leaves, and its release at ff_hot 4.153 against 4.147 us.

@@ -137,7 +137,7 @@ The metal 4 straps of papwell_clamp are where the rails must land, along the Big
 
 ## Results
 
-Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone of 5729ea1 with an empty HOME on 2026-12-24 (`make test`: pytest, the GATE load check, then `signoff run` on every configuration), which took 1124 s while two other jobs shared the machine. The leaf-level decks carry the GATE route's 30.9 fF from the assembled extraction there, in place of the 40 fF estimated before, and against the CI run of 1773737, which still had the estimate, no figure of the tables moved by more than one unit of its last printed digit. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
+Every figure is untrimmed and comes from ngspice with the kit's models. The rows of the clamp are judged with all three cells extracted from their layouts (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. Worst is the worst value over the locked corners tt, ss_cold, ss_hot and ff_hot. Every figure of the tables below is from the sign-off run of `.ci/run` in a fresh clone of 41a9091 with an empty HOME on 2026-12-24 (`make test`: pytest, the GATE load check, then `signoff run` on every configuration), which took 1114 s. The leaf-level decks carry the GATE route's 30.9 fF from the assembled extraction there, in place of the 40 fF estimated before, and against the CI run of 1773737, which still had the estimate, no figure of the tables moved by more than one unit of its last printed digit. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the curves, the power-up ramp and the comparison with the kit's own rail clamp.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
@@ -192,7 +192,7 @@ The drawn cells' own rows are from the same CI run (the runs of `signoff/papwell
 | paddiodes_area | at most 5000 um2 | 4981 um2 | |
 | paddiodes_forward_drop, the larger of D_UP's and D_DN's drops at 1.3 A | at most 2.2 V | 1.94 V | ff_hot |
 | clamp_area | at most 25000 um2 | 17595 um2 | |
-| clamp_hbm_pos_peak, +2 kV peak on papwell_clamp extracted whole | at most 4.5 V | 2.286 V | ss_cold (tt 2.112, ss_hot 2.154, ff_hot 1.927 V) |
+| clamp_hbm_pos_peak, +2 kV peak on papwell_clamp extracted whole | at most 4.5 V | 2.285 V | ss_cold (tt 2.112, ss_hot 2.154, ff_hot 1.927 V) |
 
 detector_gate_drive reads GATE at an instant when VDD is set by the 10 ohm source, so a stronger BigFET pulls GATE lower while it sinks more current. detector_gate_sink is the figure that carries the meaning. The reverse diode's worst corner is ff_hot because the kit's metal resistor there reads about 1.5 times its typical value.
 

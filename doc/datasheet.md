@@ -43,7 +43,7 @@ When VDD rises faster than the timer (R_T with D_C, about 2 us at tt in the mode
 
 ## Electrical characteristics
 
-Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts, or the pad level with the pad diodes extracted too, (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone of 5729ea1 on 2026-12-24. Every configuration gave SIGNOFF PASS there except papwell, which gave SIGNOFF OPEN because PS and ND, listed as pending, miss at ff_hot (see I/O pad).
+Every figure below is the worst over the locked corners unless a corner is named, and is untrimmed. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, low) and ff_hot (ff, 1.98 V, 85 C, high). "Extracted layout" means the whole clamp with all three cells extracted from their layouts, or the pad level with the pad diodes extracted too, (capacitance only) and the counted strap resistance of the BigFET and the reverse diode in series. The specification's and the project's rows come from the sign-off run of `.ci/run` in a fresh clone of 41a9091 on 2026-12-24. Every configuration gave SIGNOFF PASS there except papwell, which gave SIGNOFF OPEN because PS and ND, listed as pending, miss at ff_hot (see I/O pad).
 
 | figure | condition | limit | value | at | source |
 |---|---|---|---|---|---|
@@ -202,11 +202,11 @@ The clamp ships as one hard cell, papwell_clamp, and each pad as papwell_paddiod
 
 The area limits are the architecture's budgets, held by a row in each cell's configuration. The leaves come to 11705 um2, and the rest of papwell_clamp is the spare width beside the BigFET, the GATE channel and the 2 um between leaves.
 
-The extraction of the whole cell gives the GATE route 30.9 fF (29.5 fF to VSS, most of it under the VSS strap), which the leaf-level decks carry as one capacitor to VSS (`make gate-load`, on the build of the CI run of 5729ea1). The +2 kV row is judged once more on that extraction, with the BigFET's counted straps at the cell's ports, and the 10 ns ramp was run on it beside the leaves (`make clamp-ramp` of 2026-12-24, `doc/clamp_ramp.md`).
+The extraction of the whole cell gives the GATE route 30.9 fF (29.5 fF to VSS, most of it under the VSS strap), which the leaf-level decks carry as one capacitor to VSS (`make gate-load`, on the builds of the CI runs of 5729ea1 and 41a9091). The +2 kV row is judged once more on that extraction, with the BigFET's counted straps at the cell's ports, and the 10 ns ramp was run on it beside the leaves (`make clamp-ramp` of 2026-12-24, `doc/clamp_ramp.md`).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| +2 kV peak, whole cell extracted (clamp_hbm_pos_peak, CI run of 5729ea1) | at most 4.5 V | 2.112 V | 2.286 V | 2.154 V | 1.927 V |
+| +2 kV peak, whole cell extracted (clamp_hbm_pos_peak, CI run of 41a9091) | at most 4.5 V | 2.112 V | 2.285 V | 2.154 V | 1.927 V |
 | on-time, whole cell against leaves (extracted layout, `make clamp-ramp`) | at least 500 ns | | 666.2 against 668.0 ns | | 3691 against 3688 ns |
 | release, whole cell against leaves (extracted layout, `make clamp-ramp`) | at most 5 us | | 0.885 against 0.886 us | | 4.153 against 4.147 us |
 
